@@ -1,0 +1,60 @@
+Slitone phase-noise estimate inputs at three tuning voltages
+.param force_ohms=1e12
+.include $ROOT/benches/macro.inc
+
+* Probe current into the tank
+Iprobe xdut.outn xdut.outp dc 0 ac 1
+
+* Pair switch for the passive tank
+* The pair's sources are shorted to ground during the .ac runs alone, so the tank is
+* measured with every load but without the pair's negative resistance.
+Rforce xdut.cs 0 {force_ohms}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save xdut.outp xdut.outn
+
+foreach tune 0.2 0.9 1.6
+  alterparam vtune_set=$tune
+  alterparam vtune_step=0
+  alterparam force_ohms=1e12
+  reset
+
+  * Measure swing and frequency
+  tran 5p 40n 20n
+  let tank = v(xdut.outp) - v(xdut.outn)
+  wrdata pn_tran_{$tune}.txt tank
+
+  * Read the tank noise current at the operating point
+  noise v(xdut.outp, xdut.outn) Iprobe dec 20 10k 10g
+  setplot previous
+  wrdata pn_tank_{$tune}.txt inoise_spectrum
+
+  * Read the noise on the varactor control nodes
+  noise v(vtune) Iprobe dec 2 1meg 10meg
+  setplot previous
+  wrdata pn_vtune_{$tune}.txt onoise_spectrum
+  noise v(xdut.xbank.varp) Iprobe dec 2 1meg 10meg
+  setplot previous
+  wrdata pn_varp_{$tune}.txt onoise_spectrum
+  noise v(xdut.xbank.varn) Iprobe dec 2 1meg 10meg
+  setplot previous
+  wrdata pn_varn_{$tune}.txt onoise_spectrum
+
+  * Sweep the passive tank at this point and 50 mV each side
+  alterparam force_ohms=1m
+  foreach step -0.05 0 0.05
+    alterparam vtune_step=$step
+    reset
+    ac lin 2001 1.5g 4g
+    let impedance = v(xdut.outp) - v(xdut.outn)
+    let resistance = real(impedance)
+    let reactance = imag(impedance)
+    wrdata pn_ac_{$tune}_{$step}.txt resistance reactance
+  end
+  echo "phase_noise: Vtune $tune V done"
+end
+.endc
+.end

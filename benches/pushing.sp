@@ -1,0 +1,20 @@
+Slitone supply pushing at Vtune 0.9 V
+.include $ROOT/benches/macro.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save xdut.outp xdut.outn
+
+* Step the supply by 45 mV each way
+foreach offset -0.045 0.045
+  alterparam supply_offset=$offset
+  reset
+  tran 5p 40n 20n
+  let tank = v(xdut.outp) - v(xdut.outn)
+  wrdata pushing_{$offset}.txt tank
+  echo "pushing: supply offset $offset V done"
+end
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Slitone measurement and estimate code."""

@@ -1,0 +1,232 @@
+"""Figures from bench waveforms."""
+import os
+import pathlib
+import sys
+
+import numpy
+
+from slitone import bands, leeson, waveform
+
+LOCK_LOW, LOCK_HIGH = 2.45e9, 2.55e9
+MEASURE = (25e-9, 40e-9)
+SETTLED = 80e-9
+PUSH_STEP = 0.09
+WINDOW = 256e-9
+RATIO = 8
+COUNT_WINDOW = (60e-9, 340e-9)
+POWER_WINDOW = (100e-9, 300e-9)
+OVERDRIVE_COUNT = 2.9e9 * WINDOW / RATIO
+OFFSET = 1e6
+TUNES = ("0.2", "0.9", "1.6")
+TUNE_STEP = 0.1
+WHITE_BAND = (50e6, 500e6)
+RESULT_PINS = [f"count{bit}" for bit in range(7, -1, -1)] + ["done", "pass", "fail"]
+
+
+def run_folder():
+    """Return the folder of the run that the sign-off tool just made."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise waveform.MeasurementError("SIGNOFF_DIR is not set")
+    return pathlib.Path(folder)
+
+
+def tank(path):
+    """Return time and differential tank voltage from one waveform file."""
+    data = waveform.read_wrdata(path, ["tank"])
+    return data["time"], data["tank"]
+
+
+def tank_frequency(path):
+    """Return the tank frequency over the measuring window, in Hz."""
+    return waveform.frequency(*tank(path), *MEASURE)
+
+
+def tuning(folder):
+    """Print each band's ends and the lock range of the best band."""
+    measured = {}
+    for code in range(4):
+        name = f"{code >> 1}{code & 1}"
+        ends = [tank_frequency(folder / f"tuning_{name}_{tune}.txt") for tune in ("0.2", "1.6")]
+        for tune, frequency in zip(("0p2", "1p6"), ends):
+            print(f"f_code{code}_{tune}_ghz = {frequency / 1e9:.5f}")
+        measured[code] = ends
+    code, lowest, highest = bands.best_band(measured, LOCK_LOW, LOCK_HIGH)
+    print(f"best_code = {code}")
+    print(f"lock_low_ghz = {lowest / 1e9:.5f}")
+    print(f"lock_high_ghz = {highest / 1e9:.5f}")
+
+
+def startup(folder):
+    """Print the settling time from the start of the supply ramp and the final swing."""
+    time, value = tank(folder / "startup.txt")
+    print(f"settle_ns = {waveform.settle_time(time, value, 0.0, SETTLED) * 1e9:.3f}")
+    print(f"swing_vpp = {waveform.swing(time, value, SETTLED, time[-1]):.4f}")
+
+
+def pushing(folder):
+    """Print the magnitude of the frequency change with supply."""
+    low = tank_frequency(folder / "pushing_-0.045.txt")
+    high = tank_frequency(folder / "pushing_0.045.txt")
+    print(f"f_low_supply_ghz = {low / 1e9:.5f}")
+    print(f"f_high_supply_ghz = {high / 1e9:.5f}")
+    print(f"mhz_per_v = {abs(high - low) / PUSH_STEP / 1e6:.3f}")
+
+
+def logic_result(data):
+    """Return count, pass and fail at the end of a run, after checking that done rose."""
+    threshold = supply() / 2
+    high = {pin: data[pin][-1] > threshold for pin in RESULT_PINS}
+    if not high["done"]:
+        raise waveform.MeasurementError("the self-test logic never set done, so the count is not valid")
+    count = sum(1 << bit for bit in range(8) if high[f"count{bit}"])
+    return count, high["pass"], high["fail"]
+
+
+def supply():
+    """Return the corner's supply voltage."""
+    value = os.environ.get("SIGNOFF_VDD")
+    if not value:
+        raise waveform.MeasurementError("SIGNOFF_VDD is not set")
+    return float(value)
+
+
+def limits(folder):
+    """Return the limit pins' values that the deck set, from its log."""
+    found = {}
+    for line in (folder / "run.sp").read_text().splitlines():
+        words = line.lower().split()
+        if len(words) >= 2 and words[0] == ".param":
+            for word in words[1:]:
+                name, _, value = word.partition("=")
+                if name in ("count_min", "count_max"):
+                    found[name] = int(value)
+    if set(found) != {"count_min", "count_max"}:
+        raise waveform.MeasurementError("the deck sets no count_min and count_max")
+    return found["count_min"], found["count_max"]
+
+
+def selftest(folder):
+    """Print the count against the tank frequency, the flags, power and frequency."""
+    data = waveform.read_wrdata(folder / "selftest.txt", ["tank", "supply_current", *RESULT_PINS])
+    count, passed, failed = logic_result(data)
+    frequency = waveform.frequency(data["time"], data["tank"], *COUNT_WINDOW)
+    expected = frequency * WINDOW / RATIO
+    low, high = limits(folder)
+    within = low <= count <= high
+    start, stop = POWER_WINDOW
+    keep = (data["time"] >= start) & (data["time"] <= stop)
+    power = supply() * float(data["supply_current"][keep].mean())
+    print(f"count = {count}")
+    print(f"expected_count = {expected:.3f}")
+    print(f"count_error = {abs(count - expected):.3f}")
+    print(f"flag_error = {int(passed != within) + int(failed == within)}")
+    print(f"f_vco_ghz = {frequency / 1e9:.5f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+
+
+def overdrive(folder):
+    """Print the count of the 2.9 GHz bench sine against its exact count."""
+    data = waveform.read_wrdata(folder / "overdrive.txt", RESULT_PINS)
+    count, _, _ = logic_result(data)
+    print(f"count = {count}")
+    print(f"count_error = {abs(count - OVERDRIVE_COUNT):.3f}")
+
+
+def spectrum_at(path, column, frequency):
+    """Return a noise spectrum at one frequency, interpolated on log scales."""
+    data = waveform.read_wrdata(path, [column])
+    return float(numpy.exp(numpy.interp(numpy.log(frequency), numpy.log(data["frequency"]),
+                                        numpy.log(data[column]))))
+
+
+def flicker_corner(path):
+    """Return where the tank noise current power rises to twice its white level, in Hz."""
+    data = waveform.read_wrdata(path, ["inoise_spectrum"])
+    frequency, power = data["frequency"], data["inoise_spectrum"] ** 2
+    white = (frequency >= WHITE_BAND[0]) & (frequency <= WHITE_BAND[1])
+    if not numpy.any(white):
+        raise waveform.MeasurementError(f"{path} does not reach the white band")
+    level = 2 * float(numpy.median(power[white]))
+    above = numpy.nonzero(power[frequency < WHITE_BAND[0]] > level)[0]
+    if above.size == 0:
+        return 0.0
+    last = above[-1]
+    return float(numpy.exp(numpy.interp(numpy.log(level), numpy.log(power[[last + 1, last]]),
+                                        numpy.log(frequency[[last + 1, last]]))))
+
+
+def passive_tank(path):
+    """Return peak frequency, resistance and loaded Q of one passive tank sweep."""
+    data = waveform.read_wrdata(path, ["resistance", "reactance"])
+    return leeson.tank_from_impedance(list(data["frequency"]), list(data["resistance"]),
+                                      list(data["reactance"]))
+
+
+def temperature():
+    """Return the corner's temperature in kelvin."""
+    value = os.environ.get("SIGNOFF_TEMP")
+    if not value:
+        raise waveform.MeasurementError("SIGNOFF_TEMP is not set")
+    return float(value) + 273.15
+
+
+def phase_noise(folder):
+    """Print the Leeson estimate with bias modulation at each tuning voltage, and the worst."""
+    kelvin = temperature()
+    worst = None
+    for tune in TUNES:
+        label = tune.replace(".", "p")
+        time, value = tank(folder / f"pn_tran_{tune}.txt")
+        f0 = waveform.frequency(time, value, *MEASURE)
+        swing = waveform.swing(time, value, *MEASURE)
+        _, resistance, quality = passive_tank(folder / f"pn_ac_{tune}_0.txt")
+        below = passive_tank(folder / f"pn_ac_{tune}_-0.05.txt")[0]
+        above = passive_tank(folder / f"pn_ac_{tune}_0.05.txt")[0]
+        sensitivity = (above - below) / TUNE_STEP
+        density = spectrum_at(folder / f"pn_tank_{tune}.txt", "inoise_spectrum", f0)
+        factor = leeson.noise_factor(density, resistance, kelvin)
+        corner = flicker_corner(folder / f"pn_tank_{tune}.txt")
+        power = leeson.carrier_power(swing, resistance)
+        tank_ratio = leeson.leeson_ratio(f0, OFFSET, quality, factor, power, kelvin, corner)
+
+        # Take the two varactor nodes as fully correlated, which bounds their sum from above
+        tune_noise = spectrum_at(folder / f"pn_vtune_{tune}.txt", "onoise_spectrum", OFFSET)
+        node_noise = sum(spectrum_at(folder / f"pn_var{side}_{tune}.txt", "onoise_spectrum", OFFSET)
+                         for side in "pn")
+        bias_ratio = (leeson.modulation_ratio(sensitivity, tune_noise, OFFSET)
+                      + leeson.modulation_ratio(sensitivity / 2, node_noise, OFFSET))
+        total = leeson.dbc(tank_ratio + bias_ratio)
+        print(f"f0_{label}_ghz = {f0 / 1e9:.5f}")
+        print(f"swing_{label}_vpp = {swing:.4f}")
+        print(f"rp_{label}_ohm = {resistance:.1f}")
+        print(f"q_loaded_{label} = {quality:.3f}")
+        print(f"noise_factor_{label} = {factor:.3f}")
+        print(f"tank_noise_{label}_pa = {density * 1e12:.3f}")
+        print(f"flicker_corner_{label}_mhz = {corner / 1e6:.4f}")
+        print(f"kvco_{label}_mhz_per_v = {sensitivity / 1e6:.2f}")
+        print(f"leeson_{label}_dbc = {leeson.dbc(tank_ratio):.2f}")
+        print(f"bias_modulation_{label}_dbc = {leeson.dbc(bias_ratio):.2f}")
+        print(f"pn_{label}_dbc = {total:.2f}")
+        worst = total if worst is None else max(worst, total)
+    print(f"pn_1mhz_dbc = {worst:.2f}")
+
+
+BENCHES = {"phase_noise": phase_noise, "tuning": tuning, "startup": startup, "pushing": pushing,
+           "selftest": selftest, "overdrive": overdrive}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m slitone.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[arguments[0]](run_folder())
+    except (waveform.MeasurementError, bands.BandError) as error:
+        print(f"post: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,84 @@
+"""Figures from bench waveforms."""
+import math
+
+import numpy
+import pytest
+
+from slitone import post, waveform
+
+STEP = 5e-12
+
+
+def write_columns(path, columns):
+    names = list(columns)
+    rows = zip(*columns.values())
+    path.write_text(" " + " ".join(names) + "\n" + "".join(
+        " " + " ".join(f"{x:.9e}" for x in row) + "\n" for row in rows))
+
+
+def write_tank(path, frequency, amplitude=0.6):
+    time = numpy.arange(20e-9, 40e-9 + STEP / 2, STEP)
+    write_columns(path, {"time": time, "tank": amplitude * numpy.sin(2 * math.pi * frequency * time)})
+
+
+def test_flicker_corner_of_known_spectrum(tmp_path):
+    frequency = numpy.logspace(4, 10, 121)
+    white, corner = 1e-11, 2e6
+    write_columns(tmp_path / "noise.txt", {"frequency": frequency,
+                                           "inoise_spectrum": numpy.sqrt(white ** 2 * (1 + corner / frequency))})
+    assert post.flicker_corner(tmp_path / "noise.txt") == pytest.approx(corner, rel=0.05)
+
+
+def test_flicker_corner_of_white_spectrum_is_zero(tmp_path):
+    frequency = numpy.logspace(4, 10, 121)
+    write_columns(tmp_path / "noise.txt", {"frequency": frequency, "inoise_spectrum": 1e-11 + 0 * frequency})
+    assert post.flicker_corner(tmp_path / "noise.txt") == 0.0
+
+
+def logic_data(count, done=True):
+    data = {f"count{bit}": numpy.array([0.0, 1.8 * ((count >> bit) & 1)]) for bit in range(8)}
+    data.update(done=numpy.array([0.0, 1.8 * done]), **{"pass": numpy.array([0.0, 1.8])},
+                fail=numpy.array([0.0, 0.0]))
+    return data
+
+
+def test_logic_result_reads_bits_in_order(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert post.logic_result(logic_data(80))[0] == 80
+    assert post.logic_result(logic_data(10))[0] == 10
+    assert post.logic_result(logic_data(255))[0] == 255
+
+
+def test_logic_result_needs_done(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(waveform.MeasurementError):
+        post.logic_result(logic_data(80, done=False))
+
+
+def test_tuning_picks_the_covering_band(tmp_path, capsys):
+    ends = {"00": (2.75e9, 2.62e9), "01": (2.58e9, 2.42e9), "10": (2.47e9, 2.33e9), "11": (2.35e9, 2.22e9)}
+    for name, (top, bottom) in ends.items():
+        write_tank(tmp_path / f"tuning_{name}_0.2.txt", top)
+        write_tank(tmp_path / f"tuning_{name}_1.6.txt", bottom)
+    post.tuning(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["best_code"] == "1"
+    assert float(printed["lock_low_ghz"]) == pytest.approx(2.42, abs=1e-4)
+    assert float(printed["lock_high_ghz"]) == pytest.approx(2.58, abs=1e-4)
+
+
+def test_pushing_of_known_shift(tmp_path, capsys):
+    write_tank(tmp_path / "pushing_-0.045.txt", 2.500e9)
+    write_tank(tmp_path / "pushing_0.045.txt", 2.4955e9)
+    post.pushing(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["mhz_per_v"]) == pytest.approx(50.0, rel=0.01)
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(waveform.MeasurementError):
+        post.tuning(tmp_path)
+
+
+def test_main_rejects_an_unknown_bench():
+    assert post.main(["nothing"]) == 2
