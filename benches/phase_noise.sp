@@ -22,15 +22,10 @@ foreach tune 0.2 0.9 1.6
   alterparam force_ohms=1e12
   reset
 
-  * Measure swing and frequency
-  tran 5p 40n 20n
-  let tank = v(xdut.outp) - v(xdut.outn)
-  wrdata pn_tran_{$tune}.txt tank
-
-  * Read the tank noise current at the operating point
-  noise v(xdut.outp, xdut.outn) Iprobe dec 20 10k 10g
+  * Read the tank noise current and each device's noise terms at the operating point
+  noise v(xdut.outp, xdut.outn) Iprobe dec 20 10k 10g 1
   setplot previous
-  wrdata pn_tank_{$tune}.txt inoise_spectrum
+  wrdata pn_tank_{$tune}.txt all
 
   * Read the noise on the varactor control nodes
   noise v(vtune) Iprobe dec 2 1meg 10meg
@@ -43,17 +38,24 @@ foreach tune 0.2 0.9 1.6
   setplot previous
   wrdata pn_varn_{$tune}.txt onoise_spectrum
 
-  * Sweep the passive tank at this point and 50 mV each side
-  alterparam force_ohms=1m
+  * Measure swing and frequency at this point and 50 mV each side
   foreach step -0.05 0 0.05
     alterparam vtune_step=$step
     reset
-    ac lin 2001 1.5g 4g
-    let impedance = v(xdut.outp) - v(xdut.outn)
-    let resistance = real(impedance)
-    let reactance = imag(impedance)
-    wrdata pn_ac_{$tune}_{$step}.txt resistance reactance
+    tran 5p 40n 20n
+    let tank = v(xdut.outp) - v(xdut.outn)
+    wrdata pn_tran_{$tune}_{$step}.txt tank
   end
+
+  * Sweep the passive tank
+  alterparam vtune_step=0
+  alterparam force_ohms=1m
+  reset
+  ac lin 2001 1.5g 4g
+  let impedance = v(xdut.outp) - v(xdut.outn)
+  let resistance = real(impedance)
+  let reactance = imag(impedance)
+  wrdata pn_ac_{$tune}.txt resistance reactance
   echo "phase_noise: Vtune $tune V done"
 end
 .endc

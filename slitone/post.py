@@ -19,7 +19,6 @@ OVERDRIVE_COUNT = 2.9e9 * WINDOW / RATIO
 OFFSET = 1e6
 TUNES = ("0.2", "0.9", "1.6")
 TUNE_STEP = 0.1
-WHITE_BAND = (50e6, 500e6)
 RESULT_PINS = [f"count{bit}" for bit in range(7, -1, -1)] + ["done", "pass", "fail"]
 
 
@@ -141,19 +140,19 @@ def spectrum_at(path, column, frequency):
 
 
 def flicker_corner(path):
-    """Return where the tank noise current power rises to twice its white level, in Hz."""
-    data = waveform.read_wrdata(path, ["inoise_spectrum"])
-    frequency, power = data["frequency"], data["inoise_spectrum"] ** 2
-    white = (frequency >= WHITE_BAND[0]) & (frequency <= WHITE_BAND[1])
-    if not numpy.any(white):
-        raise waveform.MeasurementError(f"{path} does not reach the white band")
-    level = 2 * float(numpy.median(power[white]))
-    above = numpy.nonzero(power[frequency < WHITE_BAND[0]] > level)[0]
-    if above.size == 0:
-        return 0.0
-    last = above[-1]
-    return float(numpy.exp(numpy.interp(numpy.log(level), numpy.log(power[[last + 1, last]]),
-                                        numpy.log(frequency[[last + 1, last]]))))
+    """Return where the devices' summed flicker noise equals their channel thermal noise, in Hz."""
+    data = waveform.read_wrdata(path)
+    flicker = sum(column ** 2 for name, column in data.items() if name.endswith(".1overf"))
+    thermal = sum(column ** 2 for name, column in data.items() if name.endswith(".id"))
+    if isinstance(flicker, int) or isinstance(thermal, int):
+        raise waveform.MeasurementError(f"{path} holds no device noise terms")
+    ratio = flicker / thermal
+    crossing = numpy.nonzero((ratio[:-1] >= 1) & (ratio[1:] < 1))[0]
+    if crossing.size != 1:
+        raise waveform.MeasurementError(f"{path} gives no single flicker corner")
+    k = crossing[0]
+    return float(numpy.exp(numpy.interp(0.0, numpy.log(ratio[[k + 1, k]]),
+                                        numpy.log(data["frequency"][[k + 1, k]]))))
 
 
 def passive_tank(path):
@@ -177,12 +176,12 @@ def phase_noise(folder):
     worst = None
     for tune in TUNES:
         label = tune.replace(".", "p")
-        time, value = tank(folder / f"pn_tran_{tune}.txt")
+        time, value = tank(folder / f"pn_tran_{tune}_0.txt")
         f0 = waveform.frequency(time, value, *MEASURE)
         swing = waveform.swing(time, value, *MEASURE)
-        _, resistance, quality = passive_tank(folder / f"pn_ac_{tune}_0.txt")
-        below = passive_tank(folder / f"pn_ac_{tune}_-0.05.txt")[0]
-        above = passive_tank(folder / f"pn_ac_{tune}_0.05.txt")[0]
+        _, resistance, quality = passive_tank(folder / f"pn_ac_{tune}.txt")
+        below = tank_frequency(folder / f"pn_tran_{tune}_-0.05.txt")
+        above = tank_frequency(folder / f"pn_tran_{tune}_0.05.txt")
         sensitivity = (above - below) / TUNE_STEP
         density = spectrum_at(folder / f"pn_tank_{tune}.txt", "inoise_spectrum", f0)
         factor = leeson.noise_factor(density, resistance, kelvin)

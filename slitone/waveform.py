@@ -8,8 +8,11 @@ class MeasurementError(ValueError):
     """A waveform that cannot give the asked figure."""
 
 
-def read_wrdata(path, names):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, names=None):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    With no names, every column is returned.
+    """
     path = pathlib.Path(path)
     if not path.exists():
         raise MeasurementError(f"{path} is missing")
@@ -17,6 +20,7 @@ def read_wrdata(path, names):
     if len(lines) < 3:
         raise MeasurementError(f"{path} holds no data")
     header = lines[0].split()
+    names = header[1:] if names is None else names
     missing = [name for name in names if name not in header]
     if missing:
         raise MeasurementError(f"{path} lacks {', '.join(missing)}")

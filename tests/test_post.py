@@ -21,18 +21,28 @@ def write_tank(path, frequency, amplitude=0.6):
     write_columns(path, {"time": time, "tank": amplitude * numpy.sin(2 * math.pi * frequency * time)})
 
 
-def test_flicker_corner_of_known_spectrum(tmp_path):
+def device_noise(path, corners):
     frequency = numpy.logspace(4, 10, 121)
-    white, corner = 1e-11, 2e6
-    write_columns(tmp_path / "noise.txt", {"frequency": frequency,
-                                           "inoise_spectrum": numpy.sqrt(white ** 2 * (1 + corner / frequency))})
-    assert post.flicker_corner(tmp_path / "noise.txt") == pytest.approx(corner, rel=0.05)
+    columns = {"frequency": frequency, "inoise_spectrum": 1e-11 + 0 * frequency}
+    for index, corner in enumerate(corners):
+        device = f"onoise.m.x{index}.msky130_fd_pr__pfet_01v8"
+        columns[f"{device}.id"] = 1e-9 + 0 * frequency
+        columns[f"{device}.1overf"] = 1e-9 * numpy.sqrt(corner / frequency)
+    write_columns(path, columns)
 
 
-def test_flicker_corner_of_white_spectrum_is_zero(tmp_path):
+def test_flicker_corner_of_known_devices(tmp_path):
+    device_noise(tmp_path / "noise.txt", [2e6])
+    assert post.flicker_corner(tmp_path / "noise.txt") == pytest.approx(2e6, rel=0.01)
+    device_noise(tmp_path / "noise.txt", [1e6, 3e6])
+    assert post.flicker_corner(tmp_path / "noise.txt") == pytest.approx(2e6, rel=0.01)
+
+
+def test_flicker_corner_needs_device_terms(tmp_path):
     frequency = numpy.logspace(4, 10, 121)
     write_columns(tmp_path / "noise.txt", {"frequency": frequency, "inoise_spectrum": 1e-11 + 0 * frequency})
-    assert post.flicker_corner(tmp_path / "noise.txt") == 0.0
+    with pytest.raises(waveform.MeasurementError):
+        post.flicker_corner(tmp_path / "noise.txt")
 
 
 def logic_data(count, done=True):

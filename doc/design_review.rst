@@ -1,0 +1,137 @@
+Slitone design review
+=====================
+
+Before any design work, the plan (the Slitone architecture) was reviewed against the
+Slitone specification. A second review of the plan followed. The table keeps every
+finding, how the design answers it, and the bench or test that covers it. Findings
+whose covering part is not built yet name that part, and the part stands in
+signoff/pending.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The tank budget held 0.53 pF a side of margin that no part provided, so code 1
+       ran near 2.9 GHz at tt.
+     - blocks
+     - The tank coil is 3.6 nH. A centring MIM pair in the bank sets code 1 to
+       2.50 GHz at tt. The margin for extracted wiring is 0.10 pF.
+     - main_tt, lock_low, lock_high. The core's sizing script prints the budget.
+   * - DR2
+     - Varactor source and drain at the tank's 0 V put the C-V step near Vtune 0.5 V,
+       so 0.9 to 1.6 V tuned about 1%.
+     - blocks
+     - The varactor source and drain are coupled through MIMs and biased at vvar,
+       which moves the step near 0.9 V.
+     - lock_low, lock_high (tuning bench). model_agreement is not built yet.
+   * - DR3
+     - A DC-coupled clock pair in the CML divide-by-2 sat in triode at slow.
+     - blocks
+     - The divider's clock pair is coupled through MIMs and biased near 1.1 V inside
+       the divider.
+     - overdrive and divide_mismatch at slow.
+   * - DR4
+     - The overdrive and divide benches had no bias block, so the buffer and divider
+       tails carried no current.
+     - blocks
+     - Every bench that holds the buffer or divider holds the bias block and the
+       environment's iref.
+     - overdrive, divide_mismatch (their decks hold the bias block).
+   * - DR5
+     - The phase-noise budget took a noise factor of 2, where the plan's own
+       definition gives about 5.
+     - margin
+     - The estimate takes the noise factor from .noise, and the tail runs at 3 mA.
+     - phase_noise, phase_noise_typical.
+   * - DR6
+     - The pair's drain and gate capacitance was under-counted by about 0.4 pF a side.
+     - blocks
+     - The core's sizing script prints the pair capacitance from the gm/ID tables,
+       and the budget carries it.
+     - lock_high at fast, tests/test_sizes.py.
+   * - DR7
+     - A long tail device put about 9 pF on vbp, which iref alone could not charge
+       within the start-up time.
+     - blocks
+     - The tail device is L 0.5 um, and the sizing script prints the vbp charging
+       time at slow. The start-up bench ramps iref with the supply.
+     - settle (startup bench, iref ramped with the supply).
+   * - DR8
+     - The swing had no upper bound, and varactor diffusions on the tank could conduct
+       to the substrate.
+     - margin
+     - The varactors and band switches are coupled through MIMs. The core's sizing
+       script prints the swing window and the pair's triode margin.
+     - swing (startup bench) at every corner.
+   * - DR9
+     - An off band switch saw 2.3 V across its gate oxide at fast.
+     - margin
+     - Off plates are held at vmid through res_high_po, so the oxide sees under 1.5 V.
+     - Not yet printed by a bench. It stands in signoff/pending.
+   * - DR10
+     - Only the start-up bench injected noise, so other oscillating benches could start
+       from roundoff or not at all.
+     - blocks
+     - Every oscillating bench injects the same seeded trrandom tank-noise current
+       from benches/macro.inc. No bench uses an initial condition.
+     - tuning, startup, pushing, selftest, phase_noise.
+   * - DR11
+     - With the tank dead, the CML divide-by-2 could run on its own and be counted
+       near 80.
+     - blocks
+     - A static offset at the divider's own clock-gate bias holds it still (see the
+       second review, case 1). The logic clears the count when test_en rises.
+     - late_edges row of the divide bench. tests/test_selftest_rtl.py (stopped div8).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A static buffer offset decays through the divider's coupling MIMs, so the clock
+       gates see no difference once the coupling has settled, and the dead-tank divider
+       runs on its own.
+     - blocks
+     - The holding offset is applied at the divider's own clock-gate bias, after the
+       MIMs. The buffer carries no offset, so the CDR clock keeps its duty cycle.
+     - late_edges row of the divide bench at every corner and over mismatch.
+   * - R2
+     - A counter clear sent through a div8-clocked synchroniser never arrives when div8
+       is stopped, so a stale 80 could pass.
+     - blocks
+     - The ref_clk domain clears the counter and window synchroniser asynchronously
+       and releases them before the window opens.
+     - tests/test_selftest_rtl.py, case of a pass followed by a stopped div8.
+   * - R3
+     - The still-input check ran on matched devices without noise and ended before the
+       coupling had settled, so a self-oscillating divider could look still.
+     - blocks
+     - The divide bench stops the sine, runs well past the coupling time constants
+       with seeded noise in the divider, and counts late div8 edges at every corner
+       and over mismatch.
+     - late_edges row of the divide bench.
+   * - R4
+     - Noise on vvar and the varactor bias resistors modulates the varactors, and the
+       planned estimate left it out.
+     - margin
+     - vvar has a large bypass MIM and the varactor bias resistors are large. The
+       estimate adds the 1 MHz noise on vtune and on both varactor nodes, from .noise,
+       times the simulated tuning sensitivity.
+     - phase_noise (bias_modulation figures).

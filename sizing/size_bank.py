@@ -1,0 +1,261 @@
+"""Varactor and band bank sizing."""
+import functools
+import math
+import sys
+
+import numpy
+
+import corners
+import size_bias
+from size_bias import corner_by_name, junctions, mim, mim_side, res_high_po, res_length
+
+BOLTZMANN = 1.380649e-23
+F0 = 2.5e9
+OMEGA = 2 * math.pi * F0
+HALF_COIL = 1.8e-9
+TANK = 1 / (OMEGA ** 2 * HALF_COIL)
+
+# Varactor, nfet_01v8 in inversion mode
+VARACTOR_LENGTH = 0.5
+VARACTOR_FINGER = 5.0
+VARACTOR_FINGERS = 35
+COUPLING = 4.8e-12
+COUPLING_RATIO = 4.0
+VARACTOR_BIAS = 1.0e6
+VARACTOR_BIAS_WIDTH = 0.35
+VARACTOR_WIRE = 10e-15
+
+# Design amplitude on each tank side (1.8 Vpp differential) and the window's top (2.2 Vpp)
+AMPLITUDE = 0.45
+AMPLITUDE_TOP = 0.55
+
+# Band switches
+STEP = 0.045
+SWITCH_LENGTH = 0.15
+SWITCH_FINGER = 5.0
+SWITCH_Q = 60.0
+PLATE_BIAS = 20e3
+PLATE_BIAS_WIDTH = 0.35
+OXIDE_LIMIT = 1.5
+
+# Selector inverters, supplied from vmid, drive resistors only
+SELECTOR_P = (1.0, 0.15)
+SELECTOR_N = (0.5, 0.15)
+
+# Centring pair, set so that code 1 runs at 2.50 GHz at tt and Vtune 0.9 V
+CENTRING = 0.364e-12
+
+# Buffer input estimate, coil end and bank wiring on each side
+FIXED_LOAD = {"buffer input": 40e-15, "tank coil end": 20e-15, "bank wiring": 20e-15}
+
+VGS_POINTS = numpy.round(numpy.arange(-1.0, 1.801, 0.05), 3)
+
+
+def varactor_width():
+    return VARACTOR_FINGER * VARACTOR_FINGERS
+
+
+@functools.lru_cache(maxsize=None)
+def cv_curve(name):
+    """Capacitance seen from the varactor's source and drain against Vgs, at 2.5 GHz."""
+    corner = corner_by_name(name)
+    vvar = size_bias.mirror(corner)[3]["XMA"]["voltage"]
+    width = varactor_width()
+    area, perimeter = junctions(width, VARACTOR_FINGERS)
+    body = "\n".join([
+        "Vg g 0 0",
+        f"Vs s 0 dc {vvar:.4f} ac 1",
+        f"XV s g s 0 sky130_fd_pr__nfet_01v8 w={width:g} l={VARACTOR_LENGTH:g} nf={VARACTOR_FINGERS} "
+        f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"])
+    commands = []
+    for index, vgs in enumerate(VGS_POINTS):
+        commands += [f"alter Vg dc = {vvar + vgs:.4f}", f"ac lin 1 {F0:g} {F0:g}",
+                     f"let c = imag(-i(Vs))/{OMEGA:.6e}", f"echo value cv{index} $&c"]
+    values = size_bias.simulate(corner, body, commands)
+    return vvar, numpy.array([values[f"cv{i}"] for i in range(len(VGS_POINTS))])
+
+
+def effective(name, vtune, amplitude):
+    """Fundamental capacitance of the varactor under a sine on its source and drain."""
+    vvar, curve = cv_curve(name)
+    theta = numpy.linspace(0, 2 * math.pi, 721)
+    vgs = vtune - vvar - amplitude * numpy.cos(theta)
+    cap = numpy.interp(vgs, VGS_POINTS, curve)
+    return float(numpy.trapezoid(cap * numpy.sin(theta) ** 2, theta) / math.pi)
+
+
+def varactor_side(name, vtune):
+    """Varactor in series with its coupling MIM, as seen from one tank side."""
+    corner = corner_by_name(name)
+    side = mim_side(COUPLING)
+    coupling = mim(side, side, corner)
+    cap = effective(name, vtune, AMPLITUDE)
+    for _ in range(3):
+        cap = effective(name, vtune, AMPLITUDE * coupling / (coupling + cap))
+    return coupling * cap / (coupling + cap), cap, coupling
+
+
+@functools.lru_cache(maxsize=None)
+def switch_unit(name):
+    """On resistance and off plate capacitance of a 100 um band switch."""
+    corner = corner_by_name(name)
+    vmid = size_bias.mirror(corner)[3]["XMM"]["voltage"]
+    area, perimeter = junctions(100, 20)
+    device = (f"sky130_fd_pr__nfet_01v8 w=100 l={SWITCH_LENGTH:g} nf=20 ad={area:g} as={area:g} "
+              f"pd={perimeter:g} ps={perimeter:g}")
+    body = "\n".join([
+        f"Von gon 0 {corner['vdd']}", "Vdon don 0 0.01", f"XON don gon 0 0 {device}",
+        "Voff goff 0 0", f"Vdoff doff 0 dc {vmid:.4f} ac 1", f"Vsoff soff 0 {vmid:.4f}",
+        f"XOFF doff goff soff 0 {device}"])
+    commands = ["op", "let r = 0.01/(-i(Vdon))", "echo value ron $&r",
+                f"ac lin 1 {F0:g} {F0:g}", f"let c = imag(-i(Vdoff))/{OMEGA:.6e}",
+                "echo value coff $&c"]
+    values = size_bias.simulate(corner, body, commands)
+    return values["ron"] * 100, values["coff"] / 100, vmid
+
+
+def band(bit):
+    """MIM and switch of one band bit, from its step and the switch Q target."""
+    step = 2 * STEP * TANK * (1 << bit)
+    resistivity = max(switch_unit(c["name"])[0] for c in corners.corners())
+    per_um = switch_unit("tt")[1]
+    cap = step
+    for _ in range(8):
+        width = resistivity * OMEGA * SWITCH_Q * cap / 2
+        fingers = math.ceil(width / SWITCH_FINGER)
+        off = per_um * fingers * SWITCH_FINGER
+        cap = (step + math.sqrt(step * step + 4 * step * off)) / 2
+    return mim_side(cap), fingers
+
+
+def band_figures(bit, corner):
+    """Step, residual, Q and off oxide voltage of one band bit at one corner."""
+    side, fingers = band(bit)
+    width = fingers * SWITCH_FINGER
+    ron_um, coff_um, vmid = switch_unit(corner["name"])
+    cap = mim(side, side, corner)
+    ron = ron_um / width
+    off = coff_um * width
+    residual = cap * off / (cap + off)
+    quality = 2 / (OMEGA * ron * cap)
+    oxide = vmid + AMPLITUDE_TOP * cap / (cap + off)
+    return dict(cap=cap, residual=residual, step=cap - residual, quality=quality, ron=ron,
+                off=off, oxide=oxide, vmid=vmid)
+
+
+def tank_parts():
+    """Capacitance the bank puts on each tank side at tt, code 1, Vtune 0.9 V."""
+    tt = corner_by_name("tt")
+    varactor = varactor_side("tt", 0.9)[0]
+    lsb = band_figures(0, tt)
+    msb = band_figures(1, tt)
+    side = mim_side(CENTRING)
+    return {"varactor through its coupling MIM": varactor,
+            "band 0 on, band 1 off": lsb["cap"] + msb["residual"],
+            "centring MIM": mim(side, side, tt),
+            **FIXED_LOAD}
+
+
+def tuning(name, offset=0.0, points=(0.2, 0.9, 1.6)):
+    """Frequency against Vtune, with code 1 at Vtune 0.9 V placed at 2.5 GHz."""
+    middle = varactor_side(name, 0.9)[0]
+    result = []
+    for vtune in points:
+        cap = TANK + offset + varactor_side(name, vtune)[0] - middle
+        result.append(F0 * math.sqrt(TANK / cap))
+    return result
+
+
+def main():
+    width = varactor_width()
+    print(f"size_bank: varactor nfet_01v8 w {width:g} um, l {VARACTOR_LENGTH:g} um, "
+          f"tank needs {TANK * 1e12:.3f} pF a side at 2.5 GHz")
+    side = mim_side(COUPLING)
+    for corner in corners.corners():
+        vvar, curve = cv_curve(corner["name"])
+        coupling = mim(side, side, corner)
+        print(f"  {corner['name']:>4}: vvar {vvar:.3f} V, Cvar {curve.min() * 1e12:.3f} to "
+              f"{curve.max() * 1e12:.3f} pF, coupling {coupling * 1e12:.2f} pF = "
+              f"{coupling / curve.max():.1f} x largest (needs {COUPLING_RATIO:g})")
+
+    print(f"size_bank: tuning at tt with {AMPLITUDE:g} V a side (large-signal varactor)")
+    for vtune in (0.2, 0.5, 0.9, 1.3, 1.6):
+        series, cap, coupling = varactor_side("tt", vtune)
+        print(f"  Vtune {vtune:.1f} V: varactor {cap * 1e12:.3f} pF, through coupling {series * 1e12:.3f} pF")
+    grid = numpy.round(numpy.arange(0.2, 1.601, 0.05), 3)
+    lsb_step = band_figures(0, corner_by_name("tt"))["step"]
+    for code in range(4):
+        curve = tuning("tt", (code - 1) * lsb_step, grid)
+        span = (curve[0] - curve[-1]) / curve[len(grid) // 2]
+        print(f"  code {code}: {curve[0] / 1e9:.3f} GHz at 0.2 V, {curve[-1] / 1e9:.3f} GHz at 1.6 V, "
+              f"span {span * 100:.1f}% (needs 9%)")
+    curve = numpy.array(tuning("tt", 0.0, grid))
+    slope = numpy.abs(numpy.gradient(curve, grid))
+    peak = slope.max()
+    middle = float(numpy.interp(0.9, grid, slope))
+    print(f"  tuning sensitivity {middle / 1e6:.0f} MHz/V at 0.9 V, {peak / 1e6:.0f} MHz/V at most")
+
+    print("size_bank: varactor bias noise at 1 MHz, tt")
+    tt = corner_by_name("tt")
+    length = res_length(VARACTOR_BIAS, VARACTOR_BIAS_WIDTH)
+    resistance = res_high_po(VARACTOR_BIAS_WIDTH, length, tt)
+    series, cap, coupling = varactor_side("tt", 0.9)
+    node = coupling + cap + VARACTOR_WIRE
+    kt4 = 4 * BOLTZMANN * (tt["temp"] + 273.15)
+    filter_gain = 1 / abs(1 + 2j * math.pi * 1e6 * resistance * node)
+    own = math.sqrt(kt4 * resistance) * filter_gain
+    own_pn = 10 * math.log10(2 * (peak / 2 * own) ** 2 / (2 * 1e6 ** 2))
+    vvar_density = size_bias.vvar_noise()[0] * filter_gain
+    vvar_pn = 10 * math.log10((peak * vvar_density) ** 2 / (2 * 1e6 ** 2))
+    print(f"  bias resistors {resistance / 1e3:.0f} kohm into {node * 1e12:.2f} pF, pole "
+          f"{1 / (2 * math.pi * resistance * node) / 1e3:.0f} kHz, settles in "
+          f"{resistance * node * 1e6:.1f} us")
+    print(f"  resistor noise {own * 1e9:.2f} nV/rtHz a side gives {own_pn:.1f} dBc/Hz for both sides")
+    print(f"  vvar noise {vvar_density * 1e9:.2f} nV/rtHz on both sides gives {vvar_pn:.1f} dBc/Hz")
+
+    print(f"size_bank: band switches (nfet_01v8 l {SWITCH_LENGTH:g} um, Q target {SWITCH_Q:g})")
+    for bit in (0, 1):
+        side_cap, fingers = band(bit)
+        print(f"  band {bit}: MIM {side_cap:g} um square, switch w {fingers * SWITCH_FINGER:g} um")
+        for corner in corners.corners():
+            fig = band_figures(bit, corner)
+            print(f"    {corner['name']:>4}: MIM {fig['cap'] * 1e12:.3f} pF, off residual "
+                  f"{fig['residual'] * 1e12:.3f} pF, step {fig['step'] * 1e12:.3f} pF "
+                  f"({fig['step'] / (2 * TANK) * 100:.1f}%), Ron {fig['ron']:.2f} ohm, Q {fig['quality']:.0f}, "
+                  f"off gate oxide {fig['oxide']:.2f} V at 2.2 Vpp (limit {OXIDE_LIMIT:g})")
+    plate = res_high_po(PLATE_BIAS_WIDTH, res_length(PLATE_BIAS, PLATE_BIAS_WIDTH), tt)
+    msb = band_figures(1, tt)
+    print(f"  plate resistors {plate / 1e3:.1f} kohm, band 1 plates settle in "
+          f"{plate * (msb['cap'] + msb['off']) * 1e9:.0f} ns")
+
+    print("size_bank: instance values")
+    area, perimeter = junctions(width, VARACTOR_FINGERS)
+    for name in ("XVP", "XVN"):
+        print(f"size {name} w={width:g} l={VARACTOR_LENGTH:g} nf={VARACTOR_FINGERS} ad={area:g} "
+              f"as={area:g} pd={perimeter:g} ps={perimeter:g}")
+    for name in ("XCVP", "XCVN"):
+        print(f"size {name} w={side:g} l={side:g}")
+    for name in ("XRVP", "XRVN"):
+        print(f"size {name} w={VARACTOR_BIAS_WIDTH:g} l={length:g}")
+    plate_length = res_length(PLATE_BIAS, PLATE_BIAS_WIDTH)
+    for bit in (0, 1):
+        side_cap, fingers = band(bit)
+        switch_w = fingers * SWITCH_FINGER
+        area, perimeter = junctions(switch_w, fingers)
+        for name in (f"XCB{bit}P", f"XCB{bit}N"):
+            print(f"size {name} w={side_cap:g} l={side_cap:g}")
+        print(f"size XSW{bit} w={switch_w:g} l={SWITCH_LENGTH:g} nf={fingers} ad={area:g} as={area:g} "
+              f"pd={perimeter:g} ps={perimeter:g}")
+        for name in (f"XRB{bit}P", f"XRB{bit}N"):
+            print(f"size {name} w={PLATE_BIAS_WIDTH:g} l={plate_length:g}")
+        for name, (w, l) in ((f"XSP{bit}", SELECTOR_P), (f"XSN{bit}", SELECTOR_N)):
+            area, perimeter = junctions(w, 1)
+            print(f"size {name} w={w:g} l={l:g} nf=1 ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
+    centring = mim_side(CENTRING)
+    for name in ("XCCP", "XCCN"):
+        print(f"size {name} w={centring:g} l={centring:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,219 @@
+"""Bias block sizing."""
+import math
+import pathlib
+import subprocess
+import sys
+import tempfile
+
+import numpy
+
+import corners
+import gmid
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+HEADERS = ROOT / "build" / "header"
+BOLTZMANN = 1.380649e-23
+
+IREF = 100e-6
+LENGTH = 0.5
+FINGER = 5.0
+DIODE_FINGERS = 2
+TAIL_RATIO = 30
+
+# Mirror legs as fingers of the diode's own 5 um finger
+LEGS = {"XMB": ("ibuf", 1), "XMV": ("idiv", 2), "XMG": ("vgate", 1),
+        "XMA": ("vvar", 1), "XMM": ("vmid", 2)}
+
+# Bias voltages at tt, their resistors and bypass capacitors
+TARGETS = {"vgate": 0.30, "vvar": 0.40, "vmid": 0.95}
+RESISTORS = {"vgate": "XRG", "vvar": "XRA", "vmid": "XRM"}
+BYPASS = {"vgate": ("XCG", 1.8e-12), "vvar": ("XCA", 5.0e-12), "vmid": ("XCM", 3.0e-12)}
+RESISTOR_WIDTH = 1.0
+
+# Join from iref to vbp, small against the diode's 1/gm so that vbp follows iref quickly
+JOIN = ("XRBP", 2.0, 1.0)
+
+# Kit corner values of res_high_po and cap_mim_m3_1 (continuous models)
+SHEET = {None: 325.0, "high": 370.0, "low": 277.0}
+HEAD = {None: 1.0, "high": 1.125, "low": 0.875}
+POLY_CD = {"tt": 0.0, "ss": 0.0055, "ff": -0.0055}
+MIM_AREA = {None: 2.0e-15, "high": 2.23e-15, "low": 1.78e-15}
+MIM_GROW = {None: 0.15, "high": 0.245, "low": 0.055}
+
+
+def corner_by_name(name):
+    """Return one locked corner."""
+    return next(c for c in corners.corners() if c["name"] == name)
+
+
+def res_high_po(w, l, corner):
+    """Resistance of res_high_po from the kit's model equations."""
+    weff = w - 0.001 + 2 * POLY_CD[corner["process"]] - 0.0672 * max(0.69 - w, 0.0)
+    leff = l + 0.247
+    dt = corner["temp"] - 30.0
+    body = SHEET[corner.get("res")] * leff / weff * (1 + 0.514e-3 * dt + 0.122e-5 * dt * dt)
+    head = 345.8312 * HEAD[corner.get("res")] / (weff + 0.1558)
+    return body + head
+
+
+def res_length(resistance, w):
+    """Length of res_high_po for a resistance at tt, to 0.1 um."""
+    tt = corner_by_name("tt")
+    start = res_high_po(w, 0.0, tt)
+    per_um = res_high_po(w, 1.0, tt) - start
+    return round((resistance - start) / per_um, 1)
+
+
+def mim(w, l, corner):
+    """Capacitance of cap_mim_m3_1."""
+    grow = MIM_GROW[corner.get("cap")]
+    return MIM_AREA[corner.get("cap")] * (w + grow) * (l + grow)
+
+
+def mim_side(capacitance):
+    """Side of a square cap_mim_m3_1 for a capacitance at tt, to 0.05 um."""
+    side = math.sqrt(capacitance / MIM_AREA[None]) - MIM_GROW[None]
+    return round(side * 20) / 20
+
+
+def junctions(w, nf):
+    """Drain and source junction estimate for nf fingers of total width w."""
+    area = round(w * 0.29, 4)
+    perimeter = round(2 * (w + 0.29 * nf), 4)
+    return area, perimeter
+
+
+def vgs_at_current(table, id_per_um):
+    """Gate-source voltage that carries a current per um."""
+    return float(numpy.interp(id_per_um, table["id_per_um"], table["vgs"]))
+
+
+def simulate(corner, body, commands):
+    """Run one ngspice deck and return the values that its commands echo."""
+    header = HEADERS / f"{corner['name']}.spice"
+    if not header.exists():
+        raise FileNotFoundError(f"{header} is missing, run 'python3 sizing/corners.py' first")
+    deck = [f"sizing probe at {corner['name']}", header.read_text(),
+            body, ".options num_threads=1", ".control", *commands, ".endc", ".end"]
+    with tempfile.TemporaryDirectory() as folder:
+        path = pathlib.Path(folder) / "probe.sp"
+        path.write_text("\n".join(deck) + "\n")
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                                capture_output=True, text=True, timeout=300)
+    values = {}
+    for line in result.stdout.splitlines():
+        parts = line.split()
+        if len(parts) == 3 and parts[0] == "value":
+            values[parts[1]] = float(parts[2])
+    if not values or result.returncode != 0:
+        raise RuntimeError(f"sizing: ngspice probe failed at {corner['name']}:\n{result.stdout[-2000:]}")
+    return values
+
+
+def mirror(corner):
+    """Diode voltage and each leg's current and saturation margin at one corner."""
+    table = gmid.load_table(corner["name"], "pfet", LENGTH)
+    unit = IREF / DIODE_FINGERS
+    density = unit / FINGER
+    vsg = vgs_at_current(table, density)
+    slope = gmid.at_vgs(table, vsg, "gds_per_um") / gmid.at_vgs(table, vsg, "id_per_um")
+    vdsat = gmid.at_vgs(table, vsg, "vdsat")
+    lengths = resistors()
+    legs = {}
+    for name, (net, fingers) in LEGS.items():
+        current = unit * fingers
+        if net in TARGETS:
+            # Iterate once, since the leg's drain voltage depends on its own current
+            resistance = res_high_po(RESISTOR_WIDTH, lengths[net][1], corner)
+            current *= 1 + slope * (corner["vdd"] - current * resistance - vsg)
+            drop = current * resistance
+        else:
+            # Buffer and divider diodes sit near 0.7 V
+            drop = 0.7
+            current *= 1 + slope * (corner["vdd"] - drop - vsg)
+        legs[name] = dict(net=net, current=current, voltage=drop,
+                          margin=corner["vdd"] - drop - vdsat)
+    return vsg, vdsat, slope, legs
+
+
+def resistors():
+    """Length and tt value of each bias resistor from its target voltage."""
+    tt = corner_by_name("tt")
+    table = gmid.load_table("tt", "pfet", LENGTH)
+    unit = IREF / DIODE_FINGERS
+    vsg = vgs_at_current(table, unit / FINGER)
+    slope = gmid.at_vgs(table, vsg, "gds_per_um") / gmid.at_vgs(table, vsg, "id_per_um")
+    result = {}
+    for name, (net, fingers) in LEGS.items():
+        if net not in TARGETS:
+            continue
+        current = unit * fingers * (1 + slope * (tt["vdd"] - TARGETS[net] - vsg))
+        length = res_length(TARGETS[net] / current, RESISTOR_WIDTH)
+        result[net] = (RESISTORS[net], length, res_high_po(RESISTOR_WIDTH, length, tt), current)
+    return result
+
+
+def vvar_noise(frequency=1e6):
+    """Noise density on vvar at an offset, from its resistor and mirror leg, at tt."""
+    tt = corner_by_name("tt")
+    table = gmid.load_table("tt", "pfet", LENGTH)
+    _, length, resistance, current = resistors()["vvar"]
+    vsg = vgs_at_current(table, IREF / DIODE_FINGERS / FINGER)
+    gm = gmid.at_vgs(table, vsg, "gm_id") * current
+    kt4 = 4 * BOLTZMANN * (tt["temp"] + 273.15)
+    white = math.sqrt(kt4 * resistance + kt4 * gm * resistance ** 2)
+    side = mim_side(BYPASS["vvar"][1])
+    bypass = mim(side, side, tt)
+    return white / abs(1 + 2j * math.pi * frequency * resistance * bypass), resistance * bypass
+
+
+def main():
+    print("size_bias: reference diode and mirror legs (pfet_01v8, L 0.5 um, 5 um fingers)")
+    diode_w = FINGER * DIODE_FINGERS
+    for corner in corners.corners():
+        vsg, vdsat, slope, legs = mirror(corner)
+        total = IREF + sum(leg["current"] for leg in legs.values())
+        print(f"  {corner['name']:>4}: diode Vsg {vsg:.3f} V, Vdsat {vdsat:.3f} V, "
+              f"gds/ID {slope:.3f} /V, bias supply current {total * 1e6:.0f} uA")
+        for name, leg in legs.items():
+            print(f"        {name} {leg['net']:>5}: {leg['current'] * 1e6:6.1f} uA at "
+                  f"{leg['voltage']:.3f} V, saturation margin {leg['margin']:.2f} V")
+
+    print("size_bias: bias resistors (res_high_po, w 1 um) and bypass MIMs")
+    for net, (name, length, resistance, current) in resistors().items():
+        cap_name, capacitance = BYPASS[net]
+        side = mim_side(capacitance)
+        values = "  ".join(f"{c['name']} {current * res_high_po(RESISTOR_WIDTH, length, c):.3f} V"
+                           for c in corners.corners())
+        tau = resistance * mim(side, side, corner_by_name("tt"))
+        print(f"  {net}: {resistance / 1e3:.2f} kohm for {current * 1e6:.1f} uA, "
+              f"bypass {mim(side, side, corner_by_name('tt')) * 1e12:.2f} pF, "
+              f"settles in {tau * 1e9:.0f} ns; {values}")
+
+    noise, tau = vvar_noise()
+    print(f"  vvar noise at 1 MHz {noise * 1e9:.1f} nV/rtHz (resistor and leg, pole at "
+          f"{1 / (2 * math.pi * tau) / 1e3:.0f} kHz), filtered again by the varactor bias resistors")
+
+    name, width, length = JOIN
+    join = res_high_po(width, length, corner_by_name("tt"))
+    print(f"  iref to vbp join {join:.0f} ohm")
+
+    print("size_bias: instance values")
+    area, perimeter = junctions(diode_w, DIODE_FINGERS)
+    print(f"size XMD w={diode_w:g} l={LENGTH:g} nf={DIODE_FINGERS} ad={area:g} as={area:g} "
+          f"pd={perimeter:g} ps={perimeter:g}")
+    print(f"size {name} w={width:g} l={length:g}")
+    for leg, (net, fingers) in LEGS.items():
+        area, perimeter = junctions(FINGER * fingers, fingers)
+        print(f"size {leg} w={FINGER * fingers:g} l={LENGTH:g} nf={fingers} ad={area:g} as={area:g} "
+              f"pd={perimeter:g} ps={perimeter:g}")
+    for net, (name, length, _, _) in resistors().items():
+        print(f"size {name} w={RESISTOR_WIDTH:g} l={length:g}")
+        cap_name, capacitance = BYPASS[net]
+        side = mim_side(capacitance)
+        print(f"size {cap_name} w={side:g} l={side:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

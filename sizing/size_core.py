@@ -1,0 +1,264 @@
+"""VCO core sizing."""
+import functools
+import math
+import sys
+
+import numpy
+
+import corners
+import gmid
+import size_bank
+import size_bias
+from size_bias import corner_by_name, junctions, mim, mim_side, res_high_po, res_length
+
+F0 = size_bank.F0
+OMEGA = size_bank.OMEGA
+HALF_COIL = size_bank.HALF_COIL
+HALF_LOSS = 2.83
+TANK = size_bank.TANK
+
+# Loaded Q of 7 sets the low end, the coil alone the high end
+RP_WINDOW = (400.0, 2 * (OMEGA * HALF_COIL) ** 2 / HALF_LOSS)
+
+TAIL_CURRENT = size_bias.IREF * size_bias.TAIL_RATIO
+SIDE_CURRENT = TAIL_CURRENT / 2
+
+# Cross-coupled pair, body on cs
+PAIR_LENGTH = 0.15
+PAIR_FINGER = 5.0
+PAIR_FINGERS = 112
+
+# Gate divider
+DIVIDER = 0.85
+C2 = 0.15e-12
+GATE_BIAS = 12e3
+GATE_BIAS_WIDTH = 0.35
+
+# Tank loading, sets the swing inside its window with a 3 mA tail
+LOADING = 2.2e3
+LOADING_WIDTH = 2.0
+
+# Tail source, the bias diode's own finger repeated
+TAIL_LENGTH = size_bias.LENGTH
+TAIL_FINGERS = size_bias.DIODE_FINGERS * size_bias.TAIL_RATIO
+TAIL_SHUNT = 6.0e-12
+TAIL_SHUNT_MIN = 5.0e-12
+
+# Tail filter at cs
+CS_MIM = 2.0e-12
+TAIL_Q = 8.0
+COIL_END = 20e-15
+WIRE = {"outp": 15e-15, "gate": 5e-15, "cs": 10e-15, "tail": 10e-15, "vbp": 10e-15}
+
+
+def pair_width():
+    return PAIR_FINGER * PAIR_FINGERS
+
+
+def tail_width():
+    return size_bias.FINGER * TAIL_FINGERS
+
+
+def vgate(corner):
+    return size_bias.mirror(corner)[3]["XMG"]["voltage"]
+
+
+def operating(corner, kind, length, width, current):
+    """Table point of a device carrying a current."""
+    table = gmid.load_table(corner["name"], kind, length)
+    vgs = size_bias.vgs_at_current(table, current / width)
+    point = {name: gmid.at_vgs(table, vgs, name) for name in table if name != "vgs"}
+    point["vgs"] = vgs
+    point["gm"] = point["gm_per_um"] * width
+    point["gds"] = point["gds_per_um"] * width
+    point["cgg"] = point["cgg_per_um"] * width * 1e-15
+    return point
+
+
+@functools.lru_cache(maxsize=None)
+def pair_caps(name):
+    """Junction, overlap and intrinsic capacitances of one pair device at its operating point."""
+    corner = corner_by_name(name)
+    width = pair_width()
+    point = operating(corner, "pfet", PAIR_LENGTH, width, SIDE_CURRENT)
+    source = vgate(corner) + point["vgs"]
+    area, perimeter = junctions(width, PAIR_FINGERS)
+    body = "\n".join([
+        f"Vs s 0 {source:.4f}", f"Vg g 0 {vgate(corner):.4f}", "Vd d 0 0",
+        f"XM d g s s sky130_fd_pr__pfet_01v8 w={width:g} l={PAIR_LENGTH:g} nf={PAIR_FINGERS} "
+        f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"])
+    device = "@m.xm.msky130_fd_pr__pfet_01v8"
+    names = ("id", "capbd", "cgdo", "cgso", "cdd", "cdg", "cgs", "cgg")
+    commands = ["op"] + [f"echo value {n} $&{device}[{n}]" for n in names]
+    return size_bias.simulate(corner, body, commands)
+
+
+def divider(corner):
+    """Gate divider ratio n at one corner."""
+    side = mim_side(c1_value())
+    c1 = mim(side, side, corner)
+    c2_side = mim_side(C2)
+    c2 = mim(c2_side, c2_side, corner)
+    cgg = operating(corner, "pfet", PAIR_LENGTH, pair_width(), SIDE_CURRENT)["cgg"]
+    return c1 / (c1 + c2 + cgg), c1, c2, cgg
+
+
+def c1_value():
+    """C1 for the target divider ratio with the pair's Cgg at tt."""
+    cgg = operating(corner_by_name("tt"), "pfet", PAIR_LENGTH, pair_width(), SIDE_CURRENT)["cgg"]
+    side = mim_side(C2)
+    return DIVIDER / (1 - DIVIDER) * (mim(side, side, corner_by_name("tt")) + cgg)
+
+
+def pair_side(corner):
+    """Capacitance the core puts on each tank side."""
+    n, c1, _, _ = divider(corner)
+    caps = pair_caps(corner["name"])
+    junction = caps["capbd"]
+    overlap = caps["cgdo"] * (1 + n)
+    intrinsic = -caps["cdd"] + n * -caps["cdg"]
+    return {"pair drain junction": junction, "pair Cgd overlap with the gate swing": overlap,
+            "pair intrinsic drain charge": intrinsic, "C1 path": c1 * (1 - n),
+            "core wiring": WIRE["outp"]}
+
+
+def tail_resonance(corner, inductance):
+    """Resonance of the tail coil with cs in series with C_T."""
+    caps = pair_caps(corner["name"])
+    side = mim_side(CS_MIM)
+    common = mim(side, side, corner) + 2 * (-caps["cgs"]) + COIL_END + WIRE["cs"]
+    shunt_side = mim_side(TAIL_SHUNT)
+    shunt = mim(shunt_side, shunt_side, corner) + COIL_END + WIRE["tail"]
+    series = common * shunt / (common + shunt)
+    return 1 / (2 * math.pi * math.sqrt(inductance * series)), common, shunt
+
+
+def tail_coil():
+    """Tail coil that resonates at 2 f0 at tt, and its loss for Q 8."""
+    _, common, shunt = tail_resonance(corner_by_name("tt"), 1e-9)
+    series = common * shunt / (common + shunt)
+    inductance = round(1 / ((2 * OMEGA) ** 2 * series) * 1e12) / 1e12
+    return inductance, 2 * OMEGA * inductance / TAIL_Q
+
+
+def vbp_charge(corner):
+    """Gate charge on vbp and iref over the reference current."""
+    table = gmid.load_table(corner["name"], "pfet", TAIL_LENGTH)
+    point = operating(corner, "pfet", TAIL_LENGTH, tail_width(), TAIL_CURRENT)
+    mask = table["vgs"] <= point["vgs"]
+    per_um = numpy.trapezoid(table["cgg_per_um"][mask], table["vgs"][mask]) * 1e-15
+    fingers = TAIL_FINGERS + size_bias.DIODE_FINGERS + sum(f for _, f in size_bias.LEGS.values())
+    wires = WIRE["vbp"] + 20e-15
+    charge = per_um * fingers * size_bias.FINGER + wires * point["vgs"]
+    return charge, charge / size_bias.IREF, point["vgs"]
+
+
+def main():
+    width = pair_width()
+    print(f"size_core: pair pfet_01v8 w {width:g} um, l {PAIR_LENGTH:g} um at {SIDE_CURRENT * 1e3:.1f} mA a side")
+    rows = {}
+    for corner in corners.corners():
+        point = operating(corner, "pfet", PAIR_LENGTH, width, SIDE_CURRENT)
+        n, c1, c2, cgg = divider(corner)
+        rows[corner["name"]] = (point, n)
+        print(f"  {corner['name']:>4}: Vsg {point['vgs']:.3f} V, gm {point['gm'] * 1e3:.1f} mS, "
+              f"gm/ID {point['gm_id']:.1f}, gds {point['gds'] * 1e3:.2f} mS, Cgg {cgg * 1e12:.3f} pF, "
+              f"|Vt| {point['vth']:.3f} V, n = C1/(C1+C2+Cgg) {n:.3f}")
+
+    print(f"size_core: gate divider C1 {c1_value() * 1e12:.2f} pF, C2 {C2 * 1e12:.2f} pF, target n {DIVIDER:g}, "
+          f"so start-up gm rises by 1 + (C2+Cgg)/C1 = {1 / DIVIDER:.2f}")
+    loading = res_high_po(LOADING_WIDTH, res_length(LOADING, LOADING_WIDTH), corner_by_name("tt"))
+    print("size_core: start-up loop gain G = n gm Rp/2")
+    for corner in corners.corners():
+        point, n = rows[corner["name"]]
+        plain = [n * point["gm"] * rp / 2 for rp in RP_WINDOW]
+        load = res_high_po(LOADING_WIDTH, res_length(LOADING, LOADING_WIDTH), corner)
+        lossy = [(n * point["gm"] / 2) / (1 / rp + 1 / load + point["gds"] / 2) for rp in RP_WINDOW]
+        print(f"  {corner['name']:>4}: G {plain[0]:.2f} at {RP_WINDOW[0]:.0f} ohm, {plain[1]:.2f} at "
+              f"{RP_WINDOW[1]:.0f} ohm; with pair gds and the {load / 1e3:.2f} kohm loading, "
+              f"{lossy[0]:.2f} and {lossy[1]:.2f}")
+
+    print("size_core: swing window (4/pi) I Rp and pair triode margin at its top")
+    loaded = [rp * loading / (rp + loading) for rp in RP_WINDOW]
+    window = [4 / math.pi * TAIL_CURRENT * rp for rp in RP_WINDOW]
+    loaded_window = [4 / math.pi * TAIL_CURRENT * rp for rp in loaded]
+    print(f"  Rp {RP_WINDOW[0]:.0f} to {RP_WINDOW[1]:.0f} ohm: {window[0]:.2f} to {window[1]:.2f} Vpp; "
+          f"with the loading resistor Rp {loaded[0]:.0f} to {loaded[1]:.0f} ohm: "
+          f"{loaded_window[0]:.2f} to {loaded_window[1]:.2f} Vpp")
+    print(f"  The divider narrows the pair's current pulses, so the transient swing sits above "
+          f"(4/pi) I Rp by up to pi/2.")
+    for corner in corners.corners():
+        point, n = rows[corner["name"]]
+        limit = vgate(corner) + point["vth"]
+        margins = [limit - (1 + n) * swing / 4 for swing in (window[1], loaded_window[1])]
+        print(f"  {corner['name']:>4}: vgate {vgate(corner):.3f} V, drain peak limit vgate + |Vt| "
+              f"{limit:.3f} V, margin {margins[0]:+.3f} V at {window[1]:.2f} Vpp, "
+              f"{margins[1]:+.3f} V at {loaded_window[1]:.2f} Vpp")
+
+    print(f"size_core: headroom with the pair at rest (tail pfet w {tail_width():g} um, l {TAIL_LENGTH:g} um)")
+    coil, loss = tail_coil()
+    for corner in corners.corners():
+        point, _ = rows[corner["name"]]
+        tail = operating(corner, "pfet", TAIL_LENGTH, tail_width(), TAIL_CURRENT)
+        common = vgate(corner) + point["vgs"]
+        available = corner["vdd"] - common - TAIL_CURRENT * loss
+        print(f"  {corner['name']:>4}: vgate {vgate(corner):.3f} + pair Vsg {point['vgs']:.3f} = cs "
+              f"{common:.3f} V, coil drop {TAIL_CURRENT * loss * 1e3:.0f} mV, tail Vsd "
+              f"{available:.3f} V against Vdsat {tail['vdsat']:.3f} V (margin {available - tail['vdsat']:+.3f} V), "
+              f"tail Vsg {tail['vgs']:.3f} V")
+
+    print("size_core: tank capacitance on each side at tt, code 1, Vtune 0.9 V")
+    parts = {**pair_side(corner_by_name("tt")), **size_bank.tank_parts()}
+    centring = parts.pop("centring MIM")
+    for label, value in parts.items():
+        print(f"  {label:<44} {value * 1e12:6.3f} pF")
+    total = sum(parts.values())
+    print(f"  {'sum':<44} {total * 1e12:6.3f} pF")
+    print(f"  {'room for centring and extracted wiring':<44} {(TANK - total) * 1e12:6.3f} pF")
+    print(f"  {'centring MIM, set from the tt transient':<44} {centring * 1e12:6.3f} pF")
+    print(f"  {'estimate error (small-signal pair charge)':<44} {(TANK - total - centring) * 1e12:6.3f} pF")
+    print("  The centring MIM is the margin for the extracted core and is set again after extraction.")
+
+    print(f"size_core: tail filter, coil {coil * 1e9:.2f} nH with {loss:.2f} ohm for Q {TAIL_Q:g}")
+    for corner in corners.corners():
+        frequency, common, shunt = tail_resonance(corner, coil)
+        shunt_side = mim_side(TAIL_SHUNT)
+        c_t = mim(shunt_side, shunt_side, corner)
+        print(f"  {corner['name']:>4}: cs {common * 1e12:.2f} pF, C_T {c_t * 1e12:.2f} pF "
+              f"(at least {TAIL_SHUNT_MIN * 1e12:g}), resonance {frequency / 1e9:.2f} GHz, "
+              f"{(frequency / (2 * F0) - 1) * 100:+.1f}% from 5 GHz")
+
+    charge, time, vsg = vbp_charge(corner_by_name("slow"))
+    print(f"size_core: vbp gate charge at slow {charge * 1e12:.2f} pC to Vsg {vsg:.3f} V, "
+          f"{time * 1e9:.1f} ns at {size_bias.IREF * 1e6:.0f} uA (limit 10 ns)")
+
+    print("size_core: instance values")
+    tail_w = tail_width()
+    area, perimeter = junctions(tail_w, TAIL_FINGERS)
+    print(f"size XMT w={tail_w:g} l={TAIL_LENGTH:g} nf={TAIL_FINGERS} ad={area:g} as={area:g} "
+          f"pd={perimeter:g} ps={perimeter:g}")
+    shunt_side = mim_side(TAIL_SHUNT)
+    print(f"size XCT w={shunt_side:g} l={shunt_side:g}")
+    cs_side = mim_side(CS_MIM)
+    print(f"size XCS w={cs_side:g} l={cs_side:g}")
+    area, perimeter = junctions(width, PAIR_FINGERS)
+    for name in ("XM1", "XM2"):
+        print(f"size {name} w={width:g} l={PAIR_LENGTH:g} nf={PAIR_FINGERS} ad={area:g} as={area:g} "
+              f"pd={perimeter:g} ps={perimeter:g}")
+    print(f"size XRQ w={LOADING_WIDTH:g} l={res_length(LOADING, LOADING_WIDTH):g}")
+    c1_side = mim_side(c1_value())
+    c2_side = mim_side(C2)
+    for name in ("XC1P", "XC1N"):
+        print(f"size {name} w={c1_side:g} l={c1_side:g}")
+    for name in ("XC2P", "XC2N"):
+        print(f"size {name} w={c2_side:g} l={c2_side:g}")
+    gate_length = res_length(GATE_BIAS, GATE_BIAS_WIDTH)
+    for name in ("XRGP", "XRGN"):
+        print(f"size {name} w={GATE_BIAS_WIDTH:g} l={gate_length:g}")
+    print(f"size Lt {coil * 1e9:g}n")
+    print(f"size Rt {loss:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

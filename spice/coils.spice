@@ -1,0 +1,26 @@
+* Tank and tail coils
+
+* Tank coil, 3.6 nH differential with its centre tap on ct
+* A coil has no kit model in ngspice, so each half is an ideal L with its loss as a series R.
+.subckt tank_coil p n ct vss
+* 1.8 nH half coil
+Lp p lossp 1.8n
+* Q 10 at 2.5 GHz is 2 pi 2.5 GHz 1.8 nH / 10
+Rp lossp ct 2.83
+Ln n lossn 1.8n
+Rn lossn ct 2.83
+* coil end to substrate
+Cendp p vss 20f
+Cendn n vss 20f
+.ends tank_coil
+
+* Tail coil, resonant with the cs capacitance near 5 GHz
+.subckt tail_coil a b vss
+* resonates near 5 GHz with cs in series with C_T
+Lt a loss 0.542n
+* Q 8 at 5 GHz
+Rt loss b 2.13
+* coil end to substrate
+Cenda a vss 20f
+Cendb b vss 20f
+.ends tail_coil
