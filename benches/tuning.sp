@@ -5,7 +5,8 @@ Slitone tuning range at the band codes
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save xdut.outp xdut.outn
+save xdut.outp xdut.outn xdut.xbank.plate0p xdut.xbank.plate0n xdut.xbank.plate1p xdut.xbank.plate1n
++ band0 band1 vtune xdut.xbank.varp xdut.xbank.varn
 
 * Run each band at both ends of the tuning range
 foreach band1 0 1
@@ -17,7 +18,10 @@ foreach band1 0 1
       reset
       tran 5p 40n 20n
       let tank = v(xdut.outp) - v(xdut.outn)
-      wrdata tuning_{$band1}{$band0}_{$tune}.txt tank
+      let oxide0 = max(abs(v(xdut.xbank.plate0p) - v(band0)), abs(v(xdut.xbank.plate0n) - v(band0)))
+      let oxide1 = max(abs(v(xdut.xbank.plate1p) - v(band1)), abs(v(xdut.xbank.plate1n) - v(band1)))
+      let varactor = max(abs(v(vtune) - v(xdut.xbank.varp)), abs(v(vtune) - v(xdut.xbank.varn)))
+      wrdata tuning_{$band1}{$band0}_{$tune}.txt tank oxide0 oxide1 varactor
       echo "tuning: band {$band1}{$band0} at $tune V done"
     end
   end

@@ -42,11 +42,23 @@ def tank_frequency(path):
 
 
 def tuning(folder):
-    """Print each band's ends and the lock range of the best band."""
+    """Print each band's ends, the lock range of the best band and the largest oxide voltages.
+
+    A band switch is judged only while its bit is off, when its plates sit at vmid.
+    """
     measured = {}
+    oxide, varactor = 0.0, 0.0
     for code in range(4):
         name = f"{code >> 1}{code & 1}"
-        ends = [tank_frequency(folder / f"tuning_{name}_{tune}.txt") for tune in ("0.2", "1.6")]
+        ends = []
+        for tune in ("0.2", "1.6"):
+            data = waveform.read_wrdata(folder / f"tuning_{name}_{tune}.txt",
+                                        ["tank", "oxide0", "oxide1", "varactor"])
+            ends.append(waveform.frequency(data["time"], data["tank"], *MEASURE))
+            for bit in (0, 1):
+                if not code >> bit & 1:
+                    oxide = max(oxide, float(data[f"oxide{bit}"].max()))
+            varactor = max(varactor, float(data["varactor"].max()))
         for tune, frequency in zip(("0p2", "1p6"), ends):
             print(f"f_code{code}_{tune}_ghz = {frequency / 1e9:.5f}")
         measured[code] = ends
@@ -54,13 +66,26 @@ def tuning(folder):
     print(f"best_code = {code}")
     print(f"lock_low_ghz = {lowest / 1e9:.5f}")
     print(f"lock_high_ghz = {highest / 1e9:.5f}")
+    print(f"switch_oxide_v = {oxide:.3f}")
+    print(f"varactor_gate_v = {varactor:.3f}")
 
 
 def startup(folder):
-    """Print the settling time from the start of the supply ramp and the final swing."""
+    """Print the settling time from the start of the supply ramp and the final swing.
+
+    A tank that never oscillates has no whole cycles, so its swing is the raw peak to peak
+    and its settling time is given as the length of the run, which it did not settle within.
+    """
     time, value = tank(folder / "startup.txt")
-    print(f"settle_ns = {waveform.settle_time(time, value, 0.0, SETTLED) * 1e9:.3f}")
-    print(f"swing_vpp = {waveform.swing(time, value, SETTLED, time[-1]):.4f}")
+    try:
+        swing = waveform.swing(time, value, SETTLED, time[-1])
+        settle = waveform.settle_time(time, value, 0.0, SETTLED)
+    except waveform.MeasurementError as error:
+        print(f"startup: no settled oscillation ({error})")
+        swing = waveform.peak_to_peak(time, value, SETTLED, time[-1])
+        settle = time[-1]
+    print(f"settle_ns = {settle * 1e9:.3f}")
+    print(f"swing_vpp = {swing:.4f}")
 
 
 def pushing(folder):

@@ -90,6 +90,12 @@ def cycle_swings(time, value, level=0.0):
     return numpy.array(middles), numpy.array(swings)
 
 
+def peak_to_peak(time, value, start, stop):
+    """Return the largest minus the smallest value within a window."""
+    _, inside = window(time, value, start, stop)
+    return float(inside.max() - inside.min())
+
+
 def swing(time, value, start, stop, level=0.0):
     """Return the mean peak-to-peak value of the whole cycles within a window."""
     return float(cycle_swings(*window(time, value, start, stop), level)[1].mean())

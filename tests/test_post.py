@@ -16,9 +16,11 @@ def write_columns(path, columns):
         " " + " ".join(f"{x:.9e}" for x in row) + "\n" for row in rows))
 
 
-def write_tank(path, frequency, amplitude=0.6):
+def write_tank(path, frequency, amplitude=0.6, oxide=(1.0, 1.0)):
     time = numpy.arange(20e-9, 40e-9 + STEP / 2, STEP)
-    write_columns(path, {"time": time, "tank": amplitude * numpy.sin(2 * math.pi * frequency * time)})
+    write_columns(path, {"time": time, "tank": amplitude * numpy.sin(2 * math.pi * frequency * time),
+                         "oxide0": oxide[0] + 0 * time, "oxide1": oxide[1] + 0 * time,
+                         "varactor": 0.7 + 0 * time})
 
 
 def device_noise(path, corners):
@@ -68,13 +70,17 @@ def test_logic_result_needs_done(monkeypatch):
 def test_tuning_picks_the_covering_band(tmp_path, capsys):
     ends = {"00": (2.75e9, 2.62e9), "01": (2.58e9, 2.42e9), "10": (2.47e9, 2.33e9), "11": (2.35e9, 2.22e9)}
     for name, (top, bottom) in ends.items():
-        write_tank(tmp_path / f"tuning_{name}_0.2.txt", top)
-        write_tank(tmp_path / f"tuning_{name}_1.6.txt", bottom)
+        # An on switch has its plates near 0 V, so its oxide must not count
+        oxide = tuple(0.9 if name[1 - bit] == "0" else 1.7 for bit in (0, 1))
+        write_tank(tmp_path / f"tuning_{name}_0.2.txt", top, oxide=oxide)
+        write_tank(tmp_path / f"tuning_{name}_1.6.txt", bottom, oxide=oxide)
     post.tuning(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed["best_code"] == "1"
     assert float(printed["lock_low_ghz"]) == pytest.approx(2.42, abs=1e-4)
     assert float(printed["lock_high_ghz"]) == pytest.approx(2.58, abs=1e-4)
+    assert float(printed["switch_oxide_v"]) == pytest.approx(0.9)
+    assert float(printed["varactor_gate_v"]) == pytest.approx(0.7)
 
 
 def test_pushing_of_known_shift(tmp_path, capsys):
@@ -92,3 +98,22 @@ def test_missing_waveform_fails(tmp_path):
 
 def test_main_rejects_an_unknown_bench():
     assert post.main(["nothing"]) == 2
+
+
+def test_startup_without_oscillation_reports_failing_figures(tmp_path, capsys):
+    time = numpy.arange(0, 100e-9 + STEP / 2, STEP)
+    write_columns(tmp_path / "startup.txt", {"time": time, "tank": 1e-6 * numpy.sin(1e8 * time)})
+    post.startup(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["settle_ns"]) == pytest.approx(100.0)
+    assert float(printed["swing_vpp"]) < 1e-5
+
+
+def test_startup_of_settling_sine(tmp_path, capsys):
+    time = numpy.arange(0, 100e-9 + STEP / 2, STEP)
+    envelope = 1 - numpy.exp(-time / 5e-9)
+    write_columns(tmp_path / "startup.txt", {"time": time, "tank": 0.8 * envelope * numpy.sin(2 * math.pi * 2.5e9 * time)})
+    post.startup(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["settle_ns"]) == pytest.approx(5 * math.log(10), abs=0.5)
+    assert float(printed["swing_vpp"]) == pytest.approx(1.6, rel=0.01)

@@ -1,0 +1,58 @@
+# Slitone
+
+Slitone is a 2.5 GHz LC VCO hard macro in SKY130 for the half-rate clock-and-data-recovery loop of a 5 Gb/s optical receiver. A PMOS cross-coupled pair drives a 3.6 nH tank through a capacitive feedback divider, as in a Colpitts stage, so the drain swing can exceed the gate swing and the pair stays out of triode. Inversion-mode nfet_01v8 varactors tune the tank, and two static band pins switch MIM capacitors. A CML buffer drives the CDR, and a divide-by-8 chain feeds a small self-test counter, because a production tester cannot probe 2.5 GHz.
+
+```
+ iref --> [bias] --vbp--------------------------+  vgate, vvar, vmid, ibuf, idiv
+                                                 |
+ vdd --[tail PMOS]--tail--(L tail)--cs--[PMOS pair + C1/C2]--outp/outn--[cml_buffer]--clkp/clkn --> CDR
+           |  C_T to vdd                          |   (L tank, centre tap to vss)        |
+                                     vtune, band[1:0] --[vco_bank]                  [divider] /2 CML, /4 TSPC
+                                                                                       | div8
+                                  ref_clk, test_en, count_min/max --> [selftest logic] --> count, done, pass, fail
+```
+
+## Operation
+
+You bias the macro by sinking 100 uA from iref. The bias block mirrors it into the 3 mA tail of the oscillator and into the buffer and divider, and makes the gate, varactor and mid-rail bias voltages from mirrored currents into resistors. The tank runs with its centre tap at vss, so outp and outn sit at 0 V DC. Frequency falls as vtune rises, and band code 1 (band1 low, band0 high) is the nominal band at the typical corner.
+
+The varactor bias nodes settle through 1 Mohm resistors, so allow 30 us after power-up before you rely on the frequency.
+
+For the self-test, you hold rst_n high, run ref_clk at 125 MHz, set count_min and count_max, and raise test_en. The logic clears its counter, counts div8 over 32 ref_clk cycles (256 ns, 80 counts at 2.5 GHz), and raises done with pass or fail about 45 ref_clk cycles after test_en rose. Lower test_en to clear the result. The datasheet gives the whole procedure.
+
+| Macro pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V |
+| iref | input | 100 uA bias reference, sunk by the environment |
+| vtune | input | 0.2 to 1.6 V from the CDR loop filter |
+| band1, band0 | input | static band select, code 1 is nominal at tt |
+| clkp, clkn | output | 2.5 GHz CML clock to the CDR |
+| div8 | output | CMOS clock at f/8, to the self-test logic |
+
+## Results
+
+RESULTS
+
+## Building and checking
+
+The project needs these tools on the machine: ngspice 45, Verilator, Icarus Verilog, Python 3.11, and `signoff`, the sign-off command that judges every row of the specification. `signoff` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
+
+Set up and run the main job with two commands:
+
+```
+make setup
+make check
+```
+
+`make setup` installs the Python package and its test dependencies. `make check` builds the gm/ID tables, sizes and cosim library, runs pytest, and then runs `signoff run signoff/slitone.toml`. `make sim` runs the typical self-test bench alone.
+
+| Folder | Contents |
+|---|---|
+| spice | the five blocks, the coil models and the top level |
+| sizing | corner headers, gm/ID and delay tables, and the sizing scripts |
+| benches | the ngspice benches and their shared environment |
+| rtl, mk | the self-test logic and its d_cosim build |
+| slitone | measurement and Leeson estimate code, run after each bench |
+| signoff | the sign-off configuration, the locked limits and the open items |
+| tests | pytest, test cases and planted faults |
+| doc | the datasheet, the design review and the notes on design failures |
