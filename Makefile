@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/slitone.toml
 SIZING = $(wildcard sizing/size_*.py)
 
-.PHONY: all setup tables sizes sim check test signoff clean
+.PHONY: all setup tables sizes sim check test signoff clean curves
 
 all: tables sizes cosim
 
@@ -17,7 +17,10 @@ build/header/tt.spice: sizing/corners.py signoff/slitone.limits.toml
 build/tables/tt_nfet_0.15.csv: sizing/tables.py build/header/tt.spice
 	$(PYTHON) sizing/tables.py
 
-tables: build/tables/tt_nfet_0.15.csv
+build/tables/delay_tspc.csv: sizing/delay_tables.py build/header/tt.spice
+	$(PYTHON) sizing/delay_tables.py
+
+tables: build/tables/tt_nfet_0.15.csv build/tables/delay_tspc.csv
 
 build/sizing/%.txt: sizing/%.py tables
 	@mkdir -p build/sizing
@@ -41,3 +44,7 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# Tuning curves for the datasheet, a longer sweep that CI does not run
+curves: all
+	$(SIGNOFF) sim benches/curves.toml curves --corner tt

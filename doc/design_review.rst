@@ -32,7 +32,8 @@ Plan review
      - blocks
      - The varactor source and drain are coupled through MIMs and biased at vvar,
        which moves the step near 0.9 V.
-     - lock_low, lock_high (tuning bench). model_agreement is not built yet.
+     - lock_low, lock_high (tuning bench), and the tuning curves in the datasheet, whose
+       step lies between 0.8 and 1.2 V. model_agreement is not built yet.
    * - DR3
      - A DC-coupled clock pair in the CML divide-by-2 sat in triode at slow.
      - blocks
@@ -76,7 +77,9 @@ Plan review
      - An off band switch saw 2.3 V across its gate oxide at fast.
      - margin
      - Off plates are held at vmid through res_high_po, so the oxide sees under 1.5 V.
-     - Not yet printed by a bench. It stands in signoff/pending.
+       vmid is set to 0.95 V, because with the high-corner resistors it rises at slow.
+     - switch_oxide_v, printed by the tuning bench at every corner for each switch whose
+       bit is off (1.47 V at most in the latest run). It is a printed figure, not a row.
    * - DR10
      - Only the start-up bench injected noise, so other oscillating benches could start
        from roundoff or not at all.

@@ -43,9 +43,13 @@ def check_trace(time, value):
         raise MeasurementError("a trace needs equal time and value arrays of at least 4 points")
     if not numpy.all(numpy.isfinite(time)) or not numpy.all(numpy.isfinite(value)):
         raise MeasurementError("a trace holds a value that is not finite")
-    if numpy.any(numpy.diff(time) <= 0):
-        raise MeasurementError("time must rise from point to point")
-    return time, value
+    step = numpy.diff(time)
+    if numpy.any(step < 0):
+        raise MeasurementError("time must not fall from point to point")
+
+    # Drop the repeated time points that ngspice writes at some breakpoints
+    keep = numpy.concatenate(([True], step > 0))
+    return time[keep], value[keep]
 
 
 def rising_crossings(time, value, level=0.0):

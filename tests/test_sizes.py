@@ -11,7 +11,7 @@ SCRIPTS = {
     "size_core.py": ("vco_core.spice", "coils.spice"),
     "size_bank.py": ("vco_bank.spice",),
     "size_bias.py": ("bias.spice",),
-    "size_buffer.py": ("cml_buffer.spice",),
+    "size_buffer.py": ("cml_buffer.spice", "divider.spice"),
     "size_divider.py": ("divider.spice",),
 }
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}

@@ -113,3 +113,17 @@ def test_read_wrdata_missing_column(tmp_path):
     path.write_text(" time v(a)\n 0 1\n 1e-12 2\n 2e-12 3\n")
     with pytest.raises(waveform.MeasurementError):
         waveform.read_wrdata(path, ["v(b)"])
+
+
+def test_repeated_time_points_are_dropped():
+    time, value = sine(2.5e9, 0.6, 10e-9)
+    time = numpy.insert(time, 1000, time[1000])
+    value = numpy.insert(value, 1000, value[1000])
+    assert waveform.frequency(time, value, 1e-9, 10e-9) == pytest.approx(2.5e9, rel=1e-4)
+
+
+def test_falling_time_fails():
+    time, value = sine(2.5e9, 0.6, 10e-9)
+    time[1000] = time[998]
+    with pytest.raises(waveform.MeasurementError):
+        waveform.frequency(time, value, 1e-9, 10e-9)

@@ -1,0 +1,77 @@
+Divide bench: bias, CML buffer and divider from a 2.9 GHz sine, then a still input
+
+.param fin=2.9g amp=0.25 sine_end=40n ramp=1n
+
+* supply, with a zero-volt sense source for each block
+Vdd vdd 0 {vdd}
+Vbiassense vdd vddbias 0
+Vbufsense vdd vddbuf 0
+Vdivsense vdd vdddiv 0
+
+* environment reference
+Iref iref 0 100u
+Rref iref 0 1meg
+
+* blocks as in the macro
+Xbias vddbias 0 iref vbp vgate vvar vmid ibuf idiv bias
+Xbuf vddbuf 0 inp inn clkp clkn ibuf vmid cml_buffer
+Xdiv vdddiv 0 clkp clkn idiv div8 divider
+
+* bias outputs that feed the oscillator here only see small loads
+Cvbp vbp 0 100f
+Cvgate vgate 0 100f
+Cvvar vvar 0 100f
+
+* CDR inputs and the self-test flip-flop clock pin with its wire
+Cclkp clkp 0 50f
+Cclkn clkn 0 50f
+Cdiv8 div8 0 15f
+
+* tank stand-in: two antiphase sines at 0 V DC through 50 ohm, ramped to zero after sine_end
+Bsinep sinep 0 v = amp*sin(2*pi*fin*time)*min(1, max(0, (sine_end + ramp - time)/ramp))
+Bsinen sinen 0 v = -amp*sin(2*pi*fin*time)*min(1, max(0, (sine_end + ramp - time)/ramp))
+Rsourcep sinep inp 50
+Rsourcen sinen inn 50
+
+* The coupling time constants are 2.6 ns at the buffer input and 2.5 ns at the divider clock,
+* as designed, so the still phase runs more than four of them before late edges are counted.
+
+* seeded noise across the first latch, so that a still divider must hold against it
+Inoise xdiv.masterp xdiv.mastern dc 0 trrandom(2 10p 0 3u 0)
+
+.control
+save v(div8) v(clkp) v(vdd) i(vbiassense) i(vbufsense) i(vdivsense)
+tran 1p 65n 0 2p
+let half = v(vdd)[0] / 2
+
+* Ratio over eight div8 periods in the last part of the sine
+meas tran span trig v(div8) val=$&half rise=1 td=15n targ v(div8) val=$&half rise=9 td=15n
+let ratio = 2.9e9 * span / 8
+echo "ratio = $&ratio"
+
+* Count div8 rising edges after the still input has settled
+let count = length(time)
+let high = v(div8) gt half
+let rises = high[1,count-1] gt high[0,count-2]
+let late = time[1,count-1] gt 51n
+let late_edges = mean(rises * late) * (count - 1)
+echo "late_edges = $&late_edges"
+
+* Swing per side and block currents during the sine
+meas tran clk_high max v(clkp) from=30n to=40n
+meas tran clk_low min v(clkp) from=30n to=40n
+let clk_swing_v = clk_high - clk_low
+echo "clk_swing_v = $&clk_swing_v"
+meas tran bias_current avg i(vbiassense) from=20n to=40n
+meas tran buffer_current avg i(vbufsense) from=20n to=40n
+meas tran divider_current avg i(vdivsense) from=20n to=40n
+let idd_bias_ma = bias_current * 1e3
+let idd_buffer_ma = buffer_current * 1e3
+let idd_divider_ma = divider_current * 1e3
+echo "idd_bias_ma = $&idd_bias_ma"
+echo "idd_buffer_ma = $&idd_buffer_ma"
+echo "idd_divider_ma = $&idd_divider_ma"
+
+.endc
+
+.end

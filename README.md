@@ -31,7 +31,27 @@ For the self-test, you hold rst_n high, run ref_clk at 125 MHz, set count_min an
 
 ## Results
 
-RESULTS
+The latest sign-off run is `signoff run signoff/slitone.toml` on 2026-12-24 at 00:01 UTC. It ended SIGNOFF OPEN: every row that has its bench is met at every corner, on the schematic netlists, because no block is drawn yet. The rows and parts not built yet stand in signoff/pending. The Slitone datasheet, in doc/, gives the figures at each corner.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| lock_low, lowest frequency of the best band | at most 2.45 GHz | 2.368 GHz | fast | schematic |
+| lock_high, highest frequency of the same band | at least 2.55 GHz | 2.627 GHz | tt | schematic |
+| settle, after a 10 ns supply ramp | at most 40 ns | 27.5 ns | fast | schematic |
+| swing, final differential | at least 1.0 Vpp | 1.46 Vpp | fast | schematic |
+| count_match, self-test count against the tank frequency | at most 1 count | 0.57 | slow | schematic, logic in d_cosim |
+| flag, pass and fail against count and limits | 0 | 0 | every corner | schematic, logic in d_cosim |
+| overdrive, count of a 2.9 GHz sine against 92.8 | at most 1 count | 0.2 | every corner | schematic, logic in d_cosim |
+| divide_mismatch, ratio at 2.9 GHz, 30 samples | 7.99 to 8.01 | 7.9996 | tt sample 28 | schematic |
+| dead_tank, late div8 edges after the input stops | 0 | 0 | every corner, 30 samples at tt | schematic |
+| pushing at Vtune 0.9 V | at most 100 MHz/V | 19.8 MHz/V | fast | schematic |
+| phase_noise at 1 MHz, estimate | at most -105 dBc/Hz | -112.0 dBc/Hz | fast | Leeson estimate from .noise, .ac and transient |
+| phase_noise_typical at 1 MHz, stretch, estimate | at most -112 dBc/Hz | -113.3 dBc/Hz | tt | Leeson estimate from .noise, .ac and transient |
+| power at tt | at most 25 mW | 11.2 mW | tt | schematic |
+| main_tt, frequency at code 1, Vtune 0.9 V | 2.45 to 2.55 GHz | 2.495 GHz | tt | schematic, whole circuit |
+| model_agreement, logic_bench, reset_test, routed, setup_slack, hold_slack | | not measured | | not built yet, in signoff/pending |
+
+The planted fault in tests/faults/swapped_feedback_caps.patch transposes C1 and C2 in the core, and the run caught it in the swing row.
 
 ## Building and checking
 
