@@ -36,13 +36,13 @@ RESISTOR_LENGTHS = (2.0, 10.0)
 MIM_SIDE = 10.0
 
 
-def mos(name, drain, gate, source, kind, width, length=0.15, fingers=1):
+def mos(name, drain, gate, source, kind, width, length=0.15, nf=1):
     """Return one kit MOS line with junction areas."""
     area = width * 0.29
-    perimeter = 2 * (width + 0.29 * fingers)
+    perimeter = 2 * (width + 0.29 * nf)
     bulk = "vss" if kind == "nfet" else "vdd"
     return (f"X{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{kind}_01v8 w={width:g} "
-            f"l={length:g} nf={fingers} ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
+            f"l={length:g} nf={nf} ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
 
 
 def tspc_widths(scale):
@@ -54,22 +54,21 @@ def tspc_lines(prefix, clock, out, scale):
     """Return a TSPC divide-by-2 stage with its keepers, output fed back to its input."""
     small, wide = tspc_widths(scale)
     keep_w, keep_l = KEEPER
-    d = out
     return [
-        mos(f"{prefix}p1", f"{prefix}a", d, "vdd", "pfet", wide),
+        mos(f"{prefix}p1", f"{prefix}a", out, "vdd", "pfet", wide),
         mos(f"{prefix}p2", f"{prefix}n1", clock, f"{prefix}a", "pfet", wide),
-        mos(f"{prefix}n1", f"{prefix}n1", d, "vss", "nfet", small),
+        mos(f"{prefix}n1", f"{prefix}n1", out, "vss", "nfet", small),
         mos(f"{prefix}p3", f"{prefix}n2", clock, "vdd", "pfet", wide),
         mos(f"{prefix}n2", f"{prefix}n2", f"{prefix}n1", f"{prefix}b", "nfet", wide),
         mos(f"{prefix}n3", f"{prefix}b", clock, "vss", "nfet", wide),
-        mos(f"{prefix}p4", d, f"{prefix}n2", "vdd", "pfet", wide),
-        mos(f"{prefix}n4", d, clock, f"{prefix}c", "nfet", wide),
+        mos(f"{prefix}p4", out, f"{prefix}n2", "vdd", "pfet", wide),
+        mos(f"{prefix}n4", out, clock, f"{prefix}c", "nfet", wide),
         mos(f"{prefix}n5", f"{prefix}c", f"{prefix}n2", "vss", "nfet", wide),
         mos(f"{prefix}k1", f"{prefix}k", f"{prefix}n1", "vdd", "pfet", keep_w, keep_l),
-        mos(f"{prefix}k2", d, clock, f"{prefix}k", "pfet", keep_w, keep_l),
-        mos(f"{prefix}k3", d, f"{prefix}n1", f"{prefix}c", "nfet", keep_w, keep_l),
-        mos(f"{prefix}k4", f"{prefix}n2", d, "vdd", "pfet", keep_w, keep_l),
-        mos(f"{prefix}k5", f"{prefix}n2", d, f"{prefix}b", "nfet", keep_w, keep_l),
+        mos(f"{prefix}k2", out, clock, f"{prefix}k", "pfet", keep_w, keep_l),
+        mos(f"{prefix}k3", out, f"{prefix}n1", f"{prefix}c", "nfet", keep_w, keep_l),
+        mos(f"{prefix}k4", f"{prefix}n2", out, "vdd", "pfet", keep_w, keep_l),
+        mos(f"{prefix}k5", f"{prefix}n2", out, f"{prefix}b", "nfet", keep_w, keep_l),
     ]
 
 
@@ -169,7 +168,7 @@ def full_swing(time, wave, vdd, period, start):
     return True
 
 
-def toggle_sweep(name, corner, cases, build, clock_columns, ratio):
+def toggle_sweep(name, corner, cases, build, clock_threshold, ratio):
     """Return, for each case, the highest frequency up to which every step gives the right edges at full swing."""
     vdd = corner["vdd"]
     passing = {tag: True for tag in cases}
@@ -183,7 +182,7 @@ def toggle_sweep(name, corner, cases, build, clock_columns, ratio):
         data = numpy.loadtxt(WORK / f"{name}.txt")
         keep = data[:, 0] > 2 * period
         for k, tag in enumerate(cases):
-            clock = rising_edges(data[keep, 4 * k + 1], clock_columns(vdd))
+            clock = rising_edges(data[keep, 4 * k + 1], clock_threshold(vdd))
             out = rising_edges(data[keep, 4 * k + 3], vdd / 2)
             good = (clock >= CYCLES - 1 and abs(out - clock / ratio) <= 0.5
                     and full_swing(data[keep, 0], data[keep, 4 * k + 3], vdd, ratio * period, 2 * period))

@@ -31,7 +31,7 @@ For the self-test, you hold rst_n high, run ref_clk at 125 MHz, set count_min an
 
 ## Results
 
-The latest sign-off run is `signoff run signoff/slitone.toml` on 2026-12-24 at 00:01 UTC. It ended SIGNOFF OPEN: every row that has its bench is met at every corner, on the schematic netlists, because no block is drawn yet. The rows and parts not built yet stand in signoff/pending. The Slitone datasheet, in doc/, gives the figures at each corner.
+The latest sign-off run is `signoff run signoff/slitone.toml` in the clean-clone run of .ci/run on commit bfebb07, started on 2026-12-24 at 00:15 UTC. It ended SIGNOFF OPEN: every row that has its bench is met at every corner, on the schematic netlists, because no block is drawn yet. The rows and parts not built yet stand in signoff/pending. The Slitone datasheet, in doc/, gives the figures at each corner.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -39,12 +39,12 @@ The latest sign-off run is `signoff run signoff/slitone.toml` on 2026-12-24 at 0
 | lock_high, highest frequency of the same band | at least 2.55 GHz | 2.627 GHz | tt | schematic |
 | settle, after a 10 ns supply ramp | at most 40 ns | 27.5 ns | fast | schematic |
 | swing, final differential | at least 1.0 Vpp | 1.46 Vpp | fast | schematic |
-| count_match, self-test count against the tank frequency | at most 1 count | 0.57 | slow | schematic, logic in d_cosim |
+| count_match, self-test count against the tank frequency | at most 1 count | 0.568 | slow | schematic, logic in d_cosim |
 | flag, pass and fail against count and limits | 0 | 0 | every corner | schematic, logic in d_cosim |
 | overdrive, count of a 2.9 GHz sine against 92.8 | at most 1 count | 0.2 | every corner | schematic, logic in d_cosim |
-| divide_mismatch, ratio at 2.9 GHz, 30 samples | 7.99 to 8.01 | 7.9996 | tt sample 28 | schematic |
+| divide_mismatch, ratio at 2.9 GHz, 30 samples | 7.99 to 8.01 | 7.9997 | tt sample 28 | schematic |
 | dead_tank, late div8 edges after the input stops | 0 | 0 | every corner, 30 samples at tt | schematic |
-| pushing at Vtune 0.9 V | at most 100 MHz/V | 19.8 MHz/V | fast | schematic |
+| pushing at Vtune 0.9 V | at most 100 MHz/V | 19.6 MHz/V | fast | schematic |
 | phase_noise at 1 MHz, estimate | at most -105 dBc/Hz | -112.0 dBc/Hz | fast | Leeson estimate from .noise, .ac and transient |
 | phase_noise_typical at 1 MHz, stretch, estimate | at most -112 dBc/Hz | -113.3 dBc/Hz | tt | Leeson estimate from .noise, .ac and transient |
 | power at tt | at most 25 mW | 11.2 mW | tt | schematic |

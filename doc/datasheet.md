@@ -2,7 +2,7 @@
 
 Slitone is a 2.5 GHz LC VCO hard macro in SKY130 with a built-in frequency self-test. A PMOS cross-coupled pair with a C1/C2 capacitive feedback divider drives a 3.6 nH centre-tapped tank, which inversion-mode nfet_01v8 varactors and two switched MIM bands tune. The tail current source has a 6 pF capacitor to vdd and a series tail coil resonant near 5 GHz. A CML buffer drives the CDR clock pins, and a CML divide-by-2 followed by two TSPC divide-by-2 stages gives div8 for the self-test counter.
 
-Every figure below comes from `signoff run signoff/slitone.toml` on 2026-12-24 at 00:01 UTC, the run that the README's results table names, with every block simulated from its SPICE schematic (no block is drawn yet), unless the text says otherwise. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, resistors and capacitors low).
+Every figure below comes from `signoff run signoff/slitone.toml` in the clean-clone run of .ci/run on commit bfebb07, started on 2026-12-24 at 00:15 UTC, the run that the README's results table names, with every block simulated from its SPICE schematic (no block is drawn yet), unless the text says otherwise. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, resistors and capacitors low).
 
 ## Pins
 
@@ -41,11 +41,11 @@ The curves come from `make curves` on 2026-12-23, which runs benches/curves.sp a
 | Frequency at code 1, Vtune 0.9 V, whole circuit (GHz) | 2.495 | 2.482 | 2.514 | 2.45 to 2.55 at tt |
 | Settling after a 10 ns supply ramp (ns) | 22.7 | 21.3 | 27.5 | at most 40 |
 | Final differential swing (Vpp) | 1.52 | 1.52 | 1.46 | at least 1.0 |
-| Supply pushing at Vtune 0.9 V (MHz/V) | 18.0 | 16.7 | 19.8 | at most 100 |
+| Supply pushing at Vtune 0.9 V (MHz/V) | 17.1 | 16.0 | 19.6 | at most 100 |
 | Total power in test mode (mW) | 11.2 | 10.4 | 12.2 | at most 25 at tt |
 | Largest off band-switch oxide voltage (V) | 1.37 | 1.47 | 1.25 | |
-| Clock swing on clkp, 1.0 Vpp input at 2.9 GHz (V) | 0.52 | 0.55 | 0.48 | |
-| Supply current of bias, buffer and divider (mA) | 0.44, 1.57, 1.34 | 0.44, 1.55, 1.28 | 0.45, 1.56, 1.40 | |
+| Clock swing on clkp, 1.0 Vpp input at 2.9 GHz (V) | 0.52 | 0.55 | 0.47 | |
+| Supply current of bias, buffer and divider (mA) | 0.44, 1.57, 1.33 | 0.44, 1.55, 1.27 | 0.45, 1.56, 1.39 | |
 
 ## Phase noise
 
@@ -85,6 +85,6 @@ When the tank does not oscillate, a static offset at the divider's own clock-gat
 | Self-test figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | Count at code 1, Vtune 0.9 V | 80 | 80 | 81 | |
-| Count error against the tank frequency (counts) | 0.15 | 0.57 | 0.55 | at most 1 |
+| Count error against the tank frequency (counts) | 0.15 | 0.57 | 0.54 | at most 1 |
 | Count of a 2.9 GHz bench sine at the buffer input | 93 | 93 | 93 | within 1 of 92.8 |
-| Divide ratio at 2.9 GHz over 30 mismatch samples at tt | 7.9996 to 8.0001 | | | 7.99 to 8.01 |
+| Divide ratio at 2.9 GHz over 30 mismatch samples at tt | 7.9997 to 8.0000 | | | 7.99 to 8.01 |
