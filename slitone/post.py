@@ -22,12 +22,17 @@ TUNE_STEP = 0.1
 RESULT_PINS = [f"count{bit}" for bit in range(7, -1, -1)] + ["done", "pass", "fail"]
 
 
+def setting(name):
+    """Return a variable that the sign-off tool sets for each run."""
+    value = os.environ.get(name)
+    if not value:
+        raise waveform.MeasurementError(f"{name} is not set")
+    return value
+
+
 def run_folder():
     """Return the folder of the run that the sign-off tool just made."""
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise waveform.MeasurementError("SIGNOFF_DIR is not set")
-    return pathlib.Path(folder)
+    return pathlib.Path(setting("SIGNOFF_DIR"))
 
 
 def tank(path):
@@ -109,14 +114,11 @@ def logic_result(data):
 
 def supply():
     """Return the corner's supply voltage."""
-    value = os.environ.get("SIGNOFF_VDD")
-    if not value:
-        raise waveform.MeasurementError("SIGNOFF_VDD is not set")
-    return float(value)
+    return float(setting("SIGNOFF_VDD"))
 
 
 def limits(folder):
-    """Return the limit pins' values that the deck set, from its log."""
+    """Return the limit pins' values that the deck set, from the deck as run."""
     found = {}
     for line in (folder / "run.sp").read_text().splitlines():
         words = line.lower().split()
@@ -189,10 +191,7 @@ def passive_tank(path):
 
 def temperature():
     """Return the corner's temperature in kelvin."""
-    value = os.environ.get("SIGNOFF_TEMP")
-    if not value:
-        raise waveform.MeasurementError("SIGNOFF_TEMP is not set")
-    return float(value) + 273.15
+    return float(setting("SIGNOFF_TEMP")) + 273.15
 
 
 def phase_noise(folder):
