@@ -92,6 +92,9 @@ module selftest (
       pass        <= 1'b0;
       fail        <= 1'b0;
     end else begin
+      // Count down the timed phases, each of which reloads the timer as it leaves
+      if (timer != '0) timer <= timer - 1'b1;
+
       case (phase)
         Idle: begin
           phase <= Clear;
@@ -102,8 +105,6 @@ module selftest (
             phase       <= Arm;
             timer       <= 5'(ArmCycles - 1);
             counter_run <= 1'b1;
-          end else begin
-            timer <= timer - 1'b1;
           end
         end
         Arm: begin
@@ -111,8 +112,6 @@ module selftest (
             phase  <= Open;
             timer  <= 5'(WindowCycles - 1);
             window <= 1'b1;
-          end else begin
-            timer <= timer - 1'b1;
           end
         end
         Open: begin
@@ -120,8 +119,6 @@ module selftest (
             phase  <= Settle;
             timer  <= 5'(SettleCycles - 1);
             window <= 1'b0;
-          end else begin
-            timer <= timer - 1'b1;
           end
         end
         // The counter has been still for several div8 cycles here, so the
@@ -130,8 +127,6 @@ module selftest (
           if (timer == '0) begin
             phase <= Judge;
             count <= counter_overflow ? 8'hff : {counter_high, counter_low};
-          end else begin
-            timer <= timer - 1'b1;
           end
         end
         Judge: begin
