@@ -4,12 +4,15 @@ SIGNOFF ?= signoff
 CONFIG = signoff/slitone.toml
 SIZING = $(wildcard sizing/size_*.py)
 
-.PHONY: all setup tables sizes sim check test signoff clean curves
+CONFIGS = $(wildcard signoff/*.toml)
+LAYOUT = build/gds/vco_core.gds build/gds/vco_bank.gds
 
-all: tables sizes cosim
+.PHONY: all setup tables sizes layout sim check test signoff clean curves crossings
+
+all: tables sizes cosim layout
 
 setup:
-	$(PYTHON) -m pip install --no-cache-dir --quiet -e ".[test]"
+	$(PYTHON) -m pip install --no-cache-dir --quiet -e ".[test,layout]"
 
 build/header/tt.spice: sizing/corners.py signoff/slitone.limits.toml
 	$(PYTHON) sizing/corners.py
@@ -31,14 +34,26 @@ sizes: $(patsubst sizing/%.py,build/sizing/%.txt,$(SIZING))
 
 include mk/cosim.mk
 
+build/gds/vco_core.gds: layout/draw_core.py layout/devices.py
+	$(PYTHON) layout/draw_core.py
+
+build/gds/vco_bank.gds: layout/draw_bank.py layout/devices.py
+	$(PYTHON) layout/draw_bank.py
+
+layout: $(LAYOUT)
+
 sim: all
 	$(SIGNOFF) sim $(CONFIG) selftest --corner tt
 
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# Run every configuration, and fail after the last if any failed
 signoff: all
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff: $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 check: test signoff
 

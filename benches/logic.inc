@@ -64,7 +64,7 @@ aselftest
 +  digital_count_max3 digital_count_max2 digital_count_max1 digital_count_max0]
 + [digital_count7 digital_count6 digital_count5 digital_count4
 +  digital_count3 digital_count2 digital_count1 digital_count0
-+  digital_done digital_pass digital_fail]
++  digital_done digital_pass digital_fail digital_window]
 + selftest_logic
 .model selftest_logic d_cosim simulation="$ROOT/build/cosim/selftest_cosim.so" delay={bridge_delay}
 
@@ -72,8 +72,8 @@ aselftest
 abridge_out
 + [digital_count7 digital_count6 digital_count5 digital_count4
 +  digital_count3 digital_count2 digital_count1 digital_count0
-+  digital_done digital_pass digital_fail]
-+ [count7 count6 count5 count4 count3 count2 count1 count0 done pass fail]
++  digital_done digital_pass digital_fail digital_window]
++ [count7 count6 count5 count4 count3 count2 count1 count0 done pass fail window]
 + to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdigital} out_undef={vdigital/2}
 + t_rise={bridge_delay} t_fall={bridge_delay}
@@ -90,4 +90,5 @@ rcount0 count0 0 100k
 rdone done 0 100k
 rpass pass 0 100k
 rfail fail 0 100k
+rwindow window 0 100k
 

@@ -1,4 +1,10 @@
 * Slitone in its environment
+* Every block, so that a configuration listing one cell still simulates the others
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/vco_core.spice
+.include $ROOT/spice/vco_bank.spice
+.include $ROOT/spice/cml_buffer.spice
+.include $ROOT/spice/divider.spice
 .include $ROOT/spice/coils.spice
 .include $ROOT/spice/slitone.spice
 

@@ -7,12 +7,12 @@ Slitone self-test in test mode, whole circuit with the logic in d_cosim
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save xdut.outp xdut.outn vdd#branch count7 count6 count5 count4 count3 count2 count1 count0 done pass fail
+save xdut.outp xdut.outn vdd#branch count7 count6 count5 count4 count3 count2 count1 count0 done pass fail window
 
 * Measure once at code 1 and Vtune 0.9 V
 tran 5p 380n
 let tank = v(xdut.outp) - v(xdut.outn)
 let supply_current = -i(vdd)
-wrdata selftest.txt tank supply_current count7 count6 count5 count4 count3 count2 count1 count0 done pass fail
+wrdata selftest.txt tank supply_current count7 count6 count5 count4 count3 count2 count1 count0 done pass fail window
 .endc
 .end

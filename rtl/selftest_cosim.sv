@@ -5,10 +5,13 @@
 // most significant bit, so the instance lists the nodes in this order:
 //
 //   inputs  [ref_clk rst_n test_en div8 count_min7 .. count_min0 count_max7 .. count_max0]
-//   outputs [count7 .. count0 done pass fail]
+//   outputs [count7 .. count0 done pass fail window]
+//
+// window is the counter's synchronised window, probed so that a bench can
+// measure the tank over exactly the span that is counted.
 module selftest_cosim (
   input  logic [19:0] digital_in,
-  output logic [10:0] digital_out
+  output logic [11:0] digital_out
 );
 
   logic       ref_clk;
@@ -23,7 +26,7 @@ module selftest_cosim (
   logic       fail;
 
   assign {ref_clk, rst_n, test_en, div8, count_min, count_max} = digital_in;
-  assign digital_out = {count, done, pass, fail};
+  assign digital_out = {count, done, pass, fail, logic_core.window_sync};
 
   selftest logic_core (
     .ref_clk   (ref_clk),

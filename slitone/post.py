@@ -13,13 +13,13 @@ SETTLED = 80e-9
 PUSH_STEP = 0.09
 WINDOW = 256e-9
 RATIO = 8
-COUNT_WINDOW = (60e-9, 340e-9)
 POWER_WINDOW = (100e-9, 300e-9)
 OVERDRIVE_COUNT = 2.9e9 * WINDOW / RATIO
 OFFSET = 1e6
 TUNES = ("0.2", "0.9", "1.6")
 TUNE_STEP = 0.1
 RESULT_PINS = [f"count{bit}" for bit in range(7, -1, -1)] + ["done", "pass", "fail"]
+COUNTED_PINS = [*RESULT_PINS, "window"]
 
 
 def setting(name):
@@ -134,15 +134,20 @@ def limits(folder):
 
 def selftest(folder):
     """Print the count against the tank frequency, the flags, power and frequency."""
-    data = waveform.read_wrdata(folder / "selftest.txt", ["tank", "supply_current", *RESULT_PINS])
+    data = waveform.read_wrdata(folder / "selftest.txt", ["tank", "supply_current", *COUNTED_PINS])
     count, passed, failed = logic_result(data)
-    frequency = waveform.frequency(data["time"], data["tank"], *COUNT_WINDOW)
+
+    # Measure the tank over the span in which the counter's window was open
+    opened, closed = waveform.pulse_span(data["time"], data["window"], supply() / 2)
+    frequency = waveform.frequency(data["time"], data["tank"], opened, closed)
     expected = frequency * WINDOW / RATIO
     low, high = limits(folder)
     within = low <= count <= high
     start, stop = POWER_WINDOW
     keep = (data["time"] >= start) & (data["time"] <= stop)
     power = supply() * float(data["supply_current"][keep].mean())
+    print(f"window_open_ns = {opened * 1e9:.3f}")
+    print(f"window_ns = {(closed - opened) * 1e9:.3f}")
     print(f"count = {count}")
     print(f"expected_count = {expected:.3f}")
     print(f"count_error = {abs(count - expected):.3f}")

@@ -61,6 +61,21 @@ def rising_crossings(time, value, level=0.0):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def falling_crossings(time, value, level=0.0):
+    """Return the interpolated times at which the trace falls through level."""
+    time, value = check_trace(time, value)
+    return rising_crossings(time, -value, -level)
+
+
+def pulse_span(time, value, level):
+    """Return the start and end of the one pulse above level in a trace."""
+    rises = rising_crossings(time, value, level)
+    falls = falling_crossings(time, value, level)
+    if rises.size != 1 or falls.size != 1 or falls[0] <= rises[0]:
+        raise MeasurementError(f"{rises.size} rises and {falls.size} falls, not one whole pulse")
+    return float(rises[0]), float(falls[0])
+
+
 def window(time, value, start, stop):
     """Return the part of a trace between start and stop."""
     time, value = check_trace(time, value)

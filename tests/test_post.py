@@ -117,3 +117,36 @@ def test_startup_of_settling_sine(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["settle_ns"]) == pytest.approx(5 * math.log(10), abs=0.5)
     assert float(printed["swing_vpp"]) == pytest.approx(1.6, rel=0.01)
+
+
+def test_selftest_measures_over_the_counted_window(tmp_path, monkeypatch, capsys):
+    # The tank runs at 2.6 GHz until 100 ns and at 2.5 GHz after, and the window opens at 120 ns,
+    # so only a measurement over the counted window expects 80 counts.
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    step = 20e-12
+    time = numpy.arange(0, 380e-9 + step / 2, step)
+    phase = 2 * math.pi * numpy.where(time < 100e-9, 2.6e9 * time, 2.6e9 * 100e-9 + 2.5e9 * (time - 100e-9))
+    columns = {"time": time, "tank": 0.6 * numpy.sin(phase), "supply_current": 6e-3 + 0 * time}
+    for bit in range(7, -1, -1):
+        columns[f"count{bit}"] = 1.8 * ((80 >> bit) & 1) * (time > 379e-9)
+    columns.update(done=1.8 * (time > 379e-9), **{"pass": 1.8 * (time > 379e-9)}, fail=0 * time,
+                   window=1.8 * ((time > 120e-9) & (time < 376e-9)))
+    write_columns(tmp_path / "selftest.txt", columns)
+    (tmp_path / "run.sp").write_text("title\n.param count_min=78 count_max=82\n")
+    post.selftest(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["window_ns"]) == pytest.approx(256.0, abs=0.05)
+    assert float(printed["f_vco_ghz"]) == pytest.approx(2.5, abs=1e-3)
+    assert float(printed["count_error"]) == pytest.approx(0.0, abs=0.05)
+    assert printed["flag_error"] == "0"
+
+
+def test_selftest_without_window_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    time = numpy.arange(0, 380e-9, 20e-12)
+    columns = {"time": time, "tank": numpy.sin(2 * math.pi * 2.5e9 * time), "supply_current": 0 * time}
+    columns.update({pin: 1.8 + 0 * time for pin in post.RESULT_PINS}, window=0 * time)
+    write_columns(tmp_path / "selftest.txt", columns)
+    (tmp_path / "run.sp").write_text("title\n.param count_min=78 count_max=82\n")
+    with pytest.raises(waveform.MeasurementError):
+        post.selftest(tmp_path)

@@ -127,3 +127,26 @@ def test_falling_time_fails():
     time[1000] = time[998]
     with pytest.raises(waveform.MeasurementError):
         waveform.frequency(time, value, 1e-9, 10e-9)
+
+
+def pulse(start, stop, end=400e-9, step=10e-12):
+    time = numpy.arange(0, end + step / 2, step)
+    return time, 1.8 * ((time > start) & (time < stop))
+
+
+def test_pulse_span_of_known_pulse():
+    time, value = pulse(60e-9, 316e-9)
+    start, stop = waveform.pulse_span(time, value, 0.9)
+    assert start == pytest.approx(60e-9, abs=20e-12)
+    assert stop == pytest.approx(316e-9, abs=20e-12)
+
+
+def test_pulse_span_needs_one_pulse():
+    time, value = pulse(60e-9, 316e-9)
+    with pytest.raises(waveform.MeasurementError):
+        waveform.pulse_span(time, 0 * value, 0.9)
+    twice = numpy.maximum(value, pulse(330e-9, 350e-9)[1])
+    with pytest.raises(waveform.MeasurementError):
+        waveform.pulse_span(time, twice, 0.9)
+    with pytest.raises(waveform.MeasurementError):
+        waveform.pulse_span(time, 1.8 - value, 0.9)
