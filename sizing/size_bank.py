@@ -23,6 +23,8 @@ COUPLING = 4.8e-12
 COUPLING_RATIO = 4.0
 VARACTOR_BIAS = 1.0e6
 VARACTOR_BIAS_WIDTH = 0.35
+# Folded in series segments, an even count so that both ends lie on one side
+VARACTOR_BIAS_SEGMENTS = 24
 VARACTOR_WIRE = 10e-15
 
 # Design amplitude on each tank side (1.8 Vpp differential) and the window's top (2.2 Vpp)
@@ -38,9 +40,12 @@ PLATE_BIAS = 20e3
 PLATE_BIAS_WIDTH = 0.35
 OXIDE_LIMIT = 1.5
 
-# Selector inverters, supplied from vmid, drive resistors only
-SELECTOR_P = (1.0, 0.15)
+# Selector inverters on vdd, each driving a divider that sets its band's off plates
+SELECTOR_P = (2.0, 0.15)
 SELECTOR_N = (0.5, 0.15)
+DIVIDER = 40e3
+DIVIDER_WIDTH = 0.35
+PLATE_LEVEL = 0.5
 
 # Centring pair, set so that code 1 runs at 2.50 GHz at tt and Vtune 0.9 V
 CENTRING = 0.364e-12
@@ -95,23 +100,51 @@ def varactor_side(name, vtune):
     return coupling * cap / (coupling + cap), cap, coupling
 
 
+def divider_lengths():
+    """Lengths of the upper and lower divider resistors, to 0.1 um."""
+    upper = res_length(DIVIDER * (1 - PLATE_LEVEL), DIVIDER_WIDTH)
+    lower = res_length(DIVIDER * PLATE_LEVEL, DIVIDER_WIDTH)
+    return upper, lower
+
+
+@functools.lru_cache(maxsize=None)
+def plate_level(name):
+    """Off plate level and divider current from the selector inverter and its divider."""
+    corner = corner_by_name(name)
+    upper, lower = divider_lengths()
+    p_area, p_perimeter = junctions(SELECTOR_P[0], 1)
+    n_area, n_perimeter = junctions(SELECTOR_N[0], 1)
+    body = "\n".join([
+        f"Vdd vdd 0 {corner['vdd']}", "Vband band 0 0",
+        f"XSP drive band vdd vdd sky130_fd_pr__pfet_01v8 w={SELECTOR_P[0]:g} l={SELECTOR_P[1]:g} nf=1 "
+        f"ad={p_area:g} as={p_area:g} pd={p_perimeter:g} ps={p_perimeter:g}",
+        f"XSN drive band 0 0 sky130_fd_pr__nfet_01v8 w={SELECTOR_N[0]:g} l={SELECTOR_N[1]:g} nf=1 "
+        f"ad={n_area:g} as={n_area:g} pd={n_perimeter:g} ps={n_perimeter:g}",
+        f"XRH drive select 0 sky130_fd_pr__res_high_po w={DIVIDER_WIDTH:g} l={upper:g}",
+        f"XRL select 0 0 sky130_fd_pr__res_high_po w={DIVIDER_WIDTH:g} l={lower:g}"])
+    commands = ["op", "echo value level $&v(select)", "let supply = -i(Vdd)",
+                "echo value current $&supply"]
+    values = size_bias.simulate(corner, body, commands)
+    return values["level"], values["current"]
+
+
 @functools.lru_cache(maxsize=None)
 def switch_unit(name):
     """On resistance and off plate capacitance of a 100 um band switch."""
     corner = corner_by_name(name)
-    vmid = size_bias.mirror(corner)[3]["XMM"]["voltage"]
+    plate = plate_level(name)[0]
     area, perimeter = junctions(100, 20)
     device = (f"sky130_fd_pr__nfet_01v8 w=100 l={SWITCH_LENGTH:g} nf=20 ad={area:g} as={area:g} "
               f"pd={perimeter:g} ps={perimeter:g}")
     body = "\n".join([
         f"Von gon 0 {corner['vdd']}", "Vdon don 0 0.01", f"XON don gon 0 0 {device}",
-        "Voff goff 0 0", f"Vdoff doff 0 dc {vmid:.4f} ac 1", f"Vsoff soff 0 {vmid:.4f}",
+        "Voff goff 0 0", f"Vdoff doff 0 dc {plate:.4f} ac 1", f"Vsoff soff 0 {plate:.4f}",
         f"XOFF doff goff soff 0 {device}"])
     commands = ["op", "let r = 0.01/(-i(Vdon))", "echo value ron $&r",
                 f"ac lin 1 {F0:g} {F0:g}", f"let c = imag(-i(Vdoff))/{OMEGA:.6e}",
                 "echo value coff $&c"]
     values = size_bias.simulate(corner, body, commands)
-    return values["ron"] * 100, values["coff"] / 100, vmid
+    return values["ron"] * 100, values["coff"] / 100, plate
 
 
 def band(bit):
@@ -132,15 +165,15 @@ def band_figures(bit, corner):
     """Step, residual, Q and off oxide voltage of one band bit at one corner."""
     side, fingers = band(bit)
     width = fingers * SWITCH_FINGER
-    ron_um, coff_um, vmid = switch_unit(corner["name"])
+    ron_um, coff_um, plate = switch_unit(corner["name"])
     cap = mim(side, side, corner)
     ron = ron_um / width
     off = coff_um * width
     residual = cap * off / (cap + off)
     quality = 2 / (OMEGA * ron * cap)
-    oxide = vmid + AMPLITUDE_TOP * cap / (cap + off)
+    coupled = AMPLITUDE_TOP * cap / (cap + off)
     return dict(cap=cap, residual=residual, step=cap - residual, quality=quality, ron=ron,
-                off=off, oxide=oxide, vmid=vmid)
+                off=off, oxide=plate + coupled, junction=plate - coupled, plate=plate)
 
 
 def tank_parts():
@@ -197,8 +230,8 @@ def main():
 
     print("size_bank: varactor bias noise at 1 MHz, tt")
     tt = corner_by_name("tt")
-    length = res_length(VARACTOR_BIAS, VARACTOR_BIAS_WIDTH)
-    resistance = res_high_po(VARACTOR_BIAS_WIDTH, length, tt)
+    length = res_length(VARACTOR_BIAS / VARACTOR_BIAS_SEGMENTS, VARACTOR_BIAS_WIDTH)
+    resistance = res_high_po(VARACTOR_BIAS_WIDTH, length, tt) * VARACTOR_BIAS_SEGMENTS
     series, cap, coupling = varactor_side("tt", 0.9)
     node = coupling + cap + VARACTOR_WIRE
     kt4 = 4 * BOLTZMANN * (tt["temp"] + 273.15)
@@ -207,7 +240,8 @@ def main():
     own_pn = 10 * math.log10(2 * (peak / 2 * own) ** 2 / (2 * 1e6 ** 2))
     vvar_density = size_bias.vvar_noise()[0] * filter_gain
     vvar_pn = 10 * math.log10((peak * vvar_density) ** 2 / (2 * 1e6 ** 2))
-    print(f"  bias resistors {resistance / 1e3:.0f} kohm into {node * 1e12:.2f} pF, pole "
+    print(f"  bias resistors {resistance / 1e3:.0f} kohm in {VARACTOR_BIAS_SEGMENTS} segments of "
+          f"{length:g} um into {node * 1e12:.2f} pF, pole "
           f"{1 / (2 * math.pi * resistance * node) / 1e3:.0f} kHz, settles in "
           f"{resistance * node * 1e6:.1f} us")
     print(f"  resistor noise {own * 1e9:.2f} nV/rtHz a side gives {own_pn:.1f} dBc/Hz for both sides")
@@ -222,11 +256,21 @@ def main():
             print(f"    {corner['name']:>4}: MIM {fig['cap'] * 1e12:.3f} pF, off residual "
                   f"{fig['residual'] * 1e12:.3f} pF, step {fig['step'] * 1e12:.3f} pF "
                   f"({fig['step'] / (2 * TANK) * 100:.1f}%), Ron {fig['ron']:.2f} ohm, Q {fig['quality']:.0f}, "
-                  f"off gate oxide {fig['oxide']:.2f} V at 2.2 Vpp (limit {OXIDE_LIMIT:g})")
+                  f"off gate oxide {fig['oxide']:.2f} V at 2.2 Vpp (limit {OXIDE_LIMIT:g}), "
+                  f"junctions reversed by {fig['junction']:.2f} V or more")
     plate = res_high_po(PLATE_BIAS_WIDTH, res_length(PLATE_BIAS, PLATE_BIAS_WIDTH), tt)
-    msb = band_figures(1, tt)
-    print(f"  plate resistors {plate / 1e3:.1f} kohm, band 1 plates settle in "
-          f"{plate * (msb['cap'] + msb['off']) * 1e9:.0f} ns")
+    upper, lower = divider_lengths()
+    source = 1 / (1 / res_high_po(DIVIDER_WIDTH, upper, tt) + 1 / res_high_po(DIVIDER_WIDTH, lower, tt))
+    print(f"  plate resistors {plate / 1e3:.1f} kohm from a divider of {source / 1e3:.1f} kohm source resistance")
+    for corner in corners.corners():
+        level, current = plate_level(corner["name"])
+        print(f"    {corner['name']:>4}: off plates at {level:.3f} V ({level / corner['vdd']:.3f} vdd), "
+              f"divider {current * 1e6:.1f} uA while its band is off")
+    for bit in (0, 1):
+        fig = band_figures(bit, tt)
+        # Both plates charge together through their own resistors and the shared divider
+        tau = (plate / 2 + source) * 2 * (fig["cap"] + fig["off"])
+        print(f"  band {bit} plates: time constant {tau * 1e9:.0f} ns, within 5% in {3 * tau * 1e9:.0f} ns")
 
     print("size_bank: instance values")
     area, perimeter = junctions(width, VARACTOR_FINGERS)
@@ -236,7 +280,8 @@ def main():
     for name in ("XCVP", "XCVN"):
         print(f"size {name} w={side:g} l={side:g}")
     for name in ("XRVP", "XRVN"):
-        print(f"size {name} w={VARACTOR_BIAS_WIDTH:g} l={length:g}")
+        for segment in range(1, VARACTOR_BIAS_SEGMENTS + 1):
+            print(f"size {name}{segment} w={VARACTOR_BIAS_WIDTH:g} l={length:g}")
     plate_length = res_length(PLATE_BIAS, PLATE_BIAS_WIDTH)
     for bit in (0, 1):
         side_cap, fingers = band(bit)
@@ -248,6 +293,8 @@ def main():
               f"pd={perimeter:g} ps={perimeter:g}")
         for name in (f"XRB{bit}P", f"XRB{bit}N"):
             print(f"size {name} w={PLATE_BIAS_WIDTH:g} l={plate_length:g}")
+        for name, length in zip((f"XRH{bit}", f"XRL{bit}"), divider_lengths()):
+            print(f"size {name} w={DIVIDER_WIDTH:g} l={length:g}")
         for name, (w, l) in ((f"XSP{bit}", SELECTOR_P), (f"XSN{bit}", SELECTOR_N)):
             area, perimeter = junctions(w, 1)
             print(f"size {name} w={w:g} l={l:g} nf=1 ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")

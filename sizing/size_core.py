@@ -46,9 +46,24 @@ TAIL_SHUNT_MIN = 5.0e-12
 
 # Tail filter at cs
 CS_MIM = 2.0e-12
+
+# The drawn core splits C1, C_T and the cs capacitor into four square units of a quarter of the area each
+UNITS = 4
 TAIL_Q = 8.0
 COIL_END = 20e-15
+TAIL_COIL = 0.542e-9
 WIRE = {"outp": 15e-15, "gate": 5e-15, "cs": 10e-15, "tail": 10e-15, "vbp": 10e-15}
+
+
+def unit_side(capacitance):
+    """Side of one of the four units that hold a square MIM's area."""
+    return mim_side(capacitance) / 2
+
+
+def mim_units(capacitance, corner):
+    """Capacitance of four units, whose edges add a little to the single square's."""
+    side = unit_side(capacitance)
+    return UNITS * mim(side, side, corner)
 
 
 def pair_width():
@@ -95,8 +110,7 @@ def pair_caps(name):
 
 def divider(corner):
     """Gate divider ratio n at one corner."""
-    side = mim_side(c1_value())
-    c1 = mim(side, side, corner)
+    c1 = mim_units(c1_value(), corner)
     c2_side = mim_side(C2)
     c2 = mim(c2_side, c2_side, corner)
     cgg = operating(corner, "pfet", PAIR_LENGTH, pair_width(), SIDE_CURRENT)["cgg"]
@@ -125,20 +139,20 @@ def pair_side(corner):
 def tail_resonance(corner, inductance):
     """Resonance of the tail coil with cs in series with C_T."""
     caps = pair_caps(corner["name"])
-    side = mim_side(CS_MIM)
-    common = mim(side, side, corner) + 2 * (-caps["cgs"]) + COIL_END + WIRE["cs"]
-    shunt_side = mim_side(TAIL_SHUNT)
-    shunt = mim(shunt_side, shunt_side, corner) + COIL_END + WIRE["tail"]
+    common = mim_units(CS_MIM, corner) + 2 * (-caps["cgs"]) + COIL_END + WIRE["cs"]
+    shunt = mim_units(TAIL_SHUNT, corner) + COIL_END + WIRE["tail"]
     series = common * shunt / (common + shunt)
     return 1 / (2 * math.pi * math.sqrt(inductance * series)), common, shunt
 
 
 def tail_coil():
-    """Tail coil that resonates at 2 f0 at tt, and its loss for Q 8."""
-    _, common, shunt = tail_resonance(corner_by_name("tt"), 1e-9)
-    series = common * shunt / (common + shunt)
-    inductance = round(1 / ((2 * OMEGA) ** 2 * series) * 1e12) / 1e12
-    return inductance, 2 * OMEGA * inductance / TAIL_Q
+    """Tail coil and its loss for Q 8.
+
+    The coil was sized to resonate at 2 f0 at tt against single square MIMs. The drawn units add
+    their edges, which moves that resonance by under 0.5%, so the coil keeps its value and the
+    resonance printed below is the drawn one.
+    """
+    return TAIL_COIL, 2 * OMEGA * TAIL_COIL / TAIL_Q
 
 
 def vbp_charge(corner):
@@ -222,8 +236,7 @@ def main():
     print(f"size_core: tail filter, coil {coil * 1e9:.2f} nH with {loss:.2f} ohm for Q {TAIL_Q:g}")
     for corner in corners.corners():
         frequency, common, shunt = tail_resonance(corner, coil)
-        shunt_side = mim_side(TAIL_SHUNT)
-        c_t = mim(shunt_side, shunt_side, corner)
+        c_t = mim_units(TAIL_SHUNT, corner)
         print(f"  {corner['name']:>4}: cs {common * 1e12:.2f} pF, C_T {c_t * 1e12:.2f} pF "
               f"(at least {TAIL_SHUNT_MIN * 1e12:g}), resonance {frequency / 1e9:.2f} GHz, "
               f"{(frequency / (2 * F0) - 1) * 100:+.1f}% from 5 GHz")
@@ -237,19 +250,20 @@ def main():
     area, perimeter = junctions(tail_w, TAIL_FINGERS)
     print(f"size XMT w={tail_w:g} l={TAIL_LENGTH:g} nf={TAIL_FINGERS} ad={area:g} as={area:g} "
           f"pd={perimeter:g} ps={perimeter:g}")
-    shunt_side = mim_side(TAIL_SHUNT)
-    print(f"size XCT w={shunt_side:g} l={shunt_side:g}")
-    cs_side = mim_side(CS_MIM)
-    print(f"size XCS w={cs_side:g} l={cs_side:g}")
+    for prefix, value in (("XCT", TAIL_SHUNT), ("XCS", CS_MIM)):
+        side = unit_side(value)
+        for unit in range(1, UNITS + 1):
+            print(f"size {prefix}{unit} w={side:g} l={side:g}")
     area, perimeter = junctions(width, PAIR_FINGERS)
     for name in ("XM1", "XM2"):
         print(f"size {name} w={width:g} l={PAIR_LENGTH:g} nf={PAIR_FINGERS} ad={area:g} as={area:g} "
               f"pd={perimeter:g} ps={perimeter:g}")
     print(f"size XRQ w={LOADING_WIDTH:g} l={res_length(LOADING, LOADING_WIDTH):g}")
-    c1_side = mim_side(c1_value())
+    c1_side = unit_side(c1_value())
     c2_side = mim_side(C2)
     for name in ("XC1P", "XC1N"):
-        print(f"size {name} w={c1_side:g} l={c1_side:g}")
+        for unit in range(1, UNITS + 1):
+            print(f"size {name}{unit} w={c1_side:g} l={c1_side:g}")
     for name in ("XC2P", "XC2N"):
         print(f"size {name} w={c2_side:g} l={c2_side:g}")
     gate_length = res_length(GATE_BIAS, GATE_BIAS_WIDTH)

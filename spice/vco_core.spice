@@ -5,12 +5,18 @@
 * tail current source
 * 30 bias-diode fingers for 3 mA, Vdsat 0.31 V at slow
 XMT tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=60 ad=87 as=87 pd=634.8 ps=634.8
-* 6 pF, at least 5 pF at every corner
-XCT vdd tail sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6
+* 6 pF, at least 5 pF at every corner, four units of a quarter of the area
+XCT1 vdd tail sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
+XCT2 vdd tail sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
+XCT3 vdd tail sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
+XCT4 vdd tail sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
 
 * tail filter capacitance at cs
-* 2 pF, dominates cs so the tail coil resonance holds near 5 GHz
-XCS cs vss sky130_fd_pr__cap_mim_m3_1 w=31.45 l=31.45
+* 2 pF, dominates cs so the tail coil resonance holds near 5 GHz, four units
+XCS1 cs vss sky130_fd_pr__cap_mim_m3_1 w=15.725 l=15.725
+XCS2 cs vss sky130_fd_pr__cap_mim_m3_1 w=15.725 l=15.725
+XCS3 cs vss sky130_fd_pr__cap_mim_m3_1 w=15.725 l=15.725
+XCS4 cs vss sky130_fd_pr__cap_mim_m3_1 w=15.725 l=15.725
 
 * cross-coupled pair, body on cs
 * Vsg 0.99 V at 1.5 mA at slow leaves the tail 80 mV above Vdsat
@@ -22,9 +28,15 @@ XM2 outn gaten cs cs sky130_fd_pr__pfet_01v8 w=560 l=0.15 nf=112 ad=162.4 as=162
 XRQ outp outn vss sky130_fd_pr__res_high_po w=2 l=12.3
 
 * feedback divider
-* 3.6 pF for n = 0.85 with C2 and the pair's Cgg
-XC1P gatep outn sky130_fd_pr__cap_mim_m3_1 w=42.35 l=42.35
-XC1N gaten outp sky130_fd_pr__cap_mim_m3_1 w=42.35 l=42.35
+* 3.6 pF for n = 0.85 with C2 and the pair's Cgg, four units a side
+XC1P1 gatep outn sky130_fd_pr__cap_mim_m3_1 w=21.175 l=21.175
+XC1P2 gatep outn sky130_fd_pr__cap_mim_m3_1 w=21.175 l=21.175
+XC1P3 gatep outn sky130_fd_pr__cap_mim_m3_1 w=21.175 l=21.175
+XC1P4 gatep outn sky130_fd_pr__cap_mim_m3_1 w=21.175 l=21.175
+XC1N1 gaten outp sky130_fd_pr__cap_mim_m3_1 w=21.175 l=21.175
+XC1N2 gaten outp sky130_fd_pr__cap_mim_m3_1 w=21.175 l=21.175
+XC1N3 gaten outp sky130_fd_pr__cap_mim_m3_1 w=21.175 l=21.175
+XC1N4 gaten outp sky130_fd_pr__cap_mim_m3_1 w=21.175 l=21.175
 * 0.15 pF fixes n against the pair's swinging Cgg
 XC2P gatep vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XC2N gaten vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
@@ -33,14 +45,5 @@ XC2N gaten vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 * 12 kohm, above 10 kohm at every corner, gates settle in 50 ns
 XRGP gatep vgate vss sky130_fd_pr__res_high_po w=0.35 l=11.1
 XRGN gaten vgate vss sky130_fd_pr__res_high_po w=0.35 l=11.1
-
-* wire estimates
-cw_outp outp vss 15f
-cw_outn outn vss 15f
-cw_gatep gatep vss 5f
-cw_gaten gaten vss 5f
-cw_cs cs vss 10f
-cw_tail tail vss 10f
-cw_vbp vbp vss 10f
 
 .ends vco_core

@@ -1,0 +1,446 @@
+"""Varactor and band bank layout.
+
+Writes build/gds/vco_bank.gds. The outp side lies on the left and the outn side on the right,
+mirrored about x = 0. The coupling MIMs sit at the top, the band and centring MIMs below them,
+and the devices in a guard ring at the bottom: the varactors in one row ordered P N N P, the
+band switches above them, the plate resistors and dividers in the middle, the selectors beside
+them and the varactor bias resistors folded at both sides.
+"""
+import pathlib
+import sys
+
+import gdstk
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import devices  # noqa: E402
+from devices import box, grow, label, via_stack  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+OUTPUT = ROOT / "build" / "gds" / "vco_bank.gds"
+
+# Varactors: nfet_01v8 fingers of 5 um by 0.5 um, 35 a side, in groups P N N P
+VARACTOR_FINGER = 5.0
+VARACTOR_LENGTH = 0.5
+VARACTOR_GROUPS = [("p", 18), ("n", 17), ("n", 18), ("p", 17)]
+
+# Band switches: nfet_01v8 fingers of 5 um by 0.15 um
+SWITCH_FINGER = 5.0
+SWITCH_LENGTH = 0.15
+SWITCH_FINGERS = {0: 22, 1: 43}
+
+# Selectors: one finger each
+SELECTOR_P = (2.0, 0.15)
+SELECTOR_N = (0.5, 0.15)
+
+# res_high_po bodies
+RESISTOR_WIDTH = 0.35
+BIAS_SEGMENTS = 24
+BIAS_SEGMENT = 40.9
+PLATE_RESISTOR = 19.1
+DIVIDER_RESISTOR = 19.1
+RESISTOR_PITCH = 1.0
+
+# MIM sides
+COUPLING = 48.85
+BAND = {0: 11.3, 1: 16.0}
+CENTRING = 13.35
+
+# Floor plan
+RING = (-51.0, 0.0, 51.0, 61.0)
+VARACTOR_Y = 2.5
+SWITCH_Y = {1: 11.5, 0: 19.5}
+RESISTOR_Y = 30.0
+SELECTOR_Y = 53.6
+BIAS_X = 24.5
+BAND_Y = 66.0
+COUPLING_Y = BAND_Y + 16.0 + 2.0
+MIDDLE_GAP = 1.0
+MIM_GAP = 0.84
+CAPM_CLEAR = 1.6
+PIN_Y = -2.6
+
+# Risers from the band MIMs to the switches, at x = -RISER (p) and +RISER (n), up to their top-plate vias
+RISER = {1: 12.5, 0: 20.0}
+RISER_TOP = 63.0
+
+# Wire widths
+MET2 = 0.4
+MET3 = 0.5
+MET4 = 1.2
+
+
+def hwire(cell, layer, x0, x1, y, width):
+    """A horizontal wire centred on y."""
+    return box(cell, layer, min(x0, x1), y - width / 2, max(x0, x1), y + width / 2)
+
+
+def vwire(cell, layer, x, y0, y1, width):
+    """A vertical wire centred on x."""
+    return box(cell, layer, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
+
+
+def via(cell, x, y, bottom, top, size=0.5):
+    """A square via stack centred on (x, y)."""
+    half = size / 2
+    return via_stack(cell, (x - half, y - half, x + half, y + half), bottom, top)
+
+
+def via1(cell, x, y):
+    """One via between met1 and met2, centred on (x, y)."""
+    box(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+
+def strip_nets(count, first, second):
+    """Nets of the strips of a row of count fingers between two dummies.
+
+    The strips alternate from the first real finger, and each outer strip takes the net of its
+    neighbour, so that both dummies are shorted.
+    """
+    inner = [first if (k - 1) % 2 == 0 else second for k in range(1, count + 2)]
+    return [inner[0]] + inner + [inner[-1]]
+
+
+def finger_row(cell, kind, x, y, finger, length, count, nets, top=True):
+    """A row of count fingers with a dummy at each end; returns the mos result and strip nets."""
+    gates = "D" + "A" * count + "D"
+    drawn = devices.mos(cell, kind, x, y, finger, length, gates, top="A" if top else "", bottom="" if top else "A")
+    return drawn, strip_nets(count, *nets)
+
+
+def row_width(count, length):
+    """Diffusion width of a row of count fingers and two dummies."""
+    return (count + 2) * (length + devices.SOURCE_DRAIN) + devices.SOURCE_DRAIN
+
+
+def tie_strips(cell, drawn, nets, lines):
+    """Join each strip to the met2 line of its net with one via."""
+    for (centre, _), net in zip(drawn["strips"], nets):
+        if net in lines:
+            via1(cell, centre, lines[net])
+
+
+def tap_patch(cell, area):
+    """A p tap with met1 over it, tied to the substrate."""
+    devices.tap_strip(cell, area, "p")
+    box(cell, "met1", *area)
+    devices.cuts(cell, "mcon", area, 0.17, 0.19, 0.06)
+    return area
+
+
+def varactors(cell):
+    """The varactor row, its gate line and its two side lines; returns the lines' y."""
+    total = sum(row_width(count, VARACTOR_LENGTH) for _, count in VARACTOR_GROUPS) + 3 * 1.0
+    x = -total / 2
+    y = VARACTOR_Y
+    lines = {"varp": y + 3.9, "varn": y + 1.1}
+    rails = []
+    for side, count in VARACTOR_GROUPS:
+        net = "var" + side
+        drawn, _ = finger_row(cell, "n", x, y, VARACTOR_FINGER, VARACTOR_LENGTH, count, (net, net))
+        tie_strips(cell, drawn, [net] * len(drawn["strips"]), lines)
+        rails.append(drawn["rails"]["A"])
+        x = drawn["diff"][2] + 1.0
+    # Run both side lines across the row, each out to its side's riser
+    hwire(cell, "met2", -total / 2, 49.3, lines["varn"], MET2 + 0.2)
+    hwire(cell, "met2", -49.3, total / 2, lines["varp"], MET2 + 0.2)
+    # Join the gate rails on the vtune line
+    middle = (rails[0][1] + rails[0][3]) / 2
+    for rail in rails:
+        for x_via in (rail[0] + 0.3, (rail[0] + rail[2]) / 2, rail[2] - 0.3):
+            via1(cell, x_via, middle)
+    hwire(cell, "met2", rails[0][0], rails[-1][2], middle, MET2)
+    return {"vtune": middle, **lines, "half": total / 2}
+
+
+def switch(cell, bit):
+    """One band switch centred on x = 0; returns its lines and gate rail."""
+    count = SWITCH_FINGERS[bit]
+    width = row_width(count, SWITCH_LENGTH)
+    y = SWITCH_Y[bit]
+    p, n = f"plate{bit}p", f"plate{bit}n"
+    drawn, nets = finger_row(cell, "n", -width / 2, y, SWITCH_FINGER, SWITCH_LENGTH, count, (p, n))
+    lines = {p: y + 3.9, n: y + 1.1}
+    tie_strips(cell, drawn, nets, lines)
+    hwire(cell, "met2", -RISER[bit], -width / 2 + 0.1, lines[p], MET2 + 0.2)
+    hwire(cell, "met2", width / 2 - 0.1, RISER[bit], lines[n], MET2 + 0.2)
+    for net, x in ((p, -RISER[bit]), (n, RISER[bit])):
+        hwire(cell, "met2", -width / 2, width / 2, lines[net], MET2 + 0.2)
+        via(cell, x, lines[net], "met2", "met3")
+    return {"lines": lines, "rail": drawn["rails"]["A"], "diff": drawn["diff"]}
+
+
+def bias_resistor(cell, sign):
+    """The folded 1 Mohm varactor bias resistor of one side; returns its varactor and vvar heads.
+
+    Segment 0 lies at the cell's outer edge and starts at the varactor end; the count is even,
+    so both ends are at the bottom.
+    """
+    heads = []
+    for index in range(BIAS_SEGMENTS):
+        centre = sign * (BIAS_X + (BIAS_SEGMENTS - 1 - index) * RESISTOR_PITCH)
+        heads.append(devices.res_high_po(cell, centre - RESISTOR_WIDTH / 2, SWITCH_Y[1] + 2.0,
+                                         RESISTOR_WIDTH, BIAS_SEGMENT))
+    # Join the segments in met1, alternately at the top and the bottom
+    for index in range(BIAS_SEGMENTS - 1):
+        end = "high" if index % 2 == 0 else "low"
+        first, second = heads[index][end], heads[index + 1][end]
+        box(cell, "met1", min(first[0], second[0]), first[1], max(first[2], second[2]), first[3])
+    return heads[0]["low"], heads[-1]["low"]
+
+
+def resistor_block(cell):
+    """Plate resistors and dividers in eight columns; returns their heads by instance name."""
+    names = ["XRB1P", "XRB0P", "XRL1", "XRH1", "XRH0", "XRL0", "XRB0N", "XRB1N"]
+    heads = {}
+    for index, name in enumerate(names):
+        centre = (index - 3.5) * RESISTOR_PITCH
+        length = PLATE_RESISTOR if name.startswith("XRB") else DIVIDER_RESISTOR
+        heads[name] = devices.res_high_po(cell, centre - RESISTOR_WIDTH / 2, RESISTOR_Y, RESISTOR_WIDTH, length)
+    return heads
+
+
+def selector(cell, bit, sign):
+    """The selector inverter of one band bit on one side of the middle; returns its ring."""
+    width = SELECTOR_N[1] + 2 * devices.SOURCE_DRAIN
+    near, far = (3.4, 7.0) if sign > 0 else (-3.4 - width, -7.0 - width)
+    y = SELECTOR_Y
+    nfet = devices.mos(cell, "n", near, y, SELECTOR_N[0], SELECTOR_N[1], "A", top="A")
+    pfet = devices.mos(cell, "p", far, y, SELECTOR_P[0], SELECTOR_P[1], "A", top="A")
+    ring = devices.tap_ring(cell, (far - 1.2, y - 0.75, far + width + 0.8, y + SELECTOR_P[0] + 1.4), "n")
+
+    # Tie the nfet source to a local tap and the pfet source to its ring
+    tap = tap_patch(cell, (near - 0.2, y - 1.0, near + width + 0.2, y - 0.59))
+    source = nfet["strips"][0][0]
+    box(cell, "met1", source - 0.13, tap[1], source + 0.13, y)
+    source = pfet["strips"][0][0]
+    box(cell, "met1", source - 0.13, ring[0][3] - 0.1, source + 0.13, y)
+
+    # Join the tap to the guard ring on met4, since no lower metal is free
+    middle = (tap[1] + tap[3]) / 2
+    x = near + 0.6 if sign > 0 else near + width - 0.21
+    via_stack(cell, (x - 0.3, tap[1], x + 0.3, tap[3]), "met1", "met4")
+    vwire(cell, "met4", x, middle, RING[3] - 0.205, 0.6)
+    via(cell, x, RING[3] - 0.205, "met1", "met4", 0.6)
+
+    # Bring the band pin to both gates, through vias left of each gate
+    band_y = 52.0
+    gates = []
+    for drawn in (nfet, pfet):
+        rail = drawn["rails"]["A"]
+        middle = (rail[1] + rail[3]) / 2
+        centre = (rail[0] + rail[2]) / 2
+        box(cell, "met1", centre - 0.7, middle - 0.2, rail[2], middle + 0.2)
+        via1(cell, centre - 0.5, middle)
+        vwire(cell, "met2", centre - 0.5, band_y, middle + 0.2, MET2)
+        gates.append(centre - 0.5)
+    band_x = sign * 2.4
+    hwire(cell, "met2", band_x, gates[-1], band_y, MET2)
+    via(cell, band_x, band_y, "met2", "met3")
+
+    # Join both drains to the drive line from the divider
+    drive_y = 59.0 if bit else 58.2
+    drains = []
+    for drawn, at in ((nfet, y + 0.25), (pfet, y + 1.0)):
+        drain = drawn["strips"][1][0]
+        via1(cell, drain, at)
+        vwire(cell, "met2", drain, at - 0.2, drive_y, MET2)
+        via(cell, drain, drive_y, "met2", "met3", 0.4)
+        drains.append(drain)
+    hwire(cell, "met3", sign * 0.5, drains[-1], drive_y, MET3)
+    return ring
+
+
+def mims(cell, sign):
+    """The coupling, band and centring MIMs of one side; returns the outp or outn pin box."""
+    def at(x0, x1):
+        return (sign * x0, sign * x1) if sign > 0 else (sign * x1, sign * x0)
+
+    # Coupling MIM on top
+    x0, x1 = at(MIDDLE_GAP, MIDDLE_GAP + COUPLING)
+    coupling = devices.mim(cell, x0, COUPLING_Y, COUPLING, COUPLING)
+    band = {}
+    inner = MIDDLE_GAP
+    for bit in (1, 0):
+        x0, x1 = at(inner, inner + BAND[bit])
+        band[bit] = devices.mim(cell, x0, BAND_Y, BAND[bit], BAND[bit])
+        inner += BAND[bit] + MIM_GAP
+    outer = inner - MIM_GAP
+    # Fill the tank side's bottom plate between its MIMs
+    x0, x1 = at(MIDDLE_GAP - 0.14, outer + 0.14)
+    box(cell, "met3", x0, BAND_Y - 0.14, x1, COUPLING_Y)
+
+    # Centring MIM on its own vss plate, outside the band MIMs
+    start = outer + 0.14 + CAPM_CLEAR + 0.9
+    x0, x1 = at(start, start + CENTRING)
+    centring = devices.mim(cell, x0, BAND_Y, CENTRING, CENTRING)
+    tie_x = sign * (start + CENTRING / 2)
+    vwire(cell, "met3", tie_x, RING[3] - 0.2, BAND_Y, 1.0)
+    via(cell, tie_x, RING[3] - 0.205, "met1", "met3", 0.6)
+
+    # Join the centring MIM's top plate to the tank side over the gap above the band MIMs
+    bridge_y = COUPLING_Y - 1.0
+    top = centring["top"]
+    middle = (top[0] + top[2]) / 2
+    box(cell, "met4", middle - 1.5, top[3] - 0.5, middle + 1.5, bridge_y + 0.5)
+    hwire(cell, "met4", middle, sign * (MIDDLE_GAP + 6.0), bridge_y, 1.0)
+    x0, x1 = at(MIDDLE_GAP + 1.0, outer - 1.0)
+    devices.cuts(cell, "via3", (x0, bridge_y - 0.5, x1, bridge_y + 0.5), 0.2, 0.2, 0.09)
+    hwire(cell, "met4", x0, x1, bridge_y, 1.0)
+
+    # Take each top plate down to its riser
+    top = coupling["top"]
+    x = sign * 49.3
+    vwire(cell, "met4", x, RISER_TOP, top[1] + 1.0, MET4)
+    via(cell, x, RISER_TOP, "met3", "met4", 0.6)
+    for bit in (0, 1):
+        top = band[bit]["top"]
+        x = sign * RISER[bit]
+        vwire(cell, "met4", x, RISER_TOP, top[1] + 1.0, MET4)
+        via(cell, x, RISER_TOP, "met3", "met4", 0.6)
+
+    # Wide pin above the coupling MIM, from met3 up to met5
+    x0, x1 = at(MIDDLE_GAP + 0.5, MIDDLE_GAP + COUPLING - 0.5)
+    top_edge = coupling["bottom"][3]
+    box(cell, "met3", x0, top_edge - 0.1, x1, top_edge + 3.5)
+    pin = (x0, top_edge + 0.5, x1, top_edge + 3.5)
+    devices.cuts(cell, "via3", grow(pin, 0, -0.4), 0.2, 0.2, 0.09)
+    via_stack(cell, pin, "met4", "met5")
+    return pin
+
+
+def build():
+    library = gdstk.Library("slitone_bank", unit=1e-6, precision=5e-9)
+    cell = library.new_cell("vco_bank")
+
+    # Guard ring around the devices
+    ring = devices.tap_ring(cell, RING, "p")
+
+    # Varactors and their taps
+    var = varactors(cell)
+    tap_patch(cell, (-var["half"], 9.5, var["half"], 9.91))
+
+    # Band switches
+    switches = {bit: switch(cell, bit) for bit in (0, 1)}
+
+    # Varactor bias resistors, folded
+    bias = {sign: bias_resistor(cell, sign) for sign in (-1, 1)}
+
+    # Tie each side's varactor end to its riser and its vvar end to the vvar line
+    vvar_y = 10.5
+    for sign, side in ((-1, "varp"), (1, "varn")):
+        start, end = bias[sign]
+        x = sign * 49.3
+        centre = (start[0] + start[2]) / 2
+        via(cell, centre, start[1] + 0.4, "met1", "met2", 0.35)
+        hwire(cell, "met2", centre, x, start[1] + 0.4, MET2)
+        via(cell, x, start[1] + 0.4, "met2", "met3")
+        vwire(cell, "met3", x, var[side], RISER_TOP, MET3)
+        via(cell, x, var[side], "met2", "met3")
+        centre = (end[0] + end[2]) / 2
+        via(cell, centre, end[1] + 0.4, "met1", "met2", 0.35)
+        vwire(cell, "met2", centre, end[1] + 0.4, vvar_y, MET2)
+    hwire(cell, "met2", -BIAS_X, BIAS_X, vvar_y, MET2)
+
+    # Plate resistors and dividers
+    heads = resistor_block(cell)
+
+    def centre_of(name):
+        head = heads[name]["low"]
+        return (head[0] + head[2]) / 2
+
+    # Join the select lines over the top heads
+    for net, y, names in (("select1", RESISTOR_Y + PLATE_RESISTOR + 0.5, ("XRB1P", "XRL1", "XRH1", "XRB1N")),
+                          ("select0", RESISTOR_Y + PLATE_RESISTOR + 1.5, ("XRB0P", "XRH0", "XRL0", "XRB0N"))):
+        for name in names:
+            via1(cell, centre_of(name), y)
+        hwire(cell, "met2", centre_of("XRB1P") - 0.25, centre_of("XRB1N") + 0.25, y, MET2)
+
+    # Take the plate ends to the risers, band 1 on met3 and band 0 on met2
+    for sign, side in ((-1, "P"), (1, "N")):
+        x = centre_of(f"XRB1{side}")
+        via(cell, x, RESISTOR_Y - 1.5, "met1", "met3")
+        hwire(cell, "met3", x, sign * RISER[1], RESISTOR_Y - 1.5, MET3)
+        x = centre_of(f"XRB0{side}")
+        via1(cell, x, RESISTOR_Y - 0.5)
+        hwire(cell, "met2", x - sign * 0.25, sign * RISER[0], RESISTOR_Y - 0.5, MET2)
+        via(cell, sign * RISER[0], RESISTOR_Y - 0.5, "met2", "met3")
+
+    # Run the plate risers from the switch lines to the band MIMs
+    for bit in (0, 1):
+        lines = switches[bit]["lines"]
+        vwire(cell, "met3", -RISER[bit], lines[f"plate{bit}p"], RISER_TOP, MET3)
+        vwire(cell, "met3", RISER[bit], lines[f"plate{bit}n"], RISER_TOP, MET3)
+
+    # Tie the lower divider resistors to a tap below the block
+    tap = tap_patch(cell, (-2.0, RESISTOR_Y - 3.4, 2.0, RESISTOR_Y - 2.99))
+    for name in ("XRL1", "XRL0"):
+        x = centre_of(name)
+        box(cell, "met1", x - 0.175, tap[1], x + 0.175, RESISTOR_Y - 2.0)
+    middle = (tap[1] + tap[3]) / 2
+    via(cell, 0.0, middle, "met1", "met4", 0.6)
+    hwire(cell, "met4", 0.0, -5.0, middle, 0.6)
+    vwire(cell, "met4", -5.0, RING[1] + 0.205, middle, 0.6)
+    via(cell, -5.0, RING[1] + 0.205, "met1", "met4", 0.6)
+
+    # Drive lines rise from the upper divider resistors to the selectors
+    for bit, sign in ((1, -1), (0, 1)):
+        x = centre_of(f"XRH{bit}")
+        via(cell, x, RESISTOR_Y - 1.5, "met1", "met3")
+        vwire(cell, "met3", x, RESISTOR_Y - 1.5, 59.0 if bit else 58.2, 0.4)
+
+    # Selectors, band 1 on the left and band 0 on the right
+    rings = {bit: selector(cell, bit, sign) for bit, sign in ((1, -1), (0, 1))}
+
+    # Band pins rise to the switch gates and on to the selectors
+    for bit, sign in ((1, -1), (0, 1)):
+        x = sign * 2.4
+        rail = switches[bit]["rail"]
+        middle = (rail[1] + rail[3]) / 2
+        via(cell, x, middle, "met1", "met3")
+        vwire(cell, "met3", x, PIN_Y, 52.0, MET3)
+
+    # Join the selector wells to vdd and take vdd down to its pin
+    vdd_y = 60.0
+    for bit, sign in ((1, -1), (0, 1)):
+        top = rings[bit][1]
+        # Take the ring's outer corner, clear of the drain's riser
+        x = top[2] - 0.3 if sign > 0 else top[0] + 0.3
+        via1(cell, x, (top[1] + top[3]) / 2)
+        vwire(cell, "met2", x, (top[1] + top[3]) / 2 - 0.2, vdd_y, MET2)
+    hwire(cell, "met2", rings[1][1][0] + 0.1, 16.0, vdd_y, MET2)
+    via(cell, 16.0, vdd_y, "met2", "met3")
+    vwire(cell, "met3", 16.0, PIN_Y, vdd_y, MET3)
+
+    # vtune and vvar pins
+    via(cell, 0.8, var["vtune"], "met2", "met3")
+    vwire(cell, "met3", 0.8, PIN_Y, var["vtune"], MET3)
+    via(cell, -0.8, vvar_y, "met2", "met3")
+    vwire(cell, "met3", -0.8, PIN_Y, vvar_y, MET3)
+
+    # MIMs of both tank sides
+    pins = {"outp": mims(cell, -1), "outn": mims(cell, 1)}
+
+    # Label the ports
+    for name, x in (("band1", -2.4), ("vvar", -0.8), ("vtune", 0.8), ("band0", 2.4), ("vdd", 16.0)):
+        label(cell, name, "met3", (x - 0.25, PIN_Y, x + 0.25, PIN_Y + 1.0))
+    # vmid no longer reaches a device in the bank; its pin stays for the level above
+    box(cell, "met3", -16.25, PIN_Y, -15.75, PIN_Y + 1.0)
+    label(cell, "vmid", "met3", (-16.25, PIN_Y, -15.75, PIN_Y + 1.0))
+    label(cell, "vss", "met1", ring[0])
+    for name, pin in pins.items():
+        label(cell, name, "met5", pin)
+
+    library.write_gds(OUTPUT)
+    return cell
+
+
+def main():
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    cell = build()
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"draw_bank: wrote {OUTPUT.relative_to(ROOT)}, {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
