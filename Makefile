@@ -63,3 +63,8 @@ clean:
 # Tuning curves for the datasheet, a longer sweep that CI does not run
 curves: all
 	$(SIGNOFF) sim benches/curves.toml curves --corner tt
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings: all
+	$(SIGNOFF) sim benches/crossings.toml startup divide tuning -j 2 --out build/crossings \
+	  --corner slow_cold_high,fast_hot_low,slow_passives_low,fast_passives_high

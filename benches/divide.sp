@@ -40,7 +40,7 @@ Rsourcen sinen inn 50
 Inoise xdiv.masterp xdiv.mastern dc 0 trrandom(2 10p 0 3u 0)
 
 .control
-save v(div8) v(clkp) v(vdd) i(vbiassense) i(vbufsense) i(vdivsense)
+save v(div8) v(clkp) v(clkn) v(iref) v(vmid) v(vdd) i(vbiassense) i(vbufsense) i(vdivsense)
 tran 1p 65n 0 2p
 let half = v(vdd)[0] / 2
 
@@ -57,11 +57,44 @@ let late = time[1,count-1] gt 51n
 let late_edges = mean(rises * late) * (count - 1)
 echo "late_edges = $&late_edges"
 
-* Swing per side and block currents during the sine
-meas tran clk_high max v(clkp) from=30n to=40n
-meas tran clk_low min v(clkp) from=30n to=40n
-let clk_swing_v = clk_high - clk_low
-echo "clk_swing_v = $&clk_swing_v"
+* Take the smaller side's peak-to-peak swing of the CDR clock during the sine
+meas tran clkp_high max v(clkp) from=30n to=40n
+meas tran clkp_low min v(clkp) from=30n to=40n
+meas tran clkn_high max v(clkn) from=30n to=40n
+meas tran clkn_low min v(clkn) from=30n to=40n
+let clkp_swing = clkp_high - clkp_low
+let clkn_swing = clkn_high - clkn_low
+let clock_swing_v = clkp_swing
+if clkn_swing < clkp_swing
+  let clock_swing_v = clkn_swing
+end
+echo "clock_swing_v = $&clock_swing_v"
+
+* Duty cycle of the differential CDR clock over 40 cycles after 20 ns
+* Start just after a falling crossing, so that each rise k comes before fall k
+let clock = v(clkp) - v(clkn)
+meas tran start_fall when clock=0 fall=1 td=20n
+let start = start_fall + 10p
+let cycle = 1
+let high_time = 0
+repeat 40
+  meas tran rise_at when clock=0 rise=$&cycle td=$&start
+  meas tran fall_at when clock=0 fall=$&cycle td=$&start
+  let high_time = high_time + fall_at - rise_at
+  if cycle = 1
+    let first_rise = rise_at
+  end
+  let cycle = cycle + 1
+end
+meas tran last_rise when clock=0 rise=41 td=$&start
+let duty_error_pct = abs(high_time / (last_rise - first_rise) - 0.5) * 100
+echo "duty_error_pct = $&duty_error_pct"
+
+* Report the iref pin voltage that the environment's sink must allow, and the buffer's input bias
+meas tran iref_pin_v avg v(iref) from=20n to=40n
+meas tran vmid_v avg v(vmid) from=20n to=40n
+
+* Block currents during the sine
 meas tran bias_current avg i(vbiassense) from=20n to=40n
 meas tran buffer_current avg i(vbufsense) from=20n to=40n
 meas tran divider_current avg i(vdivsense) from=20n to=40n

@@ -25,10 +25,20 @@ LEGS = {"XMB": ("ibuf", 1), "XMV": ("idiv", 2), "XMG": ("vgate", 1),
         "XMA": ("vvar", 1), "XMM": ("vmid", 2)}
 
 # Bias voltages at tt, their resistors and bypass capacitors
-TARGETS = {"vgate": 0.30, "vvar": 0.40, "vmid": 0.95}
-RESISTORS = {"vgate": "XRG", "vvar": "XRA", "vmid": "XRM"}
+TARGETS = {"vgate": 0.30, "vvar": 0.40}
+RESISTORS = {"vgate": "XRG", "vvar": "XRA"}
 BYPASS = {"vgate": ("XCG", 1.8e-12), "vvar": ("XCA", 5.0e-12), "vmid": ("XCM", 3.0e-12)}
 RESISTOR_WIDTH = 1.0
+
+# vmid is a resistor over an NMOS diode at the buffer pair's current density, so that the buffer's
+# input common mode follows the pair's own Vgs and the buffer tail keeps about the resistor's drop
+# The tables' Vgs at Vds 0.9 V reads about 20 mV under the diode's, so 0.96 V here is 0.98 V in simulation
+MIDDLE_TARGET = 0.96
+MIDDLE_DIODE = "XMMD"
+MIDDLE_LENGTH = 0.15
+MIDDLE_RESISTOR = "XRM"
+# The buffer pair carries 0.9 mA a side in 40 um at balance
+BUFFER_DENSITY = 0.9e-3 / 40.0
 
 # Join from iref to vbp, small against the diode's 1/gm so that vbp follows iref quickly
 JOIN = ("XRBP", 2.0, 1.0)
@@ -127,6 +137,10 @@ def mirror(corner):
             resistance = res_high_po(RESISTOR_WIDTH, lengths[net][1], corner)
             current *= 1 + slope * (corner["vdd"] - current * resistance - vsg)
             drop = current * resistance
+        elif net == "vmid":
+            drop = middle(corner, current)["vmid"]
+            current *= 1 + slope * (corner["vdd"] - drop - vsg)
+            drop = middle(corner, current)["vmid"]
         else:
             # Buffer and divider diodes sit near 0.7 V
             drop = 0.7
@@ -151,6 +165,31 @@ def resistors():
         length = res_length(TARGETS[net] / current, RESISTOR_WIDTH)
         result[net] = (RESISTORS[net], length, res_high_po(RESISTOR_WIDTH, length, tt), current)
     return result
+
+
+def middle_sizes():
+    """Diode width and resistor length of the vmid leg, from its current and the target at tt."""
+    tt = corner_by_name("tt")
+    table = gmid.load_table("tt", "pfet", LENGTH)
+    unit = IREF / DIODE_FINGERS
+    vsg = vgs_at_current(table, unit / FINGER)
+    slope = gmid.at_vgs(table, vsg, "gds_per_um") / gmid.at_vgs(table, vsg, "id_per_um")
+    current = unit * LEGS["XMM"][1] * (1 + slope * (tt["vdd"] - MIDDLE_TARGET - vsg))
+    width = round(current / BUFFER_DENSITY * 2) / 2
+    nfet = gmid.load_table("tt", "nfet", MIDDLE_LENGTH)
+    vgs = vgs_at_current(nfet, current / width)
+    length = res_length((MIDDLE_TARGET - vgs) / current, RESISTOR_WIDTH)
+    return width, length
+
+
+def middle(corner, current):
+    """vmid, the diode's Vgs and the resistor's drop at one corner for a leg current."""
+    width, length = middle_sizes()
+    nfet = gmid.load_table(corner["name"], "nfet", MIDDLE_LENGTH)
+    vgs = vgs_at_current(nfet, current / width)
+    pair = vgs_at_current(nfet, BUFFER_DENSITY)
+    drop = current * res_high_po(RESISTOR_WIDTH, length, corner)
+    return dict(vmid=vgs + drop, vgs=vgs, drop=drop, pair=pair, gm=gmid.at_vgs(nfet, vgs, "gm_per_um") * width)
 
 
 def vvar_noise(frequency=1e6):
@@ -190,6 +229,19 @@ def main():
               f"bypass {mim(side, side, corner_by_name('tt')) * 1e12:.2f} pF, "
               f"settles in {tau * 1e9:.0f} ns; {values}")
 
+    width, length = middle_sizes()
+    resistance = res_high_po(RESISTOR_WIDTH, length, corner_by_name("tt"))
+    side = mim_side(BYPASS["vmid"][1])
+    print(f"  vmid: {resistance / 1e3:.2f} kohm over an nfet_01v8 diode W {width:g} um L {MIDDLE_LENGTH:g} um "
+          f"at the buffer pair's {BUFFER_DENSITY * 1e6:.1f} uA/um")
+    for corner in corners.corners():
+        leg = mirror(corner)[3]["XMM"]
+        point = middle(corner, leg["current"])
+        tau = (res_high_po(RESISTOR_WIDTH, length, corner) + 1 / point["gm"]) * mim(side, side, corner)
+        print(f"    {corner['name']:>4}: vmid {point['vmid']:.3f} V, diode Vgs {point['vgs']:.3f} V, "
+              f"buffer pair Vgs {point['pair']:.3f} V, tail headroom about {point['vmid'] - point['pair']:.3f} V, "
+              f"bypass {mim(side, side, corner) * 1e12:.2f} pF, settles in {tau * 1e9:.0f} ns")
+
     noise, tau = vvar_noise()
     print(f"  vvar noise at 1 MHz {noise * 1e9:.1f} nV/rtHz (resistor and leg, pole at "
           f"{1 / (2 * math.pi * tau) / 1e3:.0f} kHz), filtered again by the varactor bias resistors")
@@ -212,6 +264,14 @@ def main():
         cap_name, capacitance = BYPASS[net]
         side = mim_side(capacitance)
         print(f"size {cap_name} w={side:g} l={side:g}")
+    width, length = middle_sizes()
+    print(f"size {MIDDLE_RESISTOR} w={RESISTOR_WIDTH:g} l={length:g}")
+    area, perimeter = junctions(width, 1)
+    print(f"size {MIDDLE_DIODE} w={width:g} l={MIDDLE_LENGTH:g} nf=1 ad={area:g} as={area:g} "
+          f"pd={perimeter:g} ps={perimeter:g}")
+    cap_name, capacitance = BYPASS["vmid"]
+    side = mim_side(capacitance)
+    print(f"size {cap_name} w={side:g} l={side:g}")
     return 0
 
 

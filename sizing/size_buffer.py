@@ -40,10 +40,6 @@ CLOCK_BIAS_CENTRE = 1.05
 DEAD_OFFSET = 0.235
 BYPASS = (20.0, 20.0)
 
-# Drain junction and gate-drain overlap a um of width, from the buffer's small-signal output admittance at tt,
-# because the tables' cdd column reads near zero
-DRAIN_CAP = 0.8e-15
-
 F_MAX = 2.9e9
 F_MIN = 2.2e9
 TANK_PEAK_MIN = 0.25
@@ -153,7 +149,7 @@ def main():
         density = half / pair_width
         g = pair_width * at_current(t, density, "gm_per_um")
         gate = pair_width * at_current(t, density, "cgg_per_um") * 1e-15
-        drain = pair_width * DRAIN_CAP
+        drain = pair_width * at_current(t, density, "cdd_per_um") * 1e-15
         vgs = at_current(t, density, "vgs")
         r = resistance(c, 2.85, load_length)
         cc = capacitance(c, *BUFFER_COUPLING)
@@ -210,8 +206,10 @@ def main():
         t = tables[c]
         r = resistance(c, 1.41, latch_length)
         density = latch_tail / 2 / hold_width
-        hold_cap = hold_width * (at_current(t, density, "cgg_per_um") * 1e-15 + DRAIN_CAP)
-        track_cap = TRACK_WIDTH * (at_current(t, latch_tail / 2 / TRACK_WIDTH, "cgg_per_um") * 1e-15 + DRAIN_CAP)
+        hold_cap = hold_width * (at_current(t, density, "cgg_per_um") + at_current(t, density, "cdd_per_um")) * 1e-15
+        track_density = latch_tail / 2 / TRACK_WIDTH
+        track_cap = TRACK_WIDTH * (at_current(t, track_density, "cgg_per_um")
+                                   + at_current(t, track_density, "cdd_per_um")) * 1e-15
         converter_cap = CONVERTER_PAIR * at_current(t, 200e-6 / CONVERTER_PAIR, "cgg_per_um") * 1e-15
         out = hold_cap + track_cap + converter_cap + LATCH_WIRE
         g_hold = gm(t, hold_width, latch_tail / 2)

@@ -13,7 +13,11 @@ WIDTH = 10.0
 FINGERS = 2
 VDS = 0.9
 STEP = 0.01
-QUANTITIES = ("id", "gm", "gds", "cgg", "cdd", "vdsat", "vth")
+QUANTITIES = ("id", "gm", "gds", "cgg", "cdd", "cgdo", "capbd", "vdsat", "vth")
+
+# BSIM4's cdd is the intrinsic charge's derivative alone, near zero in saturation, so the drain
+# column adds the overlap (cgdo) and the junction (capbd, from the ad and pd that the netlists use)
+DRAIN = ("cdd", "cgdo", "capbd")
 COLUMNS = ("vgs", "id_per_um", "gm_id", "gm_per_um", "gds_per_um",
            "cgg_per_um", "cdd_per_um", "vdsat", "vth")
 
@@ -68,12 +72,19 @@ def split(corner, kind, folder):
             value = {name: abs(row[column[name]]) for name in QUANTITIES}
             if value["id"] <= 0:
                 continue
+
+            # Sum the drain parts with their signs, since the intrinsic part can be negative
+            drain = abs(sum(row[column[name]] for name in DRAIN))
             lines.append(",".join(f"{x:.6g}" for x in (
                 vgs, value["id"] / WIDTH, value["gm"] / value["id"], value["gm"] / WIDTH,
-                value["gds"] / WIDTH, value["cgg"] * 1e15 / WIDTH, value["cdd"] * 1e15 / WIDTH,
+                value["gds"] / WIDTH, value["cgg"] * 1e15 / WIDTH, drain * 1e15 / WIDTH,
                 value["vdsat"], value["vth"])))
+
+        # Replace the table in one step, since other scripts may be reading it
         path = OUT / f"{corner['name']}_{kind}_{length:g}.csv"
-        path.write_text("\n".join(lines) + "\n")
+        part = path.with_suffix(".part")
+        part.write_text("\n".join(lines) + "\n")
+        part.replace(path)
         print(f"tables: wrote {path.relative_to(ROOT)} ({len(lines) - 1} points)")
 
 

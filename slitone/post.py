@@ -49,7 +49,7 @@ def tank_frequency(path):
 def tuning(folder):
     """Print each band's ends, the lock range of the best band and the largest oxide voltages.
 
-    A band switch is judged only while its bit is off, when its plates sit at vmid.
+    A band switch is judged only while its bit is off, when its plates sit at their bias level.
     """
     measured = {}
     oxide, varactor = 0.0, 0.0

@@ -30,12 +30,14 @@ XRA vvar vss vss sky130_fd_pr__res_high_po w=1 l=23.4
 * 5 pF, pole at 4 MHz ahead of the varactor bias resistors
 XCA vvar vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
-* mid-rail bias
+* mid-rail bias, a resistor over an NMOS diode, so the buffer's input common mode follows its pair's Vgs
 * two fingers, 100 uA
 XMM vmid iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-* 9.9 kohm for 0.95 V, keeps the off band switch oxide under 1.5 V
-XRM vmid vss vss sky130_fd_pr__res_high_po w=1 l=29.3
-* 3 pF, settles in 30 ns
+* 1.65 kohm, the buffer tail's headroom, 0.98 V on vmid at tt
+XRM vmid middiode vss sky130_fd_pr__res_high_po w=1 l=3.9
+* at the buffer pair's current density
+XMMD middiode middiode vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* 3 pF, settles in 8 ns
 XCM vmid vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 
 * wire estimates
