@@ -150,18 +150,24 @@ def mirror(corner):
     return vsg, vdsat, slope, legs
 
 
-def resistors():
-    """Length and tt value of each bias resistor from its target voltage."""
+def leg_current(fingers, voltage):
+    """Current at tt of a mirror leg of some fingers whose drain sits at voltage."""
     tt = corner_by_name("tt")
     table = gmid.load_table("tt", "pfet", LENGTH)
     unit = IREF / DIODE_FINGERS
     vsg = vgs_at_current(table, unit / FINGER)
     slope = gmid.at_vgs(table, vsg, "gds_per_um") / gmid.at_vgs(table, vsg, "id_per_um")
+    return unit * fingers * (1 + slope * (tt["vdd"] - voltage - vsg))
+
+
+def resistors():
+    """Length and tt value of each bias resistor from its target voltage."""
+    tt = corner_by_name("tt")
     result = {}
     for name, (net, fingers) in LEGS.items():
         if net not in TARGETS:
             continue
-        current = unit * fingers * (1 + slope * (tt["vdd"] - TARGETS[net] - vsg))
+        current = leg_current(fingers, TARGETS[net])
         length = res_length(TARGETS[net] / current, RESISTOR_WIDTH)
         result[net] = (RESISTORS[net], length, res_high_po(RESISTOR_WIDTH, length, tt), current)
     return result
@@ -169,12 +175,7 @@ def resistors():
 
 def middle_sizes():
     """Diode width and resistor length of the vmid leg, from its current and the target at tt."""
-    tt = corner_by_name("tt")
-    table = gmid.load_table("tt", "pfet", LENGTH)
-    unit = IREF / DIODE_FINGERS
-    vsg = vgs_at_current(table, unit / FINGER)
-    slope = gmid.at_vgs(table, vsg, "gds_per_um") / gmid.at_vgs(table, vsg, "id_per_um")
-    current = unit * LEGS["XMM"][1] * (1 + slope * (tt["vdd"] - MIDDLE_TARGET - vsg))
+    current = leg_current(LEGS["XMM"][1], MIDDLE_TARGET)
     width = round(current / BUFFER_DENSITY * 2) / 2
     nfet = gmid.load_table("tt", "nfet", MIDDLE_LENGTH)
     vgs = vgs_at_current(nfet, current / width)
