@@ -109,9 +109,11 @@ def mos(cell, kind, x, y, width, length, gates, top="", bottom=""):
     """A row of fingers of nfet_01v8 ("n") or pfet_01v8 ("p") with shared source and drain strips.
 
     (x, y) is the lower-left corner of the diffusion; every finger is width tall and length long.
-    gates is one letter a finger, left to right; "D" is a dummy. Between the dummies the strips
-    alternate source, drain, source, so each drain lies between two fingers of one letter
-    (AABBAA... or GGGG...). Dummy gates and the outer strips are tied to the source strip beside them.
+    gates is one letter a finger, left to right; "D" is a dummy. From the first real finger the strips
+    alternate source, drain, source, so each inner drain lies between two fingers of one letter
+    (AABBAA... or GGGG...). With an odd count of real fingers the strip after the last one is a drain.
+    Each strip outside the real fingers takes the net of the strip beside it, so a caller that wires
+    by the nets shorts the dummies. Each dummy gate is tied to the outer strip beside it.
     The gates of each letter in top join a poly strip above the diffusion, those in bottom one below,
     each with licon, li, mcon and a met1 rail.
 
@@ -129,15 +131,16 @@ def mos(cell, kind, x, y, width, length, gates, top="", bottom=""):
     # Name the strips, alternating from the first real finger
     nets = []
     for i in range(count + 1):
-        if not core or i <= core[0] or i > core[-1]:
+        if not core or i <= core[0]:
             nets.append("S")
-            continue
-        if (i - core[0]) % 2 == 0:
+        elif i > core[-1] + 1:
+            nets.append(nets[-1])
+        elif (i - core[0]) % 2 == 0:
             nets.append("S")
         else:
-            if gates[i - 1] != gates[i]:
+            if i <= core[-1] and gates[i - 1] != gates[i]:
                 raise ValueError(f"mos: drain {i} lies between {gates[i - 1]} and {gates[i]}")
-            nets.append(gates[i])
+            nets.append(gates[i - 1])
     centres = [x + SOURCE_DRAIN / 2 + i * pitch for i in range(count + 1)]
 
     # Draw the source and drain strips

@@ -40,10 +40,11 @@ PLATE_RESISTOR = 19.1
 DIVIDER_RESISTOR = 19.1
 RESISTOR_PITCH = 1.0
 
-# MIM sides
-COUPLING = 48.85
+# MIM sides, each coupling MIM as two by two units of a quarter of its area
+COUPLING_UNIT = 24.425
+UNIT_GAP = 1.0
 BAND = {0: 11.3, 1: 16.0}
-CENTRING = 13.35
+CENTRING = 4.3
 
 # Floor plan
 RING = (-51.0, 0.0, 51.0, 61.0)
@@ -90,21 +91,15 @@ def via1(cell, x, y):
     box(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
 
-def strip_nets(count, first, second):
-    """Nets of the strips of a row of count fingers between two dummies.
-
-    The strips alternate from the first real finger, and each outer strip takes the net of its
-    neighbour, so that both dummies are shorted.
-    """
-    inner = [first if (k - 1) % 2 == 0 else second for k in range(1, count + 2)]
-    return [inner[0]] + inner + [inner[-1]]
-
-
 def finger_row(cell, kind, x, y, finger, length, count, nets, top=True):
-    """A row of count fingers with a dummy at each end; returns the mos result and strip nets."""
+    """A row of count fingers with a dummy at each end; returns the mos result and strip nets.
+
+    nets names the source strips' net and the drain strips' net, in that order.
+    """
     gates = "D" + "A" * count + "D"
     drawn = devices.mos(cell, kind, x, y, finger, length, gates, top="A" if top else "", bottom="" if top else "A")
-    return drawn, strip_nets(count, *nets)
+    names = {"S": nets[0], "A": nets[1]}
+    return drawn, [names[net] for _, net in drawn["strips"]]
 
 
 def row_width(count, length):
@@ -250,14 +245,47 @@ def selector(cell, bit, sign):
     return ring
 
 
+def mim_array(cell, x, y, unit, columns, rows):
+    """An array of MIM units on one met3 sheet and one met4 sheet; (x, y) is the lower-left capm corner."""
+    for i in range(columns):
+        for j in range(rows):
+            devices.mim(cell, x + i * (unit + UNIT_GAP), y + j * (unit + UNIT_GAP), unit, unit)
+    capm = (x, y, x + columns * unit + (columns - 1) * UNIT_GAP, y + rows * unit + (rows - 1) * UNIT_GAP)
+    bottom = box(cell, "met3", *grow(capm, 0.14))
+    top = box(cell, "met4", *grow(capm, -0.1))
+    return {"capm": capm, "bottom": bottom, "top": top}
+
+
+def centring(cell, sign, outer, at):
+    """The centring MIM of one side, outside its band MIMs, its top plate bridged to the tank side."""
+    # Place it on its own vss plate
+    start = outer + 0.14 + CAPM_CLEAR + 0.9
+    x0, x1 = at(start, start + CENTRING)
+    unit = devices.mim(cell, x0, BAND_Y, CENTRING, CENTRING)
+    tie_x = sign * (start + CENTRING / 2)
+    vwire(cell, "met3", tie_x, RING[3] - 0.2, BAND_Y, 1.0)
+    via(cell, tie_x, RING[3] - 0.205, "met1", "met3", 0.6)
+
+    # Join the centring MIM's top plate to the tank side over the gap above the band MIMs
+    bridge_y = COUPLING_Y - 1.0
+    top = unit["top"]
+    middle = (top[0] + top[2]) / 2
+    box(cell, "met4", middle - 1.5, top[3] - 0.5, middle + 1.5, bridge_y + 0.5)
+    hwire(cell, "met4", middle, sign * (MIDDLE_GAP + 6.0), bridge_y, 1.0)
+    x0, x1 = at(MIDDLE_GAP + 1.0, outer - 1.0)
+    devices.cuts(cell, "via3", (x0, bridge_y - 0.5, x1, bridge_y + 0.5), 0.2, 0.2, 0.09)
+    hwire(cell, "met4", x0, x1, bridge_y, 1.0)
+
+
 def mims(cell, sign):
     """The coupling, band and centring MIMs of one side; returns the outp or outn pin box."""
     def at(x0, x1):
         return (sign * x0, sign * x1) if sign > 0 else (sign * x1, sign * x0)
 
-    # Coupling MIM on top
-    x0, x1 = at(MIDDLE_GAP, MIDDLE_GAP + COUPLING)
-    coupling = devices.mim(cell, x0, COUPLING_Y, COUPLING, COUPLING)
+    # Coupling array on top, mirrored with the other side's about x = 0
+    span = 2 * COUPLING_UNIT + UNIT_GAP
+    x0, x1 = at(MIDDLE_GAP, MIDDLE_GAP + span)
+    coupling = mim_array(cell, x0, COUPLING_Y, COUPLING_UNIT, 2, 2)
     band = {}
     inner = MIDDLE_GAP
     for bit in (1, 0):
@@ -269,23 +297,8 @@ def mims(cell, sign):
     x0, x1 = at(MIDDLE_GAP - 0.14, outer + 0.14)
     box(cell, "met3", x0, BAND_Y - 0.14, x1, COUPLING_Y)
 
-    # Centring MIM on its own vss plate, outside the band MIMs
-    start = outer + 0.14 + CAPM_CLEAR + 0.9
-    x0, x1 = at(start, start + CENTRING)
-    centring = devices.mim(cell, x0, BAND_Y, CENTRING, CENTRING)
-    tie_x = sign * (start + CENTRING / 2)
-    vwire(cell, "met3", tie_x, RING[3] - 0.2, BAND_Y, 1.0)
-    via(cell, tie_x, RING[3] - 0.205, "met1", "met3", 0.6)
-
-    # Join the centring MIM's top plate to the tank side over the gap above the band MIMs
-    bridge_y = COUPLING_Y - 1.0
-    top = centring["top"]
-    middle = (top[0] + top[2]) / 2
-    box(cell, "met4", middle - 1.5, top[3] - 0.5, middle + 1.5, bridge_y + 0.5)
-    hwire(cell, "met4", middle, sign * (MIDDLE_GAP + 6.0), bridge_y, 1.0)
-    x0, x1 = at(MIDDLE_GAP + 1.0, outer - 1.0)
-    devices.cuts(cell, "via3", (x0, bridge_y - 0.5, x1, bridge_y + 0.5), 0.2, 0.2, 0.09)
-    hwire(cell, "met4", x0, x1, bridge_y, 1.0)
+    if CENTRING:
+        centring(cell, sign, outer, at)
 
     # Take each top plate down to its riser
     top = coupling["top"]
@@ -299,7 +312,7 @@ def mims(cell, sign):
         via(cell, x, RISER_TOP, "met3", "met4", 0.6)
 
     # Wide pin above the coupling MIM, from met3 up to met5
-    x0, x1 = at(MIDDLE_GAP + 0.5, MIDDLE_GAP + COUPLING - 0.5)
+    x0, x1 = at(MIDDLE_GAP + 0.5, MIDDLE_GAP + span - 0.5)
     top_edge = coupling["bottom"][3]
     box(cell, "met3", x0, top_edge - 0.1, x1, top_edge + 3.5)
     pin = (x0, top_edge + 0.5, x1, top_edge + 3.5)
@@ -423,9 +436,6 @@ def build():
     # Label the ports
     for name, x in (("band1", -2.4), ("vvar", -0.8), ("vtune", 0.8), ("band0", 2.4), ("vdd", 16.0)):
         label(cell, name, "met3", (x - 0.25, PIN_Y, x + 0.25, PIN_Y + 1.0))
-    # vmid no longer reaches a device in the bank; its pin stays for the level above
-    box(cell, "met3", -16.25, PIN_Y, -15.75, PIN_Y + 1.0)
-    label(cell, "vmid", "met3", (-16.25, PIN_Y, -15.75, PIN_Y + 1.0))
     label(cell, "vss", "met1", ring[0])
     for name, pin in pins.items():
         label(cell, name, "met5", pin)

@@ -21,6 +21,8 @@ VARACTOR_FINGER = 5.0
 VARACTOR_FINGERS = 35
 COUPLING = 4.8e-12
 COUPLING_RATIO = 4.0
+# The drawn bank splits each coupling MIM into four square units of a quarter of the area
+UNITS = 4
 VARACTOR_BIAS = 1.0e6
 VARACTOR_BIAS_WIDTH = 0.35
 # Folded in series segments, an even count so that both ends lie on one side
@@ -47,8 +49,9 @@ DIVIDER = 40e3
 DIVIDER_WIDTH = 0.35
 PLATE_LEVEL = 0.5
 
-# Centring pair, set so that code 1 runs at 2.50 GHz at tt and Vtune 0.9 V
-CENTRING = 0.364e-12
+# Centring pair, set so that code 1 runs at 2.50 GHz at tt and Vtune 0.9 V with the extracted
+# core and bank, whose wiring carries almost all of the capacitance this pair once held
+CENTRING = 0.0396e-12
 
 # Buffer input estimate, coil end and bank wiring on each side
 FIXED_LOAD = {"buffer input": 40e-15, "tank coil end": 20e-15, "bank wiring": 20e-15}
@@ -89,11 +92,21 @@ def effective(name, vtune, amplitude):
     return float(numpy.trapezoid(cap * numpy.sin(theta) ** 2, theta) / math.pi)
 
 
+def unit_side(capacitance):
+    """Side of one of the four units that hold a square MIM's area."""
+    return mim_side(capacitance) / 2
+
+
+def coupling_value(corner):
+    """Capacitance of one side's coupling units at a corner."""
+    side = unit_side(COUPLING)
+    return UNITS * mim(side, side, corner)
+
+
 def varactor_side(name, vtune):
     """Varactor in series with its coupling MIM, as seen from one tank side."""
     corner = corner_by_name(name)
-    side = mim_side(COUPLING)
-    coupling = mim(side, side, corner)
+    coupling = coupling_value(corner)
     cap = effective(name, vtune, AMPLITUDE)
     for _ in range(3):
         cap = effective(name, vtune, AMPLITUDE * coupling / (coupling + cap))
@@ -203,10 +216,9 @@ def main():
     width = varactor_width()
     print(f"size_bank: varactor nfet_01v8 w {width:g} um, l {VARACTOR_LENGTH:g} um, "
           f"tank needs {TANK * 1e12:.3f} pF a side at 2.5 GHz")
-    side = mim_side(COUPLING)
     for corner in corners.corners():
         vvar, curve = cv_curve(corner["name"])
-        coupling = mim(side, side, corner)
+        coupling = coupling_value(corner)
         print(f"  {corner['name']:>4}: vvar {vvar:.3f} V, Cvar {curve.min() * 1e12:.3f} to "
               f"{curve.max() * 1e12:.3f} pF, coupling {coupling * 1e12:.2f} pF = "
               f"{coupling / curve.max():.1f} x largest (needs {COUPLING_RATIO:g})")
@@ -277,8 +289,10 @@ def main():
     for name in ("XVP", "XVN"):
         print(f"size {name} w={width:g} l={VARACTOR_LENGTH:g} nf={VARACTOR_FINGERS} ad={area:g} "
               f"as={area:g} pd={perimeter:g} ps={perimeter:g}")
+    side = unit_side(COUPLING)
     for name in ("XCVP", "XCVN"):
-        print(f"size {name} w={side:g} l={side:g}")
+        for unit in range(1, UNITS + 1):
+            print(f"size {name}{unit} w={side:g} l={side:g}")
     for name in ("XRVP", "XRVN"):
         for segment in range(1, VARACTOR_BIAS_SEGMENTS + 1):
             print(f"size {name}{segment} w={VARACTOR_BIAS_WIDTH:g} l={length:g}")

@@ -2,7 +2,7 @@
 .subckt slitone vdd vss iref vtune band1 band0 clkp clkn div8
 Xbias vdd vss iref vbp vgate vvar vmid ibuf idiv bias
 Xcore vdd vss vbp vgate outp outn tail cs vco_core
-Xbank vdd vss outp outn vtune band1 band0 vvar vmid vco_bank
+Xbank vdd vss outp outn vtune band1 band0 vvar vco_bank
 Xtank outp outn vss vss tank_coil
 Xtail tail cs vss tail_coil
 Xbuffer vdd vss outp outn clkp clkn ibuf vmid cml_buffer

@@ -1,14 +1,20 @@
 * Varactor and band bank
 
-.subckt vco_bank vdd vss outp outn vtune band1 band0 vvar vmid
+.subckt vco_bank vdd vss outp outn vtune band1 band0 vvar
 
 * varactors
 * 0.28 to 1.06 pF, so each band spans 9.8% or more over Vtune 0.2 to 1.6 V
 XVP varp vtune varp vss sky130_fd_pr__nfet_01v8 w=175 l=0.5 nf=35 ad=50.75 as=50.75 pd=370.3 ps=370.3
 XVN varn vtune varn vss sky130_fd_pr__nfet_01v8 w=175 l=0.5 nf=35 ad=50.75 as=50.75 pd=370.3 ps=370.3
-* 4.8 pF, four times the largest varactor value at every corner
-XCVP varp outp sky130_fd_pr__cap_mim_m3_1 w=48.85 l=48.85
-XCVN varn outn sky130_fd_pr__cap_mim_m3_1 w=48.85 l=48.85
+* 4.8 pF, four times the largest varactor value at every corner, four units a side
+XCVP1 varp outp sky130_fd_pr__cap_mim_m3_1 w=24.425 l=24.425
+XCVP2 varp outp sky130_fd_pr__cap_mim_m3_1 w=24.425 l=24.425
+XCVP3 varp outp sky130_fd_pr__cap_mim_m3_1 w=24.425 l=24.425
+XCVP4 varp outp sky130_fd_pr__cap_mim_m3_1 w=24.425 l=24.425
+XCVN1 varn outn sky130_fd_pr__cap_mim_m3_1 w=24.425 l=24.425
+XCVN2 varn outn sky130_fd_pr__cap_mim_m3_1 w=24.425 l=24.425
+XCVN3 varn outn sky130_fd_pr__cap_mim_m3_1 w=24.425 l=24.425
+XCVN4 varn outn sky130_fd_pr__cap_mim_m3_1 w=24.425 l=24.425
 * 1 Mohm keeps its noise near -122 dBc/Hz at 1 MHz, folded in 24 series segments
 XRVP1 varp biasp1 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
 XRVP2 biasp1 biasp2 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
@@ -92,8 +98,8 @@ XSP1 drive1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.5
 XSN1 drive1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * centring
-* sets code 1 to 2.50 GHz at tt and Vtune 0.9 V
-XCCP outp vss sky130_fd_pr__cap_mim_m3_1 w=13.35 l=13.35
-XCCN outn vss sky130_fd_pr__cap_mim_m3_1 w=13.35 l=13.35
+* sets code 1 to 2.50 GHz at tt and Vtune 0.9 V on the extracted core and bank
+XCCP outp vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+XCCN outn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 
 .ends vco_bank
