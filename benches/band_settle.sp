@@ -17,7 +17,7 @@ alterparam powered=0
 alterparam band1_set=0
 alterparam band0_set=0
 reset
-tran 5p 300n
+tran 5p 250n
 linearize
 echo "band_settle: power-up run done"
 
@@ -51,24 +51,24 @@ echo "power_up_ns = $&power_up_ns"
 echo "plate_level_v = $&level"
 echo "plate_low_v = $&lowest"
 
-* Run settled at code 3, then turn both bands off at 100 ns
+* Run settled at code 3, then turn both bands off at 40 ns
 alterparam powered=1
 alterparam band1_set=1
 alterparam band0_set=1
 reset
-alter @vband1[pwl] = [ 0 $supply 100n $supply 100.2n 0 ]
-alter @vband0[pwl] = [ 0 $supply 100n $supply 100.2n 0 ]
-tran 5p 400n
+alter @vband1[pwl] = [ 0 $supply 40n $supply 40.2n 0 ]
+alter @vband0[pwl] = [ 0 $supply 40n $supply 40.2n 0 ]
+tran 5p 240n
 linearize
 echo "band_settle: band change run done"
 
 * Find the same from the band change on
 let span = length(time)
-let settled = 100e-9
+let settled = 40e-9
 foreach plate xdut.xbank.plate0p xdut.xbank.plate0n xdut.xbank.plate1p xdut.xbank.plate1n
   let trace = v($plate)
   let final = mean(trace[span - 4000, span - 1])
-  let index = 20000
+  let index = 8000
   while index < span - 800
     if abs(mean(trace[index, index + 800]) - final) > 0.05 * final
       if time[index + 800] > settled
@@ -78,7 +78,7 @@ foreach plate xdut.xbank.plate0p xdut.xbank.plate0n xdut.xbank.plate1p xdut.xban
     let index = index + 400
   end
 end
-let band_change_ns = settled * 1e9 - 100
+let band_change_ns = settled * 1e9 - 40
 echo "band_change_ns = $&band_change_ns"
 .endc
 .end

@@ -138,3 +138,81 @@ Second review
        estimate adds the 1 MHz noise on vtune and on both varactor nodes, from .noise,
        times the simulated tuning sensitivity.
      - phase_noise (bias_modulation figures).
+
+Review of the first cut
+-----------------------
+
+The first whole circuit was read as netlists, sizing prints and waveforms, and the
+start-up deck was rerun at slow and tt for 200 ns with the core's inner nodes saved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The off band plates were charged through a selector PMOS whose source was vmid,
+       with about 0.1 V of overdrive at slow. An off plate sat at 0.19 V 200 ns after
+       power-up, so the swing through the band MIM pulled the off switch's diffusions
+       below ground.
+     - blocks
+     - A selector inverter on vdd drives a divider of two 20 kohm resistors, and the
+       plate resistors hang from its output, near half the supply. The plates never
+       fall below 0.50 V at slow.
+     - band_power_up and band_change rows (band_settle bench) at every corner. The
+       datasheet's 200 ns wait is their limit.
+   * - C2
+     - vmid was a mirrored current into a resistor, so at ss, -40 C with low resistors
+       it fell to 0.79 V and left the buffer tail 0.02 V.
+     - margin
+     - vmid is a resistor over an NMOS diode at the buffer pair's current density, so
+       it follows the buffer's own threshold (1.009 V at that crossing).
+     - clock_swing_v and vmid_v, printed by the divide bench at every corner and at the
+       crossings (doc/crossings.md).
+   * - C3
+     - Fast and hot at low supply, at code 3 and Vtune 1.6 V, was the weakest start
+       point and had not been run.
+     - margin
+     - None needed. It settles in 33.25 ns with 1.22 Vpp on the schematic.
+     - Recorded crossing run of the startup bench (doc/crossings.md).
+   * - C4
+     - The iref pin sits at 0.27 V at slow, and nothing stated the compliance that the
+       environment's sink needs.
+     - margin
+     - The datasheet's pin table states the iref pin voltage at each corner.
+     - iref_pin_v, printed by the divide bench at every corner.
+   * - C5
+     - The loaded Q is 6.1 against the coil's 10, because the swing-limiting resistor
+       and the pair's gds load the tank, so the stretch phase-noise row holds by about
+       1 dB.
+     - margin
+     - Later work, after the specification is built: set the swing with the tail
+       current and a longer pair instead of a loading resistor.
+     - phase_noise_typical on the extracted core.
+   * - C6
+     - The tuning sensitivity is about -400 MHz/V, so bias modulation is as large as
+       the Leeson term.
+     - margin
+     - Later work, after the specification is built: trade varactor size for more band
+       codes.
+     - phase_noise.
+   * - C7
+     - count_match took the tank frequency over a fixed 60 to 340 ns instead of over the
+       span that the logic counts.
+     - minor
+     - The cosim top brings out the counter's synchronised window, and the post step
+       measures the tank over exactly that span.
+     - count_match (selftest bench), and tests/test_post.py with a tank that changes
+       frequency before the window opens.
+   * - cdd
+     - The gm/ID tables' drain capacitance read about 0.0002 fF/um, because BSIM4's cdd
+       holds only the intrinsic drain charge.
+     - minor
+     - The tables sum cdd, the overlap cgdo and the junction capbd, and the buffer's
+       sizing reads the column.
+     - tests/test_sizes.py, and an .ac drain-admittance check within 0.5%
+       (doc/failures).

@@ -229,9 +229,9 @@ def main():
     total = sum(parts.values())
     print(f"  {'sum':<44} {total * 1e12:6.3f} pF")
     print(f"  {'room for centring and extracted wiring':<44} {(TANK - total) * 1e12:6.3f} pF")
-    print(f"  {'centring MIM, set from the tt transient':<44} {centring * 1e12:6.3f} pF")
-    print(f"  {'estimate error (small-signal pair charge)':<44} {(TANK - total - centring) * 1e12:6.3f} pF")
-    print("  The centring MIM is the margin for the extracted core and is set again after extraction.")
+    print(f"  {'centring MIM, set from the extracted tt run':<44} {centring * 1e12:6.3f} pF")
+    print(f"  {'left for extracted wiring and estimate error':<44} {(TANK - total - centring) * 1e12:6.3f} pF")
+    print("  The centring MIM was set again from the extracted core and bank, whose wiring took most of its room.")
 
     print(f"size_core: tail filter, coil {coil * 1e9:.2f} nH with {loss:.2f} ohm for Q {TAIL_Q:g}")
     for corner in corners.corners():

@@ -55,7 +55,7 @@ The planted fault in tests/faults/swapped_feedback_caps.patch transposes C1 and 
 
 ## Building and checking
 
-The project needs these tools on the machine: ngspice 45, Verilator, Icarus Verilog, Python 3.11, and `signoff`, the sign-off command that judges every row of the specification. `signoff` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
+The project needs these tools on the machine: ngspice 45, Verilator, Icarus Verilog, Magic, netgen, Python 3.11 with gdstk, and `signoff`, the sign-off command that judges every row of the specification and the drawn cells' DRC, LVS and extraction. `signoff` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
 Set up and run the main job with two commands:
 
@@ -64,13 +64,14 @@ make setup
 make check
 ```
 
-`make setup` installs the Python package and its test dependencies. `make check` builds the gm/ID tables, sizes and cosim library, runs pytest, and then runs `signoff run signoff/slitone.toml`. `make sim` runs the typical self-test bench alone.
+`make setup` installs the Python package with its test and layout dependencies. `make check` builds the gm/ID tables, sizes, cosim library and the drawn cells' GDS, runs pytest, and then runs `signoff run` on every configuration in signoff/: slitone.toml for the whole macro, and vco_core.toml and vco_bank.toml for the two drawn cells. `make sim` runs the typical self-test bench alone. `make curves` and `make crossings` run longer sweeps that CI does not run.
 
 | Folder | Contents |
 |---|---|
 | spice | the five blocks, the coil models and the top level |
 | sizing | corner headers, gm/ID and delay tables, and the sizing scripts |
 | benches | the ngspice benches and their shared environment |
+| layout | the gdstk scripts that draw vco_core and vco_bank into build/gds, and the device shapes that they share |
 | rtl, mk | the self-test logic and its d_cosim build |
 | slitone | measurement and Leeson estimate code, run after each bench |
 | signoff | the sign-off configuration, the locked limits and the open items |
