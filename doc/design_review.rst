@@ -76,10 +76,11 @@ Plan review
    * - DR9
      - An off band switch saw 2.3 V across its gate oxide at fast.
      - margin
-     - Off plates are held at vmid through res_high_po, so the oxide sees under 1.5 V.
-       vmid is set to 0.95 V, because with the high-corner resistors it rises at slow.
+     - Off plates are held near half the supply by an inverter on vdd driving a
+       20 kohm over 20 kohm res_high_po divider, so the oxide sees under 1.5 V.
      - switch_oxide_v, printed by the tuning bench at every corner for each switch whose
-       bit is off (1.47 V at most in the latest run). It is a printed figure, not a row.
+       bit is off (1.35 V at most in the tuning run on the extracted cells of
+       2026-12-24). It is a printed figure, not a row.
    * - DR10
      - Only the start-up bench injected noise, so other oscillating benches could start
        from roundoff or not at all.
@@ -161,10 +162,10 @@ start-up deck was rerun at slow and tt for 200 ns with the core's inner nodes sa
        below ground.
      - blocks
      - A selector inverter on vdd drives a divider of two 20 kohm resistors, and the
-       plate resistors hang from its output, near half the supply. The plates never
-       fall below 0.50 V at slow.
-     - band_power_up and band_change rows (band_settle bench) at every corner. The
-       datasheet's 200 ns wait is their limit.
+       plate resistors hang from its output, near half the supply. At slow the plates
+       settle at 0.81 V and never fall below 0.46 V in the band_settle bench.
+     - band_power_up and band_change rows (band_settle bench) at slow, where the
+       divider current is lowest. The datasheet's 200 ns wait is their limit.
    * - C2
      - vmid was a mirrored current into a resistor, so at ss, -40 C with low resistors
        it fell to 0.79 V and left the buffer tail 0.02 V.
@@ -172,13 +173,14 @@ start-up deck was rerun at slow and tt for 200 ns with the core's inner nodes sa
      - vmid is a resistor over an NMOS diode at the buffer pair's current density, so
        it follows the buffer's own threshold (1.009 V at that crossing).
      - clock_swing_v and vmid_v, printed by the divide bench at every corner and at the
-       crossings (doc/crossings.md).
+       crossings (Slitone crossing runs).
    * - C3
      - Fast and hot at low supply, at code 3 and Vtune 1.6 V, was the weakest start
        point and had not been run.
      - margin
-     - None needed. It settles in 33.25 ns with 1.22 Vpp on the schematic.
-     - Recorded crossing run of the startup bench (doc/crossings.md).
+     - None needed. It settles in 31.81 ns with 1.35 Vpp on the extracted core
+       (33.25 ns and 1.22 Vpp on the schematic).
+     - Recorded crossing run of the startup bench (Slitone crossing runs).
    * - C4
      - The iref pin sits at 0.27 V at slow, and nothing stated the compliance that the
        environment's sink needs.

@@ -14,9 +14,9 @@ Slitone is a 2.5 GHz LC VCO hard macro in SKY130 for the half-rate clock-and-dat
 
 ## Operation
 
-You bias the macro by sinking 100 uA from iref. The bias block mirrors it into the 3 mA tail of the oscillator and into the buffer and divider, and makes the gate, varactor and mid-rail bias voltages from mirrored currents into resistors. The tank runs with its centre tap at vss, so outp and outn sit at 0 V DC. Frequency falls as vtune rises, and band code 1 (band1 low, band0 high) is the nominal band at the typical corner.
+You bias the macro by sinking 100 uA from iref. The bias block mirrors it into the 3 mA tail of the oscillator and into the buffer and divider, and makes the gate and varactor bias voltages from mirrored currents into resistors. The buffer's mid-rail bias is a mirrored current into a resistor over an NMOS diode, so it follows the buffer pair's threshold. The tank runs with its centre tap at vss, so outp and outn sit at 0 V DC. Frequency falls as vtune rises, and band code 1 (band1 low, band0 high) is the nominal band at the typical corner.
 
-The varactor bias nodes settle through 1 Mohm resistors, so allow 30 us after power-up before you rely on the frequency.
+The varactor bias nodes settle through 1 Mohm resistors, so allow 30 us after power-up before you rely on the frequency. After a band change, allow 200 ns for the plates of the switches that turned off.
 
 For the self-test, you hold rst_n high, run ref_clk at 125 MHz, set count_min and count_max, and raise test_en. The logic clears its counter, counts div8 over 32 ref_clk cycles (256 ns, 80 counts at 2.5 GHz), and raises done with pass or fail about 45 ref_clk cycles after test_en rose. Lower test_en to clear the result. The datasheet gives the whole procedure.
 
@@ -31,27 +31,28 @@ For the self-test, you hold rst_n high, run ref_clk at 125 MHz, set count_min an
 
 ## Results
 
-The latest sign-off run is `signoff run signoff/slitone.toml` in the clean-clone run of .ci/run on commit bfebb07, started on 2026-12-24 at 00:15 UTC. It ended SIGNOFF OPEN: every row that has its bench is met at every corner, on the schematic netlists, because no block is drawn yet. The rows and parts not built yet stand in signoff/pending. The Slitone datasheet, in doc/, gives the figures at each corner.
+The latest sign-off run is `signoff run signoff/slitone.toml -j 6`, on commit 3e3760e from 05:15 to 05:55 UTC on 2026-12-24. Every row that has its bench is met at every corner, with vco_core and vco_bank simulated extracted from their drawn layout and the other blocks from their schematics. The rows and parts not built yet stand in signoff/pending. signoff/vco_core.toml and signoff/vco_bank.toml end SIGNOFF PASS, with Magic DRC clean, netgen LVS matched and their row met on the extracted cell at every corner. The Slitone datasheet, in doc/, gives the figures at each corner.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| lock_low, lowest frequency of the best band | at most 2.45 GHz | 2.368 GHz | fast | schematic |
-| lock_high, highest frequency of the same band | at least 2.55 GHz | 2.627 GHz | tt | schematic |
-| settle, after a 10 ns supply ramp | at most 40 ns | 27.5 ns | fast | schematic |
-| swing, final differential | at least 1.0 Vpp | 1.46 Vpp | fast | schematic |
-| count_match, self-test count against the tank frequency | at most 1 count | 0.568 | slow | schematic, logic in d_cosim |
-| flag, pass and fail against count and limits | 0 | 0 | every corner | schematic, logic in d_cosim |
+| lock_low, lowest frequency of the best band | at most 2.45 GHz | 2.386 GHz | slow | extracted |
+| lock_high, highest frequency of the same band | at least 2.55 GHz | 2.620 GHz | tt | extracted |
+| settle, after a 10 ns supply ramp | at most 40 ns | 28.9 ns | fast | extracted |
+| swing, final differential | at least 1.0 Vpp | 1.65 Vpp | fast | extracted |
+| count_match, self-test count against the tank frequency | at most 1 count | 0.901 | slow | extracted, logic in d_cosim |
+| flag, pass and fail against count and limits | 0 | 0 | every corner | extracted, logic in d_cosim |
 | overdrive, count of a 2.9 GHz sine against 92.8 | at most 1 count | 0.2 | every corner | schematic, logic in d_cosim |
-| divide_mismatch, ratio at 2.9 GHz, 30 samples | 7.99 to 8.01 | 7.9997 | tt sample 28 | schematic |
+| divide_mismatch, ratio at 2.9 GHz, 30 samples | 7.99 to 8.01 | 7.9998 | tt | schematic |
 | dead_tank, late div8 edges after the input stops | 0 | 0 | every corner, 30 samples at tt | schematic |
-| pushing at Vtune 0.9 V | at most 100 MHz/V | 19.6 MHz/V | fast | schematic |
-| phase_noise at 1 MHz, estimate | at most -105 dBc/Hz | -112.0 dBc/Hz | fast | Leeson estimate from .noise, .ac and transient |
-| phase_noise_typical at 1 MHz, stretch, estimate | at most -112 dBc/Hz | -113.3 dBc/Hz | tt | Leeson estimate from .noise, .ac and transient |
-| power at tt | at most 25 mW | 11.2 mW | tt | schematic |
-| main_tt, frequency at code 1, Vtune 0.9 V | 2.45 to 2.55 GHz | 2.495 GHz | tt | schematic, whole circuit |
+| band_power_up and band_change, plate settling | at most 200 ns | 122 ns, 126 ns | slow | extracted |
+| pushing at Vtune 0.9 V | at most 100 MHz/V | 21.7 MHz/V | tt | extracted |
+| phase_noise at 1 MHz, estimate | at most -105 dBc/Hz | -113.2 dBc/Hz | fast | Leeson estimate from .noise, .ac and transient, extracted |
+| phase_noise_typical at 1 MHz, stretch, estimate | at most -112 dBc/Hz | -114.7 dBc/Hz | tt | Leeson estimate from .noise, .ac and transient, extracted |
+| power at tt | at most 25 mW | 11.4 mW | tt | extracted |
+| main_tt, frequency at code 1, Vtune 0.9 V | 2.45 to 2.55 GHz | 2.4995 GHz | tt | extracted, whole circuit |
 | model_agreement, logic_bench, reset_test, routed, setup_slack, hold_slack | | not measured | | not built yet, in signoff/pending |
 
-The planted fault in tests/faults/swapped_feedback_caps.patch transposes C1 and C2 in the core, and the run caught it in the swing row.
+The planted fault in tests/faults/reference_diode_fingers.patch draws the bias block's reference diode with four times its fingers, so the oscillator's tail carries a quarter of its current, and the swing row must catch it. The fault in tests/faults/open_gatep_via.patch drops a via from the core's drawn gate connection, and LVS in signoff/vco_core.toml catches it.
 
 ## Building and checking
 

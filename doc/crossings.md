@@ -30,18 +30,18 @@ and leaves each run's deck and log, with a table of the figures, in build/crossi
 
 ## Run of 2026-12-24
 
-`make crossings` ran from 03:35:46 to 03:39:46 UTC on 2026-12-24, on the schematics of all five blocks. vco_core, vco_bank, cml_buffer and divider were as in commit 6cac2f3, with the off band plates driven from vdd through resistor dividers, the bank's centring MIMs and the estimated wire capacitors of both cells. The bias block had its vmid leg as a resistor over an NMOS diode. No mismatch sample, extracted cell or other bench was run. Every figure below meets its limit at all four crossings.
+`make crossings` ran from 05:17:53 to 05:49:10 UTC on 2026-12-24 (31 min of wall time on two cores) on commit 3e3760e. vco_core and vco_bank were simulated extracted from the GDS that layout/draw_core.py and layout/draw_bank.py write, and bias, cml_buffer and divider from their schematics. No mismatch sample or other bench was run. Every figure below meets its limit at all four crossings.
 
 ### Start-up
 
 | Corner | Settling (max 40 ns) | Swing (min 1.0 Vpp) |
 |---|---|---|
-| slow_cold_high | 20.89 ns | 1.601 Vpp |
-| fast_hot_low | 28.26 ns | 1.452 Vpp |
-| slow_passives_low | 20.76 ns | 1.622 Vpp |
-| fast_passives_high | 27.88 ns | 1.439 Vpp |
+| slow_cold_high | 21.53 ns | 1.861 Vpp |
+| fast_hot_low | 29.32 ns | 1.618 Vpp |
+| slow_passives_low | 21.65 ns | 1.846 Vpp |
+| fast_passives_high | 27.27 ns | 1.629 Vpp |
 
-A start-up run at fast_hot_low with code 3 (band1 and band0 high) and Vtune 1.6 V, the weakest start point of the core, settled in 33.25 ns with a swing of 1.2238 Vpp on the schematic on 2026-12-24. It ran as `signoff sim benches/crossings.toml startup --corner fast_hot_low --at band1_set=1 --at band0_set=1 --at vtune_set=1.6`.
+A start-up run at fast_hot_low with code 3 (band1 and band0 high) and Vtune 1.6 V, the weakest start point of the core, settled in 31.81 ns with a swing of 1.349 Vpp on the extracted core and bank, at 05:50 UTC on 2026-12-24. It ran as `signoff sim benches/crossings.toml startup --corner fast_hot_low --at band1_set=1 --at band0_set=1 --at vtune_set=1.6 --out build/crossings_c3`.
 
 ### Divide
 
@@ -54,15 +54,19 @@ The clock swing is the smaller of clkp's and clkn's peak-to-peak swings while th
 | slow_passives_low | 8.0000 | 0 | 0.453 V | 0.90% | 0.269 V | 1.009 V |
 | fast_passives_high | 7.9998 | 0 | 0.521 V | 1.01% | 0.639 V | 0.951 V |
 
+The divide bench holds no drawn cell, so these figures are the same as in the schematic run of 03:35 UTC.
+
 ### Tuning
 
 The lock range is that of the best band over Vtune 0.2 to 1.6 V, which must cover 2.45 to 2.55 GHz.
 
 | Corner | Best code | Lock range | Largest off-switch oxide voltage |
 |---|---|---|---|
-| slow_cold_high | 1 | 2.2855 to 2.6110 GHz | 1.393 V |
-| fast_hot_low | 2 | 2.3107 to 2.6108 GHz | 1.200 V |
-| slow_passives_low | 2 | 2.3120 to 2.6117 GHz | 1.182 V |
-| fast_passives_high | 1 | 2.2919 to 2.6091 GHz | 1.358 V |
+| slow_cold_high | 0 | 2.3907 to 2.7240 GHz | 1.440 V |
+| fast_hot_low | 1 | 2.3461 to 2.6525 GHz | 1.194 V |
+| slow_passives_low | 1 | 2.3483 to 2.6663 GHz | 1.205 V |
+| fast_passives_high | 0 | 2.3897 to 2.7139 GHz | 1.361 V |
 
-The core and bank are still changing (the bank's selector and the wire capacitors of both drawn cells), so this run is to be repeated on their next state.
+## Earlier run on the schematics
+
+An earlier `make crossings` ran from 03:35:46 to 03:39:46 UTC on 2026-12-24 on the schematics of all five blocks, with estimated wire capacitors on vco_core and vco_bank (commit 6cac2f3). Every figure met its limit. Its start-up settling was at most 28.26 ns (fast_hot_low), and its code 3 start at fast_hot_low with Vtune 1.6 V settled in 33.25 ns with 1.2238 Vpp.

@@ -2,14 +2,14 @@
 
 Slitone is a 2.5 GHz LC VCO hard macro in SKY130 with a built-in frequency self-test. A PMOS cross-coupled pair with a C1/C2 capacitive feedback divider drives a 3.6 nH centre-tapped tank, which inversion-mode nfet_01v8 varactors and two switched MIM bands tune. The tail current source has a 6 pF capacitor to vdd and a series tail coil resonant near 5 GHz. A CML buffer drives the CDR clock pins, and a CML divide-by-2 followed by two TSPC divide-by-2 stages gives div8 for the self-test counter.
 
-Every figure below comes from `signoff run signoff/slitone.toml` in the clean-clone run of .ci/run on commit bfebb07, started on 2026-12-24 at 00:15 UTC, the run that the README's results table names, with every block simulated from its SPICE schematic (no block is drawn yet), unless the text says otherwise. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, resistors and capacitors low).
+Every figure below comes from `signoff run signoff/slitone.toml -j 6`, run on commit 3e3760e from 05:15 to 05:55 UTC on 2026-12-24, unless the text says otherwise. In that run vco_core and vco_bank were simulated extracted from their drawn layout (capacitance only, so the tank and tail coils are the off-core coil models), and bias, cml_buffer and divider from their SPICE schematics. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, resistors and capacitors low).
 
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
-| iref | input | 100 uA bias reference, sunk by the environment |
+| iref | input | 100 uA bias reference, sunk by the environment. The pin sits at 0.456 V at tt, 0.269 V at slow and 0.639 V at fast, so the sink must comply down to 0.27 V |
 | vtune | input | 0.2 to 1.6 V from the CDR loop filter |
 | band1, band0 | input | static band select, CMOS levels, code 1 (band1 low, band0 high) is nominal at tt |
 | clkp, clkn | output | 2.5 GHz CML clock to the CDR, up to 50 fF each |
@@ -27,42 +27,50 @@ Every figure below comes from `signoff run signoff/slitone.toml` in the clean-cl
 
 Sink 100 uA from iref and drive vtune from the loop filter. Frequency falls as vtune rises. Choose the band code whose range covers 2.45 to 2.55 GHz at the die's corner. Code 1 covers it at tt and fast, and code 0 at slow.
 
-The varactor source and drain nodes are biased through 1 Mohm, so their bias settles with a time constant of about 5 us. Allow 30 us after power-up before you rely on the frequency. The band switches' off plates are biased from vmid through a small selector whose PMOS has little overdrive at the slow corner, so their settling after power-up or a band change is slow and has not been simulated to its end. Change the band pins only with the CDR out of lock.
+The varactor source and drain nodes are biased through 1 Mohm, so their bias settles with a time constant of about 5 us. Allow 30 us after power-up before you rely on the frequency.
+
+The plates of a band switch that is off are held near half the supply by a small inverter on vdd that drives a 20 kohm over 20 kohm res_high_po divider, so no switch oxide sees more than 1.35 V. The plates settle within 122 ns of a 10 ns supply ramp and within 126 ns of a band change at slow, the slowest corner, in the band_settle bench. Wait 200 ns after you change the band pins before you rely on the frequency, and change them only with the CDR out of lock.
 
 ![Tuning curves at tt](tuning_curves_tt.png)
 
-The curves come from `make curves` on 2026-12-23, which runs benches/curves.sp at tt through `signoff sim` and writes doc/tuning_curves_tt.png and its data, doc/tuning_curves_tt.csv. Code 0 spans 2.404 to 2.774 GHz, code 1 2.309 to 2.627 GHz, code 2 2.224 to 2.495 GHz and code 3 2.148 to 2.387 GHz in that run.
+The curves come from `make curves` on 2026-12-23, which ran benches/curves.sp at tt through `signoff sim` on the schematics, before the core and bank were drawn, and wrote doc/tuning_curves_tt.png and its data, doc/tuning_curves_tt.csv. They have not been rerun on the extracted cells. The tuning bench's end points on the extracted cells are in the table below. At tt they are 2.403 to 2.746 GHz for code 0, 2.312 to 2.620 GHz for code 1, 2.233 to 2.507 GHz for code 2 and 2.161 to 2.403 GHz for code 3.
 
-| Figure | tt | slow | fast | Limit |
-|---|---|---|---|---|
-| Best band code | 1 | 0 | 1 | |
-| Lowest frequency of the best band, Vtune 1.6 V (GHz) | 2.309 | 2.361 | 2.368 | at most 2.45 |
-| Highest frequency of the best band, Vtune 0.2 V (GHz) | 2.627 | 2.723 | 2.692 | at least 2.55 |
-| Frequency at code 1, Vtune 0.9 V, whole circuit (GHz) | 2.495 | 2.482 | 2.514 | 2.45 to 2.55 at tt |
-| Settling after a 10 ns supply ramp (ns) | 22.7 | 21.3 | 27.5 | at most 40 |
-| Final differential swing (Vpp) | 1.52 | 1.52 | 1.46 | at least 1.0 |
-| Supply pushing at Vtune 0.9 V (MHz/V) | 17.1 | 16.0 | 19.6 | at most 100 |
-| Total power in test mode (mW) | 11.2 | 10.4 | 12.2 | at most 25 at tt |
-| Largest off band-switch oxide voltage (V) | 1.37 | 1.47 | 1.25 | |
-| Clock swing on clkp, 1.0 Vpp input at 2.9 GHz (V) | 0.52 | 0.55 | 0.47 | |
-| Supply current of bias, buffer and divider (mA) | 0.44, 1.57, 1.33 | 0.44, 1.55, 1.27 | 0.45, 1.56, 1.39 | |
+| Figure | tt | slow | fast | Limit | Source |
+|---|---|---|---|---|---|
+| Best band code | 1 | 0 | 1 | | extracted |
+| Lowest frequency of the best band, Vtune 1.6 V (GHz) | 2.312 | 2.386 | 2.348 | at most 2.45 | extracted |
+| Highest frequency of the best band, Vtune 0.2 V (GHz) | 2.620 | 2.721 | 2.654 | at least 2.55 | extracted |
+| Frequency at code 1, Vtune 0.9 V, whole circuit (GHz) | 2.4995 | 2.4969 | 2.4909 | 2.45 to 2.55 at tt | extracted |
+| Settling after a 10 ns supply ramp (ns) | 23.5 | 21.5 | 28.9 | at most 40 | extracted |
+| Final differential swing (Vpp) | 1.78 | 1.82 | 1.65 | at least 1.0 | extracted |
+| Supply pushing at Vtune 0.9 V (MHz/V) | 21.7 | 17.8 | 20.9 | at most 100 | extracted |
+| Total power in test mode (mW) | 11.4 | 10.5 | 12.1 | at most 25 at tt | extracted |
+| Largest off band-switch oxide voltage (V) | 1.30 | 1.35 | 1.29 | | extracted |
+| Band plate settling after power-up, band change (ns) | | 122, 126 | | at most 200 at slow | extracted |
+| Clock swing on clkp, 1.0 Vpp input at 2.9 GHz (V) | 0.49 | 0.53 | 0.45 | | schematic |
+| Duty-cycle error of clkp - clkn at 2.9 GHz (%) | 0.96 | 0.94 | 0.86 | | schematic |
+| Supply current of bias, buffer and divider (mA) | 0.44, 1.58, 1.33 | 0.44, 1.57, 1.27 | 0.45, 1.59, 1.39 | | schematic |
+
+The CDR clock's duty-cycle error is about 1% because the divider's clock pair is biased with a small static offset, which holds the divider still when the tank is dead (see the self-test procedure). Over the 30 mismatch samples of the divide bench at tt the error is 0.96% on average and 1.74% at worst. Both edges of the clock sample data in a half-rate CDR, so you must allow this error in the CDR's timing budget. It is a printed figure with no limit.
+
+The start-up bench was also run once outside sign-off at four crossings of the supply, temperature and passive ranges, and at fast and hot with 1.71 V at code 3 and Vtune 1.6 V, the weakest start point, where it settled in 31.8 ns with 1.35 Vpp on the extracted cells. The Slitone crossing runs document gives every figure.
 
 ## Phase noise
 
 Every phase-noise figure here is an estimate, not a simulation of noise in time. ngspice has no periodic noise analysis, so the estimate is a Leeson fit. It takes the loaded Q and the tank resistance from an .ac sweep of the tank with the pair held off, the swing and frequency from a transient, the noise factor from the total tank noise current of .noise at the operating point against that of the tank resistance alone, and the flicker corner from where the devices' summed flicker and channel thermal noise terms in .noise are equal. To it the estimate adds the frequency modulation that the 1 MHz noise on vtune (from its 1 kohm source) and on both varactor bias nodes gives through the tuning sensitivity, which it takes from transient frequencies 50 mV each side.
 
-| Estimate at Vtune 0.9 V | tt | slow | fast |
+| Estimate at Vtune 0.9 V, extracted core and bank | tt | slow | fast |
 |---|---|---|---|
-| Loaded Q | 6.10 | 6.07 | 6.10 |
-| Tank resistance, differential (ohm) | 351 | 348 | 351 |
-| Noise factor | 4.25 | 4.51 | 4.17 |
-| Flicker corner (MHz) | 0.57 | 0.83 | 0.40 |
-| Tuning sensitivity (MHz/V) | -399 | -339 | -415 |
-| Leeson term at 1 MHz (dBc/Hz, estimate) | -116.7 | -117.2 | -116.0 |
-| Bias modulation term at 1 MHz (dBc/Hz, estimate) | -115.9 | -118.8 | -114.3 |
-| Total at 1 MHz (dBc/Hz, estimate) | -113.3 | -114.9 | -112.0 |
+| Loaded Q | 7.16 | 7.20 | 7.04 |
+| Tank resistance, differential (ohm) | 410 | 413 | 399 |
+| Noise factor | 4.77 | 5.13 | 4.60 |
+| Flicker corner (MHz) | 0.57 | 0.82 | 0.40 |
+| Tuning sensitivity (MHz/V) | -352 | -287 | -379 |
+| Leeson term at 1 MHz (dBc/Hz, estimate) | -118.2 | -118.8 | -117.2 |
+| Bias modulation term at 1 MHz (dBc/Hz, estimate) | -117.2 | -120.5 | -115.3 |
+| Total at 1 MHz (dBc/Hz, estimate) | -114.7 | -116.6 | -113.2 |
 
-The worst of Vtune 0.2, 0.9 and 1.6 V is -112.0 dBc/Hz at fast (estimate), against the limit of -105 dBc/Hz. At tt the estimate is -113.3 dBc/Hz, which meets the stretch goal of -112 dBc/Hz.
+The worst of Vtune 0.2, 0.9 and 1.6 V is -113.2 dBc/Hz at fast and Vtune 0.9 V (estimate), against the limit of -105 dBc/Hz. At tt the estimate is -114.7 dBc/Hz, which meets the stretch goal of -112 dBc/Hz.
 
 ## Self-test procedure
 
@@ -80,11 +88,28 @@ A production tester cannot probe 2.5 GHz, so it measures the frequency through t
 | done high, fail high | count outside the limits, or saturated at 255 |
 | count 0, fail high | div8 did not toggle, for example a tank that does not oscillate |
 
-When the tank does not oscillate, a static offset at the divider's own clock-gate bias holds the CML divide-by-2 still, so div8 stays still and the count is 0. The buffer carries no offset, so the CDR clock keeps its duty cycle. The divide bench stops its 2.9 GHz input and counts no div8 edge afterwards at any corner or in any of 30 mismatch samples at tt.
+When the tank does not oscillate, a static offset at the divider's own clock-gate bias holds the CML divide-by-2 still, so div8 stays still and the count is 0. The divide bench stops its 2.9 GHz input and counts no div8 edge afterwards at any corner or in any of 30 mismatch samples at tt.
 
-| Self-test figure | tt | slow | fast | Limit |
-|---|---|---|---|---|
-| Count at code 1, Vtune 0.9 V | 80 | 80 | 81 | |
-| Count error against the tank frequency (counts) | 0.15 | 0.57 | 0.54 | at most 1 |
-| Count of a 2.9 GHz bench sine at the buffer input | 93 | 93 | 93 | within 1 of 92.8 |
-| Divide ratio at 2.9 GHz over 30 mismatch samples at tt | 7.9997 to 8.0000 | | | 7.99 to 8.01 |
+| Self-test figure | tt | slow | fast | Limit | Source |
+|---|---|---|---|---|---|
+| Count at code 1, Vtune 0.9 V | 80 | 79 | 80 | | extracted, logic in d_cosim |
+| Count error against the tank frequency (counts) | 0.02 | 0.90 | 0.29 | at most 1 | extracted, logic in d_cosim |
+| Count of a 2.9 GHz bench sine at the buffer input | 93 | 93 | 93 | within 1 of 92.8 | schematic, logic in d_cosim |
+| Divide ratio at 2.9 GHz over 30 mismatch samples at tt | 7.9998 to 8.0001 | | | 7.99 to 8.01 | schematic |
+
+The count error is the count against the tank frequency measured over the window that the logic counts, times 256 ns over 8. At slow the tank ran at 2.4969 GHz, 79.90 counts, and the logic counted 79, which is the one-count uncertainty of an unsynchronised count.
+
+## Layout
+
+vco_core and vco_bank are drawn by layout/draw_core.py and layout/draw_bank.py with gdstk, and are clean in Magic DRC and matched in netgen LVS in their own sign-off configurations. The tank and tail coils stay off the cells, on labelled pins.
+
+| Cell | Size (um) | Extracted wiring capacitance |
+|---|---|---|
+| vco_core | 140.0 x 127.9 | 1537 fF |
+| vco_bank | 102.25 x 140.09 | about 933 fF |
+
+![vco_core](layout_core.png)
+
+![vco_bank](layout_bank.png)
+
+In the core the PMOS pair sits in the middle under its feedback capacitors' gate straps, with C1 as a 2 x 2 MIM array on each side, mirrored about the pair's centre line. The tail source, its filter capacitors and cs lie below, and C2, the gate bias and loading resistors above, with the coil pins on met5 at the top and bottom edges. The bank's outp side lies on the left and its outn side on the right, mirrored. The coupling MIMs sit at the top, the band and centring MIMs below them, and the varactors, band switches, plate dividers and selectors in a guard ring at the bottom.
