@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/slitone.toml
 SIZING = $(wildcard sizing/size_*.py)
 
-CONFIGS = $(wildcard signoff/*.toml)
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT = build/gds/vco_core.gds build/gds/vco_bank.gds
 
 .PHONY: all setup tables sizes layout sim check test signoff clean curves crossings
