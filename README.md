@@ -50,9 +50,13 @@ The latest sign-off run is `signoff run signoff/slitone.toml -j 6`, on commit 3e
 | phase_noise_typical at 1 MHz, stretch, estimate | at most -112 dBc/Hz | -114.7 dBc/Hz | tt | Leeson estimate from .noise, .ac and transient, extracted |
 | power at tt | at most 25 mW | 11.4 mW | tt | extracted |
 | main_tt, frequency at code 1, Vtune 0.9 V | 2.45 to 2.55 GHz | 2.4995 GHz | tt | extracted, whole circuit |
-| model_agreement, logic_bench, reset_test, routed, setup_slack, hold_slack | | not measured | | not built yet, in signoff/pending |
+| logic_bench, cases missed by the self-checking bench | 0 | 0 of 21 | tt | RTL in Icarus around the stand-in model |
+| reset_test, output samples unknown after reset | 0 | 0 | tt | RTL in Icarus |
+| model_agreement, routed, setup_slack, hold_slack | | not measured | | not built yet, in signoff/pending |
 
-The planted fault in tests/faults/reference_diode_fingers.patch draws the bias block's reference diode with four times its fingers, so the oscillator's tail carries a quarter of its current, and the swing row must catch it. The fault in tests/faults/open_gatep_via.patch drops a via from the core's drawn gate connection, and LVS in signoff/vco_core.toml catches it.
+The logic_bench and reset_test rows come from `signoff sim signoff/slitone.toml logic --corner tt` and the same command for reset, run on commit 4e9bc25 at 06:07 UTC on 2026-12-24, not from the sign-off run above. The logic bench ran around the straight-line stand-in in model/slitone.sv (2.5 GHz at Vtune 0.9 V and code 1, -400 MHz/V, bands 90 MHz apart), so its row must be run again on the fitted model.
+
+The planted fault in tests/faults/reference_diode_fingers.patch draws the bias block's reference diode with four times its fingers, so the oscillator's tail carries a quarter of its current, and the swing row must catch it. The fault in tests/faults/open_gatep_via.patch drops a via from the core's drawn gate connection, and LVS in signoff/vco_core.toml catches it. The fault in tests/faults/short_window.patch reloads the self-test window timer one count short, so the window is 31 ref_clk cycles and a 2.5 GHz tank counts 77 or 78. The logic_bench row must catch it, and on commit 4e9bc25 the bench missed 13 of its 21 cases with it.
 
 ## Building and checking
 
@@ -71,7 +75,7 @@ make check
 |---|---|
 | spice | the five blocks, the coil models and the top level |
 | sizing | corner headers, gm/ID and delay tables, and the sizing scripts |
-| benches | the ngspice benches and their shared environment |
+| benches | the ngspice benches and their shared environment, and the Icarus logic bench and reset test with their runner |
 | layout | the gdstk scripts that draw vco_core and vco_bank into build/gds, and the device shapes that they share |
 | rtl, mk | the self-test logic and its d_cosim build |
 | slitone | measurement and Leeson estimate code, run after each bench |
