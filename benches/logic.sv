@@ -195,6 +195,7 @@ module logic_bench;
     end
     #1300 test_en = 1'b1;
     start_hz = source_hz();
+    end_hz   = start_hz;
   endtask
 
   // Run one measurement and wait for done
