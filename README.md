@@ -54,9 +54,9 @@ The latest sign-off run is `signoff run signoff/slitone.toml -j 6`, on commit 3e
 | reset_test, output samples unknown after reset | 0 | 0 | tt | RTL in Icarus |
 | model_agreement, routed, setup_slack, hold_slack | | not measured | | not built yet, in signoff/pending |
 
-The logic_bench and reset_test rows come from `signoff sim signoff/slitone.toml logic --corner tt` and the same command for reset, run on commit 4e9bc25 at 06:07 UTC on 2026-12-24, not from the sign-off run above. The logic bench ran around the straight-line stand-in in model/slitone.sv (2.5 GHz at Vtune 0.9 V and code 1, -400 MHz/V, bands 90 MHz apart), so its row must be run again on the fitted model.
+The logic_bench and reset_test rows come from `signoff sim signoff/slitone.toml logic --corner tt` and the same command for reset, run on commit b52c5a9 at 06:07 UTC on 2026-12-24, not from the sign-off run above. The logic bench ran around the straight-line stand-in in model/slitone.sv (2.5 GHz at Vtune 0.9 V and code 1, -400 MHz/V, bands 90 MHz apart), so its row must be run again on the fitted model.
 
-The planted fault in tests/faults/reference_diode_fingers.patch draws the bias block's reference diode with four times its fingers, so the oscillator's tail carries a quarter of its current, and the swing row must catch it. The fault in tests/faults/open_gatep_via.patch drops a via from the core's drawn gate connection, and LVS in signoff/vco_core.toml catches it. The fault in tests/faults/short_window.patch reloads the self-test window timer one count short, so the window is 31 ref_clk cycles and a 2.5 GHz tank counts 77 or 78. The logic_bench row must catch it, and on commit 4e9bc25 the bench missed 13 of its 21 cases with it.
+The planted fault in tests/faults/reference_diode_fingers.patch draws the bias block's reference diode with four times its fingers, so the oscillator's tail carries a quarter of its current, and the swing row must catch it. The fault in tests/faults/open_gatep_via.patch drops a via from the core's drawn gate connection, and LVS in signoff/vco_core.toml catches it. The fault in tests/faults/short_window.patch reloads the self-test window timer one count short, so the window is 31 ref_clk cycles and a 2.5 GHz tank counts 77 or 78. The logic_bench row must catch it, and on commit b52c5a9 the bench missed 13 of its 21 cases with it.
 
 ## Building and checking
 
