@@ -7,7 +7,7 @@ SIZING = $(wildcard sizing/size_*.py)
 CONFIGS = $(wildcard signoff/*.toml)
 LAYOUT = build/gds/vco_core.gds build/gds/vco_bank.gds
 
-.PHONY: all setup tables sizes layout sim check test signoff clean curves crossings
+.PHONY: all setup tables sizes layout flow sim check test signoff clean curves crossings
 
 all: tables sizes cosim layout
 
@@ -41,6 +41,10 @@ build/gds/vco_bank.gds: layout/draw_bank.py layout/devices.py
 	$(PYTHON) layout/draw_bank.py
 
 layout: $(LAYOUT)
+
+# Self-test logic through the stock OpenROAD flow, in build/flow/orfs
+flow:
+	$(PYTHON) flow/run.py
 
 sim: all
 	$(SIGNOFF) sim $(CONFIG) selftest --corner tt
