@@ -7,7 +7,7 @@ SIZING = $(wildcard sizing/size_*.py)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT = build/gds/vco_core.gds build/gds/vco_bank.gds
 
-.PHONY: all setup tables sizes layout flow sim check test signoff clean curves crossings
+.PHONY: all setup tables sizes layout flow sim check test signoff clean plots crossings
 
 all: tables sizes cosim layout
 
@@ -64,9 +64,9 @@ check: test signoff
 clean:
 	rm -rf build
 
-# Tuning curves for the datasheet, a longer sweep that CI does not run
-curves: all
-	$(SIGNOFF) sim benches/curves.toml curves --corner tt
+# Datasheet plots from the model bench's fits in the last sign-off run
+plots:
+	$(PYTHON) doc/plot_model.py
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: all

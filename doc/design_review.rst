@@ -33,7 +33,8 @@ Plan review
      - The varactor source and drain are coupled through MIMs and biased at vvar,
        which moves the step near 0.9 V.
      - lock_low, lock_high (tuning bench), and the tuning curves in the datasheet, whose
-       step lies between 0.8 and 1.2 V. model_agreement is not built yet.
+       step lies between 0.8 and 1.2 V. model_agreement (model bench, fit points at 0.7
+       and 1.1 V).
    * - DR3
      - A DC-coupled clock pair in the CML divide-by-2 sat in triode at slow.
      - blocks
@@ -87,7 +88,7 @@ Plan review
      - blocks
      - Every oscillating bench injects the same seeded trrandom tank-noise current
        from benches/macro.inc. No bench uses an initial condition.
-     - tuning, startup, pushing, selftest, phase_noise.
+     - tuning, startup, pushing, selftest, phase_noise, model.
    * - DR11
      - With the tank dead, the CML divide-by-2 could run on its own and be counted
        near 80.
@@ -114,7 +115,9 @@ Second review
        runs on its own.
      - blocks
      - The holding offset is applied at the divider's own clock-gate bias, after the
-       MIMs. The buffer carries no offset, so the CDR clock keeps its duty cycle.
+       MIMs. The buffer carries no offset of its own, but the divider loads its two
+       outputs unequally, so the CDR clock has a duty-cycle error of about 1%, which the
+       datasheet states.
      - late_edges row of the divide bench at every corner and over mismatch.
    * - R2
      - A counter clear sent through a div8-clocked synchroniser never arrives when div8
@@ -218,3 +221,58 @@ start-up deck was rerun at slow and tt for 200 ns with the core's inner nodes sa
        sizing reads the column.
      - tests/test_sizes.py, and an .ac drain-admittance check within 0.5%
        (doc/failures).
+
+Review of the model, logic and flow
+-----------------------------------
+
+These findings came from building the model bench, the logic benches and the flow, and
+from the clean-clone runs of .ci/run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A model bench that stepped vtune inside one transient read 0.33% high at tt,
+       because each varactor's source and drain follow vtune through the gate and
+       return to vvar only through 1 Mohm.
+     - blocks
+     - The model bench runs each fit point as its own transient from the operating
+       point.
+     - model_agreement (model bench), doc/failures.
+   * - M2
+     - The model takes its band steps from code 0 and code 1 and assumes binary
+       weighting, which is its largest error (0.34% at code 2, tt).
+     - margin
+     - The model row compares codes 1 and 2 at Vtune 0.9 V, so a wrongly weighted band
+       fails it.
+     - model_agreement, and the planted fault band0_mim_size.
+   * - M3
+     - The planted start-up fault patched the core's schematic, which no longer applied
+       once the core was drawn and would not reach the extracted simulation.
+     - minor
+     - The fault moved to the bias block's reference diode, which stays a schematic.
+     - swing row under the fault reference_diode_fingers, doc/failures.
+   * - F1
+     - The stock flow mapped the div8 incrementer onto half-adder chains, which left
+       setup at -0.47 ns at slow.
+     - blocks
+     - The flow maps no adders, so the incrementer is plain gates (+0.41 ns).
+     - setup_slack (flow bench).
+   * - F2
+     - With a 1 um core margin the div8 pin met the top power rail and routing needed
+       16 passes.
+     - minor
+     - The core margin is 3 um.
+     - routed (flow bench).
+   * - L1
+     - make signoff ran the locked limits files as configurations, which end
+       SIGNOFF FAIL because they hold no benches.
+     - blocks
+     - The Makefile runs only the configurations.
+     - .ci/run on a clean clone, doc/failures.

@@ -50,17 +50,25 @@ The latest sign-off run is `signoff run signoff/slitone.toml -j 6`, on commit 3e
 | phase_noise_typical at 1 MHz, stretch, estimate | at most -112 dBc/Hz | -114.7 dBc/Hz | tt | Leeson estimate from .noise, .ac and transient, extracted |
 | power at tt | at most 25 mW | 11.4 mW | tt | extracted |
 | main_tt, frequency at code 1, Vtune 0.9 V | 2.45 to 2.55 GHz | 2.4995 GHz | tt | extracted, whole circuit |
-| logic_bench, cases missed by the self-checking bench | 0 | 0 of 21 | tt | RTL in Icarus around the stand-in model |
+| model_agreement, model against transistors at Vtune 0.9 V, codes 1 and 2 | at most 1% | 0.341% | tt | model fitted on the extracted cells at the same corner |
+| logic_bench, cases missed by the self-checking bench | 0 | 0 of 21 | tt | RTL in Icarus around the model with its tt fit |
 | reset_test, output samples unknown after reset | 0 | 0 | tt | RTL in Icarus |
-| model_agreement, routed, setup_slack, hold_slack | | not measured | | not built yet, in signoff/pending |
+| routed, violations after detailed routing | 0 | 0 | slow and fast | stock OpenROAD flow, sky130_fd_sc_hd |
+| setup_slack with a 5% derate | at least 0 ns | 0.38 ns | slow | stock OpenROAD flow |
+| hold_slack with a 5% derate | at least 0 ns | 0.14 ns | fast | stock OpenROAD flow |
 
-The logic_bench and reset_test rows come from `signoff sim signoff/slitone.toml logic --corner tt` and the same command for reset, run on commit b52c5a9 at 06:07 UTC on 2026-12-24, not from the sign-off run above. The logic bench ran around the straight-line stand-in in model/slitone.sv (2.5 GHz at Vtune 0.9 V and code 1, -400 MHz/V, bands 90 MHz apart), so its row must be run again on the fitted model.
+Four faults are planted as patches in tests/faults/, and each must fail its row in a copy of the project.
 
-The planted fault in tests/faults/reference_diode_fingers.patch draws the bias block's reference diode with four times its fingers, so the oscillator's tail carries a quarter of its current, and the swing row must catch it. The fault in tests/faults/open_gatep_via.patch drops a via from the core's drawn gate connection, and LVS in signoff/vco_core.toml catches it. The fault in tests/faults/short_window.patch reloads the self-test window timer one count short, so the window is 31 ref_clk cycles and a 2.5 GHz tank counts 77 or 78. The logic_bench row must catch it, and on commit b52c5a9 the bench missed 13 of its 21 cases with it.
+| Fault | Slip | Caught by |
+|---|---|---|
+| reference_diode_fingers | the bias block's reference diode drawn with eight fingers instead of two, so the tail carries a quarter of its current | swing |
+| band0_mim_size | band 0's MIM pair drawn at band 1's size in the layout and the schematic alike, so the bands are no longer binary weighted | model_agreement |
+| short_window | the self-test window timer reloaded one count short, 31 ref_clk cycles | logic_bench |
+| open_gatep_via | a via left out of the core's drawn gate connection | LVS in signoff/vco_core.toml |
 
 ## Building and checking
 
-The project needs these tools on the machine: ngspice 45, Verilator, Icarus Verilog, Magic, netgen, Python 3.11 with gdstk, and `signoff`, the sign-off command that judges every row of the specification and the drawn cells' DRC, LVS and extraction. `signoff` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
+The project needs these tools on the machine: ngspice 45, Verilator, Icarus Verilog, Magic, netgen, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, Python 3.11 with gdstk and matplotlib, and `signoff`, the sign-off command that judges every row of the specification and the drawn cells' DRC, LVS and extraction. `signoff` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
 Set up and run the main job with two commands:
 
@@ -69,7 +77,7 @@ make setup
 make check
 ```
 
-`make setup` installs the Python package with its test and layout dependencies. `make check` builds the gm/ID tables, sizes, cosim library and the drawn cells' GDS, runs pytest, and then runs `signoff run` on every configuration in signoff/: slitone.toml for the whole macro, and vco_core.toml and vco_bank.toml for the two drawn cells. `make sim` runs the typical self-test bench alone. `make curves` and `make crossings` run longer sweeps that CI does not run.
+`make setup` installs the Python package with its test and layout dependencies. `make check` builds the gm/ID tables, sizes, cosim library and the drawn cells' GDS, runs pytest, and then runs `signoff run` on every configuration in signoff/: slitone.toml for the whole macro, and vco_core.toml and vco_bank.toml for the two drawn cells. `make sim` runs the typical self-test bench alone. `make flow` runs the stock OpenROAD flow on the self-test logic outside sign-off, `make plots` draws the datasheet's model plots from the last sign-off run, and `make crossings` runs the crossing runs that CI does not run.
 
 | Folder | Contents |
 |---|---|
@@ -78,7 +86,9 @@ make check
 | benches | the ngspice benches and their shared environment, and the Icarus logic bench and reset test with their runner |
 | layout | the gdstk scripts that draw vco_core and vco_bank into build/gds, and the device shapes that they share |
 | rtl, mk | the self-test logic and its d_cosim build |
-| slitone | measurement and Leeson estimate code, run after each bench |
+| model | the real-number SystemVerilog model, with its compare and sweep benches |
+| flow | the stock OpenROAD flow's configuration, constraints and run script for the self-test logic |
+| slitone | measurement, Leeson estimate and model-fit code, run after each bench |
 | signoff | the sign-off configuration, the locked limits and the open items |
 | tests | pytest, test cases and planted faults |
 | doc | the datasheet, the design review and the notes on design failures |

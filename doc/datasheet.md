@@ -31,9 +31,9 @@ The varactor source and drain nodes are biased through 1 Mohm, so their bias set
 
 The plates of a band switch that is off are held near half the supply by a small inverter on vdd that drives a 20 kohm over 20 kohm res_high_po divider, so no switch oxide sees more than 1.35 V. The plates settle within 122 ns of a 10 ns supply ramp and within 126 ns of a band change at slow, the slowest corner, in the band_settle bench. Wait 200 ns after you change the band pins before you rely on the frequency, and change them only with the CDR out of lock.
 
-![Tuning curves at tt](tuning_curves_tt.png)
+![Tuning curves of every band code at each corner, from the model](tuning_curves_model.png)
 
-The curves come from `make curves` on 2026-12-23, which ran benches/curves.sp at tt through `signoff sim` on the schematics, before the core and bank were drawn, and wrote doc/tuning_curves_tt.png and its data, doc/tuning_curves_tt.csv. They have not been rerun on the extracted cells. The tuning bench's end points on the extracted cells are in the table below. At tt they are 2.403 to 2.746 GHz for code 0, 2.312 to 2.620 GHz for code 1, 2.233 to 2.507 GHz for code 2 and 2.161 to 2.403 GHz for code 3.
+The curves come from the real-number model, fitted by the model bench on the extracted core and bank at each corner in `signoff sim signoff/slitone.toml model` runs on commit d1f9af1 on 2026-12-24, and swept by `make plots` (doc/plot_model.py, which also writes the data to doc/tuning_curves_model.csv). The grey band is 2.45 to 2.55 GHz. At Vtune 0.9 V the model agrees with the transistors within 0.34% at tt, 0.14% at slow and 0.16% at fast, at codes 1 and 2. The tuning bench's end points on the extracted cells are in the table below, and at tt they are 2.403 to 2.746 GHz for code 0, 2.312 to 2.620 GHz for code 1, 2.233 to 2.507 GHz for code 2 and 2.161 to 2.403 GHz for code 3.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
@@ -72,6 +72,10 @@ Every phase-noise figure here is an estimate, not a simulation of noise in time.
 
 The worst of Vtune 0.2, 0.9 and 1.6 V is -113.2 dBc/Hz at fast and Vtune 0.9 V (estimate), against the limit of -105 dBc/Hz. At tt the estimate is -114.7 dBc/Hz, which meets the stretch goal of -112 dBc/Hz.
 
+![Leeson estimate against offset, from the model](phase_noise_model.png)
+
+The plot is the model's Leeson term against offset at code 1 and Vtune 0.9 V, from the same model fits as the tuning curves. It leaves out the bias modulation term, so at 1 MHz it reads -118.3 dBc/Hz at tt, -118.8 at slow and -117.3 at fast (estimates), about 3.5 dB below the totals in the table.
+
 ## Self-test procedure
 
 A production tester cannot probe 2.5 GHz, so it measures the frequency through the self-test logic.
@@ -98,6 +102,21 @@ When the tank does not oscillate, a static offset at the divider's own clock-gat
 | Divide ratio at 2.9 GHz over 30 mismatch samples at tt | 7.9998 to 8.0001 | | | 7.99 to 8.01 | schematic |
 
 The count error is the count against the tank frequency measured over the window that the logic counts, times 256 ns over 8. At slow the tank ran at 2.4969 GHz, 79.90 counts, and the logic counted 79, which is the one-count uncertainty of an unsynchronised count.
+
+## Self-test logic
+
+The self-test logic is rtl/selftest.sv, synthesised into sky130_fd_sc_hd cells and placed and routed by the kit's stock OpenROAD flow (the Self-test flow document in flow/ gives its settings). In the selftest and overdrive benches it runs through d_cosim and Verilator beside the transistors. Around the real-number model it has a self-checking logic bench and a reset test in Icarus.
+
+| Logic figure | Result | Limit | Source |
+|---|---|---|---|
+| Logic bench cases missed | 0 of 21 | 0 | RTL around the model with the tt fit, Icarus |
+| Outputs still unknown after reset, inputs unknown or toggling | 0 | 0 | RTL, Icarus |
+| Routing and DRC violations after detailed routing | 0 | 0 | stock OpenROAD flow |
+| Worst setup slack, slow and fast with a 5% derate (ns) | 0.38 at slow | at least 0 | stock OpenROAD flow |
+| Worst hold slack, slow and fast with a 5% derate (ns) | 0.14 at fast | at least 0 | stock OpenROAD flow |
+| Placed and routed size | 73 x 73 um, 206 cells, 40 registers | | stock OpenROAD flow |
+
+The logic bench tunes the model to each case's frequency and expects the count within one of the model's frequency times 256 ns over 8. Its cases are a count at 2.5 GHz that passes, counts below and above the limits, the limits at their edges, a 2.9 GHz and a 9 GHz bench clock (saturation at 255, which fails), a dead tank, a pass followed by a stopped div8, test_en dropped and raised mid-window, and rst_n asserted mid-window. The logic figures come from `signoff sim` runs of the logic and reset benches on 2026-12-24 and from the flow bench run at 07:00 UTC that day.
 
 ## Layout
 
