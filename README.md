@@ -31,7 +31,7 @@ For the self-test, you hold rst_n high, run ref_clk at 125 MHz, set count_min an
 
 ## Results
 
-The latest sign-off run is `signoff run signoff/slitone.toml -j 6`, on commit 3e3760e from 05:15 to 05:55 UTC on 2026-12-24. Every row that has its bench is met at every corner, with vco_core and vco_bank simulated extracted from their drawn layout and the other blocks from their schematics. The rows and parts not built yet stand in signoff/pending. signoff/vco_core.toml and signoff/vco_bank.toml end SIGNOFF PASS, with Magic DRC clean, netgen LVS matched and their row met on the extracted cell at every corner. The Slitone datasheet, in doc/, gives the figures at each corner.
+The latest sign-off run is the clean-clone run of .ci/run on commit 051a530, with an empty HOME, from 07:25 to 08:20 UTC on 2026-12-24 (3196 s of wall time, 64 pytest cases passed). signoff/slitone.toml, signoff/vco_bank.toml and signoff/vco_core.toml each ended SIGNOFF PASS, with every row met at every corner and every planted fault caught, and signoff/pending is empty. vco_core and vco_bank were simulated extracted from their drawn layout and the other blocks from their schematics, and the drawn cells are clean in Magic DRC and matched in netgen LVS. The Slitone datasheet, in doc/, gives the figures at each corner.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|

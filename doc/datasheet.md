@@ -2,7 +2,7 @@
 
 Slitone is a 2.5 GHz LC VCO hard macro in SKY130 with a built-in frequency self-test. A PMOS cross-coupled pair with a C1/C2 capacitive feedback divider drives a 3.6 nH centre-tapped tank, which inversion-mode nfet_01v8 varactors and two switched MIM bands tune. The tail current source has a 6 pF capacitor to vdd and a series tail coil resonant near 5 GHz. A CML buffer drives the CDR clock pins, and a CML divide-by-2 followed by two TSPC divide-by-2 stages gives div8 for the self-test counter.
 
-Every figure below comes from `signoff run signoff/slitone.toml -j 6`, run on commit 3e3760e from 05:15 to 05:55 UTC on 2026-12-24, unless the text says otherwise. In that run vco_core and vco_bank were simulated extracted from their drawn layout (capacitance only, so the tank and tail coils are the off-core coil models), and bias, cml_buffer and divider from their SPICE schematics. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, resistors and capacitors low).
+Every figure below comes from `signoff run signoff/slitone.toml -j 6`, run on commit 3e3760e from 05:15 to 05:55 UTC on 2026-12-24, unless the text says otherwise. The clean-clone run of .ci/run on commit 051a530 from 07:25 to 08:20 UTC that day gave the same figures for every row, and the model and logic figures below are also those of that run. In that run vco_core and vco_bank were simulated extracted from their drawn layout (capacitance only, so the tank and tail coils are the off-core coil models), and bias, cml_buffer and divider from their SPICE schematics. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, resistors and capacitors low).
 
 ## Pins
 
