@@ -11,17 +11,7 @@ module compare;
   int   edges;
   realtime first_edge, last_edge;
 
-  slitone_model model (
-    .vdd      (vdd),
-    .vtune    (vtune),
-    .iref     (iref),
-    .band1    (band1),
-    .band0    (band0),
-    .clkp     (clkp),
-    .clkn     (clkn),
-    .div8     (div8),
-    .frequency(frequency)
-  );
+  slitone_model model (.*);
 
   always @(posedge div8) begin
     if (edges == 0)

@@ -12,17 +12,7 @@ module sweep;
   real  vdd, vtune, iref, frequency;
   logic band1, band0, clkp, clkn, div8;
 
-  slitone_model model (
-    .vdd      (vdd),
-    .vtune    (vtune),
-    .iref     (iref),
-    .band1    (band1),
-    .band0    (band0),
-    .clkp     (clkp),
-    .clkn     (clkn),
-    .div8     (div8),
-    .frequency(frequency)
-  );
+  slitone_model model (.*);
 
   initial begin
     real offset;
