@@ -167,8 +167,8 @@ start-up deck was rerun at slow and tt for 200 ns with the core's inner nodes sa
      - A selector inverter on vdd drives a divider of two 20 kohm resistors, and the
        plate resistors hang from its output, near half the supply. At slow the plates
        settle at 0.81 V and never fall below 0.46 V in the band_settle bench.
-     - band_power_up and band_change rows (band_settle bench) at slow, where the
-       divider current is lowest. The datasheet's 200 ns wait is their limit.
+     - band_power_up and band_change rows (band_settle bench) at every corner, slowest
+       at slow. The datasheet's 200 ns wait is their limit.
    * - C2
      - vmid was a mirrored current into a resistor, so at ss, -40 C with low resistors
        it fell to 0.79 V and left the buffer tail 0.02 V.

@@ -31,7 +31,7 @@ For the self-test, you hold rst_n high, run ref_clk at 125 MHz, set count_min an
 
 ## Results
 
-The latest sign-off run is the clean-clone run of .ci/run on commit 051a530, with an empty HOME, from 07:25 to 08:20 UTC on 2026-12-24 (3196 s of wall time, 64 pytest cases passed). signoff/slitone.toml, signoff/vco_bank.toml and signoff/vco_core.toml each ended SIGNOFF PASS, with every row met at every corner and every planted fault caught, and signoff/pending is empty. vco_core and vco_bank were simulated extracted from their drawn layout and the other blocks from their schematics, and the drawn cells are clean in Magic DRC and matched in netgen LVS. The Slitone datasheet, in doc/, gives the figures at each corner.
+The latest sign-off run is the clean-clone run of .ci/run on commit eb0a737, with an empty HOME, from 08:30 to 09:21 UTC on 2026-12-24 (3048 s of wall time, 64 pytest cases passed). It gave the same figures as the run on commit 051a530 from 07:25 to 08:20 UTC, and also judged the band plate rows at tt and fast. signoff/slitone.toml, signoff/vco_bank.toml and signoff/vco_core.toml each ended SIGNOFF PASS, with every row met at every corner and every planted fault caught, and signoff/pending is empty. vco_core and vco_bank were simulated extracted from their drawn layout and the other blocks from their schematics, and the drawn cells are clean in Magic DRC and matched in netgen LVS. The Slitone datasheet, in doc/, gives the figures at each corner.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -44,7 +44,7 @@ The latest sign-off run is the clean-clone run of .ci/run on commit 051a530, wit
 | overdrive, count of a 2.9 GHz sine against 92.8 | at most 1 count | 0.2 | every corner | schematic, logic in d_cosim |
 | divide_mismatch, ratio at 2.9 GHz, 30 samples | 7.99 to 8.01 | 7.9998 | tt | schematic |
 | dead_tank, late div8 edges after the input stops | 0 | 0 | every corner, 30 samples at tt | schematic |
-| band_power_up and band_change, plate settling | at most 200 ns | 122 ns, 126 ns | slow | extracted |
+| band_power_up and band_change, plate settling | at most 200 ns | 122 ns, 126 ns | slow (tt 104, 108 and fast 84, 88 in the run on eb0a737) | extracted |
 | pushing at Vtune 0.9 V | at most 100 MHz/V | 21.7 MHz/V | tt | extracted |
 | phase_noise at 1 MHz, estimate | at most -105 dBc/Hz | -113.2 dBc/Hz | fast | Leeson estimate from .noise, .ac and transient, extracted |
 | phase_noise_typical at 1 MHz, stretch, estimate | at most -112 dBc/Hz | -114.7 dBc/Hz | tt | Leeson estimate from .noise, .ac and transient, extracted |

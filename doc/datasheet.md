@@ -2,7 +2,7 @@
 
 Slitone is a 2.5 GHz LC VCO hard macro in SKY130 with a built-in frequency self-test. A PMOS cross-coupled pair with a C1/C2 capacitive feedback divider drives a 3.6 nH centre-tapped tank, which inversion-mode nfet_01v8 varactors and two switched MIM bands tune. The tail current source has a 6 pF capacitor to vdd and a series tail coil resonant near 5 GHz. A CML buffer drives the CDR clock pins, and a CML divide-by-2 followed by two TSPC divide-by-2 stages gives div8 for the self-test counter.
 
-Every figure below comes from `signoff run signoff/slitone.toml -j 6`, run on commit 3e3760e from 05:15 to 05:55 UTC on 2026-12-24, unless the text says otherwise. The clean-clone run of .ci/run on commit 051a530 from 07:25 to 08:20 UTC that day gave the same figures for every row, and the model and logic figures below are also those of that run. In that run vco_core and vco_bank were simulated extracted from their drawn layout (capacitance only, so the tank and tail coils are the off-core coil models), and bias, cml_buffer and divider from their SPICE schematics. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, resistors and capacitors low).
+Every figure below comes from `signoff run signoff/slitone.toml -j 6`, run on commit 3e3760e from 05:15 to 05:55 UTC on 2026-12-24, unless the text says otherwise. The clean-clone runs of .ci/run on commits 051a530 (07:25 to 08:20 UTC) and eb0a737 (08:30 to 09:21 UTC) that day gave the same figures for every row, and the model and logic figures below are also those of that run. In that run vco_core and vco_bank were simulated extracted from their drawn layout (capacitance only, so the tank and tail coils are the off-core coil models), and bias, cml_buffer and divider from their SPICE schematics. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, resistors and capacitors low).
 
 ## Pins
 
@@ -29,7 +29,7 @@ Sink 100 uA from iref and drive vtune from the loop filter. Frequency falls as v
 
 The varactor source and drain nodes are biased through 1 Mohm, so their bias settles with a time constant of about 5 us. Allow 30 us after power-up before you rely on the frequency.
 
-The plates of a band switch that is off are held near half the supply by a small inverter on vdd that drives a 20 kohm over 20 kohm res_high_po divider, so no switch oxide sees more than 1.35 V. The plates settle within 122 ns of a 10 ns supply ramp and within 126 ns of a band change at slow, the slowest corner, in the band_settle bench. Wait 200 ns after you change the band pins before you rely on the frequency, and change them only with the CDR out of lock.
+The plates of a band switch that is off are held near half the supply by a small inverter on vdd that drives a 20 kohm over 20 kohm res_high_po divider, so no switch oxide sees more than 1.35 V. The plates settle within 122 ns of a 10 ns supply ramp and within 126 ns of a band change at slow, the slowest corner, in the band_settle bench of the clean-clone run of .ci/run on commit eb0a737. Wait 200 ns after you change the band pins before you rely on the frequency, and change them only with the CDR out of lock.
 
 ![Tuning curves of every band code at each corner, from the model](tuning_curves_model.png)
 
@@ -46,7 +46,7 @@ The curves come from the real-number model, fitted by the model bench on the ext
 | Supply pushing at Vtune 0.9 V (MHz/V) | 21.7 | 17.8 | 20.9 | at most 100 | extracted |
 | Total power in test mode (mW) | 11.4 | 10.5 | 12.1 | at most 25 at tt | extracted |
 | Largest off band-switch oxide voltage (V) | 1.30 | 1.35 | 1.29 | | extracted |
-| Band plate settling after power-up, band change (ns) | | 122, 126 | | at most 200 at slow | extracted |
+| Band plate settling after power-up, band change (ns) | 104, 108 | 122, 126 | 84, 88 | at most 200 | extracted, .ci/run on eb0a737 |
 | Clock swing on clkp, 1.0 Vpp input at 2.9 GHz (V) | 0.49 | 0.53 | 0.45 | | schematic |
 | Duty-cycle error of clkp - clkn at 2.9 GHz (%) | 0.96 | 0.94 | 0.86 | | schematic |
 | Supply current of bias, buffer and divider (mA) | 0.44, 1.58, 1.33 | 0.44, 1.57, 1.27 | 0.45, 1.59, 1.39 | | schematic |
