@@ -1,13 +1,16 @@
 # Slitone build
 PYTHON ?= python3
 SIGNOFF ?= signoff
+# One ngspice run a core that this process may use, so that each run's seconds are its CPU seconds
+JOBS ?= $(shell nproc)
 CONFIG = signoff/slitone.toml
 SIZING = $(wildcard sizing/size_*.py)
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LAYOUT = build/gds/vco_core.gds build/gds/vco_bank.gds
+LAYOUT = build/gds/vco_core.gds build/gds/vco_bank.gds build/gds/divider.gds
+MERGED = $(patsubst build/gds/%.gds,build/merged/%.spice,$(LAYOUT))
 
-.PHONY: all setup tables sizes layout flow sim check test signoff clean plots crossings
+.PHONY: all setup tables sizes layout flow sim check test signoff clean plots crossings cost
 
 all: tables sizes cosim layout
 
@@ -40,7 +43,14 @@ build/gds/vco_core.gds: layout/draw_core.py layout/devices.py
 build/gds/vco_bank.gds: layout/draw_bank.py layout/devices.py
 	$(PYTHON) layout/draw_bank.py
 
-layout: $(LAYOUT)
+build/gds/divider.gds: layout/draw_divider.py layout/devices.py
+	$(PYTHON) layout/draw_divider.py
+
+# Magic's netlist of each drawn cell with parallel fingers merged, which the benches simulate
+build/merged/%.spice: build/gds/%.gds spice/%.spice slitone/merge.py mk/merge.tcl
+	$(PYTHON) -m slitone.merge $*
+
+layout: $(LAYOUT) $(MERGED)
 
 # Self-test logic through the stock OpenROAD flow, in build/flow/orfs
 flow:
@@ -56,7 +66,7 @@ test: all
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff: $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
 
 check: test signoff
@@ -64,11 +74,16 @@ check: test signoff
 clean:
 	rm -rf build
 
-# Datasheet plots from the model bench's fits in the last sign-off run
-plots:
+# Datasheet plots from the model bench's fits in the last sign-off run, and the layout pictures
+plots: layout
 	$(PYTHON) doc/plot_model.py
+	for cell in $(patsubst build/gds/%.gds,%,$(LAYOUT)); do $(PYTHON) doc/plot_layout.py $$cell || exit 1; done
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: all
 	$(SIGNOFF) sim benches/crossings.toml startup divide tuning -j 2 --out build/crossings \
 	  --corner slow_cold_high,fast_hot_low,slow_passives_low,fast_passives_high
+
+# Seconds and MOS instances of every bench in the last sign-off run
+cost:
+	$(PYTHON) doc/cost_table.py

@@ -1,5 +1,5 @@
 Slitone band plate settling after power-up and after a band change
-.include $ROOT/benches/macro.inc
+.include $ROOT/benches/oscillator.inc
 
 .control
 set wr_singlescale
@@ -17,7 +17,8 @@ alterparam powered=0
 alterparam band1_set=0
 alterparam band0_set=0
 reset
-tran 5p 250n
+* Largest step 40 ps: a run at 20 ps gave the same figures
+tran 5p 250n 0 40p
 linearize
 echo "band_settle: power-up run done"
 
@@ -58,7 +59,8 @@ alterparam band0_set=1
 reset
 alter @vband1[pwl] = [ 0 $supply 40n $supply 40.2n 0 ]
 alter @vband0[pwl] = [ 0 $supply 40n $supply 40.2n 0 ]
-tran 5p 240n
+* Largest step 40 ps: a run at 20 ps gave the same figures
+tran 5p 240n 0 40p
 linearize
 echo "band_settle: band change run done"
 

@@ -41,7 +41,8 @@ Inoise xdiv.masterp xdiv.mastern dc 0 trrandom(2 10p 0 3u 0)
 
 .control
 save v(div8) v(clkp) v(clkn) v(iref) v(vmid) v(vdd) i(vbiassense) i(vbufsense) i(vdivsense)
-tran 1p 65n 0 2p
+* Largest step 4 ps: a run at 2 ps gave the ratio within 0.0001 and no late edges
+tran 1p 65n 0 4p
 let half = v(vdd)[0] / 2
 
 * Ratio over eight div8 periods in the last part of the sine

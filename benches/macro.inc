@@ -7,35 +7,11 @@
 .include $ROOT/spice/divider.spice
 .include $ROOT/spice/coils.spice
 .include $ROOT/spice/slitone.spice
-
-* Operating point
-.param vtune_set=0.9 vtune_step=0 band1_set=0 band0_set=1 supply_offset=0 powered=1
-
-* Tank noise, seeded
-* The rms value makes the density of the tank noise that the phase_noise bench reads from .noise
-* (about 6 pA/rtHz) over a 10 ps sample.
-.param tank_noise_rms=1.5u
-
-* Supply, ramped from zero in 10 ns when powered=0
-Vdd vdd 0 pwl(0 {(vdd + supply_offset) * powered} 10n {vdd + supply_offset})
-
-* Reference current sunk by the environment, ramped with the supply
-Iref iref 0 pwl(0 {100u * powered} 10n 100u)
-Rref iref 0 1meg
-
-* Tuning voltage and band pins through their source impedance
-Vtune tune_source 0 {vtune_set + vtune_step}
-Rtune tune_source vtune 1k
-Vband1 band1_source 0 pwl(0 {band1_set * vdd * powered} 10n {band1_set * vdd})
-Rband1 band1_source band1 1k
-Vband0 band0_source 0 pwl(0 {band0_set * vdd * powered} 10n {band0_set * vdd})
-Rband0 band0_source band0 1k
+.include $ROOT/benches/environment.inc
 
 * Macro
 Xdut vdd 0 iref vtune band1 band0 clkp clkn div8 slitone
 Inoise xdut.outp xdut.outn dc 0 trrandom(2 10p 0 {tank_noise_rms} 0)
 
-* CDR clock input and self-test flip-flop clock pin
-Cclkp clkp 0 50f
-Cclkn clkn 0 50f
+* Self-test flip-flop clock pin
 Cdiv8 div8 0 15f

@@ -26,7 +26,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save div8 count7 count6 count5 count4 count3 count2 count1 count0 done pass fail
-tran 5p 380n
+* Largest step 20 ps: a run at 10 ps gave the same count, and one at 40 ps ran slower
+tran 5p 380n 0 20p
 wrdata overdrive.txt div8 count7 count6 count5 count4 count3 count2 count1 count0 done pass fail
 .endc
 .end

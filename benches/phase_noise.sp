@@ -1,6 +1,6 @@
 Slitone phase-noise estimate inputs at three tuning voltages
 .param force_ohms=1e12
-.include $ROOT/benches/macro.inc
+.include $ROOT/benches/oscillator.inc
 
 * Probe current into the tank
 Iprobe xdut.outn xdut.outp dc 0 ac 1
@@ -27,7 +27,7 @@ foreach tune 0.2 0.9 1.6
   setplot previous
   wrdata pn_tank_{$tune}.txt all
 
-  * Read the noise on the varactor control nodes
+  * Read the noise on the tuning node and on both varactor sections' nodes
   noise v(vtune) Iprobe dec 2 1meg 10meg
   setplot previous
   wrdata pn_vtune_{$tune}.txt onoise_spectrum
@@ -37,12 +37,19 @@ foreach tune 0.2 0.9 1.6
   noise v(xdut.xbank.varn) Iprobe dec 2 1meg 10meg
   setplot previous
   wrdata pn_varn_{$tune}.txt onoise_spectrum
+  noise v(xdut.xbank.varlowp) Iprobe dec 2 1meg 10meg
+  setplot previous
+  wrdata pn_varlowp_{$tune}.txt onoise_spectrum
+  noise v(xdut.xbank.varlown) Iprobe dec 2 1meg 10meg
+  setplot previous
+  wrdata pn_varlown_{$tune}.txt onoise_spectrum
 
   * Measure swing and frequency at this point and 50 mV each side
   foreach step -0.05 0 0.05
     alterparam vtune_step=$step
     reset
-    tran 5p 40n 20n
+    * Largest step 40 ps: a run at 20 ps gave the same figures
+    tran 5p 40n 20n 40p
     let tank = v(xdut.outp) - v(xdut.outn)
     wrdata pn_tran_{$tune}_{$step}.txt tank
   end

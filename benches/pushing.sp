@@ -1,5 +1,5 @@
 Slitone supply pushing at Vtune 0.9 V
-.include $ROOT/benches/macro.inc
+.include $ROOT/benches/oscillator.inc
 
 .control
 set wr_singlescale
@@ -11,7 +11,8 @@ save xdut.outp xdut.outn
 foreach offset -0.045 0.045
   alterparam supply_offset=$offset
   reset
-  tran 5p 40n 20n
+  * Largest step 40 ps: a run at 20 ps gave the same figures
+  tran 5p 40n 20n 40p
   let tank = v(xdut.outp) - v(xdut.outn)
   wrdata pushing_{$offset}.txt tank
   echo "pushing: supply offset $offset V done"

@@ -10,7 +10,8 @@ option numdgt=8
 save xdut.outp xdut.outn vdd#branch count7 count6 count5 count4 count3 count2 count1 count0 done pass fail window
 
 * Measure once at code 1 and Vtune 0.9 V
-tran 5p 380n
+* Largest step 40 ps: a run at 20 ps gave the same figures
+tran 5p 380n 0 40p
 let tank = v(xdut.outp) - v(xdut.outn)
 let supply_current = -i(vdd)
 wrdata selftest.txt tank supply_current count7 count6 count5 count4 count3 count2 count1 count0 done pass fail window

@@ -1,5 +1,5 @@
 Slitone start-up from a 10 ns supply ramp
-.include $ROOT/benches/macro.inc
+.include $ROOT/benches/oscillator.inc
 
 .control
 set wr_singlescale
@@ -10,7 +10,8 @@ save xdut.outp xdut.outn
 * Ramp supply and reference from zero
 alterparam powered=0
 reset
-tran 5p 100n
+* Largest step 40 ps: a run at 20 ps gave the same figures
+tran 5p 100n 0 40p
 let tank = v(xdut.outp) - v(xdut.outn)
 wrdata startup.txt tank
 .endc

@@ -1,5 +1,5 @@
 Slitone tuning range at the band codes
-.include $ROOT/benches/macro.inc
+.include $ROOT/benches/oscillator.inc
 
 .control
 set wr_singlescale
@@ -16,7 +16,8 @@ foreach band1 0 1
       alterparam band0_set=$band0
       alterparam vtune_set=$tune
       reset
-      tran 5p 40n 20n
+      * Largest step 40 ps: a run at 20 ps gave the same figures
+      tran 5p 40n 20n 40p
       let tank = v(xdut.outp) - v(xdut.outn)
       let oxide0 = max(abs(v(xdut.xbank.plate0p) - v(band0)), abs(v(xdut.xbank.plate0n) - v(band0)))
       let oxide1 = max(abs(v(xdut.xbank.plate1p) - v(band1)), abs(v(xdut.xbank.plate1n) - v(band1)))

@@ -1,10 +1,11 @@
 """Varactor and band bank layout.
 
 Writes build/gds/vco_bank.gds. The outp side lies on the left and the outn side on the right,
-mirrored about x = 0. The coupling MIMs sit at the top, the band and centring MIMs below them,
-and the devices in a guard ring at the bottom: the varactors in one row ordered P N N P, the
-band switches above them, the plate resistors and dividers in the middle, the selectors beside
-them and the varactor bias resistors folded at both sides.
+mirrored about x = 0. Each side's two coupling arrays sit at the top, the low section's above
+the high section's, the band and centring MIMs below them, and the devices in a guard ring at
+the bottom: the varactors in one common-centroid row, the band switches above them, the plate
+resistors and dividers in the middle, the selectors beside them and the high section's bias
+resistors folded at both sides, with the low section's bias resistors and level divider above.
 """
 import pathlib
 import sys
@@ -18,10 +19,14 @@ from devices import box, grow, label, via_stack  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "gds" / "vco_bank.gds"
 
-# Varactors: nfet_01v8 fingers of 5 um by 0.5 um, 35 a side, in groups P N N P
-VARACTOR_FINGER = 5.0
+# Varactors: nfet_01v8 fingers of 4.7 um by 0.5 um, 14 for each section and side, in groups
+# ordered so that all four nets share one centroid
+VARACTOR_FINGER = 4.7
 VARACTOR_LENGTH = 0.5
-VARACTOR_GROUPS = [("p", 18), ("n", 17), ("n", 18), ("p", 17)]
+VARACTOR_GROUPS = [("varp", 7), ("varlowp", 7), ("varlown", 7), ("varn", 7),
+                   ("varn", 7), ("varlown", 7), ("varlowp", 7), ("varp", 7)]
+# The row's side lines, as offsets above the diffusion
+VARACTOR_LINES = {"varp": 4.2, "varlowp": 3.1, "varlown": 2.0, "varn": 0.9}
 
 # Band switches: nfet_01v8 fingers of 5 um by 0.15 um
 SWITCH_FINGER = 5.0
@@ -36,6 +41,8 @@ SELECTOR_N = (0.5, 0.15)
 RESISTOR_WIDTH = 0.35
 BIAS_SEGMENTS = 24
 BIAS_SEGMENT = 40.9
+# Low section level divider, the upper resistor in two series halves
+LEVEL_RESISTORS = {"XRDL": 14.1, "XRDH2": 31.7, "XRDH1": 31.7}
 PLATE_RESISTOR = 19.1
 DIVIDER_RESISTOR = 19.1
 RESISTOR_PITCH = 1.0
@@ -44,16 +51,17 @@ RESISTOR_PITCH = 1.0
 COUPLING_UNIT = 24.425
 UNIT_GAP = 1.0
 BAND = {0: 11.3, 1: 16.0}
-CENTRING = 4.3
+CENTRING = 0.0
 
-# Floor plan
-RING = (-51.0, 0.0, 51.0, 61.0)
+# Floor plan, with the low section's bias resistors above the high section's
+LOW_BIAS_Y = 66.0
+RING = (-51.0, 0.0, 51.0, 61.0 + 50.0)
 VARACTOR_Y = 2.5
 SWITCH_Y = {1: 11.5, 0: 19.5}
 RESISTOR_Y = 30.0
 SELECTOR_Y = 53.6
 BIAS_X = 24.5
-BAND_Y = 66.0
+BAND_Y = 116.0
 COUPLING_Y = BAND_Y + 16.0 + 2.0
 MIDDLE_GAP = 1.0
 MIM_GAP = 0.84
@@ -62,7 +70,11 @@ PIN_Y = -2.6
 
 # Risers from the band MIMs to the switches, at x = -RISER (p) and +RISER (n), up to their top-plate vias
 RISER = {1: 12.5, 0: 20.0}
-RISER_TOP = 63.0
+RISER_TOP = 113.0
+# Columns of each section's side nodes, the high section inside the low
+COLUMN = {"high": 49.3, "low": 50.3}
+# The low section's met4 risers pass outside the high section's coupling arrays
+LOW_RISER = 52.5
 
 # Wire widths
 MET2 = 0.4
@@ -123,21 +135,24 @@ def tap_patch(cell, area):
 
 
 def varactors(cell):
-    """The varactor row, its gate line and its two side lines; returns the lines' y."""
-    total = sum(row_width(count, VARACTOR_LENGTH) for _, count in VARACTOR_GROUPS) + 3 * 1.0
+    """The varactor row, its gate line and its four side lines; returns the lines' y."""
+    total = sum(row_width(count, VARACTOR_LENGTH) for _, count in VARACTOR_GROUPS) + (len(VARACTOR_GROUPS) - 1) * 1.0
     x = -total / 2
     y = VARACTOR_Y
-    lines = {"varp": y + 3.9, "varn": y + 1.1}
+    lines = {net: y + offset for net, offset in VARACTOR_LINES.items()}
     rails = []
-    for side, count in VARACTOR_GROUPS:
-        net = "var" + side
+    for net, count in VARACTOR_GROUPS:
         drawn, _ = finger_row(cell, "n", x, y, VARACTOR_FINGER, VARACTOR_LENGTH, count, (net, net))
         tie_strips(cell, drawn, [net] * len(drawn["strips"]), lines)
         rails.append(drawn["rails"]["A"])
         x = drawn["diff"][2] + 1.0
-    # Run both side lines across the row, each out to its side's riser
-    hwire(cell, "met2", -total / 2, 49.3, lines["varn"], MET2 + 0.2)
-    hwire(cell, "met2", -49.3, total / 2, lines["varp"], MET2 + 0.2)
+    # Run each side line across the row, out to its column
+    for net, line in lines.items():
+        column = COLUMN["low" if "low" in net else "high"]
+        if net.endswith("p"):
+            hwire(cell, "met2", -column, total / 2, line, MET2 + 0.2)
+        else:
+            hwire(cell, "met2", -total / 2, column, line, MET2 + 0.2)
     # Join the gate rails on the vtune line
     middle = (rails[0][1] + rails[0][3]) / 2
     for rail in rails:
@@ -164,8 +179,8 @@ def switch(cell, bit):
     return {"lines": lines, "rail": drawn["rails"]["A"], "diff": drawn["diff"]}
 
 
-def bias_resistor(cell, sign):
-    """The folded 1 Mohm varactor bias resistor of one side; returns its varactor and vvar heads.
+def bias_resistor(cell, sign, y):
+    """A folded 1 Mohm varactor bias resistor of one side from y; returns its varactor and level heads.
 
     Segment 0 lies at the cell's outer edge and starts at the varactor end; the count is even,
     so both ends are at the bottom.
@@ -173,8 +188,7 @@ def bias_resistor(cell, sign):
     heads = []
     for index in range(BIAS_SEGMENTS):
         centre = sign * (BIAS_X + (BIAS_SEGMENTS - 1 - index) * RESISTOR_PITCH)
-        heads.append(devices.res_high_po(cell, centre - RESISTOR_WIDTH / 2, SWITCH_Y[1] + 2.0,
-                                         RESISTOR_WIDTH, BIAS_SEGMENT))
+        heads.append(devices.res_high_po(cell, centre - RESISTOR_WIDTH / 2, y, RESISTOR_WIDTH, BIAS_SEGMENT))
     # Join the segments in met1, alternately at the top and the bottom
     for index in range(BIAS_SEGMENTS - 1):
         end = "high" if index % 2 == 0 else "low"
@@ -282,10 +296,12 @@ def mims(cell, sign):
     def at(x0, x1):
         return (sign * x0, sign * x1) if sign > 0 else (sign * x1, sign * x0)
 
-    # Coupling array on top, mirrored with the other side's about x = 0
+    # Coupling arrays on top, the low section's above the high section's, mirrored about x = 0
     span = 2 * COUPLING_UNIT + UNIT_GAP
     x0, x1 = at(MIDDLE_GAP, MIDDLE_GAP + span)
     coupling = mim_array(cell, x0, COUPLING_Y, COUPLING_UNIT, 2, 2)
+    low = mim_array(cell, x0, COUPLING_Y + span + UNIT_GAP, COUPLING_UNIT, 2, 2)
+    box(cell, "met3", coupling["bottom"][0], coupling["bottom"][3] - 0.1, coupling["bottom"][2], low["bottom"][1] + 0.1)
     band = {}
     inner = MIDDLE_GAP
     for bit in (1, 0):
@@ -300,20 +316,26 @@ def mims(cell, sign):
     if CENTRING:
         centring(cell, sign, outer, at)
 
-    # Take each top plate down to its riser
+    # Take each top plate down to its riser, the low section's outside the high section's array
     top = coupling["top"]
-    x = sign * 49.3
+    x = sign * COLUMN["high"]
     vwire(cell, "met4", x, RISER_TOP, top[1] + 1.0, MET4)
     via(cell, x, RISER_TOP, "met3", "met4", 0.6)
+    top = low["top"]
+    x = sign * LOW_RISER
+    hwire(cell, "met3", sign * COLUMN["low"], x, RISER_TOP, MET3)
+    via(cell, x, RISER_TOP, "met3", "met4", 0.6)
+    vwire(cell, "met4", x, RISER_TOP, top[1] + 1.0, MET4)
+    hwire(cell, "met4", x, sign * COLUMN["high"], top[1] + 1.0, MET4)
     for bit in (0, 1):
         top = band[bit]["top"]
         x = sign * RISER[bit]
         vwire(cell, "met4", x, RISER_TOP, top[1] + 1.0, MET4)
         via(cell, x, RISER_TOP, "met3", "met4", 0.6)
 
-    # Wide pin above the coupling MIM, from met3 up to met5
+    # Wide pin above the coupling MIMs, from met3 up to met5
     x0, x1 = at(MIDDLE_GAP + 0.5, MIDDLE_GAP + span - 0.5)
-    top_edge = coupling["bottom"][3]
+    top_edge = low["bottom"][3]
     box(cell, "met3", x0, top_edge - 0.1, x1, top_edge + 3.5)
     pin = (x0, top_edge + 0.5, x1, top_edge + 3.5)
     devices.cuts(cell, "via3", grow(pin, 0, -0.4), 0.2, 0.2, 0.09)
@@ -335,24 +357,57 @@ def build():
     # Band switches
     switches = {bit: switch(cell, bit) for bit in (0, 1)}
 
-    # Varactor bias resistors, folded
-    bias = {sign: bias_resistor(cell, sign) for sign in (-1, 1)}
+    # Varactor bias resistors, folded, the high section's beside the switches
+    bias = {sign: bias_resistor(cell, sign, SWITCH_Y[1] + 2.0) for sign in (-1, 1)}
+    low_bias = {sign: bias_resistor(cell, sign, LOW_BIAS_Y) for sign in (-1, 1)}
 
-    # Tie each side's varactor end to its riser and its vvar end to the vvar line
+    # Tie each side's varactor end to its column and its level end to the level line
     vvar_y = 10.5
-    for sign, side in ((-1, "varp"), (1, "varn")):
-        start, end = bias[sign]
-        x = sign * 49.3
-        centre = (start[0] + start[2]) / 2
-        via(cell, centre, start[1] + 0.4, "met1", "met2", 0.35)
-        hwire(cell, "met2", centre, x, start[1] + 0.4, MET2)
-        via(cell, x, start[1] + 0.4, "met2", "met3")
-        vwire(cell, "met3", x, var[side], RISER_TOP, MET3)
-        via(cell, x, var[side], "met2", "met3")
-        centre = (end[0] + end[2]) / 2
-        via(cell, centre, end[1] + 0.4, "met1", "met2", 0.35)
-        vwire(cell, "met2", centre, end[1] + 0.4, vvar_y, MET2)
-    hwire(cell, "met2", -BIAS_X, BIAS_X, vvar_y, MET2)
+    level_y = LOW_BIAS_Y - 3.0
+    for chains, section, line_y in ((bias, "high", vvar_y), (low_bias, "low", level_y)):
+        for sign, side in ((-1, "p"), (1, "n")):
+            net = ("varlow" if section == "low" else "var") + side
+            start, end = chains[sign]
+            x = sign * COLUMN[section]
+            centre = (start[0] + start[2]) / 2
+            via(cell, centre, start[1] + 0.4, "met1", "met2", 0.35)
+            hwire(cell, "met2", centre, x, start[1] + 0.4, MET2)
+            via(cell, x, start[1] + 0.4, "met2", "met3")
+            vwire(cell, "met3", x, var[net], RISER_TOP, MET3)
+            via(cell, x, var[net], "met2", "met3")
+            centre = (end[0] + end[2]) / 2
+            via(cell, centre, end[1] + 0.4, "met1", "met2", 0.35)
+            vwire(cell, "met2", centre, end[1] + 0.4, line_y, MET2)
+        hwire(cell, "met2", -BIAS_X, BIAS_X, line_y, MET2)
+
+    # Low section level divider in the middle above the selectors, fed from vvar on met4
+    level_heads = {}
+    for index, (name, length) in enumerate(LEVEL_RESISTORS.items()):
+        level_heads[name] = devices.res_high_po(cell, (index - 1) * RESISTOR_PITCH - RESISTOR_WIDTH / 2,
+                                                LOW_BIAS_Y, RESISTOR_WIDTH, length)
+
+    def head_centre(name, end):
+        head = level_heads[name][end]
+        return (head[0] + head[2]) / 2, (head[1] + head[3]) / 2
+
+    # Join the two upper halves at their top heads
+    first, second = level_heads["XRDH2"]["high"], level_heads["XRDH1"]["high"]
+    box(cell, "met1", first[0], first[1], second[2], first[1] + 0.5)
+    # Join the lower heads of XRDH2 and XRDL on the level line
+    for name in ("XRDH2", "XRDL"):
+        x, _ = head_centre(name, "low")
+        via(cell, x, level_heads[name]["low"][1] + 0.4, "met1", "met2", 0.35)
+        vwire(cell, "met2", x, level_heads[name]["low"][1] + 0.4, level_y, MET2)
+    # Tie XRDL's top head to the ring above
+    head = level_heads["XRDL"]["high"]
+    box(cell, "met1", head[0], head[1], head[2], RING[3])
+    # Feed XRDH1's lower head from the vvar line on met4
+    x, _ = head_centre("XRDH1", "low")
+    feed_x = 1.4
+    via(cell, feed_x, vvar_y, "met2", "met4", 0.6)
+    vwire(cell, "met4", feed_x, vvar_y, level_heads["XRDH1"]["low"][1] + 0.4, 0.6)
+    via(cell, feed_x, level_heads["XRDH1"]["low"][1] + 0.4, "met1", "met4", 0.6)
+    hwire(cell, "met1", x, feed_x, level_heads["XRDH1"]["low"][1] + 0.4, 0.6)
 
     # Plate resistors and dividers
     heads = resistor_block(cell)

@@ -2,8 +2,8 @@
 
 Writes build/gds/vco_core.gds. The pair sits in the middle under its feedback capacitors'
 gate straps, C1N (outp side) on its left and C1P (outn side) on its right, mirrored about
-the pair's centre line. The tail source, C_T and cs lie below, the gate bias and loading
-resistors above, with the coil pins on met5 at the top and bottom edges.
+the pair's centre line. The tail source, C_T and cs lie below, the gate bias resistors above,
+with the coil pins on met5 at the top and bottom edges.
 """
 import pathlib
 import sys
@@ -23,13 +23,13 @@ PAIR_LENGTH = 0.15
 PAIR_ROWS = ["AABB" * 14, "BBAA" * 14, "BBAA" * 14, "AABB" * 14]
 ROW_PITCH = 7.2
 
-# Tail source: 60 fingers, 5 um by 0.5 um, in two rows
+# Tail source: 42 fingers, 5 um by 0.5 um, in two rows
 TAIL_FINGER = 5.0
 TAIL_LENGTH = 0.5
-TAIL_ROWS = ["G" * 30, "G" * 30]
+TAIL_ROWS = ["G" * 21, "G" * 21]
 
 # MIM units, each device an array of square units of the same side
-C1_UNIT = 21.175
+C1_UNIT = 20.975
 CT_UNIT = 27.3
 CS_UNIT = 15.725
 C2_SIDE = 8.5
@@ -37,7 +37,6 @@ UNIT_GAP = 1.0
 
 # Resistors
 GATE_BIAS = (0.35, 11.1)
-LOADING = (2.0, 12.3)
 
 # Routing
 TRUNK = 2.5
@@ -194,15 +193,11 @@ def main():
     vgate = box(cell, "met1", bias["gaten"]["high"][0], bias["gaten"]["high"][3] - 0.5,
                 bias["gatep"]["high"][2], bias["gaten"]["high"][3])
 
-    # Loading resistor across the top, its heads on the trunks
-    loading_low = vgate[3] + 1.5
-    loading = devices.res_high_po(cell, centre - LOADING[1] / 2, loading_low + 0.2, *LOADING, across=True)
-    top_edge = loading["extent"][3] + 1.0 + PIN
-    for name, trunk, head in (("outp", outp_trunk, loading["low"]), ("outn", outn_trunk, loading["high"])):
+    # Take the trunks up to the coil pins above the gate bias
+    top_edge = vgate[3] + 2.0 + PIN
+    for name, trunk in (("outp", outp_trunk), ("outn", outn_trunk)):
         sheet = c1n if name == "outp" else c1p
         box(cell, "met3", trunk[0], sheet["bottom"][3] - 1.0, trunk[2], top_edge)
-        box(cell, "met1", min(head[0], trunk[0]), head[1], max(head[2], trunk[2]), head[3])
-        via_stack(cell, (trunk[0], head[1], trunk[2], head[3]), "met1", "met3")
         pin = via_stack(cell, (trunk[0], top_edge - PIN, trunk[2], top_edge), "met3", "met5")
         label(cell, name, "met5", pin)
 

@@ -1,4 +1,6 @@
 """Delay tables for the divider's CMOS stages."""
+import concurrent.futures
+import os
 import pathlib
 import re
 import subprocess
@@ -174,6 +176,9 @@ def toggle_sweep(name, corner, cases, build, clock_threshold, ratio):
     passing = {tag: True for tag in cases}
     best = {tag: 0.0 for tag in cases}
     for frequency in FREQUENCIES:
+        # Stop once every case has failed, since no later step can raise its rate
+        if not any(passing.values()):
+            break
         period = 1e-9 / frequency
         stop = (CYCLES + 2) * period
         body, probes = build(period)
@@ -270,18 +275,26 @@ def write(name, columns, rows):
     print(f"delay_tables: wrote {path.relative_to(ROOT)} ({len(rows)} rows)")
 
 
+def corner_tables(corner):
+    """Return the four tables' rows at one corner."""
+    print(f"delay_tables: {corner['name']} started", flush=True)
+    rows = (passive_table(corner), inverter_table(corner), converter_table(corner), tspc_table(corner))
+    print(f"delay_tables: {corner['name']} done", flush=True)
+    return rows
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     inverter, tspc, converter, passive = [], [], [], []
-    for corner in corners.corners():
-        print(f"delay_tables: {corner['name']} passives")
-        passive += passive_table(corner)
-        print(f"delay_tables: {corner['name']} inverter delays")
-        inverter += inverter_table(corner)
-        print(f"delay_tables: {corner['name']} converter toggle rates")
-        converter += converter_table(corner)
-        print(f"delay_tables: {corner['name']} TSPC toggle rates")
-        tspc += tspc_table(corner)
+
+    # Run the corners side by side, one ngspice thread each
+    workers = min(len(corners.corners()), len(os.sched_getaffinity(0)))
+    with concurrent.futures.ProcessPoolExecutor(workers) as pool:
+        for rows in pool.map(corner_tables, corners.corners()):
+            passive += rows[0]
+            inverter += rows[1]
+            converter += rows[2]
+            tspc += rows[3]
     write("passives.csv", ("corner", "device", "w", "l", "value"), passive)
     write("delay_inverter.csv", ("corner", "wn", "wp", "load_ff", "fall_ps", "rise_ps"), inverter)
     write("delay_converter.csv", ("corner", "scale", "tail_ua", "fmax_ghz"), converter)

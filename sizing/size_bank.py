@@ -15,10 +15,17 @@ OMEGA = 2 * math.pi * F0
 HALF_COIL = 1.8e-9
 TANK = 1 / (OMEGA ** 2 * HALF_COIL)
 
-# Varactor, nfet_01v8 in inversion mode
+# Varactor, nfet_01v8 in inversion mode, in two sections whose source and drain sit at vvar and
+# at a fifth of it, so that their C-V steps fall in the upper and lower halves of the tuning range
 VARACTOR_LENGTH = 0.5
-VARACTOR_FINGER = 5.0
-VARACTOR_FINGERS = 35
+VARACTOR_FINGER = 4.7
+VARACTOR_FINGERS = 14
+SECTIONS = ("high", "low")
+# Low section level from vvar, 15 kohm under 65 kohm, 10 uA that the bias leg's resistor gives up
+# The upper resistor is two series halves, so that each fits beside the low section's bias resistors
+LOW_DIVIDER = (65e3, 15e3)
+LOW_DIVIDER_WIDTH = 0.35
+# Each section keeps the whole varactor's coupling, so that its bias node is as quiet
 COUPLING = 4.8e-12
 COUPLING_RATIO = 4.0
 # The drawn bank splits each coupling MIM into four square units of a quarter of the area
@@ -49,9 +56,10 @@ DIVIDER = 40e3
 DIVIDER_WIDTH = 0.35
 PLATE_LEVEL = 0.5
 
-# Centring pair, set so that code 1 runs at 2.50 GHz at tt and Vtune 0.9 V with the extracted
-# core and bank, whose wiring carries almost all of the capacitance this pair once held
-CENTRING = 0.0396e-12
+# Centring pair, set so that code 1 runs near 2.50 GHz at tt and Vtune 0.9 V with the extracted
+# core and bank. The drawn bank's second coupling arrays carry more than this pair once held, so
+# it is gone, and the varactor fingers shrank to 4.7 um to bring code 1 up to 2.50 GHz.
+CENTRING = 0.0
 
 # Buffer input estimate, coil end and bank wiring on each side
 FIXED_LOAD = {"buffer input": 40e-15, "tank coil end": 20e-15, "bank wiring": 20e-15}
@@ -63,11 +71,32 @@ def varactor_width():
     return VARACTOR_FINGER * VARACTOR_FINGERS
 
 
-@functools.lru_cache(maxsize=None)
-def cv_curve(name):
-    """Capacitance seen from the varactor's source and drain against Vgs, at 2.5 GHz."""
+def divider_lengths_low():
+    """Lengths of each upper half and of the lower resistor of the low section's level divider."""
+    return res_length(LOW_DIVIDER[0] / 2, LOW_DIVIDER_WIDTH), res_length(LOW_DIVIDER[1], LOW_DIVIDER_WIDTH)
+
+
+def divider_resistance(corner):
+    """Upper and lower resistors of the low section's level divider at a corner."""
+    upper, lower = divider_lengths_low()
+    return [2 * res_high_po(LOW_DIVIDER_WIDTH, upper, corner), res_high_po(LOW_DIVIDER_WIDTH, lower, corner)]
+
+
+def level(name, section):
+    """Source and drain level of one varactor section at a corner."""
     corner = corner_by_name(name)
     vvar = size_bias.mirror(corner)[3]["XMA"]["voltage"]
+    if section == "high":
+        return vvar
+    upper, lower = divider_resistance(corner)
+    return vvar * lower / (upper + lower)
+
+
+@functools.lru_cache(maxsize=None)
+def cv_curve(name, section="high"):
+    """Capacitance seen from one section's source and drain against Vgs, at 2.5 GHz."""
+    corner = corner_by_name(name)
+    vvar = level(name, section)
     width = varactor_width()
     area, perimeter = junctions(width, VARACTOR_FINGERS)
     body = "\n".join([
@@ -83,9 +112,9 @@ def cv_curve(name):
     return vvar, numpy.array([values[f"cv{i}"] for i in range(len(VGS_POINTS))])
 
 
-def effective(name, vtune, amplitude):
-    """Fundamental capacitance of the varactor under a sine on its source and drain."""
-    vvar, curve = cv_curve(name)
+def effective(name, vtune, amplitude, section="high"):
+    """Fundamental capacitance of one section under a sine on its source and drain."""
+    vvar, curve = cv_curve(name, section)
     theta = numpy.linspace(0, 2 * math.pi, 721)
     vgs = vtune - vvar - amplitude * numpy.cos(theta)
     cap = numpy.interp(vgs, VGS_POINTS, curve)
@@ -103,14 +132,20 @@ def coupling_value(corner):
     return UNITS * mim(side, side, corner)
 
 
-def varactor_side(name, vtune):
-    """Varactor in series with its coupling MIM, as seen from one tank side."""
+def section_side(name, vtune, section):
+    """One varactor section in series with its coupling MIM, as seen from one tank side."""
     corner = corner_by_name(name)
     coupling = coupling_value(corner)
-    cap = effective(name, vtune, AMPLITUDE)
+    cap = effective(name, vtune, AMPLITUDE, section)
     for _ in range(3):
-        cap = effective(name, vtune, AMPLITUDE * coupling / (coupling + cap))
+        cap = effective(name, vtune, AMPLITUDE * coupling / (coupling + cap), section)
     return coupling * cap / (coupling + cap), cap, coupling
+
+
+def varactor_side(name, vtune):
+    """Both varactor sections through their coupling MIMs, as seen from one tank side."""
+    parts = [section_side(name, vtune, section) for section in SECTIONS]
+    return sum(p[0] for p in parts), sum(p[1] for p in parts), sum(p[2] for p in parts)
 
 
 def divider_lengths():
@@ -198,7 +233,7 @@ def tank_parts():
     side = mim_side(CENTRING)
     return {"varactor through its coupling MIM": varactor,
             "band 0 on, band 1 off": lsb["cap"] + msb["residual"],
-            "centring MIM": mim(side, side, tt),
+            "centring MIM": mim(side, side, tt) if CENTRING else 0.0,
             **FIXED_LOAD}
 
 
@@ -214,14 +249,16 @@ def tuning(name, offset=0.0, points=(0.2, 0.9, 1.6)):
 
 def main():
     width = varactor_width()
-    print(f"size_bank: varactor nfet_01v8 w {width:g} um, l {VARACTOR_LENGTH:g} um, "
+    print(f"size_bank: two varactor sections, nfet_01v8 w {width:g} um, l {VARACTOR_LENGTH:g} um each, "
           f"tank needs {TANK * 1e12:.3f} pF a side at 2.5 GHz")
     for corner in corners.corners():
-        vvar, curve = cv_curve(corner["name"])
         coupling = coupling_value(corner)
-        print(f"  {corner['name']:>4}: vvar {vvar:.3f} V, Cvar {curve.min() * 1e12:.3f} to "
-              f"{curve.max() * 1e12:.3f} pF, coupling {coupling * 1e12:.2f} pF = "
-              f"{coupling / curve.max():.1f} x largest (needs {COUPLING_RATIO:g})")
+        for section in SECTIONS:
+            vvar, curve = cv_curve(corner["name"], section)
+            print(f"  {corner['name']:>4} {section:>4}: source and drain {vvar:.3f} V, Cvar {curve.min() * 1e12:.3f} to "
+                  f"{curve.max() * 1e12:.3f} pF, coupling {coupling * 1e12:.2f} pF = "
+                  f"{coupling / curve.max():.1f} x largest (needs {COUPLING_RATIO:g}), "
+                  f"lowest source {vvar - AMPLITUDE_TOP:+.2f} V at 2.2 Vpp")
 
     print(f"size_bank: tuning at tt with {AMPLITUDE:g} V a side (large-signal varactor)")
     for vtune in (0.2, 0.5, 0.9, 1.3, 1.6):
@@ -234,17 +271,21 @@ def main():
         span = (curve[0] - curve[-1]) / curve[len(grid) // 2]
         print(f"  code {code}: {curve[0] / 1e9:.3f} GHz at 0.2 V, {curve[-1] / 1e9:.3f} GHz at 1.6 V, "
               f"span {span * 100:.1f}% (needs 9%)")
-    curve = numpy.array(tuning("tt", 0.0, grid))
-    slope = numpy.abs(numpy.gradient(curve, grid))
-    peak = slope.max()
-    middle = float(numpy.interp(0.9, grid, slope))
-    print(f"  tuning sensitivity {middle / 1e6:.0f} MHz/V at 0.9 V, {peak / 1e6:.0f} MHz/V at most")
+    for corner in corners.corners():
+        curve = numpy.array(tuning(corner["name"], 0.0, grid))
+        slope = numpy.abs(numpy.gradient(curve, grid))
+        middle = float(numpy.interp(0.9, grid, slope))
+        print(f"  {corner['name']:>4} code 1: span {(curve[0] - curve[-1]) / F0 * 100:.1f}%, tuning sensitivity "
+              f"{middle / 1e6:.0f} MHz/V at 0.9 V, {slope.max() / 1e6:.0f} MHz/V at most at "
+              f"{grid[slope.argmax()]:.2f} V (goal 250)")
+        if corner["name"] == "tt":
+            peak = slope.max()
 
-    print("size_bank: varactor bias noise at 1 MHz, tt")
+    print("size_bank: varactor bias noise at 1 MHz, tt, each section's node")
     tt = corner_by_name("tt")
     length = res_length(VARACTOR_BIAS / VARACTOR_BIAS_SEGMENTS, VARACTOR_BIAS_WIDTH)
     resistance = res_high_po(VARACTOR_BIAS_WIDTH, length, tt) * VARACTOR_BIAS_SEGMENTS
-    series, cap, coupling = varactor_side("tt", 0.9)
+    series, cap, coupling = section_side("tt", 0.9, "high")
     node = coupling + cap + VARACTOR_WIRE
     kt4 = 4 * BOLTZMANN * (tt["temp"] + 273.15)
     filter_gain = 1 / abs(1 + 2j * math.pi * 1e6 * resistance * node)
@@ -256,7 +297,8 @@ def main():
           f"{length:g} um into {node * 1e12:.2f} pF, pole "
           f"{1 / (2 * math.pi * resistance * node) / 1e3:.0f} kHz, settles in "
           f"{resistance * node * 1e6:.1f} us")
-    print(f"  resistor noise {own * 1e9:.2f} nV/rtHz a side gives {own_pn:.1f} dBc/Hz for both sides")
+    print(f"  resistor noise {own * 1e9:.2f} nV/rtHz a node gives {own_pn:.1f} dBc/Hz for both sides at the peak "
+          f"sensitivity, each section taking half of it")
     print(f"  vvar noise {vvar_density * 1e9:.2f} nV/rtHz on both sides gives {vvar_pn:.1f} dBc/Hz")
 
     print(f"size_bank: band switches (nfet_01v8 l {SWITCH_LENGTH:g} um, Q target {SWITCH_Q:g})")
@@ -286,16 +328,19 @@ def main():
 
     print("size_bank: instance values")
     area, perimeter = junctions(width, VARACTOR_FINGERS)
-    for name in ("XVP", "XVN"):
+    for name in ("XVP", "XVN", "XVLP", "XVLN"):
         print(f"size {name} w={width:g} l={VARACTOR_LENGTH:g} nf={VARACTOR_FINGERS} ad={area:g} "
               f"as={area:g} pd={perimeter:g} ps={perimeter:g}")
     side = unit_side(COUPLING)
-    for name in ("XCVP", "XCVN"):
+    for name in ("XCVP", "XCVN", "XCVLP", "XCVLN"):
         for unit in range(1, UNITS + 1):
             print(f"size {name}{unit} w={side:g} l={side:g}")
-    for name in ("XRVP", "XRVN"):
+    for name in ("XRVP", "XRVN", "XRVLP", "XRVLN"):
         for segment in range(1, VARACTOR_BIAS_SEGMENTS + 1):
             print(f"size {name}{segment} w={VARACTOR_BIAS_WIDTH:g} l={length:g}")
+    upper, lower = divider_lengths_low()
+    for name, length in (("XRDH1", upper), ("XRDH2", upper), ("XRDL", lower)):
+        print(f"size {name} w={LOW_DIVIDER_WIDTH:g} l={length:g}")
     plate_length = res_length(PLATE_BIAS, PLATE_BIAS_WIDTH)
     for bit in (0, 1):
         side_cap, fingers = band(bit)
@@ -312,9 +357,10 @@ def main():
         for name, (w, l) in ((f"XSP{bit}", SELECTOR_P), (f"XSN{bit}", SELECTOR_N)):
             area, perimeter = junctions(w, 1)
             print(f"size {name} w={w:g} l={l:g} nf=1 ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
-    centring = mim_side(CENTRING)
-    for name in ("XCCP", "XCCN"):
-        print(f"size {name} w={centring:g} l={centring:g}")
+    if CENTRING:
+        centring = mim_side(CENTRING)
+        for name in ("XCCP", "XCCN"):
+            print(f"size {name} w={centring:g} l={centring:g}")
     return 0
 
 

@@ -18,14 +18,14 @@ IREF = 100e-6
 LENGTH = 0.5
 FINGER = 5.0
 DIODE_FINGERS = 2
-TAIL_RATIO = 30
+TAIL_RATIO = 21
 
 # Mirror legs as fingers of the diode's own 5 um finger
 LEGS = {"XMB": ("ibuf", 1), "XMV": ("idiv", 2), "XMG": ("vgate", 1),
         "XMA": ("vvar", 1), "XMM": ("vmid", 2)}
 
 # Bias voltages at tt, their resistors and bypass capacitors
-TARGETS = {"vgate": 0.30, "vvar": 0.40}
+TARGETS = {"vgate": 0.30, "vvar": 0.85}
 RESISTORS = {"vgate": "XRG", "vvar": "XRA"}
 BYPASS = {"vgate": ("XCG", 1.8e-12), "vvar": ("XCA", 5.0e-12), "vmid": ("XCM", 3.0e-12)}
 RESISTOR_WIDTH = 1.0
@@ -135,6 +135,9 @@ def mirror(corner):
         if net in TARGETS:
             # Iterate once, since the leg's drain voltage depends on its own current
             resistance = res_high_po(RESISTOR_WIDTH, lengths[net][1], corner)
+            if net in LOADS:
+                load = LOADS[net](corner)
+                resistance = resistance * load / (resistance + load)
             current *= 1 + slope * (corner["vdd"] - current * resistance - vsg)
             drop = current * resistance
         elif net == "vmid":
@@ -160,6 +163,16 @@ def leg_current(fingers, voltage):
     return unit * fingers * (1 + slope * (tt["vdd"] - voltage - vsg))
 
 
+def bank_divider(corner):
+    """The bank's low section divider that hangs on vvar, at a corner."""
+    import size_bank
+    return sum(size_bank.divider_resistance(corner))
+
+
+# Loads on the bias nets from other blocks
+LOADS = {"vvar": bank_divider}
+
+
 def resistors():
     """Length and tt value of each bias resistor from its target voltage."""
     tt = corner_by_name("tt")
@@ -168,6 +181,8 @@ def resistors():
         if net not in TARGETS:
             continue
         current = leg_current(fingers, TARGETS[net])
+        if net in LOADS:
+            current -= TARGETS[net] / LOADS[net](tt)
         length = res_length(TARGETS[net] / current, RESISTOR_WIDTH)
         result[net] = (RESISTORS[net], length, res_high_po(RESISTOR_WIDTH, length, tt), current)
     return result
@@ -220,13 +235,14 @@ def main():
                   f"{leg['voltage']:.3f} V, saturation margin {leg['margin']:.2f} V")
 
     print("size_bias: bias resistors (res_high_po, w 1 um) and bypass MIMs")
-    for net, (name, length, resistance, current) in resistors().items():
+    for net, (resistor, length, resistance, current) in resistors().items():
+        name = next(leg for leg, (leg_net, _) in LEGS.items() if leg_net == net)
         cap_name, capacitance = BYPASS[net]
         side = mim_side(capacitance)
-        values = "  ".join(f"{c['name']} {current * res_high_po(RESISTOR_WIDTH, length, c):.3f} V"
-                           for c in corners.corners())
+        values = "  ".join(f"{c['name']} {mirror(c)[3][name]['voltage']:.3f} V" for c in corners.corners())
         tau = resistance * mim(side, side, corner_by_name("tt"))
-        print(f"  {net}: {resistance / 1e3:.2f} kohm for {current * 1e6:.1f} uA, "
+        loaded = f", the bank's {LOADS[net](corner_by_name('tt')) / 1e3:.0f} kohm divider taking the rest" if net in LOADS else ""
+        print(f"  {net}: {resistance / 1e3:.2f} kohm for {current * 1e6:.1f} uA{loaded}, "
               f"bypass {mim(side, side, corner_by_name('tt')) * 1e12:.2f} pF, "
               f"settles in {tau * 1e9:.0f} ns; {values}")
 

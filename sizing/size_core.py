@@ -9,6 +9,7 @@ import corners
 import gmid
 import size_bank
 import size_bias
+import size_buffer
 from size_bias import corner_by_name, junctions, mim, mim_side, res_high_po, res_length
 
 F0 = size_bank.F0
@@ -17,8 +18,11 @@ HALF_COIL = size_bank.HALF_COIL
 HALF_LOSS = 2.83
 TANK = size_bank.TANK
 
-# Loaded Q of 7 sets the low end, the coil alone the high end
+# Loaded Q of 7 sets the low end, which start-up must survive, the coil alone the high end
 RP_WINDOW = (400.0, 2 * (OMEGA * HALF_COIL) ** 2 / HALF_LOSS)
+
+# Swing window of the specification's start-up rows and the design's own top
+SWING_WINDOW = (1.0, 2.2)
 
 TAIL_CURRENT = size_bias.IREF * size_bias.TAIL_RATIO
 SIDE_CURRENT = TAIL_CURRENT / 2
@@ -34,15 +38,16 @@ C2 = 0.15e-12
 GATE_BIAS = 12e3
 GATE_BIAS_WIDTH = 0.35
 
-# Tank loading, sets the swing inside its window with a 3 mA tail
-LOADING = 2.2e3
-LOADING_WIDTH = 2.0
 
 # Tail source, the bias diode's own finger repeated
 TAIL_LENGTH = size_bias.LENGTH
 TAIL_FINGERS = size_bias.DIODE_FINGERS * size_bias.TAIL_RATIO
 TAIL_SHUNT = 6.0e-12
 TAIL_SHUNT_MIN = 5.0e-12
+
+# Divider supply current at tt, the divide bench's figure on the schematic, which sizing cannot give
+DIVIDER_CURRENT = 1.33e-3
+POWER_GOAL = 10e-3
 
 # Tail filter at cs
 CS_MIM = 2.0e-12
@@ -64,6 +69,12 @@ def mim_units(capacitance, corner):
     """Capacitance of four units, whose edges add a little to the single square's."""
     side = unit_side(capacitance)
     return UNITS * mim(side, side, corner)
+
+
+def gate_loading(corner):
+    """Differential tank loading of the two gate bias resistors, seen through the divider."""
+    n = divider(corner)[0]
+    return 2 * res_high_po(GATE_BIAS_WIDTH, res_length(GATE_BIAS, GATE_BIAS_WIDTH), corner) / n ** 2
 
 
 def pair_width():
@@ -181,33 +192,35 @@ def main():
 
     print(f"size_core: gate divider C1 {c1_value() * 1e12:.2f} pF, C2 {C2 * 1e12:.2f} pF, target n {DIVIDER:g}, "
           f"so start-up gm rises by 1 + (C2+Cgg)/C1 = {1 / DIVIDER:.2f}")
-    loading = res_high_po(LOADING_WIDTH, res_length(LOADING, LOADING_WIDTH), corner_by_name("tt"))
     print("size_core: start-up loop gain G = n gm Rp/2")
     for corner in corners.corners():
         point, n = rows[corner["name"]]
         plain = [n * point["gm"] * rp / 2 for rp in RP_WINDOW]
-        load = res_high_po(LOADING_WIDTH, res_length(LOADING, LOADING_WIDTH), corner)
+        load = gate_loading(corner)
         lossy = [(n * point["gm"] / 2) / (1 / rp + 1 / load + point["gds"] / 2) for rp in RP_WINDOW]
         print(f"  {corner['name']:>4}: G {plain[0]:.2f} at {RP_WINDOW[0]:.0f} ohm, {plain[1]:.2f} at "
               f"{RP_WINDOW[1]:.0f} ohm; with pair gds and the {load / 1e3:.2f} kohm loading, "
               f"{lossy[0]:.2f} and {lossy[1]:.2f}")
+    print("  The loading is the two gate bias resistors seen through the divider, 2 R / n^2.")
 
-    print("size_core: swing window (4/pi) I Rp and pair triode margin at its top")
-    loaded = [rp * loading / (rp + loading) for rp in RP_WINDOW]
-    window = [4 / math.pi * TAIL_CURRENT * rp for rp in RP_WINDOW]
-    loaded_window = [4 / math.pi * TAIL_CURRENT * rp for rp in loaded]
-    print(f"  Rp {RP_WINDOW[0]:.0f} to {RP_WINDOW[1]:.0f} ohm: {window[0]:.2f} to {window[1]:.2f} Vpp; "
-          f"with the loading resistor Rp {loaded[0]:.0f} to {loaded[1]:.0f} ohm: "
-          f"{loaded_window[0]:.2f} to {loaded_window[1]:.2f} Vpp")
-    print(f"  The divider narrows the pair's current pulses, so the transient swing sits above "
-          f"(4/pi) I Rp by up to pi/2.")
+    print("size_core: swing (4/pi) I Rp with the gate bias loading, and pair triode margin at its top")
+    tops = {}
+    for corner in corners.corners():
+        loaded = [1 / (1 / rp + 1 / gate_loading(corner)) for rp in RP_WINDOW]
+        swing = [4 / math.pi * TAIL_CURRENT * rp for rp in loaded]
+        tops[corner["name"]] = (swing[1], swing[1] * math.pi / 2)
+        print(f"  {corner['name']:>4}: Rp {loaded[0]:.0f} to {loaded[1]:.0f} ohm, {swing[0]:.2f} to {swing[1]:.2f} Vpp, "
+              f"{tops[corner['name']][1]:.2f} Vpp at most with narrowed pulses (window {SWING_WINDOW[0]:g} to "
+              f"{SWING_WINDOW[1]:g} Vpp)")
+    print("  The divider narrows the pair's current pulses, so the transient swing sits above (4/pi) I Rp by up")
+    print("  to pi/2, and the pair's gds takes some of it back. The start-up bench judges the window.")
     for corner in corners.corners():
         point, n = rows[corner["name"]]
         limit = vgate(corner) + point["vth"]
-        margins = [limit - (1 + n) * swing / 4 for swing in (window[1], loaded_window[1])]
+        margins = [limit - (1 + n) * swing / 4 for swing in tops[corner["name"]]]
         print(f"  {corner['name']:>4}: vgate {vgate(corner):.3f} V, drain peak limit vgate + |Vt| "
-              f"{limit:.3f} V, margin {margins[0]:+.3f} V at {window[1]:.2f} Vpp, "
-              f"{margins[1]:+.3f} V at {loaded_window[1]:.2f} Vpp")
+              f"{limit:.3f} V, margin {margins[0]:+.3f} V at {tops[corner['name']][0]:.2f} Vpp, "
+              f"{margins[1]:+.3f} V at {tops[corner['name']][1]:.2f} Vpp")
 
     print(f"size_core: headroom with the pair at rest (tail pfet w {tail_width():g} um, l {TAIL_LENGTH:g} um)")
     coil, loss = tail_coil()
@@ -231,7 +244,7 @@ def main():
     print(f"  {'room for centring and extracted wiring':<44} {(TANK - total) * 1e12:6.3f} pF")
     print(f"  {'centring MIM, set from the extracted tt run':<44} {centring * 1e12:6.3f} pF")
     print(f"  {'left for extracted wiring and estimate error':<44} {(TANK - total - centring) * 1e12:6.3f} pF")
-    print("  The centring MIM was set again from the extracted core and bank, whose wiring took most of its room.")
+    print("  The extracted core and bank's wiring takes all of the room, so the bank has no centring MIM.")
 
     print(f"size_core: tail filter, coil {coil * 1e9:.2f} nH with {loss:.2f} ohm for Q {TAIL_Q:g}")
     for corner in corners.corners():
@@ -244,6 +257,20 @@ def main():
     charge, time, vsg = vbp_charge(corner_by_name("slow"))
     print(f"size_core: vbp gate charge at slow {charge * 1e12:.2f} pC to Vsg {vsg:.3f} V, "
           f"{time * 1e9:.1f} ns at {size_bias.IREF * 1e6:.0f} uA (limit 10 ns)")
+
+    print("size_core: supply current and power at tt, code 1")
+    tt = corner_by_name("tt")
+    legs = size_bias.mirror(tt)[3]
+    bias = size_bias.IREF + sum(leg["current"] for name, leg in legs.items() if name not in ("XMB", "XMV"))
+    table = {"oscillator tail": TAIL_CURRENT,
+             "bias block, reference and its own legs": bias,
+             "buffer tail, from ibuf": size_buffer.BUFFER_RATIO * legs["XMB"]["current"],
+             "divider, from idiv and its TSPC stages": DIVIDER_CURRENT,
+             "band 1 selector divider, its band off": size_bank.plate_level("tt")[1]}
+    for label, current in table.items():
+        print(f"  {label:<40} {current * 1e3:6.3f} mA {current * tt['vdd'] * 1e3:6.2f} mW")
+    total = sum(table.values())
+    print(f"  {'total':<40} {total * 1e3:6.3f} mA {total * tt['vdd'] * 1e3:6.2f} mW (goal {POWER_GOAL * 1e3:g} mW)")
 
     print("size_core: instance values")
     tail_w = tail_width()
@@ -258,7 +285,6 @@ def main():
     for name in ("XM1", "XM2"):
         print(f"size {name} w={width:g} l={PAIR_LENGTH:g} nf={PAIR_FINGERS} ad={area:g} as={area:g} "
               f"pd={perimeter:g} ps={perimeter:g}")
-    print(f"size XRQ w={LOADING_WIDTH:g} l={res_length(LOADING, LOADING_WIDTH):g}")
     c1_side = unit_side(c1_value())
     c2_side = mim_side(C2)
     for name in ("XC1P", "XC1N"):

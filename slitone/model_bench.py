@@ -26,17 +26,22 @@ MID_TUNE = 0.9
 COMPARED_CODES = (1, 2)
 
 # Transient lengths and windows
-RUN_NS = 20
-LONG_RUN_NS = 26
+# The slowest start is at fast, where code 1 at Vtune 1.6 V reaches its full swing near 22 ns,
+# so the tank is measured from 24 ns on.
+RUN_NS = 32
+LONG_RUN_NS = 38
 # Keep the start-up in the files, to show how far each run had settled
 SAVE_FROM_NS = 4
-MEASURE = (12e-9, 20e-9)
-DIVIDED = (10e-9, 26e-9)
+# Largest step: a run at 20 ps gave the same figures with the earlier 20 ns runs, not rerun since
+MAX_STEP = "40p"
+MEASURE = (24e-9, 32e-9)
+DIVIDED = (20e-9, 38e-9)
 
 IREF = 100e-6
 EQUATION_TOLERANCE = 1e-6
-LOOP_GAIN = re.compile(r"^\s*(\w+): G [\d.]+ at 400 ohm, [\d.]+ at 565 ohm; "
-                       r"with pair gds and the [\d.]+ kohm loading, ([\d.]+) and [\d.]+$", re.MULTILINE)
+# The first gain after "with pair gds", with or without a loading resistor named before it
+LOOP_GAIN = re.compile(r"^\s*(\w+): G [\d.]+ at [\d.]+ ohm, [\d.]+ at [\d.]+ ohm; "
+                       r"with pair gds\b[^,;]*, ([\d.]+) and [\d.]+\s*$", re.MULTILINE)
 COMPARED = re.compile(r"^compare: code (\d) frequency (\S+) Hz div8 (\S+) Hz$", re.MULTILINE)
 ESTIMATE = re.compile(r"^compare: kvco (\S+) Hz/V phase noise (\S+) dBc/Hz$", re.MULTILINE)
 DEAD = re.compile(r"^compare: dead frequency (\S+) Hz div8 edges (\d+)$", re.MULTILINE)
@@ -93,7 +98,7 @@ def deck(header, netlist, supply, all_runs):
             f"alterparam vtune_set={run.tune}",
             f"alterparam supply_offset={run.supply - supply:.4f}",
             "reset",
-            f"tran 5p {run.stop_ns}n {SAVE_FROM_NS}n",
+            f"tran 5p {run.stop_ns}n {SAVE_FROM_NS}n {MAX_STEP}",
             "let tank = v(xdut.outp) - v(xdut.outn)",
             "let divided = v(div8)",
             f"wrdata {run.path} tank divided",
@@ -201,8 +206,9 @@ def phase_noise_parameters(folder, middle, supply, kelvin):
     time = data["time"]
     frequency = waveform.frequency(time, data["tank"], *MEASURE)
 
-    # Count tank cycles over whole div8 cycles, because the divider's delay is still settling
-    edges = waveform.rising_crossings(*waveform.window(time, data["divided"], *DIVIDED), supply / 2)
+    # Count tank cycles over whole div8 cycles, because the divider's delay is still settling.
+    # Skip the first edge, since the divider leaves reset at any point of its count.
+    edges = waveform.rising_crossings(*waveform.window(time, data["divided"], *DIVIDED), supply / 2)[1:]
     if edges.size < 3:
         raise waveform.MeasurementError(f"div8 rose only {edges.size} times in the code {middle.code} run")
     cycles = waveform.rising_crossings(time, data["tank"])

@@ -17,6 +17,8 @@ POWER_WINDOW = (100e-9, 300e-9)
 OVERDRIVE_COUNT = 2.9e9 * WINDOW / RATIO
 OFFSET = 1e6
 TUNES = ("0.2", "0.9", "1.6")
+# Varactor sections, named by their source and drain nodes in the bank
+SECTIONS = ("var", "varlow")
 TUNE_STEP = 0.1
 RESULT_PINS = [f"count{bit}" for bit in range(7, -1, -1)] + ["done", "pass", "fail"]
 COUNTED_PINS = [*RESULT_PINS, "window"]
@@ -132,6 +134,12 @@ def limits(folder):
     return found["count_min"], found["count_max"]
 
 
+def time_average(time, value, start, stop):
+    """Return a trace's mean over a window, weighted by time, since the solver's steps vary."""
+    time, value = waveform.window(time, value, start, stop)
+    return float(numpy.trapezoid(value, time) / (time[-1] - time[0]))
+
+
 def selftest(folder):
     """Print the count against the tank frequency, the flags, power and frequency."""
     data = waveform.read_wrdata(folder / "selftest.txt", ["tank", "supply_current", *COUNTED_PINS])
@@ -143,9 +151,7 @@ def selftest(folder):
     expected = frequency * WINDOW / RATIO
     low, high = limits(folder)
     within = low <= count <= high
-    start, stop = POWER_WINDOW
-    keep = (data["time"] >= start) & (data["time"] <= stop)
-    power = supply() * float(data["supply_current"][keep].mean())
+    power = supply() * time_average(data["time"], data["supply_current"], *POWER_WINDOW)
     print(f"window_open_ns = {opened * 1e9:.3f}")
     print(f"window_ns = {(closed - opened) * 1e9:.3f}")
     print(f"count = {count}")
@@ -218,10 +224,11 @@ def phase_noise(folder):
         power = leeson.carrier_power(swing, resistance)
         tank_ratio = leeson.leeson_ratio(f0, OFFSET, quality, factor, power, kelvin, corner)
 
-        # Take the two varactor nodes as fully correlated, which bounds their sum from above
+        # Take each section's two varactor nodes as fully correlated, and give the noisier section
+        # the whole sensitivity, since the two sections' shares add up to it. Both bound the sum from above.
         tune_noise = spectrum_at(folder / f"pn_vtune_{tune}.txt", "onoise_spectrum", OFFSET)
-        node_noise = sum(spectrum_at(folder / f"pn_var{side}_{tune}.txt", "onoise_spectrum", OFFSET)
-                         for side in "pn")
+        node_noise = max(sum(spectrum_at(folder / f"pn_{section}{side}_{tune}.txt", "onoise_spectrum", OFFSET)
+                             for side in "pn") for section in SECTIONS)
         bias_ratio = (leeson.modulation_ratio(sensitivity, tune_noise, OFFSET)
                       + leeson.modulation_ratio(sensitivity / 2, node_noise, OFFSET))
         total = leeson.dbc(tank_ratio + bias_ratio)

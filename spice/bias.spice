@@ -3,7 +3,7 @@
 .subckt bias vdd vss iref vbp vgate vvar vmid ibuf idiv
 
 * reference diode
-* two 5 um fingers, one thirtieth of the tail
+* two 5 um fingers, one twenty-first of the tail
 XMD iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 * 360 ohm, small against the diode's 1/gm so vbp follows quickly
 XRBP iref vbp vss sky130_fd_pr__res_high_po w=2 l=1
@@ -25,9 +25,9 @@ XCG vgate vss sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
 * varactor bias
 * one finger, 50 uA
 XMA vvar iref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 8.0 kohm for 0.40 V
-XRA vvar vss vss sky130_fd_pr__res_high_po w=1 l=23.4
-* 5 pF, pole at 4 MHz ahead of the varactor bias resistors
+* 22.5 kohm, 0.85 V for the varactors' high section beside the bank's 80 kohm divider
+XRA vvar vss vss sky130_fd_pr__res_high_po w=1 l=68.1
+* 5 pF, pole at 1.4 MHz ahead of the varactor bias resistors
 XCA vvar vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
 * mid-rail bias, a resistor over an NMOS diode, so the buffer's input common mode follows its pair's Vgs

@@ -23,47 +23,59 @@ XMdivdiode ndiode ndiode vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=4.64
 * master latch, transparent while clockp is high
 * loads 1.11 kohm for 0.5 V at 450 uA, track pair switched fully by that swing,
 * hold pair at gm R 2 (fast), clock pair at gm/ID 15 so the offset steers it, tail 4.5 x idiv
+* The drawn rows are common-centroid, AABBBBAA for the track and hold pairs and AABBAABBBBAABBAA for the
+* clock pair, and a row can only change device at a shared source. So the track pair has four fingers a
+* side instead of one, the hold pair four instead of two and the clock pair eight instead of five, at the
+* same width and length.
 XRmasterp vdd masterp vss sky130_fd_pr__res_high_po w=1.41 l=3.62
 XRmastern vdd mastern vss sky130_fd_pr__res_high_po w=1.41 l=3.62
-XMmastertrackp mastern slaven mastertrack vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMmastertrackn masterp slavep mastertrack vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMmasterholdp mastern masterp masterhold vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
-XMmasterholdn masterp mastern masterhold vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
-XMmasterclocktrack mastertrack clockp mastertail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=5 ad=11.6 as=11.6 pd=82.9 ps=82.9
-XMmasterclockhold masterhold clockn mastertail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=5 ad=11.6 as=11.6 pd=82.9 ps=82.9
+XMmastertrackp mastern slaven mastertrack vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+XMmastertrackn masterp slavep mastertrack vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+XMmasterholdp mastern masterp masterhold vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
+XMmasterholdn masterp mastern masterhold vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
+XMmasterclocktrack mastertrack clockp mastertail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
+XMmasterclockhold masterhold clockn mastertail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
 XMmastertail mastertail ndiode vss vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=9 ad=20.88 as=20.88 pd=149.22 ps=149.22
 
-* slave latch, transparent while clockn is high, sized as the master
+* slave latch, transparent while clockn is high, sized and fingered as the master
 XRslavep vdd slavep vss sky130_fd_pr__res_high_po w=1.41 l=3.62
 XRslaven vdd slaven vss sky130_fd_pr__res_high_po w=1.41 l=3.62
-XMslavetrackp slaven masterp slavetrack vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMslavetrackn slavep mastern slavetrack vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMslaveholdp slaven slavep slavehold vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
-XMslaveholdn slavep slaven slavehold vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
-XMslaveclocktrack slavetrack clockn slavetail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=5 ad=11.6 as=11.6 pd=82.9 ps=82.9
-XMslaveclockhold slavehold clockp slavetail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=5 ad=11.6 as=11.6 pd=82.9 ps=82.9
+XMslavetrackp slaven masterp slavetrack vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+XMslavetrackn slavep mastern slavetrack vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+XMslaveholdp slaven slavep slavehold vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
+XMslaveholdn slavep slaven slavehold vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
+XMslaveclocktrack slavetrack clockn slavetail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
+XMslaveclockhold slavehold clockp slavetail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
 XMslavetail slavetail ndiode vss vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=9 ad=20.88 as=20.88 pd=149.22 ps=149.22
 
 * converter, 400 uA tail for full swing up to 2.25 GHz at slow, mirror load,
 * then an inverter with its threshold raised toward the middle of the converter's swing
-XMconvp convmirror slavep convtail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-XMconvn convout slaven convtail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* The pair is 5 um a side, half the delay table's width. It loads the slave's outputs, and only the
+* side whose drain is convout kicks the full converter swing back into slaven, so the wider pair
+* left the drawn slave lopsided and dropped edges under mismatch.
+XMconvp convmirror slavep convtail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
+XMconvn convout slaven convtail vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
 XMconvloadd convmirror convmirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 XMconvloado convout convmirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 XMconvtail convtail ndiode vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
-XMconvinvn half convout vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMconvinvp half convout vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* The inverter is 2/6 um, twice its first size, because the drawn half line holds about 13 fF of wiring
+* against the 5 fF estimated, and half no longer reached the rails at slow.
+XMconvinvn half convout vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMconvinvp half convout vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* first TSPC stage, clocked by half, toggles quarter, 1/2 um devices toggle to 2.3 GHz at slow
-XMquarterinp quarterstack quarter vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMquarterclkp quarterfirst half quarterstack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMquarterinn quarterfirst quarter vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMquarterprep quartersecond half vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMquarterevaln quartersecond quarterfirst quarterfoot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMquarterclkn quarterfoot half vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMquarteroutp quarter quartersecond vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMquarteroutclk quarter half quarterdrop vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMquarteroutn quarterdrop quartersecond vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* first TSPC stage, clocked by half, toggles quarter, 1.5/3 um devices toggle to 2.5 GHz at slow into
+* the table's 15 fF, which the drawn quarter line with the second stage's clock pin exceeds
+* The input stack is twice the stage's width, because the drawn quarterfirst holds about 11 fF of wiring,
+* and a stack of the stage's width no longer charged it within half a clock at slow.
+XMquarterinp quarterstack quarter vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMquarterclkp quarterfirst half quarterstack vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMquarterinn quarterfirst quarter vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMquarterprep quartersecond half vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMquarterevaln quartersecond quarterfirst quarterfoot vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMquarterclkn quarterfoot half vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMquarteroutp quarter quartersecond vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMquarteroutclk quarter half quarterdrop vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMquarteroutn quarterdrop quartersecond vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * The dynamic nodes leak to a middle level under a still clock, and a TSPC stage clocked from a middle
 * level runs as a three-stage ring. Weak keepers hold quarter while half is low and quartersecond while
@@ -90,18 +102,5 @@ XMeighthkeep2 div8 quarter eighthkeep vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=
 XMeighthkeep3 div8 eighthfirst eighthdrop vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMeighthkeep4 eighthsecond div8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMeighthkeep5 eighthsecond div8 eighthfoot vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire estimates
-cw_clockp clockp vss 5f
-cw_clockn clockn vss 5f
-cw_masterp masterp vss 5f
-cw_mastern mastern vss 5f
-cw_slavep slavep vss 5f
-cw_slaven slaven vss 5f
-cw_ndiode ndiode vss 5f
-cw_convout convout vss 3f
-cw_half half vss 5f
-cw_quarter quarter vss 3f
-cw_div8 div8 vss 2f
 
 .ends divider

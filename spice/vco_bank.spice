@@ -2,11 +2,15 @@
 
 .subckt vco_bank vdd vss outp outn vtune band1 band0 vvar
 
-* varactors
-* 0.28 to 1.06 pF, so each band spans 9.8% or more over Vtune 0.2 to 1.6 V
-XVP varp vtune varp vss sky130_fd_pr__nfet_01v8 w=175 l=0.5 nf=35 ad=50.75 as=50.75 pd=370.3 ps=370.3
-XVN varn vtune varn vss sky130_fd_pr__nfet_01v8 w=175 l=0.5 nf=35 ad=50.75 as=50.75 pd=370.3 ps=370.3
-* 4.8 pF, four times the largest varactor value at every corner, four units a side
+* varactors, two sections whose source and drain sit at different levels, so that their C-V steps
+* spread over the tuning range
+* high section, source and drain at vvar, its step in the upper half of the range
+XVP varp vtune varp vss sky130_fd_pr__nfet_01v8 w=65.8 l=0.5 nf=14 ad=19.082 as=19.082 pd=139.72 ps=139.72
+XVN varn vtune varn vss sky130_fd_pr__nfet_01v8 w=65.8 l=0.5 nf=14 ad=19.082 as=19.082 pd=139.72 ps=139.72
+* low section, source and drain at 0.19 vvar, its step in the lower half
+XVLP varlowp vtune varlowp vss sky130_fd_pr__nfet_01v8 w=65.8 l=0.5 nf=14 ad=19.082 as=19.082 pd=139.72 ps=139.72
+XVLN varlown vtune varlown vss sky130_fd_pr__nfet_01v8 w=65.8 l=0.5 nf=14 ad=19.082 as=19.082 pd=139.72 ps=139.72
+* 4.8 pF for each section, so that each bias node is as quiet as the single varactor's was, four units a side
 XCVP1 varp outp sky130_fd_pr__cap_mim_m3_1 w=24.425 l=24.425
 XCVP2 varp outp sky130_fd_pr__cap_mim_m3_1 w=24.425 l=24.425
 XCVP3 varp outp sky130_fd_pr__cap_mim_m3_1 w=24.425 l=24.425
@@ -15,7 +19,15 @@ XCVN1 varn outn sky130_fd_pr__cap_mim_m3_1 w=24.425 l=24.425
 XCVN2 varn outn sky130_fd_pr__cap_mim_m3_1 w=24.425 l=24.425
 XCVN3 varn outn sky130_fd_pr__cap_mim_m3_1 w=24.425 l=24.425
 XCVN4 varn outn sky130_fd_pr__cap_mim_m3_1 w=24.425 l=24.425
-* 1 Mohm keeps its noise near -122 dBc/Hz at 1 MHz, folded in 24 series segments
+XCVLP1 varlowp outp sky130_fd_pr__cap_mim_m3_1 w=24.425 l=24.425
+XCVLP2 varlowp outp sky130_fd_pr__cap_mim_m3_1 w=24.425 l=24.425
+XCVLP3 varlowp outp sky130_fd_pr__cap_mim_m3_1 w=24.425 l=24.425
+XCVLP4 varlowp outp sky130_fd_pr__cap_mim_m3_1 w=24.425 l=24.425
+XCVLN1 varlown outn sky130_fd_pr__cap_mim_m3_1 w=24.425 l=24.425
+XCVLN2 varlown outn sky130_fd_pr__cap_mim_m3_1 w=24.425 l=24.425
+XCVLN3 varlown outn sky130_fd_pr__cap_mim_m3_1 w=24.425 l=24.425
+XCVLN4 varlown outn sky130_fd_pr__cap_mim_m3_1 w=24.425 l=24.425
+* 1 Mohm for each node, quiet at 1 MHz and settled in 5 us, folded in 24 series segments
 XRVP1 varp biasp1 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
 XRVP2 biasp1 biasp2 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
 XRVP3 biasp2 biasp3 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
@@ -64,6 +76,58 @@ XRVN21 biasn20 biasn21 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
 XRVN22 biasn21 biasn22 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
 XRVN23 biasn22 biasn23 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
 XRVN24 biasn23 vvar vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLP1 varlowp biaslowp1 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLP2 biaslowp1 biaslowp2 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLP3 biaslowp2 biaslowp3 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLP4 biaslowp3 biaslowp4 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLP5 biaslowp4 biaslowp5 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLP6 biaslowp5 biaslowp6 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLP7 biaslowp6 biaslowp7 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLP8 biaslowp7 biaslowp8 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLP9 biaslowp8 biaslowp9 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLP10 biaslowp9 biaslowp10 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLP11 biaslowp10 biaslowp11 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLP12 biaslowp11 biaslowp12 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLP13 biaslowp12 biaslowp13 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLP14 biaslowp13 biaslowp14 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLP15 biaslowp14 biaslowp15 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLP16 biaslowp15 biaslowp16 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLP17 biaslowp16 biaslowp17 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLP18 biaslowp17 biaslowp18 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLP19 biaslowp18 biaslowp19 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLP20 biaslowp19 biaslowp20 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLP21 biaslowp20 biaslowp21 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLP22 biaslowp21 biaslowp22 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLP23 biaslowp22 biaslowp23 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLP24 biaslowp23 lowlevel vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLN1 varlown biaslown1 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLN2 biaslown1 biaslown2 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLN3 biaslown2 biaslown3 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLN4 biaslown3 biaslown4 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLN5 biaslown4 biaslown5 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLN6 biaslown5 biaslown6 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLN7 biaslown6 biaslown7 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLN8 biaslown7 biaslown8 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLN9 biaslown8 biaslown9 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLN10 biaslown9 biaslown10 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLN11 biaslown10 biaslown11 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLN12 biaslown11 biaslown12 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLN13 biaslown12 biaslown13 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLN14 biaslown13 biaslown14 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLN15 biaslown14 biaslown15 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLN16 biaslown15 biaslown16 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLN17 biaslown16 biaslown17 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLN18 biaslown17 biaslown18 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLN19 biaslown18 biaslown19 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLN20 biaslown19 biaslown20 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLN21 biaslown20 biaslown21 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLN22 biaslown21 biaslown22 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLN23 biaslown22 biaslown23 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLN24 biaslown23 lowlevel vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+* low section level, 15 kohm under two 32.5 kohm halves from vvar, 0.16 V at tt
+XRDH1 vvar levelupper vss sky130_fd_pr__res_high_po w=0.35 l=31.7
+XRDH2 levelupper lowlevel vss sky130_fd_pr__res_high_po w=0.35 l=31.7
+XRDL lowlevel vss vss sky130_fd_pr__res_high_po w=0.35 l=14.1
 
 * band 0
 * 0.26 pF for a 4.5% step
@@ -96,10 +160,5 @@ XRL1 select1 vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 * selector on vdd, full overdrive, small because it drives the divider only
 XSP1 drive1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSN1 drive1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* centring
-* sets code 1 to 2.50 GHz at tt and Vtune 0.9 V on the extracted core and bank
-XCCP outp vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-XCCN outn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 
 .ends vco_bank

@@ -3,8 +3,8 @@
 .subckt vco_core vdd vss vbp vgate outp outn tail cs
 
 * tail current source
-* 30 bias-diode fingers for 3 mA, Vdsat 0.31 V at slow
-XMT tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=60 ad=87 as=87 pd=634.8 ps=634.8
+* 21 bias-diode fingers for 2.1 mA, so the tank swing holds its window without a loading resistor
+XMT tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=210 l=0.5 nf=42 ad=60.9 as=60.9 pd=444.36 ps=444.36
 * 6 pF, at least 5 pF at every corner, four units of a quarter of the area
 XCT1 vdd tail sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
 XCT2 vdd tail sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
@@ -19,24 +19,20 @@ XCS3 cs vss sky130_fd_pr__cap_mim_m3_1 w=15.725 l=15.725
 XCS4 cs vss sky130_fd_pr__cap_mim_m3_1 w=15.725 l=15.725
 
 * cross-coupled pair, body on cs
-* Vsg 0.99 V at 1.5 mA at slow leaves the tail 80 mV above Vdsat
+* Vsg 0.97 V at 1.05 mA at slow leaves the tail 0.11 V above Vdsat
 XM1 outp gatep cs cs sky130_fd_pr__pfet_01v8 w=560 l=0.15 nf=112 ad=162.4 as=162.4 pd=1184.96 ps=1184.96
 XM2 outn gaten cs cs sky130_fd_pr__pfet_01v8 w=560 l=0.15 nf=112 ad=162.4 as=162.4 pd=1184.96 ps=1184.96
 
-* tank loading
-* 2.2 kohm holds the swing near 1.8 Vpp with a 3 mA tail
-XRQ outp outn vss sky130_fd_pr__res_high_po w=2 l=12.3
-
 * feedback divider
-* 3.6 pF for n = 0.85 with C2 and the pair's Cgg, four units a side
-XC1P1 gatep outn sky130_fd_pr__cap_mim_m3_1 w=21.175 l=21.175
-XC1P2 gatep outn sky130_fd_pr__cap_mim_m3_1 w=21.175 l=21.175
-XC1P3 gatep outn sky130_fd_pr__cap_mim_m3_1 w=21.175 l=21.175
-XC1P4 gatep outn sky130_fd_pr__cap_mim_m3_1 w=21.175 l=21.175
-XC1N1 gaten outp sky130_fd_pr__cap_mim_m3_1 w=21.175 l=21.175
-XC1N2 gaten outp sky130_fd_pr__cap_mim_m3_1 w=21.175 l=21.175
-XC1N3 gaten outp sky130_fd_pr__cap_mim_m3_1 w=21.175 l=21.175
-XC1N4 gaten outp sky130_fd_pr__cap_mim_m3_1 w=21.175 l=21.175
+* 3.55 pF for n = 0.85 with C2 and the pair's Cgg at 1.05 mA a side, four units a side
+XC1P1 gatep outn sky130_fd_pr__cap_mim_m3_1 w=20.975 l=20.975
+XC1P2 gatep outn sky130_fd_pr__cap_mim_m3_1 w=20.975 l=20.975
+XC1P3 gatep outn sky130_fd_pr__cap_mim_m3_1 w=20.975 l=20.975
+XC1P4 gatep outn sky130_fd_pr__cap_mim_m3_1 w=20.975 l=20.975
+XC1N1 gaten outp sky130_fd_pr__cap_mim_m3_1 w=20.975 l=20.975
+XC1N2 gaten outp sky130_fd_pr__cap_mim_m3_1 w=20.975 l=20.975
+XC1N3 gaten outp sky130_fd_pr__cap_mim_m3_1 w=20.975 l=20.975
+XC1N4 gaten outp sky130_fd_pr__cap_mim_m3_1 w=20.975 l=20.975
 * 0.15 pF fixes n against the pair's swinging Cgg
 XC2P gatep vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XC2N gaten vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5

@@ -150,3 +150,11 @@ def test_selftest_without_window_fails(tmp_path, monkeypatch):
     (tmp_path / "run.sp").write_text("title\n.param count_min=78 count_max=82\n")
     with pytest.raises(waveform.MeasurementError):
         post.selftest(tmp_path)
+
+
+def test_time_average_weights_uneven_steps():
+    print("post: averaging a current sampled at uneven steps")
+    time = numpy.concatenate([numpy.linspace(0, 1e-9, 1001), numpy.linspace(1.1e-9, 2e-9, 10)])
+    current = numpy.where(time <= 1e-9, 1e-3, 3e-3)
+    assert post.time_average(time, current, 0, 2e-9) == pytest.approx(2e-3, rel=0.06)
+    assert current.mean() < 1.1e-3
