@@ -23,18 +23,17 @@ Plan review
      - The tank budget held 0.53 pF a side of margin that no part provided, so code 1
        ran near 2.9 GHz at tt.
      - blocks
-     - The tank coil is 3.6 nH. A centring MIM pair in the bank sets code 1 to
-       2.50 GHz at tt. The margin for extracted wiring is 0.10 pF.
+     - The tank coil is 3.6 nH. The varactor finger width, trimmed on the extracted
+       cells, sets code 1 to 2.50 GHz at tt. The first cut used a centring MIM pair.
      - main_tt, lock_low, lock_high. The core's sizing script prints the budget.
    * - DR2
      - Varactor source and drain at the tank's 0 V put the C-V step near Vtune 0.5 V,
        so 0.9 to 1.6 V tuned about 1%.
      - blocks
-     - The varactor source and drain are coupled through MIMs and biased at vvar,
-       which moves the step near 0.9 V.
-     - lock_low, lock_high (tuning bench), and the tuning curves in the datasheet, whose
-       step lies between 0.8 and 1.2 V. model_agreement (model bench, fit points at 0.7
-       and 1.1 V).
+     - The varactor source and drain are coupled through MIMs and biased away from
+       0 V, now as two sections at 0.85 and 0.16 V whose steps share the range (see S3).
+     - lock_low, lock_high (tuning bench), and the tuning curves in the datasheet.
+       model_agreement (model bench, fit points at 0.7 and 1.1 V).
    * - DR3
      - A DC-coupled clock pair in the CML divide-by-2 sat in triode at slow.
      - blocks
@@ -52,7 +51,8 @@ Plan review
      - The phase-noise budget took a noise factor of 2, where the plan's own
        definition gives about 5.
      - margin
-     - The estimate takes the noise factor from .noise, and the tail runs at 3 mA.
+     - The estimate takes the noise factor from .noise. The tail ran at 3 mA, and
+       runs at 2.1 mA since the loading resistor went (see S3).
      - phase_noise, phase_noise_typical.
    * - DR6
      - The pair's drain and gate capacitance was under-counted by about 0.4 pF a side.
@@ -139,8 +139,8 @@ Second review
        planned estimate left it out.
      - margin
      - vvar has a large bypass MIM and the varactor bias resistors are large. The
-       estimate adds the 1 MHz noise on vtune and on both varactor nodes, from .noise,
-       times the simulated tuning sensitivity.
+       estimate adds the 1 MHz noise on vtune and on the varactor nodes of the noisier
+       section, from .noise, times the whole simulated tuning sensitivity.
      - phase_noise (bias_modulation figures).
 
 Review of the first cut
@@ -195,15 +195,15 @@ start-up deck was rerun at slow and tt for 200 ns with the core's inner nodes sa
        and the pair's gds load the tank, so the stretch phase-noise row holds by about
        1 dB.
      - margin
-     - Later work, after the specification is built: set the swing with the tail
-       current and a longer pair instead of a loading resistor.
+     - The loading resistor is gone, and the tail current sets the swing (see S3).
+       The loaded Q at tt is 8.85.
      - phase_noise_typical on the extracted core.
    * - C6
      - The tuning sensitivity is about -400 MHz/V, so bias modulation is as large as
        the Leeson term.
      - margin
-     - Later work, after the specification is built: trade varactor size for more band
-       codes.
+     - The varactor is two sections whose C-V steps lie at different tuning voltages
+       (see S3), so the band pins stay two.
      - phase_noise.
    * - C7
      - count_match took the tank frequency over a fixed 60 to 340 ns instead of over the
@@ -258,6 +258,14 @@ from the clean-clone runs of .ci/run.
      - minor
      - The fault moved to the bias block's reference diode, which stays a schematic.
      - swing row under the fault reference_diode_fingers, doc/failures.
+   * - M4
+     - With the 2.1 mA tail the fast corner starts later, so the model bench fitted it
+       on growing oscillations (0.963% at fast), and it counted the divider's first
+       period after reset, which stopped the bench under the band0_mim_size fault.
+     - blocks
+     - The bench reads the tank from 24 ns and div8 from 20 ns, and skips the first
+       div8 edge. model_agreement is now 0.456% at worst.
+     - model_agreement, and the band0_mim_size fault at every corner, doc/failures.
    * - F1
      - The stock flow mapped the div8 incrementer onto half-adder chains, which left
        setup at -0.47 ns at slow.
@@ -276,3 +284,113 @@ from the clean-clone runs of .ci/run.
      - blocks
      - The Makefile runs only the configurations.
      - .ci/run on a clean clone, doc/failures.
+
+Review of the signed-off 2.5 GHz band and of the 10 Gb/s plan
+-------------------------------------------------------------
+
+The signed-off design was read as netlists, layouts and start-up waveforms at every
+corner, and the plan's sections Drawn divider and 10 Gb/s band were read against the
+built netlists. Findings T1 to T4 wait for the 5 GHz band, and S4 and S5 for the next
+model fit, so they stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - One run's benches added up to about 260 CPU minutes, about 130 minutes of
+       benches on a machine with two cores, past the 120 minutes that CI allows.
+     - blocks
+     - Each drawn cell is simulated from Magic's extraction with its parallel fingers merged,
+       the benches whose rows measure the tank leave out the divider, and each bench's
+       largest time step is chosen from a run at half that step. One run of every
+       configuration adds up to 62.6 CPU minutes of run seconds, about 58 without the
+       fault check's overlap, against about 300 before.
+     - The cost table in the README, from the clean-clone run of .ci/run on 4a24f17
+       on two cores (40 minutes). The 60-minute budget stands in signoff/pending.
+   * - S2
+     - Parallel fingers merged by a throw-away script ran 1.3% higher in frequency and
+       4% lower in swing than the per-finger netlist, and the cause was unknown.
+     - margin
+     - ngspice picks the BSIM4 bin from the whole W, not W/nf, and the kit's fixed body
+       resistors belong to each instance, so nf changes both. The merged netlist keeps
+       one finger per device and multiplies it with m and the kit's mult, in groups of
+       fingers with equal junction areas, because Magic's own merge copies the first
+       finger's areas to every copy. It agrees with the per-finger netlist within
+       0.0004% in frequency and 0.01% in swing.
+     - The recorded comparison at tt, code 1 and Vtune 0.9 V in the Extracted netlists document, and tests/test_merge.py.
+   * - S3
+     - At fast and Vtune 0.9 V the estimate was -113.2 dBc/Hz, from a Leeson term of
+       -117.2 (loaded Q 7.0, the 2.2 kohm resistor across the tank) and a bias
+       modulation term of -115.3 (tuning sensitivity -379 MHz/V).
+     - margin
+     - The loading resistor is gone and a 2.1 mA tail sets the swing, so the loaded Q at
+       tt is 8.85. The varactor is two sections biased at 0.85 and 0.16 V, which spreads
+       the C-V step, so the sensitivity at 0.9 V is -201 MHz/V at fast. The estimate is
+       -115.9 dBc/Hz at fast (was -113.2) and power at tt is 10.12 mW. The goal of
+       -117 dBc/Hz was missed after three recorded attempts, because the Leeson term
+       needs more tail current than the 10 mW power goal allows.
+     - phase_noise and its printed terms at every corner, swing, power (run of make signoff on 88d855c at 17:00 UTC). The goal stands in signoff/pending (phase_noise_goal).
+   * - S4
+     - The model's supply term is fitted at code 0 and Vtune 0.5 V, while pushing is
+       judged at code 1 and Vtune 0.9 V, and it gives about half the measured pushing.
+     - minor
+     - Open. The supply term is to be fitted where the pushing row is measured, with
+       the model's 5 GHz band.
+     - Pending (model_supply_term).
+   * - S5
+     - The model's start threshold iref_start is the sizing script's estimate, not a
+       simulation.
+     - minor
+     - Open. It is to come from a short simulation at the weakest start corner.
+     - Pending (model_start_threshold).
+   * - T1
+     - A 5 GHz pair sized for a loop gain of 2 at slow gets its least gm hot, so G
+       falls to 1.46 at fast.
+     - high
+     - Open with the 5 GHz band. Size the pair at fast and at the slow-hot crossing.
+     - Pending (band_10g).
+   * - T2
+     - With rate 1 and a dead 5 GHz tank, the prescaler's MIM-coupled latches ring at
+       2 to 3 GHz and the self-test can pass.
+     - high
+     - Open with the 5 GHz band. A clock-bias offset after the prescaler's MIMs, or a
+       swing detector.
+     - Pending (band_10g).
+   * - T3
+     - A 2 mA mux buffer cannot swing 300 mV a side into about 220 fF at 5.8 GHz.
+     - medium
+     - Open with the 5 GHz band. About 3 mA in the buffer, or a separate driver for
+       the divider path.
+     - Pending (band_10g).
+   * - T4
+     - A tail line held at vdd and connected onto the shared reference diode on a rate
+       change turns off every bias leg for 13 to 22 ns at slow.
+     - medium
+     - Open with the 5 GHz band. Each tail line gets its own diode fed by a mirrored
+       copy of iref.
+     - Pending (band_10g).
+   * - T5
+     - The 5 GHz benches would about triple a sign-off that already cost about 260 CPU
+       minutes.
+     - high
+     - Sign-off was cut to about 60 CPU minutes before the 5 GHz band is built, as S1
+       says. The band's benches are to use the same merged netlists and short runs.
+     - The cost table in the README, and the clean-clone run of .ci/run on 4a24f17 on
+       two cores (40 minutes of wall time).
+   * - D1
+     - The drawn divider's latch outputs carry 18 to 24 fF of wiring against the 5 fF
+       estimated, and the converter pair's gate load made the slave latch lopsided, so 2
+       of 30 mismatch samples at tt dropped div8 edges.
+     - blocks
+     - The converter pair is halved and the first TSPC stage widened, so all 30 samples
+       at tt divide by 8. At slow 4 of 30 samples still drop edges in a run outside
+       sign-off, so the latches need more drive of their own.
+     - divide_mismatch and dead_tank_mismatch (divide bench, 30 samples at tt, run of
+       make signoff on 88d855c at 17:00 UTC). The slow margin stands in
+       signoff/pending (divider_slow_margin).

@@ -1,6 +1,6 @@
 # Slitone
 
-Slitone is a 2.5 GHz LC VCO hard macro in SKY130 for the half-rate clock-and-data-recovery loop of a 5 Gb/s optical receiver. A PMOS cross-coupled pair drives a 3.6 nH tank through a capacitive feedback divider, as in a Colpitts stage, so the drain swing can exceed the gate swing and the pair stays out of triode. Inversion-mode nfet_01v8 varactors tune the tank, and two static band pins switch MIM capacitors. A CML buffer drives the CDR, and a divide-by-8 chain feeds a small self-test counter, because a production tester cannot probe 2.5 GHz.
+Slitone is a 2.5 GHz LC VCO hard macro in SKY130 for the half-rate clock-and-data-recovery loop of a 5 Gb/s optical receiver. A PMOS cross-coupled pair drives a 3.6 nH tank through a capacitive feedback divider, as in a Colpitts stage, so the drain swing can exceed the gate swing and the pair stays out of triode. Two sections of inversion-mode nfet_01v8 varactors, biased at different levels so that their C-V steps share the tuning range, tune the tank, and two static band pins switch MIM capacitors. A CML buffer drives the CDR, and a divide-by-8 chain feeds a small self-test counter, because a production tester cannot probe 2.5 GHz.
 
 ```
  iref --> [bias] --vbp--------------------------+  vgate, vvar, vmid, ibuf, idiv
@@ -14,7 +14,7 @@ Slitone is a 2.5 GHz LC VCO hard macro in SKY130 for the half-rate clock-and-dat
 
 ## Operation
 
-You bias the macro by sinking 100 uA from iref. The bias block mirrors it into the 3 mA tail of the oscillator and into the buffer and divider, and makes the gate and varactor bias voltages from mirrored currents into resistors. The buffer's mid-rail bias is a mirrored current into a resistor over an NMOS diode, so it follows the buffer pair's threshold. The tank runs with its centre tap at vss, so outp and outn sit at 0 V DC. Frequency falls as vtune rises, and band code 1 (band1 low, band0 high) is the nominal band at the typical corner.
+You bias the macro by sinking 100 uA from iref. The bias block mirrors it into the 2.1 mA tail of the oscillator, which alone sets the tank swing, and into the buffer and divider, and makes the gate and varactor bias voltages from mirrored currents into resistors. The buffer's mid-rail bias is a mirrored current into a resistor over an NMOS diode, so it follows the buffer pair's threshold. The tank runs with its centre tap at vss, so outp and outn sit at 0 V DC. Frequency falls as vtune rises, and band code 1 (band1 low, band0 high) is the nominal band at the typical corner.
 
 The varactor bias nodes settle through 1 Mohm resistors, so allow 30 us after power-up before you rely on the frequency. After a band change, allow 200 ns for the plates of the switches that turned off.
 
@@ -31,31 +31,34 @@ For the self-test, you hold rst_n high, run ref_clk at 125 MHz, set count_min an
 
 ## Results
 
-The latest sign-off run is the clean-clone run of .ci/run on commit eb0a737, with an empty HOME, from 08:30 to 09:21 UTC on 2026-12-24 (3048 s of wall time, 64 pytest cases passed). It gave the same figures as the run on commit 051a530 from 07:25 to 08:20 UTC, and also judged the band plate rows at tt and fast. signoff/slitone.toml, signoff/vco_bank.toml and signoff/vco_core.toml each ended SIGNOFF PASS, with every row met at every corner and every planted fault caught, and signoff/pending is empty. vco_core and vco_bank were simulated extracted from their drawn layout and the other blocks from their schematics, and the drawn cells are clean in Magic DRC and matched in netgen LVS. The Slitone datasheet, in doc/, gives the figures at each corner.
+The latest sign-off run is the clean-clone run of .ci/run on commit 4a24f17, with an empty HOME and on two cores (taskset -c 0,1), from 17:51 to 18:31 UTC on 2026-12-24 (2407 s of wall time, 82 pytest cases passed). slitone.toml, divider.toml, vco_bank.toml and vco_core.toml each ended SIGNOFF PASS, with every row met at every corner and every planted fault caught. vco_core, vco_bank and divider were simulated extracted from their drawn layout, through Magic's netlists with parallel fingers merged (the Extracted netlists document), and bias and cml_buffer from their schematics. The drawn cells are clean in Magic DRC and matched in netgen LVS. The Slitone datasheet, in doc/, gives the figures at each corner.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| lock_low, lowest frequency of the best band | at most 2.45 GHz | 2.386 GHz | slow | extracted |
-| lock_high, highest frequency of the same band | at least 2.55 GHz | 2.620 GHz | tt | extracted |
-| settle, after a 10 ns supply ramp | at most 40 ns | 28.9 ns | fast | extracted |
-| swing, final differential | at least 1.0 Vpp | 1.65 Vpp | fast | extracted |
-| count_match, self-test count against the tank frequency | at most 1 count | 0.901 | slow | extracted, logic in d_cosim |
+| lock_low, lowest frequency of the best band | at most 2.45 GHz | 2.395 GHz | fast | extracted |
+| lock_high, highest frequency of the same band | at least 2.55 GHz | 2.563 GHz | slow | extracted |
+| settle, after a 10 ns supply ramp | at most 40 ns | 31.7 ns | fast | extracted |
+| swing, final differential | at least 1.0 Vpp | 1.43 Vpp | fast | extracted |
+| count_match, self-test count against the tank frequency | at most 1 count | 0.370 | slow | extracted, logic in d_cosim |
 | flag, pass and fail against count and limits | 0 | 0 | every corner | extracted, logic in d_cosim |
-| overdrive, count of a 2.9 GHz sine against 92.8 | at most 1 count | 0.2 | every corner | schematic, logic in d_cosim |
-| divide_mismatch, ratio at 2.9 GHz, 30 samples | 7.99 to 8.01 | 7.9998 | tt | schematic |
-| dead_tank, late div8 edges after the input stops | 0 | 0 | every corner, 30 samples at tt | schematic |
-| band_power_up and band_change, plate settling | at most 200 ns | 122 ns, 126 ns | slow (tt 104, 108 and fast 84, 88 in the run on eb0a737) | extracted |
-| pushing at Vtune 0.9 V | at most 100 MHz/V | 21.7 MHz/V | tt | extracted |
-| phase_noise at 1 MHz, estimate | at most -105 dBc/Hz | -113.2 dBc/Hz | fast | Leeson estimate from .noise, .ac and transient, extracted |
-| phase_noise_typical at 1 MHz, stretch, estimate | at most -112 dBc/Hz | -114.7 dBc/Hz | tt | Leeson estimate from .noise, .ac and transient, extracted |
-| power at tt | at most 25 mW | 11.4 mW | tt | extracted |
-| main_tt, frequency at code 1, Vtune 0.9 V | 2.45 to 2.55 GHz | 2.4995 GHz | tt | extracted, whole circuit |
-| model_agreement, model against transistors at Vtune 0.9 V, codes 1 and 2 | at most 1% | 0.341% | tt | model fitted on the extracted cells at the same corner |
+| overdrive, count of a 2.9 GHz sine against 92.8 | at most 1 count | 0.2 | every corner | extracted divider, logic in d_cosim |
+| divide_mismatch, ratio at 2.9 GHz, 30 samples | 7.99 to 8.01 | 7.9997 | tt | extracted divider |
+| dead_tank, late div8 edges after the input stops | 0 | 0 | every corner, 30 samples at tt | extracted divider |
+| band_power_up and band_change, plate settling | at most 200 ns | 124 ns, 124 ns | slow | extracted |
+| pushing at Vtune 0.9 V | at most 100 MHz/V | 21.6 MHz/V | slow | extracted |
+| phase_noise at 1 MHz, estimate | at most -105 dBc/Hz | -115.9 dBc/Hz | fast | Leeson estimate from .noise, .ac and transient, extracted |
+| phase_noise_typical at 1 MHz, stretch, estimate | at most -112 dBc/Hz | -117.1 dBc/Hz | tt | Leeson estimate from .noise, .ac and transient, extracted |
+| power at tt | at most 25 mW | 10.12 mW | tt | extracted |
+| main_tt, frequency at code 1, Vtune 0.9 V | 2.45 to 2.55 GHz | 2.5012 GHz | tt | extracted, whole circuit |
+| model_agreement, model against transistors at Vtune 0.9 V, codes 1 and 2 | at most 1% | 0.456% | slow | model fitted on the extracted cells at the same corner |
 | logic_bench, cases missed by the self-checking bench | 0 | 0 of 21 | tt | RTL in Icarus around the model with its tt fit |
 | reset_test, output samples unknown after reset | 0 | 0 | tt | RTL in Icarus |
 | routed, violations after detailed routing | 0 | 0 | slow and fast | stock OpenROAD flow, sky130_fd_sc_hd |
 | setup_slack with a 5% derate | at least 0 ns | 0.38 ns | slow | stock OpenROAD flow |
 | hold_slack with a 5% derate | at least 0 ns | 0.14 ns | fast | stock OpenROAD flow |
+| ratio (divider.toml), divide bench at 2.9 GHz | 7.99 to 8.01 | 7.9997 | slow | extracted divider |
+
+Some margins are thin, and you should know them. lock_high holds by 13 MHz at slow (8 MHz at the fast_passives_high crossing), and the start-up at the weakest crossing (fast, hot, 1.71 V, code 3, Vtune 1.6 V) settled in 37.4 ns with 1.10 Vpp in the crossing runs. The design goals of this revision are met for loaded Q (8.85 at tt) and peak tuning sensitivity (201 MHz/V at fast), and missed for phase noise (-115.9 against -117 dBc/Hz) and power (10.12 against 10 mW). Both misses stand in signoff/pending.
 
 Four faults are planted as patches in tests/faults/, and each must fail its row in a copy of the project.
 
@@ -77,18 +80,52 @@ make setup
 make check
 ```
 
-`make setup` installs the Python package with its test and layout dependencies. `make check` builds the gm/ID tables, sizes, cosim library and the drawn cells' GDS, runs pytest, and then runs `signoff run` on every configuration in signoff/: slitone.toml for the whole macro, and vco_core.toml and vco_bank.toml for the two drawn cells. `make sim` runs the typical self-test bench alone. `make flow` runs the stock OpenROAD flow on the self-test logic outside sign-off, `make plots` draws the datasheet's model plots from the last sign-off run, and `make crossings` runs the crossing runs that CI does not run.
+`make setup` installs the Python package with its test and layout dependencies. `make check` builds the gm/ID tables, sizes, cosim library, the drawn cells' GDS and their merged extracted netlists, runs pytest, and then runs `signoff run` on every configuration in signoff/: slitone.toml for the whole macro, and divider.toml, vco_core.toml and vco_bank.toml for the three drawn cells. `make sim` runs the typical self-test bench alone. `make flow` runs the stock OpenROAD flow on the self-test logic outside sign-off, `make plots` draws the datasheet's model plots from the last sign-off run, `make crossings` runs the crossing runs that CI does not run, and `make cost` prints the cost table below from the last sign-off run.
+
+### Sign-off cost
+
+One whole sign-off must stay within 60 CPU minutes, so that CI finishes on a machine with two cores. Each ngspice run is one thread, so the seconds of a run are its CPU seconds. The table gives each bench's seconds at each corner, before and after the drawn cells were simulated from merged netlists and the benches were cut to what their rows need, with the largest number of MOS instances in any of its netlists. The before column is `signoff run` of every configuration on commit f28f947 with `-j 4`, from 14:49 to 16:30 UTC on 2026-12-24, on a machine that other runs shared, so its seconds run a little long. The after column is the clean-clone run of .ci/run above, on two cores. `make cost` prints the table.
+
+| Configuration | Bench | MOS (before, after) | tt s (before, after) | slow s (before, after) | fast s (before, after) | tt samples s (before, after) |
+|---|---|---|---|---|---|---|
+| divider | divide | 0, 71 | -, 12 | -, 10 | -, 8 | -, - |
+| slitone | band_settle | 508, 47 | 1151, 111 | 1150, 118 | 1118, 110 | -, - |
+| slitone | divide | 61, 82 | 33, 12 | 32, 11 | 24, 10 | 640 (30 runs), 284 (30 runs) |
+| slitone | flow | 0, 0 | 162, 142 | -, - | -, - | -, - |
+| slitone | logic | 0, 0 | 0, 0 | -, - | -, - | -, - |
+| slitone | model | 508, 118 | 452, 154 | 558, 150 | 572, 163 | -, - |
+| slitone | overdrive | 61, 82 | 37, 18 | 35, 19 | 38, 20 | -, - |
+| slitone | phase_noise | 508, 47 | 766, 82 | 793, 83 | 797, 74 | -, - |
+| slitone | pushing | 508, 47 | 143, 17 | 154, 20 | 147, 17 | -, - |
+| slitone | reset | 0, 0 | 0, 0 | -, - | -, - | -, - |
+| slitone | selftest | 508, 118 | 1041, 255 | 1001, 252 | 1016, 268 | -, - |
+| slitone | startup | 508, 47 | 184, 27 | 196, 22 | 190, 21 | -, - |
+| slitone | tuning | 508, 47 | 652, 78 | 683, 86 | 659, 67 | -, - |
+| slitone, fault band0_mim_size | model | 508, 118 | 435, 280 | 878, 147 | 827, 270 | -, - |
+| slitone, fault reference_diode_fingers | startup | 508, 47 | 290, 48 | 290, 33 | 157, 15 | -, - |
+| slitone, fault short_window | logic | 0, 0 | 0, 0 | -, - | -, - | -, - |
+| vco_bank | tuning | 215, 90 | 258, 66 | 270, 66 | 252, 63 | -, - |
+| vco_core | startup | 365, 81 | 136, 18 | 136, 13 | 127, 11 | -, - |
+
+| Total of the run seconds | Before | After |
+|---|---|---|
+| Benches, every configuration with its faults (CPU minutes) | 308.0 | 62.6 |
+| The whole CI job, build and tests included, user and system time (CPU minutes) | | 67.5 |
+
+The after total of 62.6 minutes is over the 60-minute budget as the table reads it, and it stands in signoff/pending. During the fault check signoff ran more ngspice runs than the two cores, so the faults' seconds there are longer than their CPU time: the band0_mim_size model runs took 280, 147 and 270 s against 154, 150 and 163 s for the same bench in the clean run. With the clean runs' seconds in their place, the total is about 58 CPU minutes.
+
+The flow bench runs OpenROAD on two cores, so its CPU time is about twice its seconds. The logic, reset and short_window benches run in Icarus in under a second. The MOS counts are instances in the netlists that ngspice reads, so a merged group of fingers counts once.
 
 | Folder | Contents |
 |---|---|
 | spice | the five blocks, the coil models and the top level |
 | sizing | corner headers, gm/ID and delay tables, and the sizing scripts |
 | benches | the ngspice benches and their shared environment, and the Icarus logic bench and reset test with their runner |
-| layout | the gdstk scripts that draw vco_core and vco_bank into build/gds, and the device shapes that they share |
+| layout | the gdstk scripts that draw vco_core, vco_bank and divider into build/gds, and the device shapes that they share |
 | rtl, mk | the self-test logic and its d_cosim build |
 | model | the real-number SystemVerilog model, with its compare and sweep benches |
 | flow | the stock OpenROAD flow's configuration, constraints and run script for the self-test logic |
-| slitone | measurement, Leeson estimate and model-fit code, run after each bench |
+| slitone | measurement, Leeson estimate and model-fit code, run after each bench, and the merge of extracted netlists |
 | signoff | the sign-off configuration, the locked limits and the open items |
 | tests | pytest, test cases and planted faults |
-| doc | the datasheet, the design review and the notes on design failures |
+| doc | the datasheet, the design review, the extracted netlists and crossing runs, the notes on design failures, and the plot and cost scripts |

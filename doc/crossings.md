@@ -26,22 +26,22 @@ and leaves each run's deck and log, with a table of the figures, in build/crossi
 |---|---|---|
 | startup | bias, core, bank, coils, buffer | 10 ns supply ramp, code 1, Vtune 0.9 V, 100 ns |
 | divide | bias, buffer, divider | 2.9 GHz, 1.0 Vpp differential sine for 40 ns, then a still input |
-| tuning | bias, core, bank, coils, buffer with divider load | 4 band codes x Vtune 0.2 and 1.6 V |
+| tuning | bias, core, bank, coils, buffer | 4 band codes x Vtune 0.2 and 1.6 V |
 
-## Run of 2026-12-24
+## Run of 2026-12-24, evening
 
-`make crossings` ran from 05:17:53 to 05:49:10 UTC on 2026-12-24 (31 min of wall time on two cores) on commit 3e3760e. vco_core and vco_bank were simulated extracted from the GDS that layout/draw_core.py and layout/draw_bank.py write, and bias, cml_buffer and divider from their schematics. No mismatch sample or other bench was run. Every figure below meets its limit at all four crossings.
+The crossing runs ran on commit 88d855c from 17:00 to 17:06 UTC on 2026-12-24, as `signoff sim benches/crossings.toml startup divide tuning -j 2 --out build/crossings` with the four crossings, with divider added to benches/crossings.toml as a drawn cell. vco_core, vco_bank and divider were simulated extracted, from Magic's netlists with parallel fingers merged, and bias and cml_buffer from their schematics. No mismatch sample or other bench was run. Every figure below meets its limit at all four crossings.
 
 ### Start-up
 
 | Corner | Settling (max 40 ns) | Swing (min 1.0 Vpp) |
 |---|---|---|
-| slow_cold_high | 21.53 ns | 1.861 Vpp |
-| fast_hot_low | 29.32 ns | 1.618 Vpp |
-| slow_passives_low | 21.65 ns | 1.846 Vpp |
-| fast_passives_high | 27.27 ns | 1.629 Vpp |
+| slow_cold_high | 20.29 ns | 1.540 Vpp |
+| fast_hot_low | 32.07 ns | 1.400 Vpp |
+| slow_passives_low | 20.91 ns | 1.643 Vpp |
+| fast_passives_high | 28.62 ns | 1.309 Vpp |
 
-A start-up run at fast_hot_low with code 3 (band1 and band0 high) and Vtune 1.6 V, the weakest start point of the core, settled in 31.81 ns with a swing of 1.349 Vpp on the extracted core and bank, at 05:50 UTC on 2026-12-24. It ran as `signoff sim benches/crossings.toml startup --corner fast_hot_low --at band1_set=1 --at band0_set=1 --at vtune_set=1.6 --out build/crossings_c3`.
+A start-up run at fast_hot_low with code 3 (band1 and band0 high) and Vtune 1.6 V, the weakest start point of the core, settled in 37.40 ns with a swing of 1.097 Vpp on the extracted cells, at 17:01 UTC on the same commit. It ran as `signoff sim benches/crossings.toml startup --corner fast_hot_low --at band1_set=1 --at band0_set=1 --at vtune_set=1.6 --out build/crossings_c3`. It meets both limits with less room than the 31.81 ns and 1.349 Vpp of the earlier run, because the tail now carries 2.1 mA instead of 3 mA.
 
 ### Divide
 
@@ -49,12 +49,10 @@ The clock swing is the smaller of clkp's and clkn's peak-to-peak swings while th
 
 | Corner | Ratio (8 +- 0.01) | Late div8 edges (max 0) | Clock swing | Duty-cycle error | iref pin | vmid |
 |---|---|---|---|---|---|---|
-| slow_cold_high | 8.0000 | 0 | 0.536 V | 1.04% | 0.449 V | 1.055 V |
-| fast_hot_low | 8.0001 | 0 | 0.437 V | 0.82% | 0.460 V | 0.901 V |
-| slow_passives_low | 8.0000 | 0 | 0.453 V | 0.90% | 0.269 V | 1.009 V |
-| fast_passives_high | 7.9998 | 0 | 0.521 V | 1.01% | 0.639 V | 0.951 V |
-
-The divide bench holds no drawn cell, so these figures are the same as in the schematic run of 03:35 UTC.
+| slow_cold_high | 7.9999 | 0 | 0.504 V | 0.45% | 0.449 V | 1.055 V |
+| fast_hot_low | 7.9999 | 0 | 0.416 V | 0.41% | 0.460 V | 0.901 V |
+| slow_passives_low | 8.0000 | 0 | 0.430 V | 0.44% | 0.269 V | 1.009 V |
+| fast_passives_high | 7.9999 | 0 | 0.487 V | 0.46% | 0.639 V | 0.951 V |
 
 ### Tuning
 
@@ -62,10 +60,16 @@ The lock range is that of the best band over Vtune 0.2 to 1.6 V, which must cove
 
 | Corner | Best code | Lock range | Largest off-switch oxide voltage |
 |---|---|---|---|
-| slow_cold_high | 0 | 2.3907 to 2.7240 GHz | 1.440 V |
-| fast_hot_low | 1 | 2.3461 to 2.6525 GHz | 1.194 V |
-| slow_passives_low | 1 | 2.3483 to 2.6663 GHz | 1.205 V |
-| fast_passives_high | 0 | 2.3897 to 2.7139 GHz | 1.361 V |
+| slow_cold_high | 1 | 2.3724 to 2.5649 GHz | 1.485 V |
+| fast_hot_low | 1 | 2.3913 to 2.6311 GHz | 1.169 V |
+| slow_passives_low | 1 | 2.3915 to 2.6404 GHz | 1.193 V |
+| fast_passives_high | 1 | 2.3708 to 2.5583 GHz | 1.309 V |
+
+The top of the lock range holds by 8 MHz at fast_passives_high and by 15 MHz at slow_cold_high, and the off-switch oxide reaches 1.485 V at slow_cold_high, so these three figures have the least room.
+
+## Run of 2026-12-24, morning
+
+`make crossings` ran from 05:17:53 to 05:49:10 UTC on 2026-12-24 on commit 3e3760e, with the first drawn core and bank (a 3 mA tail, a 2.2 kohm resistor across the tank and a single varactor section) extracted per finger, and the divider as a schematic. Every figure met its limit. Its start-up settling was at most 29.32 ns (fast_hot_low), its code 3 start at fast_hot_low with Vtune 1.6 V settled in 31.81 ns with 1.349 Vpp, its lock ranges reached 2.65 GHz or more at every crossing, and its largest off-switch oxide voltage was 1.440 V.
 
 ## Earlier run on the schematics
 

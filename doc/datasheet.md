@@ -1,8 +1,8 @@
 # Slitone datasheet
 
-Slitone is a 2.5 GHz LC VCO hard macro in SKY130 with a built-in frequency self-test. A PMOS cross-coupled pair with a C1/C2 capacitive feedback divider drives a 3.6 nH centre-tapped tank, which inversion-mode nfet_01v8 varactors and two switched MIM bands tune. The tail current source has a 6 pF capacitor to vdd and a series tail coil resonant near 5 GHz. A CML buffer drives the CDR clock pins, and a CML divide-by-2 followed by two TSPC divide-by-2 stages gives div8 for the self-test counter.
+Slitone is a 2.5 GHz LC VCO hard macro in SKY130 with a built-in frequency self-test. A PMOS cross-coupled pair with a C1/C2 capacitive feedback divider drives a 3.6 nH centre-tapped tank, which two sections of inversion-mode nfet_01v8 varactors and two switched MIM bands tune. The tail current source has a 6 pF capacitor to vdd and a series tail coil resonant near 5 GHz, and its 2.1 mA alone sets the tank swing. A CML buffer drives the CDR clock pins, and a CML divide-by-2 followed by two TSPC divide-by-2 stages gives div8 for the self-test counter.
 
-Every figure below comes from `signoff run signoff/slitone.toml -j 6`, run on commit 3e3760e from 05:15 to 05:55 UTC on 2026-12-24, unless the text says otherwise. The clean-clone runs of .ci/run on commits 051a530 (07:25 to 08:20 UTC) and eb0a737 (08:30 to 09:21 UTC) that day gave the same figures for every row, and the model and logic figures below are also those of that run. In that run vco_core and vco_bank were simulated extracted from their drawn layout (capacitance only, so the tank and tail coils are the off-core coil models), and bias, cml_buffer and divider from their SPICE schematics. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, resistors and capacitors low).
+Every figure below comes from the clean-clone run of .ci/run on commit 4a24f17, on two cores from 17:51 to 18:31 UTC on 2026-12-24, unless the text says otherwise. `make signoff` on commit 88d855c from 17:00 to 17:13 UTC gave the same figures within 0.5%, apart from the model, whose bench changed between the two. In that run vco_core, vco_bank and divider were simulated extracted from their drawn layout (capacitance only, so the tank and tail coils are the off-core coil models), through Magic's netlists with parallel fingers merged, and bias and cml_buffer from their SPICE schematics. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, resistors and capacitors low).
 
 ## Pins
 
@@ -25,56 +25,56 @@ Every figure below comes from `signoff run signoff/slitone.toml -j 6`, run on co
 
 ## Normal operation
 
-Sink 100 uA from iref and drive vtune from the loop filter. Frequency falls as vtune rises. Choose the band code whose range covers 2.45 to 2.55 GHz at the die's corner. Code 1 covers it at tt and fast, and code 0 at slow.
+Sink 100 uA from iref and drive vtune from the loop filter. Frequency falls as vtune rises. Choose the band code whose range covers 2.45 to 2.55 GHz at the die's corner. Code 1 covers it at tt, slow and fast.
 
-The varactor source and drain nodes are biased through 1 Mohm, so their bias settles with a time constant of about 5 us. Allow 30 us after power-up before you rely on the frequency.
+The varactor is two sections. The high section's source and drain sit at vvar (0.85 V at tt) and the low section's at 0.16 V, from a divider on vvar inside the bank, so their C-V steps lie in the upper and lower halves of the tuning range and the tuning sensitivity stays near 200 MHz/V at mid-range instead of peaking near 380 MHz/V. Both nodes are biased through 1 Mohm, so their bias settles with a time constant of about 5 us. Allow 30 us after power-up before you rely on the frequency.
 
-The plates of a band switch that is off are held near half the supply by a small inverter on vdd that drives a 20 kohm over 20 kohm res_high_po divider, so no switch oxide sees more than 1.35 V. The plates settle within 122 ns of a 10 ns supply ramp and within 126 ns of a band change at slow, the slowest corner, in the band_settle bench of the clean-clone run of .ci/run on commit eb0a737. Wait 200 ns after you change the band pins before you rely on the frequency, and change them only with the CDR out of lock.
+The plates of a band switch that is off are held near half the supply by a small inverter on vdd that drives a 20 kohm over 20 kohm res_high_po divider, so no switch oxide sees more than 1.39 V. The plates settle within 124 ns of a 10 ns supply ramp and within 124 ns of a band change at slow, the slowest corner. Wait 200 ns after you change the band pins before you rely on the frequency, and change them only with the CDR out of lock.
 
 ![Tuning curves of every band code at each corner, from the model](tuning_curves_model.png)
 
-The curves come from the real-number model, fitted by the model bench on the extracted core and bank at each corner in `signoff sim signoff/slitone.toml model` runs on commit d1f9af1 on 2026-12-24, and swept by `make plots` (doc/plot_model.py, which also writes the data to doc/tuning_curves_model.csv). The grey band is 2.45 to 2.55 GHz. At Vtune 0.9 V the model agrees with the transistors within 0.34% at tt, 0.14% at slow and 0.16% at fast, at codes 1 and 2. The tuning bench's end points on the extracted cells are in the table below, and at tt they are 2.403 to 2.746 GHz for code 0, 2.312 to 2.620 GHz for code 1, 2.233 to 2.507 GHz for code 2 and 2.161 to 2.403 GHz for code 3.
+The curves come from the real-number model, fitted by the model bench on the extracted core and bank at each corner in the run above, and swept by `make plots` (doc/plot_model.py, which also writes the data to doc/tuning_curves_model.csv). The grey band is 2.45 to 2.55 GHz. At Vtune 0.9 V the model agrees with the transistors within 0.43% at tt, 0.46% at slow and 0.30% at fast, at codes 1 and 2. Most of that is the model's binary band law, since band 1 is a little more than twice band 0 in the drawn bank. The tuning bench's end points on the extracted cells are in the table below, and at tt they are 2.481 to 2.722 GHz for code 0, 2.378 to 2.597 GHz for code 1, 2.290 to 2.485 GHz for code 2 and 2.211 to 2.386 GHz for code 3.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| Best band code | 1 | 0 | 1 | | extracted |
-| Lowest frequency of the best band, Vtune 1.6 V (GHz) | 2.312 | 2.386 | 2.348 | at most 2.45 | extracted |
-| Highest frequency of the best band, Vtune 0.2 V (GHz) | 2.620 | 2.721 | 2.654 | at least 2.55 | extracted |
-| Frequency at code 1, Vtune 0.9 V, whole circuit (GHz) | 2.4995 | 2.4969 | 2.4909 | 2.45 to 2.55 at tt | extracted |
-| Settling after a 10 ns supply ramp (ns) | 23.5 | 21.5 | 28.9 | at most 40 | extracted |
-| Final differential swing (Vpp) | 1.78 | 1.82 | 1.65 | at least 1.0 | extracted |
-| Supply pushing at Vtune 0.9 V (MHz/V) | 21.7 | 17.8 | 20.9 | at most 100 | extracted |
-| Total power in test mode (mW) | 11.4 | 10.5 | 12.1 | at most 25 at tt | extracted |
-| Largest off band-switch oxide voltage (V) | 1.30 | 1.35 | 1.29 | | extracted |
-| Band plate settling after power-up, band change (ns) | 104, 108 | 122, 126 | 84, 88 | at most 200 | extracted, .ci/run on eb0a737 |
-| Clock swing on clkp, 1.0 Vpp input at 2.9 GHz (V) | 0.49 | 0.53 | 0.45 | | schematic |
-| Duty-cycle error of clkp - clkn at 2.9 GHz (%) | 0.96 | 0.94 | 0.86 | | schematic |
-| Supply current of bias, buffer and divider (mA) | 0.44, 1.58, 1.33 | 0.44, 1.57, 1.27 | 0.45, 1.59, 1.39 | | schematic |
+| Best band code | 1 | 1 | 1 | | extracted |
+| Lowest frequency of the best band, Vtune 1.6 V (GHz) | 2.378 | 2.367 | 2.395 | at most 2.45 | extracted |
+| Highest frequency of the best band, Vtune 0.2 V (GHz) | 2.597 | 2.563 | 2.632 | at least 2.55 | extracted |
+| Frequency at code 1, Vtune 0.9 V, whole circuit (GHz) | 2.5012 | 2.4803 | 2.5214 | 2.45 to 2.55 at tt | extracted |
+| Settling after a 10 ns supply ramp (ns) | 23.6 | 20.8 | 31.7 | at most 40 | extracted |
+| Final differential swing (Vpp) | 1.49 | 1.50 | 1.43 | at least 1.0 | extracted |
+| Supply pushing at Vtune 0.9 V (MHz/V) | 19.1 | 21.6 | 16.3 | at most 100 | extracted |
+| Total power in test mode (mW) | 10.12 | 9.31 | 10.94 | at most 25 at tt | extracted |
+| Largest off band-switch oxide voltage (V) | 1.26 | 1.39 | 1.27 | | extracted |
+| Band plate settling after power-up, band change (ns) | 100, 106 | 124, 124 | 82, 90 | at most 200 | extracted |
+| Clock swing on clkp, 1.0 Vpp input at 2.9 GHz (V) | 0.46 | 0.49 | 0.43 | | extracted divider |
+| Duty-cycle error of clkp - clkn at 2.9 GHz (%) | 0.42 | 0.40 | 0.43 | | extracted divider |
+| Supply current of bias, buffer and divider (mA) | 0.44, 1.58, 1.49 | 0.43, 1.57, 1.41 | 0.45, 1.59, 1.58 | | extracted divider |
 
-The CDR clock's duty-cycle error is about 1% because the divider's clock pair is biased with a small static offset, which holds the divider still when the tank is dead (see the self-test procedure). Over the 30 mismatch samples of the divide bench at tt the error is 0.96% on average and 1.74% at worst. Both edges of the clock sample data in a half-rate CDR, so you must allow this error in the CDR's timing budget. It is a printed figure with no limit.
+The CDR clock's duty-cycle error comes from the small static offset at the divider's clock-gate bias, which holds the divider still when the tank is dead (see the self-test procedure), and from the divider's unequal load on clkp and clkn. Over the 30 mismatch samples of the divide bench at tt the error is 0.53% on average and 1.25% at worst. Both edges of the clock sample data in a half-rate CDR, so you must allow this error in the CDR's timing budget. It is a printed figure with no limit.
 
-The start-up bench was also run once outside sign-off at four crossings of the supply, temperature and passive ranges, and at fast and hot with 1.71 V at code 3 and Vtune 1.6 V, the weakest start point, where it settled in 31.8 ns with 1.35 Vpp on the extracted cells. The Slitone crossing runs document gives every figure.
+The start-up, divide and tuning benches were also run once outside sign-off at four crossings of the supply, temperature and passive ranges, on commit 88d855c, and the start-up bench at fast and hot with 1.71 V at code 3 and Vtune 1.6 V, the weakest start point, where it settled in 37.4 ns with 1.10 Vpp on the extracted cells. Every row held at every crossing. The Slitone crossing runs document gives every figure.
 
 ## Phase noise
 
-Every phase-noise figure here is an estimate, not a simulation of noise in time. ngspice has no periodic noise analysis, so the estimate is a Leeson fit. It takes the loaded Q and the tank resistance from an .ac sweep of the tank with the pair held off, the swing and frequency from a transient, the noise factor from the total tank noise current of .noise at the operating point against that of the tank resistance alone, and the flicker corner from where the devices' summed flicker and channel thermal noise terms in .noise are equal. To it the estimate adds the frequency modulation that the 1 MHz noise on vtune (from its 1 kohm source) and on both varactor bias nodes gives through the tuning sensitivity, which it takes from transient frequencies 50 mV each side.
+Every phase-noise figure here is an estimate, not a simulation of noise in time. ngspice has no periodic noise analysis, so the estimate is a Leeson fit. It takes the loaded Q and the tank resistance from an .ac sweep of the tank with the pair held off, the swing and frequency from a transient, the noise factor from the total tank noise current of .noise at the operating point against that of the tank resistance alone, and the flicker corner from where the devices' summed flicker and channel thermal noise terms in .noise are equal. To it the estimate adds the frequency modulation that the 1 MHz noise on vtune (from its 1 kohm source) and on the varactor bias nodes gives through the tuning sensitivity, which it takes from transient frequencies 50 mV each side. It gives the whole sensitivity to the noisier section's two nodes, taken as fully correlated, which bounds their share from above.
 
 | Estimate at Vtune 0.9 V, extracted core and bank | tt | slow | fast |
 |---|---|---|---|
-| Loaded Q | 7.16 | 7.20 | 7.04 |
-| Tank resistance, differential (ohm) | 410 | 413 | 399 |
-| Noise factor | 4.77 | 5.13 | 4.60 |
-| Flicker corner (MHz) | 0.57 | 0.82 | 0.40 |
-| Tuning sensitivity (MHz/V) | -352 | -287 | -379 |
-| Leeson term at 1 MHz (dBc/Hz, estimate) | -118.2 | -118.8 | -117.2 |
-| Bias modulation term at 1 MHz (dBc/Hz, estimate) | -117.2 | -120.5 | -115.3 |
-| Total at 1 MHz (dBc/Hz, estimate) | -114.7 | -116.6 | -113.2 |
+| Loaded Q | 8.85 | 8.61 | 9.03 |
+| Tank resistance, differential (ohm) | 504 | 479 | 521 |
+| Noise factor | 4.33 | 4.45 | 4.40 |
+| Flicker corner (MHz) | 0.46 | 0.64 | 0.32 |
+| Tuning sensitivity (MHz/V) | -193 | -180 | -201 |
+| Leeson term at 1 MHz (dBc/Hz, estimate) | -118.9 | -119.5 | -118.0 |
+| Bias modulation term at 1 MHz (dBc/Hz, estimate) | -122.0 | -124.2 | -120.1 |
+| Total at 1 MHz (dBc/Hz, estimate) | -117.1 | -118.2 | -115.9 |
 
-The worst of Vtune 0.2, 0.9 and 1.6 V is -113.2 dBc/Hz at fast and Vtune 0.9 V (estimate), against the limit of -105 dBc/Hz. At tt the estimate is -114.7 dBc/Hz, which meets the stretch goal of -112 dBc/Hz.
+The worst of Vtune 0.2, 0.9 and 1.6 V is -115.9 dBc/Hz at fast and Vtune 0.9 V (estimate), against the limit of -105 dBc/Hz. At tt the estimate is -117.1 dBc/Hz, which meets the stretch goal of -112 dBc/Hz.
 
 ![Leeson estimate against offset, from the model](phase_noise_model.png)
 
-The plot is the model's Leeson term against offset at code 1 and Vtune 0.9 V, from the same model fits as the tuning curves. It leaves out the bias modulation term, so at 1 MHz it reads -118.3 dBc/Hz at tt, -118.8 at slow and -117.3 at fast (estimates), about 3.5 dB below the totals in the table.
+The plot is the model's Leeson term against offset at code 1 and Vtune 0.9 V, from the same model fits as the tuning curves. It leaves out the bias modulation term, so at 1 MHz it reads -118.8 dBc/Hz at tt, -119.3 at slow and -117.9 at fast (estimates), close to the Leeson terms in the table.
 
 ## Self-test procedure
 
@@ -96,12 +96,15 @@ When the tank does not oscillate, a static offset at the divider's own clock-gat
 
 | Self-test figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| Count at code 1, Vtune 0.9 V | 80 | 79 | 80 | | extracted, logic in d_cosim |
-| Count error against the tank frequency (counts) | 0.02 | 0.90 | 0.29 | at most 1 | extracted, logic in d_cosim |
-| Count of a 2.9 GHz bench sine at the buffer input | 93 | 93 | 93 | within 1 of 92.8 | schematic, logic in d_cosim |
-| Divide ratio at 2.9 GHz over 30 mismatch samples at tt | 7.9998 to 8.0001 | | | 7.99 to 8.01 | schematic |
+| Count at code 1, Vtune 0.9 V | 80 | 79 | 81 | | extracted, logic in d_cosim |
+| Count error against the tank frequency (counts) | 0.04 | 0.37 | 0.32 | at most 1 | extracted, logic in d_cosim |
+| Count of a 2.9 GHz bench sine at the buffer input | 93 | 93 | 93 | within 1 of 92.8 | extracted divider, logic in d_cosim |
+| Divide ratio at 2.9 GHz | 7.9999 | 7.9997 | 7.9999 | 7.99 to 8.01 | extracted divider |
+| Divide ratio at 2.9 GHz over 30 mismatch samples at tt | 7.9997 to 8.0001 | | | 7.99 to 8.01 | extracted divider |
 
-The count error is the count against the tank frequency measured over the window that the logic counts, times 256 ns over 8. At slow the tank ran at 2.4969 GHz, 79.90 counts, and the logic counted 79, which is the one-count uncertainty of an unsynchronised count.
+The count error is the count against the tank frequency measured over the window that the logic counts, times 256 ns over 8.
+
+The drawn divider divides in all 30 mismatch samples at tt. A run of 30 samples at slow outside sign-off lost edges in 4 of them, because the drawn latches' outputs carry about four times the wiring that the schematic estimated, so the divider's margin under mismatch at slow is thin. It stands in signoff/pending.
 
 ## Self-test logic
 
@@ -116,19 +119,22 @@ The self-test logic is rtl/selftest.sv, synthesised into sky130_fd_sc_hd cells a
 | Worst hold slack, slow and fast with a 5% derate (ns) | 0.14 at fast | at least 0 | stock OpenROAD flow |
 | Placed and routed size | 73 x 73 um, 206 cells, 40 registers | | stock OpenROAD flow |
 
-The logic bench tunes the model to each case's frequency and expects the count within one of the model's frequency times 256 ns over 8. Its cases are a count at 2.5 GHz that passes, counts below and above the limits, the limits at their edges, a 2.9 GHz and a 9 GHz bench clock (saturation at 255, which fails), a dead tank, a pass followed by a stopped div8, test_en dropped and raised mid-window, and rst_n asserted mid-window. The logic figures come from `signoff sim` runs of the logic and reset benches on 2026-12-24 and from the flow bench run at 07:00 UTC that day.
+The logic bench tunes the model to each case's frequency and expects the count within one of the model's frequency times 256 ns over 8. Its cases are a count at 2.5 GHz that passes, counts below and above the limits, the limits at their edges, a 2.9 GHz and a 9 GHz bench clock (saturation at 255, which fails), a dead tank, a pass followed by a stopped div8, test_en dropped and raised mid-window, and rst_n asserted mid-window. The logic figures come from the run above, except the placed size, which comes from the flow bench run at 07:00 UTC on 2026-12-24 with the same RTL and flow settings.
 
 ## Layout
 
-vco_core and vco_bank are drawn by layout/draw_core.py and layout/draw_bank.py with gdstk, and are clean in Magic DRC and matched in netgen LVS in their own sign-off configurations. The tank and tail coils stay off the cells, on labelled pins.
+vco_core, vco_bank and divider are drawn by layout/draw_core.py, layout/draw_bank.py and layout/draw_divider.py with gdstk, and are clean in Magic DRC and matched in netgen LVS in their own sign-off configurations. The tank and tail coils stay off the cells, on labelled pins. The pictures are drawn by doc/plot_layout.py (`make plots`).
 
-| Cell | Size (um) | Extracted wiring capacitance |
-|---|---|---|
-| vco_core | 140.0 x 127.9 | 1537 fF |
-| vco_bank | 102.25 x 140.09 | about 933 fF |
+| Cell | Size (um) | Area (um2) | Extracted wiring capacitance |
+|---|---|---|---|
+| vco_core | 135.8 x 124.6 | 16920 | 1486 fF |
+| vco_bank | 106.2 x 240.9 | 25588 | 1558 fF |
+| divider | 118.9 x 75.8 | 9020 | 627 fF |
 
-![vco_core](layout_core.png)
+![vco_core](layout_vco_core.png)
 
-![vco_bank](layout_bank.png)
+![vco_bank](layout_vco_bank.png)
 
-In the core the PMOS pair sits in the middle under its feedback capacitors' gate straps, with C1 as a 2 x 2 MIM array on each side, mirrored about the pair's centre line. The tail source, its filter capacitors and cs lie below, and C2, the gate bias and loading resistors above, with the coil pins on met5 at the top and bottom edges. The bank's outp side lies on the left and its outn side on the right, mirrored. The coupling MIMs sit at the top, the band and centring MIMs below them, and the varactors, band switches, plate dividers and selectors in a guard ring at the bottom.
+![divider](layout_divider.png)
+
+In the core the PMOS pair sits in the middle under its feedback capacitors' gate straps, with C1 as a 2 x 2 MIM array on each side, mirrored about the pair's centre line. The tail source, its filter capacitors and cs lie below, and C2 and the gate bias resistors above, with the coil pins on met5 at the top and bottom edges. The bank's outp side lies on the left and its outn side on the right, mirrored. The coupling MIMs of the two varactor sections sit at the top, the band MIMs below them, and the varactors in one common-centroid row, the band switches, plate dividers, selectors and the low section's level divider in a guard ring at the bottom. In the divider the master latch is the slave's mirror image, so both see the same clock, data and tail wiring, each pair row is interdigitated, and the clock pair's row is mirror-symmetric. The converter and the two TSPC stages sit in one compact block beside the latches.

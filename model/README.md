@@ -51,11 +51,11 @@ The model reads its parameters at time 0 from the file that the plusarg +params=
 | temperature | K | the corner's temperature |
 | iref_start | A | not simulated, see below |
 
-The start threshold iref_start is an estimate, not a simulation. It is 100 uA over the small-signal loop gain that the core sizing prints for the corner with the pair's gds and its loading (1.89 at tt, 2.47 at slow, 1.44 at fast). That takes gm in proportion to current, and gm/ID rises as the current falls, so the true threshold lies at or below it. Start-up time is not modelled either. The tank runs as soon as iref reaches the threshold.
+The start threshold iref_start is an estimate, not a simulation. It is 100 uA over the small-signal loop gain that the core sizing prints for the corner with the pair's gds and its loading (1.73 at tt, 2.24 at slow, 1.34 at fast). That takes gm in proportion to current, and gm/ID rises as the current falls, so the true threshold lies at or below it. Start-up time is not modelled either. The tank runs as soon as iref reaches the threshold.
 
 ## Model bench
 
-The bench `model` in signoff/slitone.toml runs `python3 -m slitone.model_bench` once for each corner. It writes one ngspice deck through the corner's header and netlist, with vco_core and vco_bank extracted and the other blocks from their schematics, in the environment of benches/macro.inc. Each of the ten transients starts from the operating point and lasts 20 ns (26 ns for code 1 at Vtune 0.9 V, to count div8), and the tank frequency is read from zero crossings between 12 and 20 ns. A single transient that steps vtune reads high, as the design failure note "Stepped tuning voltage leaves the varactor nodes off their bias" records. The deck ends with the .noise and .ac runs at Vtune 0.9 V.
+The bench `model` in signoff/slitone.toml runs `python3 -m slitone.model_bench` once for each corner. It writes one ngspice deck through the corner's header and netlist, with vco_core, vco_bank and divider extracted and the other blocks from their schematics, in the environment of benches/macro.inc. Each of the ten transients starts from the operating point and lasts 32 ns (38 ns for code 1 at Vtune 0.9 V, to count div8), and the tank frequency is read from zero crossings between 24 and 32 ns, because at fast the slowest run reaches its full swing near 22 ns. A single transient that steps vtune reads high, as the design failure note "Stepped tuning voltage leaves the varactor nodes off their bias" records. The deck ends with the .noise and .ac runs at Vtune 0.9 V.
 
 | Run | Code | Vtune (V) | Supply | Use |
 |---|---|---|---|---|
@@ -75,39 +75,40 @@ To use the model in a bench of your own, compile it with `iverilog -g2012 your_b
 
 ## Results
 
-The runs below are `signoff sim signoff/slitone.toml model --corner CORNER`, run on commit d1f9af1 on 2026-12-24 between 06:56 and 07:11 UTC, with vco_core and vco_bank extracted from their drawn layout and the other blocks from their schematics. The wall time is that of one bench at one corner, one ngspice thread, while other jobs shared the machine.
+The runs below are `signoff sim signoff/slitone.toml model --corner tt,slow,fast -j 3` on commit 4a24f17 from 17:39 to 17:42 UTC on 2026-12-24, with vco_core, vco_bank and divider extracted from their drawn layout through Magic's netlists with parallel fingers merged, and the other blocks from their schematics. The clean-clone run of .ci/run on the same commit, on two cores from 17:51 to 18:31 UTC, gave model_agreement 0.434% at tt, 0.456% at slow and 0.301% at fast, within 0.0005% of these, in 150 to 163 s a corner.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Code 1 at Vtune 0.9 V, transistors (GHz) | 2.50039 | 2.49731 | 2.49378 |
-| Code 1 at Vtune 0.9 V, model (GHz) | 2.49869 | 2.50083 | 2.49094 |
-| Code 2 at Vtune 0.9 V, transistors (GHz) | 2.39688 | 2.39039 | 2.40536 |
-| Code 2 at Vtune 0.9 V, model (GHz) | 2.40504 | 2.39255 | 2.40917 |
-| model.f_mid_error_pct, at most 1 (%) | 0.341 | 0.141 | 0.158 |
-| Worst error at the fit points (%) | 0.125 | 0.063 | 0.122 |
-| band_step (pF) | 0.0895 | 0.1041 | 0.0783 |
-| Supply pushing at code 1, Vtune 0.9 V, from the code 0 term (MHz/V) | 11.5 | 13.5 | 9.6 |
+| Code 1 at Vtune 0.9 V, transistors (GHz) | 2.50102 | 2.47924 | 2.52118 |
+| Code 1 at Vtune 0.9 V, model (GHz) | 2.50346 | 2.48243 | 2.52374 |
+| Code 2 at Vtune 0.9 V, transistors (GHz) | 2.39503 | 2.36510 | 2.42882 |
+| Code 2 at Vtune 0.9 V, model (GHz) | 2.40543 | 2.37588 | 2.43613 |
+| model.f_mid_error_pct, at most 1 (%) | 0.434 | 0.456 | 0.301 |
+| Fit residual (%) | 0.088 | 0.105 | 0.063 |
+| band_step (pF) | 0.0934 | 0.1047 | 0.0809 |
+| Supply pushing at code 1, Vtune 0.9 V, from the code 0 term (MHz/V) | 13.5 | 12.4 | 10.1 |
 | Divide ratio | 8 | 8 | 8 |
-| Swing (Vpp) | 2.04 | 2.13 | 1.85 |
-| Tank resistance (ohm) | 410 | 413 | 399 |
-| Loaded Q | 7.16 | 7.20 | 7.04 |
-| Noise factor | 4.77 | 5.13 | 4.60 |
-| Flicker corner (MHz) | 0.57 | 0.82 | 0.40 |
-| Tuning sensitivity, model (MHz/V) | -372 | -290 | -390 |
-| Leeson term at 1 MHz, model estimate (dBc/Hz) | -118.3 | -118.8 | -117.3 |
-| iref_start, estimate (uA) | 52.9 | 40.5 | 69.4 |
-| Wall time of the bench | 6 min 1 s | 6 min 16 s | 5 min 39 s |
+| Swing (Vpp) | 1.80 | 1.80 | 1.70 |
+| Tank resistance (ohm) | 502 | 478 | 518 |
+| Loaded Q | 8.80 | 8.57 | 8.96 |
+| Noise factor | 4.31 | 4.44 | 4.37 |
+| Flicker corner (MHz) | 0.46 | 0.64 | 0.32 |
+| Tuning sensitivity, model (MHz/V) | -186 | -174 | -199 |
+| Leeson term at 1 MHz, model estimate (dBc/Hz) | -118.8 | -119.3 | -117.9 |
+| iref_start, estimate (uA) | 57.8 | 44.6 | 74.6 |
 
-The binary band law is the largest error. At tt the transistors' capacitance step from code 1 to code 2 at Vtune 0.9 V is 11% larger than the band 0 step that the model takes at Vtune 0.5 V, so the model runs 0.34% high at code 2. The supply term is taken at code 0 and Vtune 0.5 V, where the varactor is flat, so it gives about half the 21.7 MHz/V that the pushing bench measures at Vtune 0.9 V. That moves the model by under 0.1% over the supply range. The Leeson term leaves out the bias modulation that the phase_noise bench adds, so it is not the phase-noise figure of the datasheet.
+The binary band law is the largest error. The model runs about 0.1% high at code 1 and 0.3 to 0.46% high at code 2, so band 1 is a little more than twice band 0 in the drawn bank. The varactor is now two sections whose C-V steps lie in the two halves of the range, and one smooth step fits their sum within 0.11% at the fit points. The supply term is taken at code 0 and Vtune 0.5 V, so it gives less than the pushing bench measures at Vtune 0.9 V. That moves the model by under 0.1% over the supply range. The Leeson term leaves out the bias modulation that the phase_noise bench adds, so it is not the phase-noise figure of the datasheet.
+
+Each transient starts from the operating point, so the tank must start before it is measured. With the 2.1 mA tail the slowest start, at fast, reaches full swing near 22 ns, and the bench's earlier windows (12 to 20 ns, and div8 from 10 ns) read the fast corner during start-up, 0.96% off at code 2. The windows now begin at 24 ns and 20 ns, as the design failure note "Model bench measured the tank while it started" records.
 
 tests/cases/slitone_tt.params is the parameter file of the tt run above, as slitone.model_bench wrote it with one comment line added, for benches that run the model with no corner. The model skips lines that begin with #.
 
 The planted fault in tests/faults/band0_mim_size.patch draws the band 0 MIM pair at the size of band 1, in the layout script and the schematic alike, so LVS still matches. Both bits then switch the same capacitance, and the model, which doubles the code 1 step for band 1, runs a whole band step below the transistors at code 2.
 
-`signoff sim signoff/slitone.toml model` at each corner, on a copy of the project at commit d1f9af1 with that patch applied and `make layout` run, gave these results on 2026-12-24 between 06:49 and 07:20 UTC. The row model_agreement fails at every corner.
+`signoff sim signoff/slitone.toml model --corner tt,slow,fast -j 3` on a copy of the project at commit 4a24f17 with that patch applied and `make layout` run, from 17:40 to 17:43 UTC on 2026-12-24, gave these results. The row model_agreement fails at every corner.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Code 2 at Vtune 0.9 V, transistors (GHz) | 2.38727 | 2.38117 | 2.39543 |
-| Code 2 at Vtune 0.9 V, model (GHz) | 2.17119 | 2.14698 | 2.19287 |
-| model.f_mid_error_pct (%) | 9.05 | 9.84 | 8.46 |
+| Code 2 at Vtune 0.9 V, transistors (GHz) | 2.38462 | 2.35487 | 2.41851 |
+| Code 2 at Vtune 0.9 V, model (GHz) | 2.16754 | 2.12495 | 2.21598 |
+| model.f_mid_error_pct (%) | 9.10 | 9.76 | 8.37 |
