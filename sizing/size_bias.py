@@ -22,7 +22,7 @@ TAIL_RATIO = 21
 
 # Mirror legs as fingers of the diode's own 5 um finger
 LEGS = {"XMB": ("ibuf", 1), "XMV": ("idiv", 2), "XMG": ("vgate", 1),
-        "XMA": ("vvar", 1), "XMM": ("vmid", 2)}
+        "XMA": ("vvar", 1), "XMM": ("vmid", 1)}
 
 # Bias voltages at tt, their resistors and bypass capacitors
 TARGETS = {"vgate": 0.30, "vvar": 0.85}

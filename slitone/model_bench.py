@@ -12,7 +12,8 @@ from slitone import leeson, post, tank, waveform
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "slitone.sv"
 COMPARE = ROOT / "model" / "compare.sv"
-ENVIRONMENT = ROOT / "benches" / "macro.inc"
+MACRO = ROOT / "benches" / "macro.inc"
+OSCILLATOR = ROOT / "benches" / "oscillator.inc"
 COILS = ROOT / "spice" / "coils.spice"
 SIZING = ROOT / "build" / "sizing" / "size_core.txt"
 BLOCKS = ("bias", "vco_core", "vco_bank", "cml_buffer", "divider")
@@ -32,7 +33,7 @@ RUN_NS = 32
 LONG_RUN_NS = 38
 # Keep the start-up in the files, to show how far each run had settled
 SAVE_FROM_NS = 4
-# Largest step: a run at 20 ps gave the same figures with the earlier 20 ns runs, not rerun since
+# Largest step: `signoff sim` at tt with 20 ps printed every figure to the same digits on 2026-12-24
 MAX_STEP = "40p"
 MEASURE = (24e-9, 32e-9)
 DIVIDED = (20e-9, 38e-9)
@@ -73,10 +74,10 @@ def runs(supply):
     return fitted, ends, compared
 
 
-def environment():
-    """Return the macro's bench environment without the blocks that signoff supplies."""
+def environment(path):
+    """Return a bench environment without the blocks that signoff supplies."""
     lines, dropped = [], set()
-    for line in ENVIRONMENT.read_text().splitlines():
+    for line in path.read_text().splitlines():
         line = line.replace("$ROOT", str(ROOT))
         block = re.fullmatch(r"\.include \S+/spice/(\w+)\.spice", line.strip())
         if block and block.group(1) in BLOCKS:
@@ -84,12 +85,12 @@ def environment():
             continue
         lines.append(line)
     if dropped != set(BLOCKS):
-        raise waveform.MeasurementError(f"{ENVIRONMENT} no longer includes {sorted(set(BLOCKS) - dropped)}")
+        raise waveform.MeasurementError(f"{path} no longer includes {sorted(set(BLOCKS) - dropped)}")
     return "\n".join(lines)
 
 
-def deck(header, netlist, supply, all_runs):
-    """Return the ngspice deck of every run, then .noise and .ac at mid-tune."""
+def transients(all_runs, supply, divided):
+    """Return the control lines of one transient for each run, with div8 where divided."""
     steps = []
     for run in all_runs:
         steps += [
@@ -100,15 +101,25 @@ def deck(header, netlist, supply, all_runs):
             "reset",
             f"tran 5p {run.stop_ns}n {SAVE_FROM_NS}n {MAX_STEP}",
             "let tank = v(xdut.outp) - v(xdut.outn)",
-            "let divided = v(div8)",
-            f"wrdata {run.path} tank divided",
+        ]
+        if divided:
+            steps.append("let divided = v(div8)")
+        steps += [
+            f"wrdata {run.path} tank{' divided' if divided else ''}",
             f'echo "model: {run.name} done"',
         ]
-    control = "\n".join(steps)
-    return f"""Slitone model bench
+    return "\n".join(steps)
+
+
+def tank_deck(header, netlist, supply, all_runs):
+    """Return the oscillator deck of the fit and supply runs, then .noise and .ac at mid-tune.
+
+    The fits need only the tank, so they run without the divider, which the buffer isolates.
+    """
+    return f"""Slitone model bench, oscillator
 .include {header}
 .include {netlist}
-{environment()}
+{environment(OSCILLATOR)}
 
 * Probe current into the tank and the pair switch for the passive tank
 .param force_ohms=1e12
@@ -119,10 +130,10 @@ Rforce xdut.cs 0 {{force_ohms}}
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save xdut.outp xdut.outn div8
+save xdut.outp xdut.outn
 
 * Transients
-{control}
+{transients(all_runs, supply, False)}
 
 * Tank noise at code {FIT_CODE} and mid-tune
 alterparam band1_set={FIT_CODE >> 1 & 1}
@@ -149,11 +160,31 @@ echo "model: passive tank done"
 """
 
 
-def simulate(folder, text):
+def macro_deck(header, netlist, supply, all_runs):
+    """Return the whole macro's deck of the compared runs."""
+    return f"""Slitone model bench, macro
+.include {header}
+.include {netlist}
+{environment(MACRO)}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save xdut.outp xdut.outn div8
+
+* Transients
+{transients(all_runs, supply, True)}
+.endc
+.end
+"""
+
+
+def simulate(folder, name, text):
     """Run ngspice on the deck, and fail on any error it reports."""
-    path = folder / "model.sp"
+    path = folder / f"{name}.sp"
     path.write_text(text)
-    log = folder / "model.log"
+    log = folder / f"{name}.log"
     print(f"model: ngspice on {path}", flush=True)
 
     # Pass on the deck's own progress lines as they come
@@ -260,8 +291,9 @@ def read_model(output):
 def bench(folder, corner, supply, kelvin):
     """Fit the model at one corner, run it, and print the figures."""
     fitted, ends, compared = runs(supply)
-    simulate(folder, deck(post.setting("SIGNOFF_HEADER"), post.setting("SIGNOFF_NETLIST"), supply,
-                          fitted + ends + compared))
+    header, netlist = post.setting("SIGNOFF_HEADER"), post.setting("SIGNOFF_NETLIST")
+    simulate(folder, "model_tank", tank_deck(header, netlist, supply, fitted + ends))
+    simulate(folder, "model", macro_deck(header, netlist, supply, compared))
 
     # Fit the frequency law
     inductance = tank_inductance()

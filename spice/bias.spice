@@ -31,13 +31,13 @@ XRA vvar vss vss sky130_fd_pr__res_high_po w=1 l=68.1
 XCA vvar vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
 * mid-rail bias, a resistor over an NMOS diode, so the buffer's input common mode follows its pair's Vgs
-* two fingers, 100 uA
-XMM vmid iref vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-* 1.65 kohm, the buffer tail's headroom, 0.98 V on vmid at tt
-XRM vmid middiode vss sky130_fd_pr__res_high_po w=1 l=3.9
+* one finger, 50 uA
+XMM vmid iref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 3.0 kohm, the buffer tail's headroom, 0.98 V on vmid at tt
+XRM vmid middiode vss sky130_fd_pr__res_high_po w=1 l=8.1
 * at the buffer pair's current density
-XMMD middiode middiode vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
-* 3 pF, settles in 8 ns
+XMMD middiode middiode vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 3 pF, settles in 15 ns
 XCM vmid vss sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 
 * wire estimates
