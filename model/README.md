@@ -55,7 +55,7 @@ The start threshold iref_start is an estimate, not a simulation. It is 100 uA ov
 
 ## Model bench
 
-The bench `model` in signoff/slitone.toml runs `python3 -m slitone.model_bench` once for each corner. It writes one ngspice deck through the corner's header and netlist, with vco_core, vco_bank and divider extracted and the other blocks from their schematics, in the environment of benches/macro.inc. Each of the ten transients starts from the operating point and lasts 32 ns (38 ns for code 1 at Vtune 0.9 V, to count div8), and the tank frequency is read from zero crossings between 24 and 32 ns, because at fast the slowest run reaches its full swing near 22 ns. A single transient that steps vtune reads high, as the design failure note "Stepped tuning voltage leaves the varactor nodes off their bias" records. The deck ends with the .noise and .ac runs at Vtune 0.9 V.
+The bench `model` in signoff/slitone.toml runs `python3 -m slitone.model_bench` once for each corner. It writes two ngspice decks through the corner's header and netlist, with vco_core, vco_bank and divider extracted and the other blocks from their schematics. The first holds the oscillator of benches/oscillator.inc, without the divider, which the buffer isolates from the tank. It runs the eight fit and supply transients and ends with the .noise and .ac runs at Vtune 0.9 V. The second holds the whole macro of benches/macro.inc and runs the two compared transients at Vtune 0.9 V, where div8 gives the divide ratio. Each transient starts from the operating point and lasts 32 ns (38 ns for code 1 at Vtune 0.9 V, to count div8), and the tank frequency is read from zero crossings between 24 and 32 ns, because at fast the slowest run reaches its full swing near 22 ns. A single transient that steps vtune reads high, as the design failure note "Stepped tuning voltage leaves the varactor nodes off their bias" records. At tt the split deck took 108 s against 183 s for one macro deck of all ten runs, in `signoff sim signoff/slitone.toml model --corner tt` on 2026-12-24, and model_agreement moved from 0.434% to 0.344%.
 
 | Run | Code | Vtune (V) | Supply | Use |
 |---|---|---|---|---|
