@@ -28,20 +28,20 @@ and leaves each run's deck and log, with a table of the figures, in build/crossi
 | divide | bias, buffer, divider | 2.9 GHz, 1.0 Vpp differential sine for 40 ns, then a still input |
 | tuning | bias, core, bank, coils, buffer | 4 band codes x Vtune 0.2 and 1.6 V |
 
-## Run of 2026-12-24, evening
+## Run of 2026-12-24, night
 
-The crossing runs ran on commit 88d855c from 17:00 to 17:06 UTC on 2026-12-24, as `signoff sim benches/crossings.toml startup divide tuning -j 2 --out build/crossings` with the four crossings, with divider added to benches/crossings.toml as a drawn cell. vco_core, vco_bank and divider were simulated extracted, from Magic's netlists with parallel fingers merged, and bias and cml_buffer from their schematics. No mismatch sample or other bench was run. Every figure below meets its limit at all four crossings.
+The crossing runs ran on commit 939f7e7 from 20:59 to 21:01 UTC on 2026-12-24, as `signoff sim benches/crossings.toml startup divide tuning -j 6 --out build/crossings` with the four crossings, after the vmid leg was halved to 50 uA. vco_core, vco_bank and divider were simulated extracted, from Magic's netlists with parallel fingers merged, and bias and cml_buffer from their schematics. No mismatch sample or other bench was run. Every figure below meets its limit at all four crossings.
 
 ### Start-up
 
 | Corner | Settling (max 40 ns) | Swing (min 1.0 Vpp) |
 |---|---|---|
-| slow_cold_high | 20.29 ns | 1.540 Vpp |
+| slow_cold_high | 19.85 ns | 1.537 Vpp |
 | fast_hot_low | 32.07 ns | 1.400 Vpp |
-| slow_passives_low | 20.91 ns | 1.643 Vpp |
-| fast_passives_high | 28.62 ns | 1.309 Vpp |
+| slow_passives_low | 20.90 ns | 1.642 Vpp |
+| fast_passives_high | 28.18 ns | 1.310 Vpp |
 
-A start-up run at fast_hot_low with code 3 (band1 and band0 high) and Vtune 1.6 V, the weakest start point of the core, settled in 37.40 ns with a swing of 1.097 Vpp on the extracted cells, at 17:01 UTC on the same commit. It ran as `signoff sim benches/crossings.toml startup --corner fast_hot_low --at band1_set=1 --at band0_set=1 --at vtune_set=1.6 --out build/crossings_c3`. It meets both limits with less room than the 31.81 ns and 1.349 Vpp of the earlier run, because the tail now carries 2.1 mA instead of 3 mA.
+A start-up run at fast_hot_low with code 3 (band1 and band0 high) and Vtune 1.6 V, the weakest start point of the core, settled in 36.92 ns with a swing of 1.097 Vpp, at 21:01 UTC on the same commit. It ran as `signoff sim benches/crossings.toml startup --corner fast_hot_low --at band1_set=1 --at band0_set=1 --at vtune_set=1.6 --out build/crossings_c3`. It meets both limits with less room than the 31.81 ns and 1.349 Vpp of the morning run, because the tail now carries 2.1 mA instead of 3 mA. A trial with a 2.0 mA tail settled there in 40.21 ns, as the design failure note "Power goal missed at tt" records.
 
 ### Divide
 
@@ -49,10 +49,10 @@ The clock swing is the smaller of clkp's and clkn's peak-to-peak swings while th
 
 | Corner | Ratio (8 +- 0.01) | Late div8 edges (max 0) | Clock swing | Duty-cycle error | iref pin | vmid |
 |---|---|---|---|---|---|---|
-| slow_cold_high | 7.9999 | 0 | 0.504 V | 0.45% | 0.449 V | 1.055 V |
-| fast_hot_low | 7.9999 | 0 | 0.416 V | 0.41% | 0.460 V | 0.901 V |
-| slow_passives_low | 8.0000 | 0 | 0.430 V | 0.44% | 0.269 V | 1.009 V |
-| fast_passives_high | 7.9999 | 0 | 0.487 V | 0.46% | 0.639 V | 0.951 V |
+| slow_cold_high | 7.9999 | 0 | 0.505 V | 0.45% | 0.449 V | 1.064 V |
+| fast_hot_low | 8.0000 | 0 | 0.418 V | 0.40% | 0.460 V | 0.925 V |
+| slow_passives_low | 8.0000 | 0 | 0.431 V | 0.43% | 0.269 V | 1.022 V |
+| fast_passives_high | 7.9999 | 0 | 0.489 V | 0.45% | 0.639 V | 0.971 V |
 
 ### Tuning
 
@@ -61,11 +61,15 @@ The lock range is that of the best band over Vtune 0.2 to 1.6 V, which must cove
 | Corner | Best code | Lock range | Largest off-switch oxide voltage |
 |---|---|---|---|
 | slow_cold_high | 1 | 2.3724 to 2.5649 GHz | 1.485 V |
-| fast_hot_low | 1 | 2.3913 to 2.6311 GHz | 1.169 V |
-| slow_passives_low | 1 | 2.3915 to 2.6404 GHz | 1.193 V |
-| fast_passives_high | 1 | 2.3708 to 2.5583 GHz | 1.309 V |
+| fast_hot_low | 1 | 2.3912 to 2.6311 GHz | 1.169 V |
+| slow_passives_low | 1 | 2.3915 to 2.6404 GHz | 1.194 V |
+| fast_passives_high | 1 | 2.3707 to 2.5583 GHz | 1.309 V |
 
 The top of the lock range holds by 8 MHz at fast_passives_high and by 15 MHz at slow_cold_high, and the off-switch oxide reaches 1.485 V at slow_cold_high, so these three figures have the least room.
+
+## Run of 2026-12-24, evening
+
+The same runs on commit 88d855c from 17:00 to 17:06 UTC, with the vmid leg at 100 uA and otherwise the same cells, met every limit. Its start-up settling was at most 32.07 ns (fast_hot_low), its code 3 start at fast_hot_low with Vtune 1.6 V settled in 37.40 ns with 1.097 Vpp, its clock swing was at least 0.416 V, and its lock ranges were within 0.1 MHz of the night run's.
 
 ## Run of 2026-12-24, morning
 
