@@ -264,7 +264,7 @@ from the clean-clone runs of .ci/run.
        period after reset, which stopped the bench under the band0_mim_size fault.
      - blocks
      - The bench reads the tank from 24 ns and div8 from 20 ns, and skips the first
-       div8 edge. model_agreement is now 0.456% at worst.
+       div8 edge. model_agreement is now 0.395% at worst.
      - model_agreement, and the band0_mim_size fault at every corner, doc/failures.
    * - F1
      - The stock flow mapped the div8 incrementer onto half-adder chains, which left
@@ -308,11 +308,12 @@ model fit, so they stand in signoff/pending.
      - blocks
      - Each drawn cell is simulated from Magic's extraction with its parallel fingers merged,
        the benches whose rows measure the tank leave out the divider, and each bench's
-       largest time step is chosen from a run at half that step. One run of every
-       configuration adds up to 62.6 CPU minutes of run seconds, about 58 without the
-       fault check's overlap, against about 300 before.
-     - The cost table in the README, from the clean-clone run of .ci/run on 4a24f17
-       on two cores (40 minutes). The 60-minute budget stands in signoff/pending.
+       largest time step is chosen from a run at half that step. The model bench fits
+       on the oscillator without the divider and runs the whole macro only for its two
+       compared points. One run of every configuration adds up to 53.9 CPU minutes of
+       run seconds, against about 300 before.
+     - The cost table in the README, from the clean-clone run of .ci/run on 53ac14a
+       on two cores (1998 s of wall time).
    * - S2
      - Parallel fingers merged by a throw-away script ran 1.3% higher in frequency and
        4% lower in swing than the per-finger netlist, and the cause was unknown.
@@ -332,10 +333,11 @@ model fit, so they stand in signoff/pending.
      - The loading resistor is gone and a 2.1 mA tail sets the swing, so the loaded Q at
        tt is 8.85. The varactor is two sections biased at 0.85 and 0.16 V, which spreads
        the C-V step, so the sensitivity at 0.9 V is -201 MHz/V at fast. The estimate is
-       -115.9 dBc/Hz at fast (was -113.2) and power at tt is 10.12 mW. The goal of
+       -115.9 dBc/Hz at fast (was -113.2) and power at tt is 10.04 mW. The goal of
        -117 dBc/Hz was missed after three recorded attempts, because the Leeson term
-       needs more tail current than the 10 mW power goal allows.
-     - phase_noise and its printed terms at every corner, swing, power (run of make signoff on 88d855c at 17:00 UTC). The goal stands in signoff/pending (phase_noise_goal).
+       needs more tail current than the 10 mW power goal allows, and the power goal
+       was missed by 0.04 mW after three recorded attempts.
+     - phase_noise and its printed terms at every corner, swing, power (clean-clone run of .ci/run on 53ac14a). Both goals stand in signoff/pending (phase_noise_goal, power_goal).
    * - S4
      - The model's supply term is fitted at code 0 and Vtune 0.5 V, while pushing is
        judged at code 1 and Vtune 0.9 V, and it gives about half the measured pushing.
@@ -381,8 +383,8 @@ model fit, so they stand in signoff/pending.
      - high
      - Sign-off was cut to about 60 CPU minutes before the 5 GHz band is built, as S1
        says. The band's benches are to use the same merged netlists and short runs.
-     - The cost table in the README, and the clean-clone run of .ci/run on 4a24f17 on
-       two cores (40 minutes of wall time).
+     - The cost table in the README, and the clean-clone run of .ci/run on 53ac14a on
+       two cores (1998 s of wall time).
    * - D1
      - The drawn divider's latch outputs carry 18 to 24 fF of wiring against the 5 fF
        estimated, and the converter pair's gate load made the slave latch lopsided, so 2
@@ -391,6 +393,6 @@ model fit, so they stand in signoff/pending.
      - The converter pair is halved and the first TSPC stage widened, so all 30 samples
        at tt divide by 8. At slow 4 of 30 samples still drop edges in a run outside
        sign-off, so the latches need more drive of their own.
-     - divide_mismatch and dead_tank_mismatch (divide bench, 30 samples at tt, run of
-       make signoff on 88d855c at 17:00 UTC). The slow margin stands in
+     - divide_mismatch and dead_tank_mismatch (divide bench, 30 samples at tt, clean-clone
+       run of .ci/run on 53ac14a). The slow margin stands in
        signoff/pending (divider_slow_margin).

@@ -69,7 +69,7 @@ The top of the lock range holds by 8 MHz at fast_passives_high and by 15 MHz at 
 
 ## Run of 2026-12-24, evening
 
-The same runs on commit 88d855c from 17:00 to 17:06 UTC, with the vmid leg at 100 uA and otherwise the same cells, met every limit. Its start-up settling was at most 32.07 ns (fast_hot_low), its code 3 start at fast_hot_low with Vtune 1.6 V settled in 37.40 ns with 1.097 Vpp, its clock swing was at least 0.416 V, and its lock ranges were within 0.1 MHz of the night run's.
+The same runs on commit 88d855c (a working commit that is not in the history) from 17:00 to 17:06 UTC, with the vmid leg at 100 uA and otherwise the same cells, met every limit. Its start-up settling was at most 32.07 ns (fast_hot_low), its code 3 start at fast_hot_low with Vtune 1.6 V settled in 37.40 ns with 1.097 Vpp, its clock swing was at least 0.416 V, and its lock ranges were within 0.1 MHz of the night run's.
 
 ## Run of 2026-12-24, morning
 

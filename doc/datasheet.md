@@ -2,7 +2,7 @@
 
 Slitone is a 2.5 GHz LC VCO hard macro in SKY130 with a built-in frequency self-test. A PMOS cross-coupled pair with a C1/C2 capacitive feedback divider drives a 3.6 nH centre-tapped tank, which two sections of inversion-mode nfet_01v8 varactors and two switched MIM bands tune. The tail current source has a 6 pF capacitor to vdd and a series tail coil resonant near 5 GHz, and its 2.1 mA alone sets the tank swing. A CML buffer drives the CDR clock pins, and a CML divide-by-2 followed by two TSPC divide-by-2 stages gives div8 for the self-test counter.
 
-Every figure below comes from the clean-clone run of .ci/run on commit 4a24f17, on two cores from 17:51 to 18:31 UTC on 2026-12-24, unless the text says otherwise. `make signoff` on commit 88d855c from 17:00 to 17:13 UTC gave the same figures within 0.5%, apart from the model, whose bench changed between the two. In that run vco_core, vco_bank and divider were simulated extracted from their drawn layout (capacitance only, so the tank and tail coils are the off-core coil models), through Magic's netlists with parallel fingers merged, and bias and cml_buffer from their SPICE schematics. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, resistors and capacitors low).
+Every figure below comes from the clean-clone run of .ci/run on commit 53ac14a, on two cores from 21:06 to 21:39 UTC on 2026-12-24, unless the text says otherwise. In that run vco_core, vco_bank and divider were simulated extracted from their drawn layout (capacitance only, so the tank and tail coils are the off-core coil models), through Magic's netlists with parallel fingers merged, and bias and cml_buffer from their SPICE schematics. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, resistors and capacitors low).
 
 ## Pins
 
@@ -29,11 +29,11 @@ Sink 100 uA from iref and drive vtune from the loop filter. Frequency falls as v
 
 The varactor is two sections. The high section's source and drain sit at vvar (0.85 V at tt) and the low section's at 0.16 V, from a divider on vvar inside the bank, so their C-V steps lie in the upper and lower halves of the tuning range and the tuning sensitivity stays near 200 MHz/V at mid-range instead of peaking near 380 MHz/V. Both nodes are biased through 1 Mohm, so their bias settles with a time constant of about 5 us. Allow 30 us after power-up before you rely on the frequency.
 
-The plates of a band switch that is off are held near half the supply by a small inverter on vdd that drives a 20 kohm over 20 kohm res_high_po divider, so no switch oxide sees more than 1.39 V. The plates settle within 124 ns of a 10 ns supply ramp and within 124 ns of a band change at slow, the slowest corner. Wait 200 ns after you change the band pins before you rely on the frequency, and change them only with the CDR out of lock.
+The plates of a band switch that is off are held near half the supply by a small inverter on vdd that drives a 20 kohm over 20 kohm res_high_po divider, so no switch oxide sees more than 1.39 V. The plates settle within 126 ns of a 10 ns supply ramp and within 124 ns of a band change at slow, the slowest corner. Wait 200 ns after you change the band pins before you rely on the frequency, and change them only with the CDR out of lock.
 
 ![Tuning curves of every band code at each corner, from the model](tuning_curves_model.png)
 
-The curves come from the real-number model, fitted by the model bench on the extracted core and bank at each corner in the run above, and swept by `make plots` (doc/plot_model.py, which also writes the data to doc/tuning_curves_model.csv). The grey band is 2.45 to 2.55 GHz. At Vtune 0.9 V the model agrees with the transistors within 0.43% at tt, 0.46% at slow and 0.30% at fast, at codes 1 and 2. Most of that is the model's binary band law, since band 1 is a little more than twice band 0 in the drawn bank. The tuning bench's end points on the extracted cells are in the table below, and at tt they are 2.481 to 2.722 GHz for code 0, 2.378 to 2.597 GHz for code 1, 2.290 to 2.485 GHz for code 2 and 2.211 to 2.386 GHz for code 3.
+The curves come from the real-number model, fitted by the model bench on the extracted core and bank at each corner in the run above, and swept by `make plots` (doc/plot_model.py, which also writes the data to doc/tuning_curves_model.csv). The grey band is 2.45 to 2.55 GHz. At Vtune 0.9 V the model agrees with the transistors within 0.34% at tt, 0.40% at slow and 0.23% at fast, at codes 1 and 2. Most of that is the model's binary band law, since band 1 is a little more than twice band 0 in the drawn bank. The tuning bench's end points on the extracted cells are in the table below, and at tt they are 2.481 to 2.722 GHz for code 0, 2.378 to 2.597 GHz for code 1, 2.290 to 2.485 GHz for code 2 and 2.211 to 2.386 GHz for code 3.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
@@ -41,19 +41,19 @@ The curves come from the real-number model, fitted by the model bench on the ext
 | Lowest frequency of the best band, Vtune 1.6 V (GHz) | 2.378 | 2.367 | 2.395 | at most 2.45 | extracted |
 | Highest frequency of the best band, Vtune 0.2 V (GHz) | 2.597 | 2.563 | 2.632 | at least 2.55 | extracted |
 | Frequency at code 1, Vtune 0.9 V, whole circuit (GHz) | 2.5012 | 2.4803 | 2.5214 | 2.45 to 2.55 at tt | extracted |
-| Settling after a 10 ns supply ramp (ns) | 23.6 | 20.8 | 31.7 | at most 40 | extracted |
+| Settling after a 10 ns supply ramp (ns) | 23.2 | 20.8 | 31.3 | at most 40 | extracted |
 | Final differential swing (Vpp) | 1.49 | 1.50 | 1.43 | at least 1.0 | extracted |
 | Supply pushing at Vtune 0.9 V (MHz/V) | 19.1 | 21.6 | 16.3 | at most 100 | extracted |
-| Total power in test mode (mW) | 10.12 | 9.31 | 10.94 | at most 25 at tt | extracted |
+| Total power in test mode (mW) | 10.04 | 9.23 | 10.87 | at most 25 at tt | extracted |
 | Largest off band-switch oxide voltage (V) | 1.26 | 1.39 | 1.27 | | extracted |
-| Band plate settling after power-up, band change (ns) | 100, 106 | 124, 124 | 82, 90 | at most 200 | extracted |
+| Band plate settling after power-up, band change (ns) | 102, 106 | 126, 124 | 82, 90 | at most 200 | extracted |
 | Clock swing on clkp, 1.0 Vpp input at 2.9 GHz (V) | 0.46 | 0.49 | 0.43 | | extracted divider |
 | Duty-cycle error of clkp - clkn at 2.9 GHz (%) | 0.42 | 0.40 | 0.43 | | extracted divider |
-| Supply current of bias, buffer and divider (mA) | 0.44, 1.58, 1.49 | 0.43, 1.57, 1.41 | 0.45, 1.59, 1.58 | | extracted divider |
+| Supply current of bias, buffer and divider (mA) | 0.39, 1.59, 1.49 | 0.39, 1.57, 1.41 | 0.40, 1.61, 1.58 | | extracted divider |
 
 The CDR clock's duty-cycle error comes from the small static offset at the divider's clock-gate bias, which holds the divider still when the tank is dead (see the self-test procedure), and from the divider's unequal load on clkp and clkn. Over the 30 mismatch samples of the divide bench at tt the error is 0.53% on average and 1.25% at worst. Both edges of the clock sample data in a half-rate CDR, so you must allow this error in the CDR's timing budget. It is a printed figure with no limit.
 
-The start-up, divide and tuning benches were also run once outside sign-off at four crossings of the supply, temperature and passive ranges, on commit 88d855c, and the start-up bench at fast and hot with 1.71 V at code 3 and Vtune 1.6 V, the weakest start point, where it settled in 37.4 ns with 1.10 Vpp on the extracted cells. Every row held at every crossing. The Slitone crossing runs document gives every figure.
+The start-up, divide and tuning benches were also run once outside sign-off at four crossings of the supply, temperature and passive ranges, on commit 939f7e7, and the start-up bench at fast and hot with 1.71 V at code 3 and Vtune 1.6 V, the weakest start point, where it settled in 36.9 ns with 1.10 Vpp on the extracted cells. Every row held at every crossing. The Slitone crossing runs document gives every figure.
 
 ## Phase noise
 
@@ -74,7 +74,7 @@ The worst of Vtune 0.2, 0.9 and 1.6 V is -115.9 dBc/Hz at fast and Vtune 0.9 V (
 
 ![Leeson estimate against offset, from the model](phase_noise_model.png)
 
-The plot is the model's Leeson term against offset at code 1 and Vtune 0.9 V, from the same model fits as the tuning curves. It leaves out the bias modulation term, so at 1 MHz it reads -118.8 dBc/Hz at tt, -119.3 at slow and -117.9 at fast (estimates), close to the Leeson terms in the table.
+The plot is the model's Leeson term against offset at code 1 and Vtune 0.9 V, from the same model fits as the tuning curves. It leaves out the bias modulation term, so at 1 MHz it reads -118.85 dBc/Hz at tt, -119.35 at slow and -117.93 at fast (estimates), close to the Leeson terms in the table.
 
 ## Self-test procedure
 

@@ -24,7 +24,7 @@ You compare the two netlists on the start-up deck at tt, at code 1 and Vtune 0.9
 
 The frequency differs by 0.0004% and the swing by less than 0.01%, against the 0.2% and 1% allowed, so the merged netlists are used in slitone.toml, vco_core.toml and vco_bank.toml. The settling time moves by about 1 ns with the time step, so it is not compared.
 
-The core and bank were then redrawn, with the loading resistor gone and two varactor sections, and the divider was drawn. The comparison was run again on the redrawn cells, with the same deck and measurement, on commit 4a24f17 on 2026-12-24, one ngspice thread each, as `signoff sim` of the start-up bench at tt with and without the `extracted` keys.
+The core and bank were then redrawn, with the loading resistor gone and two varactor sections, and the divider was drawn. The comparison was run again on the redrawn cells, with the same deck and measurement, on commit 4a24f17 (a working commit that is not in the history) on 2026-12-24, one ngspice thread each, as `signoff sim` of the start-up bench at tt with and without the `extracted` keys.
 
 | Netlist | Date (UTC) | MOS instances | Frequency after 50 ns | Swing | Settle | Wall time |
 |---|---|---|---|---|---|---|
@@ -83,4 +83,4 @@ The merged netlists carry most of the saving. The benches whose rows measure the
 | divide, nominal and 30 samples | 673 s | 185 s |
 | overdrive | 37 s | 16 s |
 
-The per-finger times come from a `signoff run signoff/slitone.toml -j 4` of f28f947 that started at 14:49 UTC on 2026-12-24, and the merged ones from `signoff sim signoff/slitone.toml ... --corner tt,slow,fast -j 2` on 3d6822b at 15:43 UTC the same day. Both ran on a shared machine, so each time holds a few percent of noise.
+The per-finger times come from a `signoff run signoff/slitone.toml -j 4` of f28f947 that started at 14:49 UTC on 2026-12-24, and the merged ones from `signoff sim signoff/slitone.toml ... --corner tt,slow,fast -j 2` on 3d6822b (a working commit that is not in the history) at 15:43 UTC the same day. Both ran on a shared machine, so each time holds a few percent of noise.

@@ -75,29 +75,29 @@ To use the model in a bench of your own, compile it with `iverilog -g2012 your_b
 
 ## Results
 
-The runs below are `signoff sim signoff/slitone.toml model --corner tt,slow,fast -j 3` on commit 4a24f17 from 17:39 to 17:42 UTC on 2026-12-24, with vco_core, vco_bank and divider extracted from their drawn layout through Magic's netlists with parallel fingers merged, and the other blocks from their schematics. The clean-clone run of .ci/run on the same commit, on two cores from 17:51 to 18:31 UTC, gave model_agreement 0.434% at tt, 0.456% at slow and 0.301% at fast, within 0.0005% of these, in 150 to 163 s a corner.
+The figures below come from the model bench in the clean-clone run of .ci/run on commit 53ac14a, on two cores from 21:06 to 21:39 UTC on 2026-12-24, with vco_core, vco_bank and divider extracted from their drawn layout through Magic's netlists with parallel fingers merged, and the other blocks from their schematics. The bench took 81 to 99 s a corner.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Code 1 at Vtune 0.9 V, transistors (GHz) | 2.50102 | 2.47924 | 2.52118 |
-| Code 1 at Vtune 0.9 V, model (GHz) | 2.50346 | 2.48243 | 2.52374 |
-| Code 2 at Vtune 0.9 V, transistors (GHz) | 2.39503 | 2.36510 | 2.42882 |
-| Code 2 at Vtune 0.9 V, model (GHz) | 2.40543 | 2.37588 | 2.43613 |
-| model.f_mid_error_pct, at most 1 (%) | 0.434 | 0.456 | 0.301 |
-| Fit residual (%) | 0.088 | 0.105 | 0.063 |
-| band_step (pF) | 0.0934 | 0.1047 | 0.0809 |
-| Supply pushing at code 1, Vtune 0.9 V, from the code 0 term (MHz/V) | 13.5 | 12.4 | 10.1 |
+| Code 1 at Vtune 0.9 V, transistors (GHz) | 2.50102 | 2.47924 | 2.52116 |
+| Code 1 at Vtune 0.9 V, model (GHz) | 2.50123 | 2.48026 | 2.52188 |
+| Code 2 at Vtune 0.9 V, transistors (GHz) | 2.39502 | 2.36510 | 2.42880 |
+| Code 2 at Vtune 0.9 V, model (GHz) | 2.40327 | 2.37445 | 2.43444 |
+| model.f_mid_error_pct, at most 1 (%) | 0.345 | 0.395 | 0.232 |
+| Fit residual (%) | 0.087 | 0.102 | 0.061 |
+| band_step (pF) | 0.0936 | 0.1042 | 0.0809 |
+| Supply pushing at code 1, Vtune 0.9 V, from the code 0 term (MHz/V) | 13.5 | 14.5 | 10.0 |
 | Divide ratio | 8 | 8 | 8 |
 | Swing (Vpp) | 1.80 | 1.80 | 1.70 |
-| Tank resistance (ohm) | 502 | 478 | 518 |
-| Loaded Q | 8.80 | 8.57 | 8.96 |
-| Noise factor | 4.31 | 4.44 | 4.37 |
+| Tank resistance (ohm) | 504 | 479 | 521 |
+| Loaded Q | 8.85 | 8.61 | 9.03 |
+| Noise factor | 4.33 | 4.45 | 4.40 |
 | Flicker corner (MHz) | 0.46 | 0.64 | 0.32 |
 | Tuning sensitivity, model (MHz/V) | -186 | -174 | -199 |
-| Leeson term at 1 MHz, model estimate (dBc/Hz) | -118.8 | -119.3 | -117.9 |
+| Leeson term at 1 MHz, model estimate (dBc/Hz) | -118.85 | -119.35 | -117.93 |
 | iref_start, estimate (uA) | 57.8 | 44.6 | 74.6 |
 
-The binary band law is the largest error. The model runs about 0.1% high at code 1 and 0.3 to 0.46% high at code 2, so band 1 is a little more than twice band 0 in the drawn bank. The varactor is now two sections whose C-V steps lie in the two halves of the range, and one smooth step fits their sum within 0.11% at the fit points. The supply term is taken at code 0 and Vtune 0.5 V, so it gives less than the pushing bench measures at Vtune 0.9 V. That moves the model by under 0.1% over the supply range. The Leeson term leaves out the bias modulation that the phase_noise bench adds, so it is not the phase-noise figure of the datasheet.
+The binary band law is the largest error. The model runs under 0.05% high at code 1 and 0.23 to 0.40% high at code 2, so band 1 is a little more than twice band 0 in the drawn bank. The varactor is now two sections whose C-V steps lie in the two halves of the range, and one smooth step fits their sum within 0.11% at the fit points. The supply term is taken at code 0 and Vtune 0.5 V, so it gives less than the pushing bench measures at Vtune 0.9 V. That moves the model by under 0.1% over the supply range. The Leeson term leaves out the bias modulation that the phase_noise bench adds, so it is not the phase-noise figure of the datasheet.
 
 Each transient starts from the operating point, so the tank must start before it is measured. With the 2.1 mA tail the slowest start, at fast, reaches full swing near 22 ns, and the bench's earlier windows (12 to 20 ns, and div8 from 10 ns) read the fast corner during start-up, 0.96% off at code 2. The windows now begin at 24 ns and 20 ns, as the design failure note "Model bench measured the tank while it started" records.
 
@@ -105,10 +105,10 @@ tests/cases/slitone_tt.params is the parameter file of the tt run above, as slit
 
 The planted fault in tests/faults/band0_mim_size.patch draws the band 0 MIM pair at the size of band 1, in the layout script and the schematic alike, so LVS still matches. Both bits then switch the same capacitance, and the model, which doubles the code 1 step for band 1, runs a whole band step below the transistors at code 2.
 
-`signoff sim signoff/slitone.toml model --corner tt,slow,fast -j 3` on a copy of the project at commit 4a24f17 with that patch applied and `make layout` run, from 17:40 to 17:43 UTC on 2026-12-24, gave these results. The row model_agreement fails at every corner.
+The fault check of the same clean-clone run applied that patch to a copy of the project, ran `make layout` and the model bench there from 21:32 to 21:36 UTC, and gave these results. The row model_agreement fails at every corner.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Code 2 at Vtune 0.9 V, transistors (GHz) | 2.38462 | 2.35487 | 2.41851 |
-| Code 2 at Vtune 0.9 V, model (GHz) | 2.16754 | 2.12495 | 2.21598 |
-| model.f_mid_error_pct (%) | 9.10 | 9.76 | 8.37 |
+| Code 2 at Vtune 0.9 V, transistors (GHz) | 2.38463 | 2.35486 | 2.41849 |
+| Code 2 at Vtune 0.9 V, model (GHz) | 2.16576 | 2.12332 | 2.21464 |
+| model.f_mid_error_pct (%) | 9.18 | 9.83 | 8.43 |

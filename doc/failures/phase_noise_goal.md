@@ -19,7 +19,7 @@ At 3.0 mA the tail gave 2.13 Vpp at fast, which puts slow above the 2.2 Vpp top 
 
 ## Result
 
-The design keeps 2.1 mA, no loading resistor, n = 0.85, and two 65.8 um varactor sections at 0.16 and 0.85 V at tt. These figures come from `signoff sim signoff/slitone.toml phase_noise --corner tt,slow,fast -j 2` on commit 6e55a75 (vco_core and vco_bank extracted), 15:45 to 16:09 UTC.
+The design keeps 2.1 mA, no loading resistor, n = 0.85, and two 65.8 um varactor sections at 0.16 and 0.85 V at tt. These figures come from `signoff sim signoff/slitone.toml phase_noise --corner tt,slow,fast -j 2` on commit 6e55a75 (a working commit that is not in the history) (vco_core and vco_bank extracted), 15:45 to 16:09 UTC.
 
 | Figure at Vtune 0.9 V | tt | slow | fast |
 |---|---|---|---|
