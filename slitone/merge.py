@@ -175,18 +175,19 @@ def colours(connections, ports):
     return colour
 
 
+def by_colour(devices, ports):
+    """Return the nets of the devices grouped by their colour."""
+    nets = collections.defaultdict(list)
+    for net, colour in colours(edges(devices), ports).items():
+        nets[colour].append(net)
+    return nets
+
+
 def net_names(layout, schematic, ports):
     """Return the schematic's name for each layout net whose place in the circuit is unique."""
-    layout_colour = colours(edges(layout), ports)
-    schematic_colour = colours(edges(schematic), ports)
-    layout_by = collections.defaultdict(list)
-    for net, colour in layout_colour.items():
-        layout_by[colour].append(net)
+    layout_by = by_colour(layout, ports)
     names, missing = {}, []
-    schematic_by = collections.defaultdict(list)
-    for net, colour in schematic_colour.items():
-        schematic_by[colour].append(net)
-    for colour, nets in schematic_by.items():
+    for colour, nets in by_colour(schematic, ports).items():
         drawn = layout_by.get(colour, [])
         if len(nets) == 1 and len(drawn) == 1:
             names[drawn[0]] = nets[0]
