@@ -1,4 +1,5 @@
 """Figures from bench waveforms."""
+import functools
 import os
 import pathlib
 import sys
@@ -7,14 +8,17 @@ import numpy
 
 from slitone import bands, leeson, waveform
 
-LOCK_LOW, LOCK_HIGH = 2.45e9, 2.55e9
+# Lock range of each band, named by its link rate (5 Gb/s at 2.5 GHz, 10 Gb/s at 5 GHz)
+LOCK = {"5g": (2.45e9, 2.55e9), "10g": (4.90e9, 5.10e9)}
 MEASURE = (25e-9, 40e-9)
 SETTLED = 80e-9
 PUSH_STEP = 0.09
 WINDOW = 256e-9
-RATIO = 8
+# Divide ratio ahead of the counter at rate 0 and rate 1
+RATIO = {"5g": 8, "10g": 16}
 POWER_WINDOW = (100e-9, 300e-9)
-OVERDRIVE_COUNT = 2.9e9 * WINDOW / RATIO
+# Bench sine of each band, 16% above its centre
+OVERDRIVE = {"5g": 2.9e9, "10g": 5.8e9}
 OFFSET = 1e6
 TUNES = ("0.2", "0.9", "1.6")
 # Varactor sections, named by their source and drain nodes in the bank
@@ -48,7 +52,7 @@ def tank_frequency(path):
     return waveform.frequency(*tank(path), *MEASURE)
 
 
-def tuning(folder):
+def tuning(folder, band="5g"):
     """Print each band's ends, the lock range of the best band and the largest oxide voltages.
 
     A band switch is judged only while its bit is off, when its plates sit at their bias level.
@@ -69,7 +73,7 @@ def tuning(folder):
         for tune, frequency in zip(("0p2", "1p6"), ends):
             print(f"f_code{code}_{tune}_ghz = {frequency / 1e9:.5f}")
         measured[code] = ends
-    code, lowest, highest = bands.best_band(measured, LOCK_LOW, LOCK_HIGH)
+    code, lowest, highest = bands.best_band(measured, *LOCK[band])
     print(f"best_code = {code}")
     print(f"lock_low_ghz = {lowest / 1e9:.5f}")
     print(f"lock_high_ghz = {highest / 1e9:.5f}")
@@ -140,7 +144,7 @@ def time_average(time, value, start, stop):
     return float(numpy.trapezoid(value, time) / (time[-1] - time[0]))
 
 
-def selftest(folder):
+def selftest(folder, band="5g"):
     """Print the count against the tank frequency, the flags, power and frequency."""
     data = waveform.read_wrdata(folder / "selftest.txt", ["tank", "supply_current", *COUNTED_PINS])
     count, passed, failed = logic_result(data)
@@ -148,7 +152,7 @@ def selftest(folder):
     # Measure the tank over the span in which the counter's window was open
     opened, closed = waveform.pulse_span(data["time"], data["window"], supply() / 2)
     frequency = waveform.frequency(data["time"], data["tank"], opened, closed)
-    expected = frequency * WINDOW / RATIO
+    expected = frequency * WINDOW / RATIO[band]
     low, high = limits(folder)
     within = low <= count <= high
     power = supply() * time_average(data["time"], data["supply_current"], *POWER_WINDOW)
@@ -162,12 +166,12 @@ def selftest(folder):
     print(f"power_mw = {power * 1e3:.3f}")
 
 
-def overdrive(folder):
-    """Print the count of the 2.9 GHz bench sine against its exact count."""
+def overdrive(folder, band="5g"):
+    """Print the count of the band's bench sine against its exact count."""
     data = waveform.read_wrdata(folder / "overdrive.txt", RESULT_PINS)
     count, _, _ = logic_result(data)
     print(f"count = {count}")
-    print(f"count_error = {abs(count - OVERDRIVE_COUNT):.3f}")
+    print(f"count_error = {abs(count - OVERDRIVE[band] * WINDOW / RATIO[band]):.3f}")
 
 
 def spectrum_at(path, column, frequency):
@@ -249,6 +253,11 @@ def phase_noise(folder):
 
 BENCHES = {"phase_noise": phase_noise, "tuning": tuning, "startup": startup, "pushing": pushing,
            "selftest": selftest, "overdrive": overdrive}
+
+# The 10 Gb/s band's benches write the same files, judged against that band's figures
+BENCHES.update({"tuning_10g": functools.partial(tuning, band="10g"),
+                "selftest_10g": functools.partial(selftest, band="10g"),
+                "overdrive_10g": functools.partial(overdrive, band="10g")})
 
 
 def main(arguments):
