@@ -19,6 +19,8 @@ RATIO = {"5g": 8, "10g": 16}
 POWER_WINDOW = (100e-9, 300e-9)
 # Bench sine of each band, 16% above its centre
 OVERDRIVE = {"5g": 2.9e9, "10g": 5.8e9}
+# Rate pin changes of the rate_change bench, and its end
+RATE_CHANGES = (50e-9, 110e-9, 170e-9)
 OFFSET = 1e6
 TUNES = ("0.2", "0.9", "1.6")
 # Varactor sections, named by their source and drain nodes in the bank
@@ -166,6 +168,31 @@ def selftest(folder, band="5g"):
     print(f"power_mw = {power * 1e3:.3f}")
 
 
+def dead_selftest(folder):
+    """Print the self-test's result with a tank that never oscillates."""
+    data = waveform.read_wrdata(folder / "selftest.txt", RESULT_PINS)
+    count, passed, failed = logic_result(data)
+    print(f"count = {count}")
+    print(f"pass_flag = {int(passed)}")
+    print(f"fail_flag = {int(failed)}")
+
+
+def rate_change(folder):
+    """Print how long each band takes to settle after the rate pin selects it.
+
+    The run starts at rate 0, selects the 5 GHz core at the first change and the 2.5 GHz core
+    again at the second, and each band's final swing is taken over the last third of its span.
+    """
+    data = waveform.read_wrdata(folder / "rate_change.txt", ["tank", "tank_10g"])
+    spans = {"up": ("tank_10g", *RATE_CHANGES[:2]), "down": ("tank", *RATE_CHANGES[1:])}
+    for name, (column, start, stop) in spans.items():
+        time, value = waveform.window(data["time"], data[column], start, stop)
+        final_start = stop - (stop - start) / 3
+        settle = waveform.settle_time(time, value, start, final_start)
+        print(f"rate_{name}_ns = {settle * 1e9:.3f}")
+        print(f"rate_{name}_swing_vpp = {waveform.swing(time, value, final_start, stop):.4f}")
+
+
 def overdrive(folder, band="5g"):
     """Print the count of the band's bench sine against its exact count."""
     data = waveform.read_wrdata(folder / "overdrive.txt", RESULT_PINS)
@@ -257,7 +284,8 @@ BENCHES = {"phase_noise": phase_noise, "tuning": tuning, "startup": startup, "pu
 # The 10 Gb/s band's benches write the same files, judged against that band's figures
 BENCHES.update({"tuning_10g": functools.partial(tuning, band="10g"),
                 "selftest_10g": functools.partial(selftest, band="10g"),
-                "overdrive_10g": functools.partial(overdrive, band="10g")})
+                "overdrive_10g": functools.partial(overdrive, band="10g"),
+                "dead_selftest": dead_selftest, "rate_change": rate_change})
 
 
 def main(arguments):

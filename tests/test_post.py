@@ -158,3 +158,43 @@ def test_time_average_weights_uneven_steps():
     current = numpy.where(time <= 1e-9, 1e-3, 3e-3)
     assert post.time_average(time, current, 0, 2e-9) == pytest.approx(2e-3, rel=0.06)
     assert current.mean() < 1.1e-3
+
+
+def test_dead_selftest_reads_the_flags(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    time = numpy.arange(0, 380e-9, 1e-9)
+    columns = {f"count{bit}": 0 * time for bit in range(7, -1, -1)}
+    columns.update(time=time, done=1.8 * (time > 370e-9), fail=1.8 * (time > 370e-9), **{"pass": 0 * time})
+    write_columns(tmp_path / "selftest.txt", {"time": time, **{k: v for k, v in columns.items() if k != "time"}})
+    post.dead_selftest(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed == {"count": "0", "pass_flag": "0", "fail_flag": "1"}
+
+
+def rate_change_run(path, up_settle, down_settle):
+    """Write both tanks across two rate changes, each growing linearly to its swing."""
+    first, second, end = post.RATE_CHANGES
+    time = numpy.arange(0, end + STEP / 2, STEP)
+    up = numpy.clip((time - first) / up_settle, 0, 1) * (time >= first) * (time < second)
+    down = numpy.where(time < first, 1.0, numpy.clip((time - second) / down_settle, 0, 1) * (time >= second))
+    write_columns(path, {"time": time, "tank": 0.7 * down * numpy.sin(2 * math.pi * 2.5e9 * time),
+                         "tank_10g": 0.6 * up * numpy.sin(2 * math.pi * 5e9 * time)})
+
+
+def test_rate_change_times_each_band(tmp_path, capsys):
+    print("post: a 5 GHz band growing over 20 ns and a 2.5 GHz band over 30 ns")
+    rate_change_run(tmp_path / "rate_change.txt", 20e-9, 30e-9)
+    post.rate_change(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["rate_up_ns"]) == pytest.approx(18.0, abs=0.5)
+    assert float(printed["rate_down_ns"]) == pytest.approx(27.0, abs=0.5)
+    assert float(printed["rate_up_swing_vpp"]) == pytest.approx(1.2, abs=0.01)
+    assert float(printed["rate_down_swing_vpp"]) == pytest.approx(1.4, abs=0.01)
+
+
+def test_rate_change_without_the_new_band_fails(tmp_path):
+    rate_change_run(tmp_path / "rate_change.txt", 20e-9, 30e-9)
+    text = (tmp_path / "rate_change.txt").read_text().splitlines()
+    (tmp_path / "rate_change.txt").write_text("\n".join(line.rsplit(" ", 1)[0] for line in text) + "\n")
+    with pytest.raises(waveform.MeasurementError):
+        post.rate_change(tmp_path)
