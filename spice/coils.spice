@@ -24,3 +24,27 @@ Rt loss b 2.13
 Cenda a vss 20f
 Cendb b vss 20f
 .ends tail_coil
+
+* Tank coil of the 5 GHz core, 1.6 nH differential with its centre tap on ct
+.subckt tank_coil_10g p n ct vss
+* 0.8 nH half coil
+Ltankp p lossp 0.8n
+* Q 10 at 5 GHz is 2 pi 5 GHz 0.8 nH / 10
+Rtankp lossp ct 2.51
+Ltankn n lossn 0.8n
+Rtankn lossn ct 2.51
+* coil end to substrate
+Cendp p vss 20f
+Cendn n vss 20f
+.ends tank_coil_10g
+
+* Tail coil of the 5 GHz core, resonant with the cs capacitance near 10 GHz
+.subckt tail_coil_10g a b vss
+* resonates near 10 GHz with cs in series with C_T
+Ltail a loss 0.216n
+* Q 8 at 10 GHz
+Rtail loss b 1.70
+* coil end to substrate
+Cenda a vss 20f
+Cendb b vss 20f
+.ends tail_coil_10g
