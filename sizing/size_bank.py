@@ -66,6 +66,45 @@ FIXED_LOAD = {"buffer input": 40e-15, "tank coil end": 20e-15, "bank wiring": 20
 
 VGS_POINTS = numpy.round(numpy.arange(-1.0, 1.801, 0.05), 3)
 
+# Values of the 5 GHz bank that differ from the 2.5 GHz bank's, for the 1.6 nH tank coil
+BANDS = {"10g": {
+    "F0": 5.0e9,
+    "HALF_COIL": 0.8e-9,
+    # 10 fingers for a code span near 11%, since the core's fixed share of the tank is larger
+    "VARACTOR_FINGERS": 10,
+    # Ten times the 2.5 GHz divider, so that the second bank takes about 1 uA from the shared vvar
+    "LOW_DIVIDER": (650e3, 150e3),
+    "CENTRING": 0.127e-12,
+    "FIXED_LOAD": {"buffer input": 40e-15, "tank coil end": 20e-15, "bank wiring": 20e-15},
+}}
+BAND = "5g"
+BASE_LOW_DIVIDER = LOW_DIVIDER
+
+
+def select(band):
+    """Switch the module to one band's values before anything is computed."""
+    global BAND, OMEGA, TANK
+    if band == "5g":
+        return
+    globals().update(BANDS[band])
+    BAND = band
+    OMEGA = 2 * math.pi * F0
+    TANK = 1 / (OMEGA ** 2 * HALF_COIL)
+
+    # Load vvar with both banks' level dividers, as in the macro
+    def both_dividers(corner):
+        own = sum(divider_resistance(corner))
+        base = sum(base_divider_resistance(corner))
+        return own * base / (own + base)
+    size_bias.LOADS["vvar"] = both_dividers
+
+
+def base_divider_resistance(corner):
+    """The 2.5 GHz bank's level divider at a corner."""
+    upper = res_length(BASE_LOW_DIVIDER[0] / 2, LOW_DIVIDER_WIDTH)
+    lower = res_length(BASE_LOW_DIVIDER[1], LOW_DIVIDER_WIDTH)
+    return [2 * res_high_po(LOW_DIVIDER_WIDTH, upper, corner), res_high_po(LOW_DIVIDER_WIDTH, lower, corner)]
+
 
 def varactor_width():
     return VARACTOR_FINGER * VARACTOR_FINGERS
@@ -94,7 +133,7 @@ def level(name, section):
 
 @functools.lru_cache(maxsize=None)
 def cv_curve(name, section="high"):
-    """Capacitance seen from one section's source and drain against Vgs, at 2.5 GHz."""
+    """Capacitance seen from one section's source and drain against Vgs, at the band's frequency."""
     corner = corner_by_name(name)
     vvar = level(name, section)
     width = varactor_width()
@@ -238,7 +277,7 @@ def tank_parts():
 
 
 def tuning(name, offset=0.0, points=(0.2, 0.9, 1.6)):
-    """Frequency against Vtune, with code 1 at Vtune 0.9 V placed at 2.5 GHz."""
+    """Frequency against Vtune, with code 1 at Vtune 0.9 V placed at the band's centre."""
     middle = varactor_side(name, 0.9)[0]
     result = []
     for vtune in points:
@@ -247,10 +286,16 @@ def tuning(name, offset=0.0, points=(0.2, 0.9, 1.6)):
     return result
 
 
-def main():
+def main(arguments):
+    if len(arguments) > 1 or (arguments and arguments[0] not in BANDS):
+        print(f"usage: size_bank.py [{'|'.join(BANDS)}]", file=sys.stderr)
+        return 2
+    if arguments:
+        select(arguments[0])
+        print(f"size_bank: band {arguments[0]}, vco_bank_10g")
     width = varactor_width()
     print(f"size_bank: two varactor sections, nfet_01v8 w {width:g} um, l {VARACTOR_LENGTH:g} um each, "
-          f"tank needs {TANK * 1e12:.3f} pF a side at 2.5 GHz")
+          f"tank needs {TANK * 1e12:.3f} pF a side at {F0 / 1e9:g} GHz")
     for corner in corners.corners():
         coupling = coupling_value(corner)
         for section in SECTIONS:
@@ -365,4 +410,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

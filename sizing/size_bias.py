@@ -101,9 +101,13 @@ def vgs_at_current(table, id_per_um):
 def simulate(corner, body, commands):
     """Run one ngspice deck and return the values that its commands echo."""
     header = HEADERS / f"{corner['name']}.spice"
-    if not header.exists():
+    locked = [c["name"] for c in corners.corners()]
+    if corner["name"] in locked and not header.exists():
         raise FileNotFoundError(f"{header} is missing, run 'python3 sizing/corners.py' first")
-    deck = [f"sizing probe at {corner['name']}", header.read_text(),
+
+    # Make a crossing's header the way the locked corners' headers are made
+    text = header.read_text() if corner["name"] in locked else corners.header(corner)
+    deck = [f"sizing probe at {corner['name']}", text,
             body, ".options num_threads=1", ".control", *commands, ".endc", ".end"]
     with tempfile.TemporaryDirectory() as folder:
         path = pathlib.Path(folder) / "probe.sp"
