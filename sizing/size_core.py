@@ -7,6 +7,7 @@ import numpy
 
 import corners
 import gmid
+import tomllib
 import size_bank
 import size_bias
 import size_buffer
@@ -58,6 +59,41 @@ TAIL_Q = 8.0
 COIL_END = 20e-15
 TAIL_COIL = 0.542e-9
 WIRE = {"outp": 15e-15, "gate": 5e-15, "cs": 10e-15, "tail": 10e-15, "vbp": 10e-15}
+
+# Values of the 5 GHz core that differ from the 2.5 GHz core's
+BANDS = {"10g": {
+    "HALF_LOSS": 2.51,
+    # Loaded Q of 7 at 5 GHz on the 1.6 nH coil, the review's case
+    "RP_WINDOW": (352.0, 503.0),
+    "TAIL_FINGERS": 100,
+    # 300 um, about 0.45 pF on each side with the divider
+    "PAIR_FINGERS": 60,
+    "DIVIDER": 0.70,
+    "C2": 0.05e-12,
+    "CS_MIM": 1.0e-12,
+    "TAIL_COIL": 0.216e-9,
+}}
+BAND = "5g"
+
+# Slow-hot crossing, where a PMOS at fixed current gives its least gm
+SLOW_HOT = {"name": "slow_hot", "process": "ss", "vdd": 1.71, "temp": 85}
+CROSSINGS = size_bias.ROOT / "benches" / "crossings.toml"
+# Start-up gain that the 5 GHz pair must reach at fast and at the slow-hot crossing
+GAIN_TARGET = 2.0
+SIDE_BUDGET = 0.45e-12
+
+
+def select(band):
+    """Switch the module to one band's values before anything is computed."""
+    global BAND, F0, OMEGA, HALF_COIL, TANK, TAIL_CURRENT, SIDE_CURRENT
+    if band == "5g":
+        return
+    size_bank.select(band)
+    globals().update(BANDS[band])
+    BAND = band
+    F0, OMEGA, HALF_COIL, TANK = size_bank.F0, size_bank.OMEGA, size_bank.HALF_COIL, size_bank.TANK
+    TAIL_CURRENT = size_bias.IREF / size_bias.DIODE_FINGERS * TAIL_FINGERS
+    SIDE_CURRENT = TAIL_CURRENT / 2
 
 
 def unit_side(capacitance):
@@ -178,7 +214,165 @@ def vbp_charge(corner):
     return charge, charge / size_bias.IREF, point["vgs"]
 
 
-def main():
+def pair_probe(corner):
+    """Operating point of one pair device carrying its side current, from an ngspice probe."""
+    width = pair_width()
+    area, perimeter = junctions(width, PAIR_FINGERS)
+    gate = size_bias.TARGETS["vgate"]
+    body = "\n".join([
+        f"Vg g 0 {gate:.4f}", "Vd d 0 0", f"Is 0 s {SIDE_CURRENT:g}",
+        f"XM d g s s sky130_fd_pr__pfet_01v8 w={width:g} l={PAIR_LENGTH:g} nf={PAIR_FINGERS} "
+        f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"])
+    device = "@m.xm.msky130_fd_pr__pfet_01v8"
+    commands = ["op", "let vsg = v(s) - v(g)", "echo value vsg $&vsg"]
+    commands += [f"echo value {n} $&{device}[{n}]" for n in ("gm", "gds", "cgg")]
+    return size_bias.simulate(corner, body, commands)
+
+
+def gain_corners():
+    """Locked corners, the crossings and the slow-hot crossing, each with its role."""
+    with open(CROSSINGS, "rb") as handle:
+        crossings = tomllib.load(handle)["corner"]
+    return [*corners.corners(), *crossings, SLOW_HOT]
+
+
+def divider_at(corner, cgg):
+    """Gate divider ratio n at any corner, from the pair's Cgg there."""
+    c1 = mim_units(c1_value(), corner)
+    side = mim_side(C2)
+    return c1 / (c1 + mim(side, side, corner) + cgg)
+
+
+def bank_side(name, code, vtune):
+    """Capacitance the 5 GHz bank puts on each tank side at one code and tuning voltage."""
+    corner = corner_by_name(name)
+    varactor = size_bank.varactor_side(name, vtune)[0]
+    bands = 0.0
+    for bit in (0, 1):
+        figures = size_bank.band_figures(bit, corner)
+        bands += figures["cap"] if code >> bit & 1 else figures["residual"]
+    side = mim_side(size_bank.CENTRING)
+    return varactor + bands + mim(side, side, corner) + sum(size_bank.FIXED_LOAD.values())
+
+
+def frequency(capacitance):
+    return 1 / (2 * math.pi * math.sqrt(HALF_COIL * capacitance))
+
+
+def main_10g():
+    width = pair_width()
+    print(f"size_core: band {BAND}, vco_core_10g")
+    print(f"size_core: pair pfet_01v8 w {width:g} um, l {PAIR_LENGTH:g} um at {SIDE_CURRENT * 1e3:.1f} mA a side, "
+          f"tail {TAIL_FINGERS} fingers of {size_bias.FINGER:g} um for {TAIL_CURRENT * 1e3:.1f} mA")
+    print(f"size_core: gate divider C1 {c1_value() * 1e12:.3f} pF, C2 {C2 * 1e12:.2f} pF, target n {DIVIDER:g}")
+    print(f"size_core: start-up loop gain G = n gm Rp/2 at Rp {RP_WINDOW[0]:.0f} ohm (loaded Q 7) and "
+          f"{RP_WINDOW[1]:.0f} ohm (coil alone), then with pair gds and the gate bias loading")
+    gains = {}
+    for corner in gain_corners():
+        point = pair_probe(corner)
+        n = divider_at(corner, point["cgg"])
+        plain = [n * point["gm"] * rp / 2 for rp in RP_WINDOW]
+        load = 2 * res_high_po(GATE_BIAS_WIDTH, res_length(GATE_BIAS, GATE_BIAS_WIDTH), corner) / n ** 2
+        lossy = [(n * point["gm"] / 2) / (1 / rp + 1 / load + point["gds"] / 2) for rp in RP_WINDOW]
+        gains[corner["name"]] = plain[0]
+        label = f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C"
+        print(f"  {corner['name']:>18} ({label}): Vsg {point['vsg']:.3f} V, gm {point['gm'] * 1e3:.1f} mS, "
+              f"gds {point['gds'] * 1e3:.2f} mS, Cgg {point['cgg'] * 1e12:.3f} pF, n {n:.3f}, "
+              f"G {plain[0]:.2f} and {plain[1]:.2f}, with losses {lossy[0]:.2f} and {lossy[1]:.2f}")
+    least = min(gains, key=gains.get)
+    for name in ("fast", "slow_hot"):
+        verdict = "meets" if gains[name] >= GAIN_TARGET else "misses"
+        print(f"  {name}: G {gains[name]:.2f} {verdict} the target of {GAIN_TARGET:g}")
+    print(f"  least G {gains[least]:.2f} at {least}")
+
+    print("size_core: swing (4/pi) I Rp over the Rp window")
+    for corner in corners.corners():
+        swing = [4 / math.pi * TAIL_CURRENT * rp for rp in RP_WINDOW]
+        print(f"  {corner['name']:>4}: {swing[0]:.2f} to {swing[1]:.2f} Vpp (window {SWING_WINDOW[0]:g} to "
+              f"{SWING_WINDOW[1]:g} Vpp), the start-up bench judges it")
+
+    coil, loss = tail_coil()
+    print(f"size_core: headroom with the pair at rest (tail pfet w {tail_width():g} um, l {TAIL_LENGTH:g} um)")
+    for corner in corners.corners():
+        point = operating(corner, "pfet", PAIR_LENGTH, width, SIDE_CURRENT)
+        tail = operating(corner, "pfet", TAIL_LENGTH, tail_width(), TAIL_CURRENT)
+        common = vgate(corner) + point["vgs"]
+        available = corner["vdd"] - common - TAIL_CURRENT * loss
+        print(f"  {corner['name']:>4}: vgate {vgate(corner):.3f} + pair Vsg {point['vgs']:.3f} = cs "
+              f"{common:.3f} V, tail Vsd {available:.3f} V against Vdsat {tail['vdsat']:.3f} V "
+              f"(margin {available - tail['vdsat']:+.3f} V)")
+
+    print("size_core: tank capacitance on each side at tt, code 1, Vtune 0.9 V")
+    tt = corner_by_name("tt")
+    core = pair_side(tt)
+    parts = {**core, **{k: v for k, v in size_bank.tank_parts().items()}}
+    for label, value in parts.items():
+        print(f"  {label:<44} {value * 1e12:6.3f} pF")
+    total = sum(parts.values())
+    print(f"  {'sum':<44} {total * 1e12:6.3f} pF")
+    print(f"  {'core alone':<44} {sum(core.values()) * 1e12:6.3f} pF (budget about {SIDE_BUDGET * 1e12:g})")
+    print(f"  {'needed for 5 GHz':<44} {TANK * 1e12:6.3f} pF")
+    print("  The centring MIM was set from the schematic tuning run at tt, since the estimate leaves out the")
+    print("  buffer's and the bank's nonlinear loads.")
+
+    print("size_core: code frequencies from the estimated capacitance, Vtune 0.2, 0.9 and 1.6 V")
+    for corner in corners.corners():
+        core_side = sum(pair_side(corner).values())
+        for code in range(4):
+            values = [frequency(core_side + bank_side(corner["name"], code, vtune)) for vtune in (0.2, 0.9, 1.6)]
+            print(f"  {corner['name']:>4} code {code}: " + ", ".join(f"{v / 1e9:.3f}" for v in values) + " GHz")
+
+    print(f"size_core: tail filter, coil {coil * 1e9:.3f} nH with {loss:.2f} ohm for Q {TAIL_Q:g}")
+    for corner in corners.corners():
+        resonance, common, shunt = tail_resonance(corner, coil)
+        print(f"  {corner['name']:>4}: cs {common * 1e12:.2f} pF, C_T {mim_units(TAIL_SHUNT, corner) * 1e12:.2f} pF, "
+              f"resonance {resonance / 1e9:.2f} GHz, {(resonance / (2 * F0) - 1) * 100:+.1f}% from {2 * F0 / 1e9:g} GHz")
+
+    print("size_core: supply current at tt for the power table")
+    point = operating(tt, "pfet", PAIR_LENGTH, width, SIDE_CURRENT)
+    drain = vgate(tt) + point["vgs"] + TAIL_CURRENT * loss
+    current = size_bias.leg_current(TAIL_FINGERS, drain)
+    print(f"  vco_core_10g tail {current * 1e3:.3f} mA ({current * tt['vdd'] * 1e3:.2f} mW), "
+          f"its own tail line's diode and the bank draw the rest in the bias block")
+
+    print("size_core: instance values")
+    area, perimeter = junctions(tail_width(), TAIL_FINGERS)
+    print(f"size XMT w={tail_width():g} l={TAIL_LENGTH:g} nf={TAIL_FINGERS} ad={area:g} as={area:g} "
+          f"pd={perimeter:g} ps={perimeter:g}")
+    for prefix, value in (("XCT", TAIL_SHUNT), ("XCS", CS_MIM)):
+        side = unit_side(value)
+        for unit in range(1, UNITS + 1):
+            print(f"size {prefix}{unit} w={side:g} l={side:g}")
+    area, perimeter = junctions(width, PAIR_FINGERS)
+    for name in ("XM1", "XM2"):
+        print(f"size {name} w={width:g} l={PAIR_LENGTH:g} nf={PAIR_FINGERS} ad={area:g} as={area:g} "
+              f"pd={perimeter:g} ps={perimeter:g}")
+    c1_side = unit_side(c1_value())
+    for name in ("XC1P", "XC1N"):
+        for unit in range(1, UNITS + 1):
+            print(f"size {name}{unit} w={c1_side:g} l={c1_side:g}")
+    c2_side = mim_side(C2)
+    for name in ("XC2P", "XC2N"):
+        print(f"size {name} w={c2_side:g} l={c2_side:g}")
+    gate_length = res_length(GATE_BIAS, GATE_BIAS_WIDTH)
+    for name in ("XRGP", "XRGN"):
+        print(f"size {name} w={GATE_BIAS_WIDTH:g} l={gate_length:g}")
+    for name in ("Ltankp", "Ltankn"):
+        print(f"size {name} {HALF_COIL * 1e9:g}n")
+    for name in ("Rtankp", "Rtankn"):
+        print(f"size {name} {HALF_LOSS:.2f}")
+    print(f"size Ltail {coil * 1e9:g}n")
+    print(f"size Rtail {loss:.2f}")
+    return 0
+
+
+def main(arguments):
+    if len(arguments) > 1 or (arguments and arguments[0] not in BANDS):
+        print(f"usage: size_core.py [{'|'.join(BANDS)}]", file=sys.stderr)
+        return 2
+    if arguments:
+        select(arguments[0])
+        return main_10g()
     width = pair_width()
     print(f"size_core: pair pfet_01v8 w {width:g} um, l {PAIR_LENGTH:g} um at {SIDE_CURRENT * 1e3:.1f} mA a side")
     rows = {}
@@ -301,4 +495,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
