@@ -33,7 +33,13 @@ build/sizing/%.txt: sizing/%.py tables
 	$(PYTHON) $< > $@.part && mv $@.part $@
 	@echo "sizes: wrote $@"
 
-sizes: $(patsubst sizing/%.py,build/sizing/%.txt,$(SIZING))
+# The core and bank scripts also size the 5 GHz cells
+build/sizing/%_10g.txt: sizing/%.py tables
+	@mkdir -p build/sizing
+	$(PYTHON) $< 10g > $@.part && mv $@.part $@
+	@echo "sizes: wrote $@"
+
+sizes: $(patsubst sizing/%.py,build/sizing/%.txt,$(SIZING)) build/sizing/size_core_10g.txt build/sizing/size_bank_10g.txt
 
 include mk/cosim.mk
 

@@ -9,7 +9,9 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPTS = {
     "size_core.py": ("vco_core.spice", "coils.spice"),
+    "size_core.py 10g": ("vco_core_10g.spice", "coils.spice"),
     "size_bank.py": ("vco_bank.spice",),
+    "size_bank.py 10g": ("vco_bank_10g.spice",),
     "size_bias.py": ("bias.spice",),
     "size_buffer.py": ("cml_buffer.spice", "divider.spice"),
     "size_divider.py": ("divider.spice",),
@@ -42,8 +44,9 @@ def number(text):
 
 
 def sizes(script):
-    """Run a sizing script and return its size lines."""
-    result = subprocess.run([sys.executable, str(ROOT / "sizing" / script)], cwd=ROOT,
+    """Run a sizing script, with its band if one is named, and return its size lines."""
+    name, *arguments = script.split()
+    result = subprocess.run([sys.executable, str(ROOT / "sizing" / name), *arguments], cwd=ROOT,
                             capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stderr
     lines = [line.split() for line in result.stdout.splitlines() if line.startswith("size ")]
