@@ -1,0 +1,21 @@
+Slitone 5 GHz supply pushing at Vtune 0.9 V
+.include $ROOT/benches/oscillator_10g.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save xdut.outp_10g xdut.outn_10g
+
+* Step the supply by 45 mV each way
+foreach offset -0.045 0.045
+  alterparam supply_offset=$offset
+  reset
+  * Largest step 20 ps
+  tran 2.5p 40n 20n 20p
+  let tank = v(xdut.outp_10g) - v(xdut.outn_10g)
+  wrdata pushing_{$offset}.txt tank
+  echo "pushing: supply offset $offset V done"
+end
+.endc
+.end

@@ -1,0 +1,18 @@
+Slitone 5 GHz start-up from a 10 ns supply ramp
+.include $ROOT/benches/oscillator_10g.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save xdut.outp_10g xdut.outn_10g
+
+* Ramp supply and reference from zero
+alterparam powered=0
+reset
+* Largest step 20 ps
+tran 2.5p 100n 0 20p
+let tank = v(xdut.outp_10g) - v(xdut.outn_10g)
+wrdata startup.txt tank
+.endc
+.end

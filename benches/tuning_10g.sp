@@ -1,0 +1,31 @@
+Slitone 5 GHz tuning range at the band codes
+.include $ROOT/benches/oscillator_10g.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save xdut.outp_10g xdut.outn_10g xdut.xbank_10g.plate0p xdut.xbank_10g.plate0n xdut.xbank_10g.plate1p xdut.xbank_10g.plate1n
++ band0 band1 vtune xdut.xbank_10g.varp xdut.xbank_10g.varn
+
+* Run each band at both ends of the tuning range
+foreach band1 0 1
+  foreach band0 0 1
+    foreach tune 0.2 1.6
+      alterparam band1_set=$band1
+      alterparam band0_set=$band0
+      alterparam vtune_set=$tune
+      reset
+      * Largest step 20 ps
+      tran 2.5p 40n 20n 20p
+      let tank = v(xdut.outp_10g) - v(xdut.outn_10g)
+      let oxide0 = max(abs(v(xdut.xbank_10g.plate0p) - v(band0)), abs(v(xdut.xbank_10g.plate0n) - v(band0)))
+      let oxide1 = max(abs(v(xdut.xbank_10g.plate1p) - v(band1)), abs(v(xdut.xbank_10g.plate1n) - v(band1)))
+      let varactor = max(abs(v(vtune) - v(xdut.xbank_10g.varp)), abs(v(vtune) - v(xdut.xbank_10g.varn)))
+      wrdata tuning_{$band1}{$band0}_{$tune}.txt tank oxide0 oxide1 varactor
+      echo "tuning: band {$band1}{$band0} at $tune V done"
+    end
+  end
+end
+.endc
+.end
