@@ -74,7 +74,7 @@ BANDS = {"10g": {
     "VARACTOR_FINGERS": 10,
     # Ten times the 2.5 GHz divider, so that the second bank takes about 1 uA from the shared vvar
     "LOW_DIVIDER": (650e3, 150e3),
-    "CENTRING": 0.127e-12,
+    "CENTRING": 0.102e-12,
     "FIXED_LOAD": {"buffer input": 40e-15, "tank coil end": 20e-15, "bank wiring": 20e-15},
 }}
 BAND = "5g"

@@ -68,7 +68,7 @@ BANDS = {"10g": {
     "TAIL_FINGERS": 100,
     # 300 um, about 0.45 pF on each side with the divider
     "PAIR_FINGERS": 60,
-    "DIVIDER": 0.70,
+    "DIVIDER": 0.76,
     "C2": 0.05e-12,
     "CS_MIM": 1.0e-12,
     "TAIL_COIL": 0.216e-9,
@@ -327,6 +327,16 @@ def main_10g():
         resonance, common, shunt = tail_resonance(corner, coil)
         print(f"  {corner['name']:>4}: cs {common * 1e12:.2f} pF, C_T {mim_units(TAIL_SHUNT, corner) * 1e12:.2f} pF, "
               f"resonance {resonance / 1e9:.2f} GHz, {(resonance / (2 * F0) - 1) * 100:+.1f}% from {2 * F0 / 1e9:g} GHz")
+
+    # Charge the tail line from its own diode alone, as the bias block will
+    slow = corner_by_name("slow")
+    table = gmid.load_table("slow", "pfet", TAIL_LENGTH)
+    tail = operating(slow, "pfet", TAIL_LENGTH, tail_width(), TAIL_CURRENT)
+    mask = table["vgs"] <= tail["vgs"]
+    per_um = numpy.trapezoid(table["cgg_per_um"][mask], table["vgs"][mask]) * 1e-15
+    charge = per_um * (TAIL_FINGERS + size_bias.DIODE_FINGERS) * size_bias.FINGER + WIRE["vbp"] * tail["vgs"]
+    print(f"size_core: vbp_10g gate charge at slow {charge * 1e12:.2f} pC to Vsg {tail['vgs']:.3f} V, "
+          f"{charge / size_bias.IREF * 1e9:.1f} ns at {size_bias.IREF * 1e6:.0f} uA from its own diode")
 
     print("size_core: supply current at tt for the power table")
     point = operating(tt, "pfet", PAIR_LENGTH, width, SIDE_CURRENT)

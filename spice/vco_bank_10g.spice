@@ -164,8 +164,8 @@ XSP1 drive1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.5
 XSN1 drive1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * centring pair, set so that code 1 runs near 5.00 GHz at tt and Vtune 0.9 V on the schematic
-XCCP outp vss sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
-XCCN outn vss sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+XCCP outp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCCN outn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * wire estimates
 cw_outp outp vss 20f

@@ -24,15 +24,15 @@ XM1 outp gatep cs cs sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=60 ad=87 as=87 pd=6
 XM2 outn gaten cs cs sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=60 ad=87 as=87 pd=634.8 ps=634.8
 
 * feedback divider
-* 0.77 pF for n = 0.70 with C2 and the pair's Cgg at 2.5 mA a side, four units a side
-XC1P1 gatep outn sky130_fd_pr__cap_mim_m3_1 w=9.725 l=9.725
-XC1P2 gatep outn sky130_fd_pr__cap_mim_m3_1 w=9.725 l=9.725
-XC1P3 gatep outn sky130_fd_pr__cap_mim_m3_1 w=9.725 l=9.725
-XC1P4 gatep outn sky130_fd_pr__cap_mim_m3_1 w=9.725 l=9.725
-XC1N1 gaten outp sky130_fd_pr__cap_mim_m3_1 w=9.725 l=9.725
-XC1N2 gaten outp sky130_fd_pr__cap_mim_m3_1 w=9.725 l=9.725
-XC1N3 gaten outp sky130_fd_pr__cap_mim_m3_1 w=9.725 l=9.725
-XC1N4 gaten outp sky130_fd_pr__cap_mim_m3_1 w=9.725 l=9.725
+* 1.04 pF for n = 0.76 with C2 and the pair's Cgg at 2.5 mA a side, four units a side
+XC1P1 gatep outn sky130_fd_pr__cap_mim_m3_1 w=11.325 l=11.325
+XC1P2 gatep outn sky130_fd_pr__cap_mim_m3_1 w=11.325 l=11.325
+XC1P3 gatep outn sky130_fd_pr__cap_mim_m3_1 w=11.325 l=11.325
+XC1P4 gatep outn sky130_fd_pr__cap_mim_m3_1 w=11.325 l=11.325
+XC1N1 gaten outp sky130_fd_pr__cap_mim_m3_1 w=11.325 l=11.325
+XC1N2 gaten outp sky130_fd_pr__cap_mim_m3_1 w=11.325 l=11.325
+XC1N3 gaten outp sky130_fd_pr__cap_mim_m3_1 w=11.325 l=11.325
+XC1N4 gaten outp sky130_fd_pr__cap_mim_m3_1 w=11.325 l=11.325
 * 0.05 pF fixes n against the pair's swinging Cgg
 XC2P gatep vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XC2N gaten vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
