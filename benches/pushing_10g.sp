@@ -11,7 +11,7 @@ save xdut.outp_10g xdut.outn_10g
 foreach offset -0.045 0.045
   alterparam supply_offset=$offset
   reset
-  * Largest step 20 ps
+  * Largest step 20 ps: a run at 10 ps gave the same figures
   tran 2.5p 40n 20n 20p
   let tank = v(xdut.outp_10g) - v(xdut.outn_10g)
   wrdata pushing_{$offset}.txt tank

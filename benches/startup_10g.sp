@@ -10,7 +10,7 @@ save xdut.outp_10g xdut.outn_10g
 * Ramp supply and reference from zero
 alterparam powered=0
 reset
-* Largest step 20 ps
+* Largest step 20 ps: a run at 10 ps gave the same figures
 tran 2.5p 100n 0 20p
 let tank = v(xdut.outp_10g) - v(xdut.outn_10g)
 wrdata startup.txt tank

@@ -16,7 +16,7 @@ foreach band1 0 1
       alterparam band0_set=$band0
       alterparam vtune_set=$tune
       reset
-      * Largest step 20 ps
+      * Largest step 20 ps: a run at 40 ps gave the same figures
       tran 2.5p 40n 20n 20p
       let tank = v(xdut.outp_10g) - v(xdut.outn_10g)
       let oxide0 = max(abs(v(xdut.xbank_10g.plate0p) - v(band0)), abs(v(xdut.xbank_10g.plate0n) - v(band0)))

@@ -32,3 +32,13 @@ def test_tank_benches_leave_out_the_divider():
         assert "benches/oscillator.inc" in text and "div8" not in text, bench
     for bench in ("selftest",):
         assert "benches/macro.inc" in (ROOT / "benches" / f"{bench}.sp").read_text(), bench
+
+
+def test_5ghz_benches_hold_the_5ghz_oscillator():
+    print("benches: checking the 5 GHz benches and their oscillator's instance names")
+    for bench in ("startup_10g", "tuning_10g", "pushing_10g", "phase_noise_10g"):
+        text = (ROOT / "benches" / f"{bench}.sp").read_text()
+        assert "benches/oscillator_10g.inc" in text and "div8" not in text, bench
+    _, instances = subcircuit(ROOT / "benches" / "oscillator_10g.inc", "oscillator_10g")
+    names = {words[0] for words in instances}
+    assert {"Xbias", "Xcore_10g", "Xbank_10g", "Xtank_10g", "Xtail_10g", "Xbuffer"} <= names
