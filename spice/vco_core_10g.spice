@@ -3,7 +3,7 @@
 .subckt vco_core_10g vdd vss vbp vgate outp outn tail cs
 
 * tail current source
-* 100 bias-diode fingers for 5 mA, the least that gives G of 2 at fast within the side budget
+* 100 bias-diode fingers for 5 mA, so that the 300 um pair reaches G of 2 at fast
 XMT tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.5 nf=100 ad=145 as=145 pd=1058 ps=1058
 * 6 pF, at least 5 pF at every corner, four units of a quarter of the area
 XCT1 vdd tail sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
@@ -38,7 +38,7 @@ XC2P gatep vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XC2N gaten vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * gate bias
-* 12 kohm, above 10 kohm at every corner
+* 12 kohm, above 10 kohm at every corner, gates settle in 16 ns
 XRGP gatep vgate vss sky130_fd_pr__res_high_po w=0.35 l=11.1
 XRGN gaten vgate vss sky130_fd_pr__res_high_po w=0.35 l=11.1
 
