@@ -26,6 +26,8 @@ Cendb b vss 20f
 .ends tail_coil
 
 * Tank coil of the 5 GHz core, 1.6 nH differential with its centre tap on ct
+* Both 5 GHz coils are assumed values (Slitone architecture, section 10 Gb/s band), since the
+* specification gives only the 2.5 GHz coils.
 .subckt tank_coil_10g p n ct vss
 * 0.8 nH half coil
 Ltankp p lossp 0.8n
