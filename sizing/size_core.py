@@ -2,12 +2,12 @@
 import functools
 import math
 import sys
+import tomllib
 
 import numpy
 
 import corners
 import gmid
-import tomllib
 import size_bank
 import size_bias
 import size_buffer
@@ -66,7 +66,7 @@ BANDS = {"10g": {
     # Loaded Q of 7 at 5 GHz on the 1.6 nH coil, the review's case
     "RP_WINDOW": (352.0, 503.0),
     "TAIL_FINGERS": 100,
-    # 300 um, about 0.45 pF on each side with the divider
+    # 300 um, 0.49 pF on each side with the divider at n 0.76
     "PAIR_FINGERS": 60,
     "DIVIDER": 0.76,
     "C2": 0.05e-12,
@@ -230,7 +230,7 @@ def pair_probe(corner):
 
 
 def gain_corners():
-    """Locked corners, the crossings and the slow-hot crossing, each with its role."""
+    """Locked corners, the crossings and the slow-hot crossing."""
     with open(CROSSINGS, "rb") as handle:
         crossings = tomllib.load(handle)["corner"]
     return [*corners.corners(), *crossings, SLOW_HOT]
