@@ -322,7 +322,7 @@ def main(arguments):
         middle = float(numpy.interp(0.9, grid, slope))
         print(f"  {corner['name']:>4} code 1: span {(curve[0] - curve[-1]) / F0 * 100:.1f}%, tuning sensitivity "
               f"{middle / 1e6:.0f} MHz/V at 0.9 V, {slope.max() / 1e6:.0f} MHz/V at most at "
-              f"{grid[slope.argmax()]:.2f} V (goal 250)")
+              f"{grid[slope.argmax()]:.2f} V" + (" (goal 250)" if BAND == "5g" else ""))
         if corner["name"] == "tt":
             peak = slope.max()
 
