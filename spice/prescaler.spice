@@ -1,0 +1,78 @@
+* CML prescaler and rate mux
+
+.subckt prescaler vdd vss clkp clkn rate ipre divp divn
+
+* rate complement
+XMrateinvn ratebar rate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrateinvp ratebar rate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* clock coupling from the buffer
+XCclockp clkp clockp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCclockn clkn clockn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* clock-gate bias
+XRclockp clockp ipre vss sky130_fd_pr__res_high_po w=0.35 l=4.06
+XRclockn clockn biaslow vss sky130_fd_pr__res_high_po w=0.35 l=4.06
+
+* Keep clockp above clockn, so that a still clock leaves the master transparent and the slave
+* holding instead of letting the two latches run as a ring. ipre flows through the string into the diode.
+XRoffset ipre biaslow vss sky130_fd_pr__res_high_po w=1.41 l=2.8
+XRstring biaslow ndiode vss sky130_fd_pr__res_high_po w=1.41 l=6.0
+XCbiashigh ipre vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCbiaslow biaslow vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* tail reference
+XMprediode ndiode ndiode vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+
+* latch tail line, on at rate 1 and held at vss at rate 0
+XMlatchpass ndiode rate latchgate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlatchoff latchgate ratebar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* master latch, transparent while clockp is high
+XRmasterp vdd masterp vss sky130_fd_pr__res_high_po w=2.85 l=8.4
+XRmastern vdd mastern vss sky130_fd_pr__res_high_po w=2.85 l=8.4
+XMmastertrackp mastern slaven mastertrack vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMmastertrackn masterp slavep mastertrack vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMmasterholdp mastern masterp masterhold vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMmasterholdn masterp mastern masterhold vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMmasterclocktrack mastertrack clockp mastertail vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+XMmasterclockhold masterhold clockn mastertail vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+XMmastertail mastertail latchgate vss vss sky130_fd_pr__nfet_01v8 w=112 l=0.5 nf=14 ad=32.48 as=32.48 pd=232.12 ps=232.12
+
+* slave latch, transparent while clockn is high, sized as the master
+XRslavep vdd slavep vss sky130_fd_pr__res_high_po w=2.85 l=8.4
+XRslaven vdd slaven vss sky130_fd_pr__res_high_po w=2.85 l=8.4
+XMslavetrackp slaven masterp slavetrack vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMslavetrackn slavep mastern slavetrack vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMslaveholdp slaven slavep slavehold vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMslaveholdn slavep slaven slavehold vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMslaveclocktrack slavetrack clockn slavetail vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+XMslaveclockhold slavehold clockp slavetail vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+XMslavetail slavetail latchgate vss vss sky130_fd_pr__nfet_01v8 w=112 l=0.5 nf=14 ad=32.48 as=32.48 pd=232.12 ps=232.12
+
+* mux, the buffer's clock at rate 0 and the slave's output at rate 1, into shared loads
+XRmuxp vdd divp vss sky130_fd_pr__res_high_po w=2.85 l=5.77
+XRmuxn vdd divn vss sky130_fd_pr__res_high_po w=2.85 l=5.77
+XMmuxdirectp divn clkp muxdirect vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XMmuxdirectn divp clkn muxdirect vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XMmuxdividedp divn slavep muxdivided vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XMmuxdividedn divp slaven muxdivided vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XMmuxselectdirect muxdirect ratebar muxtail vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+XMmuxselectdivided muxdivided rate muxtail vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
+XMmuxtail muxtail ndiode vss vss sky130_fd_pr__nfet_01v8 w=208 l=0.5 nf=26 ad=60.32 as=60.32 pd=431.08 ps=431.08
+
+* wire estimates
+cw_clockp clockp vss 5f
+cw_clockn clockn vss 5f
+cw_masterp masterp vss 5f
+cw_mastern mastern vss 5f
+cw_slavep slavep vss 5f
+cw_slaven slaven vss 5f
+cw_divp divp vss 10f
+cw_divn divn vss 10f
+cw_latchgate latchgate vss 10f
+cw_ndiode ndiode vss 10f
+cw_rate rate vss 5f
+cw_ratebar ratebar vss 5f
+
+.ends prescaler
