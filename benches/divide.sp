@@ -1,4 +1,4 @@
-Divide bench: bias, CML buffer and divider from a 2.9 GHz sine, then a still input
+Divide bench: bias, CML buffer, prescaler mux and divider from a 2.9 GHz sine, then a still input
 
 .param fin=2.9g amp=0.25 sine_end=40n ramp=1n
 
@@ -6,16 +6,25 @@ Divide bench: bias, CML buffer and divider from a 2.9 GHz sine, then a still inp
 Vdd vdd 0 {vdd}
 Vbiassense vdd vddbias 0
 Vbufsense vdd vddbuf 0
+Vpresense vdd vddpre 0
 Vdivsense vdd vdddiv 0
 
 * environment reference
 Iref iref 0 100u
 Rref iref 0 1meg
 
+* The bias block does not yet source the prescaler's reference, so a bench source feeds ipre.
+Ipre vddbias ipre 100u
+
+* rate pin at 0 V through its source impedance
+Vrate rate_source 0 0
+Rrate rate_source rate 1k
+
 * blocks as in the macro
 Xbias vddbias 0 iref vbp vgate vvar vmid ibuf idiv bias
 Xbuf vddbuf 0 inp inn clkp clkn ibuf vmid cml_buffer
-Xdiv vdddiv 0 clkp clkn idiv div8 divider
+Xprescaler vddpre 0 clkp clkn rate ipre divp divn prescaler
+Xdiv vdddiv 0 divp divn idiv div8 divider
 
 * bias outputs that feed the oscillator here only see small loads
 Cvbp vbp 0 100f
@@ -33,14 +42,15 @@ Bsinen sinen 0 v = -amp*sin(2*pi*fin*time)*min(1, max(0, (sine_end + ramp - time
 Rsourcep sinep inp 50
 Rsourcen sinen inn 50
 
-* The coupling time constants are 2.6 ns at the buffer input and 2.5 ns at the divider clock,
+* The coupling time constants are 2.6 ns at the buffer input, 2.6 ns at the prescaler's clock
+* and 2.5 ns at the divider's,
 * as designed, so the still phase runs more than four of them before late edges are counted.
 
 * seeded noise across the first latch, so that a still divider must hold against it
 Inoise xdiv.masterp xdiv.mastern dc 0 trrandom(2 10p 0 3u 0)
 
 .control
-save v(div8) v(clkp) v(clkn) v(iref) v(vmid) v(vdd) i(vbiassense) i(vbufsense) i(vdivsense)
+save v(div8) v(clkp) v(clkn) v(divp) v(divn) v(iref) v(vmid) v(vdd) i(vbiassense) i(vbufsense) i(vpresense) i(vdivsense)
 * Largest step 4 ps: a run at 2 ps gave the ratio within 0.0001 and no late edges
 tran 1p 65n 0 4p
 let half = v(vdd)[0] / 2
@@ -71,6 +81,19 @@ if clkn_swing < clkp_swing
 end
 echo "clock_swing_v = $&clock_swing_v"
 
+* Take the smaller side's swing at the divider's clock input
+meas tran divp_high max v(divp) from=30n to=40n
+meas tran divp_low min v(divp) from=30n to=40n
+meas tran divn_high max v(divn) from=30n to=40n
+meas tran divn_low min v(divn) from=30n to=40n
+let divp_swing = divp_high - divp_low
+let divn_swing = divn_high - divn_low
+let divider_clock_swing_v = divp_swing
+if divn_swing < divp_swing
+  let divider_clock_swing_v = divn_swing
+end
+echo "divider_clock_swing_v = $&divider_clock_swing_v"
+
 * Duty cycle of the differential CDR clock over 40 cycles after 20 ns
 * Start just after a falling crossing, so that each rise k comes before fall k
 let clock = v(clkp) - v(clkn)
@@ -95,15 +118,18 @@ echo "duty_error_pct = $&duty_error_pct"
 meas tran iref_pin_v avg v(iref) from=20n to=40n
 meas tran vmid_v avg v(vmid) from=20n to=40n
 
-* Block currents during the sine
+* Block currents during the sine, the prescaler's without its 100 uA reference
 meas tran bias_current avg i(vbiassense) from=20n to=40n
 meas tran buffer_current avg i(vbufsense) from=20n to=40n
+meas tran prescaler_current avg i(vpresense) from=20n to=40n
 meas tran divider_current avg i(vdivsense) from=20n to=40n
 let idd_bias_ma = bias_current * 1e3
 let idd_buffer_ma = buffer_current * 1e3
+let idd_prescaler_ma = prescaler_current * 1e3
 let idd_divider_ma = divider_current * 1e3
 echo "idd_bias_ma = $&idd_bias_ma"
 echo "idd_buffer_ma = $&idd_buffer_ma"
+echo "idd_prescaler_ma = $&idd_prescaler_ma"
 echo "idd_divider_ma = $&idd_divider_ma"
 
 .endc

@@ -1,17 +1,18 @@
 * Slitone's oscillator in its environment
-* The benches whose rows measure the tank hold the macro without its divider. The tank is loaded
-* by its next stage, the CML buffer, and the buffer by the CDR's input. The divider's bias branch
-* is left open. The subcircuit keeps the macro's instance names, so the probes are the same.
+* The benches whose rows measure the tank hold the macro without its prescaler and divider. The tank
+* is loaded by its next stage, the CML buffer, and the buffer by the CDR's input. The divider's bias
+* branch is left open. The subcircuit keeps the macro's instance names, so the probes are the same.
 * Every block's file is included, so that a configuration listing one cell still simulates the others.
 .include $ROOT/spice/bias.spice
 .include $ROOT/spice/vco_core.spice
 .include $ROOT/spice/vco_bank.spice
 .include $ROOT/spice/cml_buffer.spice
+.include $ROOT/spice/prescaler.spice
 .include $ROOT/spice/divider.spice
 .include $ROOT/spice/coils.spice
 .include $ROOT/benches/environment.inc
 
-* The macro's top level without Xdivider, which the tests hold to spice/slitone.spice
+* The macro's top level without Xprescaler and Xdivider, which the tests hold to spice/slitone.spice
 .subckt oscillator vdd vss iref vtune band1 band0 clkp clkn
 Xbias vdd vss iref vbp vgate vvar vmid ibuf idiv bias
 Xcore vdd vss vbp vgate outp outn tail cs vco_core

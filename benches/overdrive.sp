@@ -8,15 +8,23 @@ Iref iref 0 100u
 Rref iref 0 1meg
 Xbias vdd 0 iref vbp vgate vvar vmid ibuf idiv bias
 
+* The bias block does not yet source the prescaler's reference, so a bench source feeds ipre.
+Ipre vdd ipre 100u
+
+* rate pin at 0 V through its source impedance
+Vrate rate_source 0 0
+Rrate rate_source rate 1k
+
 * Differential 1.0 Vpp sine from a 50 ohm source at the buffer input
 Vsine_p sine_p 0 sin(0 0.25 2.9g)
 Rsine_p sine_p inp 50
 Vsine_n sine_n 0 sin(0 -0.25 2.9g)
 Rsine_n sine_n inn 50
 
-* Buffer and divider as in the macro, with their loads
+* Buffer, prescaler mux and divider as in the macro, with their loads
 Xbuffer vdd 0 inp inn clkp clkn ibuf vmid cml_buffer
-Xdivider vdd 0 clkp clkn idiv div8 divider
+Xprescaler vdd 0 clkp clkn rate ipre divp divn prescaler
+Xdivider vdd 0 divp divn idiv div8 divider
 Cclkp clkp 0 50f
 Cclkn clkn 0 50f
 Cdiv8 div8 0 15f

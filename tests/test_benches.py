@@ -18,10 +18,11 @@ def test_oscillator_is_the_macro_without_its_divider():
     print("benches: comparing the oscillator with the macro's top level")
     ports, instances = subcircuit(ROOT / "spice" / "slitone.spice", "slitone")
     oscillator_ports, oscillator = subcircuit(ROOT / "benches" / "oscillator.inc", "oscillator")
-    divider = [words for words in instances if words[-1] == "divider"]
-    assert len(divider) == 1
-    assert oscillator == [words for words in instances if words[-1] != "divider"]
-    assert oscillator_ports == [port for port in ports if port not in divider[0][1:-1] or port in
+    divided = [words for words in instances if words[-1] in ("prescaler", "divider")]
+    assert len(divided) == 2
+    assert oscillator == [words for words in instances if words[-1] not in ("prescaler", "divider")]
+    divided_nodes = {node for words in divided for node in words[1:-1]}
+    assert oscillator_ports == [port for port in ports if port not in divided_nodes or port in
                                 {node for words in oscillator for node in words[1:-1]}]
 
 
