@@ -17,7 +17,7 @@ XRclockn clockn biaslow vss sky130_fd_pr__res_high_po w=0.35 l=4.06
 * Keep clockp above clockn, so that a still clock leaves the master transparent and the slave
 * holding instead of letting the two latches run as a ring. ipre flows through the string into the diode.
 XRoffset ipre biaslow vss sky130_fd_pr__res_high_po w=1.41 l=2.8
-XRstring biaslow ndiode vss sky130_fd_pr__res_high_po w=1.41 l=6.0
+XRstring biaslow ndiode vss sky130_fd_pr__res_high_po w=1.41 l=6.01
 XCbiashigh ipre vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCbiaslow biaslow vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 

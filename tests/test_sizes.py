@@ -13,6 +13,7 @@ SCRIPTS = {
     "size_bias.py": ("bias.spice",),
     "size_buffer.py": ("cml_buffer.spice", "divider.spice"),
     "size_divider.py": ("divider.spice",),
+    "size_prescaler.py": ("prescaler.spice",),
 }
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
