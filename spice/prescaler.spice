@@ -2,33 +2,37 @@
 
 .subckt prescaler vdd vss clkp clkn rate ipre divp divn
 
-* rate complement
+* rate complement, a static pin
 XMrateinvn ratebar rate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrateinvp ratebar rate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* clock coupling from the buffer
+* clock coupling from the buffer, 527 fF against about 40 fF of clock gates, 0.93 of the swing reaches them
 XCclockp clkp clockp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCclockn clkn clockn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* clock-gate bias
+* clock-gate bias, 5.0 kohm, 2.8 ns with the coupling MIM
 XRclockp clockp ipre vss sky130_fd_pr__res_high_po w=0.35 l=4.06
 XRclockn clockn biaslow vss sky130_fd_pr__res_high_po w=0.35 l=4.06
 
-* Keep clockp above clockn, so that a still clock leaves the master transparent and the slave
-* holding instead of letting the two latches run as a ring. ipre flows through the string into the diode.
+* Keep clockp 92 mV above clockn (101 mV at slow, 36% of the gate peak from the smallest swing), so that
+* a still clock, as with a dead tank, leaves the master transparent and the slave holding instead of
+* letting the two latches run as a ring. ipre flows through the string into the diode.
 XRoffset ipre biaslow vss sky130_fd_pr__res_high_po w=1.41 l=2.8
 XRstring biaslow ndiode vss sky130_fd_pr__res_high_po w=1.41 l=6.01
 XCbiashigh ipre vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCbiaslow biaslow vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* tail reference
+* tail reference, 100 uA at gm/ID 12
 XMprediode ndiode ndiode vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
-* latch tail line, on at rate 1 and held at vss at rate 0
+* latch tail line, on at rate 1 and held at vss at rate 0, so the latches draw nothing at rate 0
 XMlatchpass ndiode rate latchgate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlatchoff latchgate ratebar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * master latch, transparent while clockp is high
+* loads 1.1 kohm, 0.77 V at DC and about 0.5 V at 2.9 GHz into the mux, tail 7 x ipre,
+* track and hold pairs 8 um for little load on the outputs, hold pair at gm R 2 (fast),
+* clock pair at gm/ID 12 so the offset steers it
 XRmasterp vdd masterp vss sky130_fd_pr__res_high_po w=2.85 l=8.4
 XRmastern vdd mastern vss sky130_fd_pr__res_high_po w=2.85 l=8.4
 XMmastertrackp mastern slaven mastertrack vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
@@ -51,6 +55,8 @@ XMslaveclockhold slavehold clockp slavetail vss sky130_fd_pr__nfet_01v8 w=24 l=0
 XMslavetail slavetail latchgate vss vss sky130_fd_pr__nfet_01v8 w=112 l=0.5 nf=14 ad=32.48 as=32.48 pd=232.12 ps=232.12
 
 * mux, the buffer's clock at rate 0 and the slave's output at rate 1, into shared loads
+* 13 x ipre into 800 ohm, because the divider's coupling, two pairs' drains and wiring hold about
+* 110 fF on each output, pairs at gm/ID 8 switched by the slave's swing, select switches static
 XRmuxp vdd divp vss sky130_fd_pr__res_high_po w=2.85 l=5.77
 XRmuxn vdd divn vss sky130_fd_pr__res_high_po w=2.85 l=5.77
 XMmuxdirectp divn clkp muxdirect vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
