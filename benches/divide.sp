@@ -42,7 +42,7 @@ Bsinen sinen 0 v = -amp*sin(2*pi*fin*time)*min(1, max(0, (sine_end + ramp - time
 Rsourcep sinep inp 50
 Rsourcen sinen inn 50
 
-* The coupling time constants are 2.6 ns at the buffer input, 2.6 ns at the prescaler's clock
+* The coupling time constants are 2.6 ns at the buffer input, 2.8 ns at the prescaler's clock
 * and 2.5 ns at the divider's,
 * as designed, so the still phase runs more than four of them before late edges are counted.
 
