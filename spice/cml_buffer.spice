@@ -1,8 +1,22 @@
-* CML clock buffer
+* CML clock mux buffer
 
-.subckt cml_buffer vdd vss inp inn outp outn ibuf vmid
+.subckt cml_buffer vdd vss inp inn inp_10g inn_10g rate outp outn ibuf vmid
 
-* input coupling from the tank, 206 fF, 0.85 of the tank swing reaches the gates
+* rate inverter
+XMbufratep raten rate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbufraten raten rate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* steering gate drivers
+* A long pull-down makes each switch quick to turn on and slow to turn off (about 20 ns), so
+* the tail always has a path and no charge is pulled from ibuf while the pairs hand over.
+XMbufgatep steergate rate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbufgaten steergate rate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCbufgate steergate vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XMbufgate10gp steergate10g raten vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbufgate10gn steergate10g raten vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCbufgate10g steergate10g vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* input coupling from the 2.5 GHz tank, 206 fF, 0.85 of the tank swing reaches the gates
 XCbufp inp gatep sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCbufn inn gaten sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
@@ -10,24 +24,53 @@ XCbufn inn gaten sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XRbufbiasp gatep vmid vss sky130_fd_pr__res_high_po w=0.35 l=10
 XRbufbiasn gaten vmid vss sky130_fd_pr__res_high_po w=0.35 l=10
 
-* input pair, gm/ID 10 at 0.9 mA a side (tt), switched fully by the smallest tank swing
+* 2.5 GHz input pair, gm/ID 10 at 0.9 mA a side (tt), switched fully by the smallest tank swing
 XMbufp outn gatep tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=5 ad=11.6 as=11.6 pd=82.9 ps=82.9
 XMbufn outp gaten tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=5 ad=11.6 as=11.6 pd=82.9 ps=82.9
 
-* loads, 444 ohm at tt, 0.8 V of switched swing at DC
+* input coupling from the 5 GHz tank, 0.85 of the tank swing reaches the wider pair's gates
+XCbuf10gp inp_10g gate10gp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCbuf10gn inn_10g gate10gn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+* gate bias to vmid
+XRbuf10gbiasp gate10gp vmid vss sky130_fd_pr__res_high_po w=0.35 l=10
+XRbuf10gbiasn gate10gn vmid vss sky130_fd_pr__res_high_po w=0.35 l=10
+
+* 5 GHz input pair, 1.5 mA a side at the 2.5 GHz pair's current density
+XMbuf10gp outn gate10gp tail10g vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
+XMbuf10gn outp gate10gn tail10g vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
+
+* loads, 444 ohm at tt, 0.8 V of switched swing at DC from 1.8 mA
 XRbufloadp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=2.64
 XRbufloadn vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=2.64
 
 * tail mirror, 36 x ibuf = 1.8 mA, diode at gm/ID 12
 XMbufdiode ibuf ibuf vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMbuftail tail ibuf vss vss sky130_fd_pr__nfet_01v8 w=288 l=0.5 nf=36 ad=83.52 as=83.52 pd=596.88 ps=596.88
+XMbuftail steer ibuf vss vss sky130_fd_pr__nfet_01v8 w=288 l=0.5 nf=36 ad=83.52 as=83.52 pd=596.88 ps=596.88
+
+* tail steering to the running pair
+* The tail device stays on in both modes, since turning a mirror device on or off takes its
+* channel charge from ibuf.
+XMbufsteer tail steergate steer vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+XMbufsteer10g tail10g steergate10g steer vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=29 as=29 pd=205.8 ps=205.8
+
+* extra tail for the 5 GHz pair, 24 x ibuf = 1.2 mA, switched at its drain
+* Its gate takes ibuf through 20 kohm, so the channel charge that the switch moves stays off ibuf.
+XRbufextra ibuf extragate vss sky130_fd_pr__res_high_po w=0.35 l=18
+XMbufextra extra extragate vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=24 ad=55.68 as=55.68 pd=397.92 ps=397.92
+XMbufenable tail10g steergate10g extra vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
 
 * wire estimates
 cw_outp outp vss 10f
 cw_outn outn vss 10f
 cw_gatep gatep vss 5f
 cw_gaten gaten vss 5f
+cw_gate10gp gate10gp vss 5f
+cw_gate10gn gate10gn vss 5f
 cw_tail tail vss 5f
+cw_tail10g tail10g vss 5f
+cw_steer steer vss 5f
 cw_ibuf ibuf vss 5f
+cw_rate rate vss 5f
 
 .ends cml_buffer
