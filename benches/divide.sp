@@ -13,9 +13,16 @@ Iref iref 0 100u
 Rref iref 0 1meg
 
 * blocks as in the macro
-Xbias vddbias 0 iref vbp vgate vvar vmid ibuf idiv bias
-Xbuf vddbuf 0 inp inn clkp clkn ibuf vmid cml_buffer
+Xbias vddbias 0 iref 0 vbp vbp_10g vgate vvar vmid ibuf idiv ipre bias
+Xbuf vddbuf 0 inp inn inp_10g inn_10g 0 clkp clkn ibuf vmid cml_buffer
 Xdiv vdddiv 0 clkp clkn idiv div8 divider
+
+* 5 GHz tank stand-in at the buffer's second input until that core lands
+* The resistors give the DC path of the tank's centre tap, without which the operating point fails.
+Ctank10gp inp_10g 0 10f
+Ctank10gn inn_10g 0 10f
+Rtank10gp inp_10g 0 10k
+Rtank10gn inn_10g 0 10k
 
 * bias outputs that feed the oscillator here only see small loads
 Cvbp vbp 0 100f

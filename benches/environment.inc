@@ -2,6 +2,7 @@
 
 * Operating point
 .param vtune_set=0.9 vtune_step=0 band1_set=0 band0_set=1 supply_offset=0 powered=1
+.param rate_set=0
 
 * Tank noise, seeded
 * The rms value makes the density of the tank noise that the phase_noise bench reads from .noise
@@ -22,6 +23,10 @@ Vband1 band1_source 0 pwl(0 {band1_set * vdd * powered} 10n {band1_set * vdd})
 Rband1 band1_source band1 1k
 Vband0 band0_source 0 pwl(0 {band0_set * vdd * powered} 10n {band0_set * vdd})
 Rband0 band0_source band0 1k
+
+* Rate pin through its source impedance
+Vrate rate_source 0 pwl(0 {rate_set * vdd * powered} 10n {rate_set * vdd})
+Rrate rate_source rate 1k
 
 * CDR clock input
 Cclkp clkp 0 50f

@@ -10,8 +10,15 @@
 .include $ROOT/benches/environment.inc
 
 * Macro
-Xdut vdd 0 iref vtune band1 band0 clkp clkn div8 slitone
+Xdut vdd 0 iref vtune band1 band0 rate clkp clkn div8 slitone
 Inoise xdut.outp xdut.outn dc 0 trrandom(2 10p 0 {tank_noise_rms} 0)
+
+* 5 GHz tank stand-in at the buffer's second input until that core lands
+* The resistors give the DC path of the tank's centre tap, without which the operating point fails.
+Ctank10gp xdut.outp_10g 0 10f
+Ctank10gn xdut.outn_10g 0 10f
+Rtank10gp xdut.outp_10g 0 10k
+Rtank10gn xdut.outn_10g 0 10k
 
 * Self-test flip-flop clock pin
 Cdiv8 div8 0 15f

@@ -6,7 +6,7 @@ Vdd vdd 0 {vdd}
 * Reference current sunk by the environment
 Iref iref 0 100u
 Rref iref 0 1meg
-Xbias vdd 0 iref vbp vgate vvar vmid ibuf idiv bias
+Xbias vdd 0 iref 0 vbp vbp_10g vgate vvar vmid ibuf idiv ipre bias
 
 * Differential 1.0 Vpp sine from a 50 ohm source at the buffer input
 Vsine_p sine_p 0 sin(0 0.25 2.9g)
@@ -15,8 +15,15 @@ Vsine_n sine_n 0 sin(0 -0.25 2.9g)
 Rsine_n sine_n inn 50
 
 * Buffer and divider as in the macro, with their loads
-Xbuffer vdd 0 inp inn clkp clkn ibuf vmid cml_buffer
+Xbuffer vdd 0 inp inn inp_10g inn_10g 0 clkp clkn ibuf vmid cml_buffer
 Xdivider vdd 0 clkp clkn idiv div8 divider
+
+* 5 GHz tank stand-in at the buffer's second input until that core lands
+* The resistors give the DC path of the tank's centre tap, without which the operating point fails.
+Ctank10gp inp_10g 0 10f
+Ctank10gn inn_10g 0 10f
+Rtank10gp inp_10g 0 10k
+Rtank10gn inn_10g 0 10k
 Cclkp clkp 0 50f
 Cclkn clkn 0 50f
 Cdiv8 div8 0 15f
