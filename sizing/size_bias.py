@@ -21,7 +21,7 @@ DIODE_FINGERS = 2
 TAIL_RATIO = 21
 
 # Mirror legs as fingers of the diode's own 5 um finger
-LEGS = {"XMB": ("ibuf", 1), "XMV": ("idiv", 2), "XMG": ("vgate", 1),
+LEGS = {"XMB": ("ibuf", 1), "XMV": ("idiv", 2), "XMPRE": ("ipre", 2), "XMG": ("vgate", 1),
         "XMA": ("vvar", 1), "XMM": ("vmid", 1)}
 
 # Bias voltages at tt, their resistors and bypass capacitors
@@ -40,8 +40,32 @@ MIDDLE_RESISTOR = "XRM"
 # The buffer pair carries 0.9 mA a side in 40 um at balance
 BUFFER_DENSITY = 0.9e-3 / 40.0
 
-# Join from iref to vbp, small against the diode's 1/gm so that vbp follows iref quickly
-JOIN = ("XRBP", 2.0, 1.0)
+# Each tail line has its own diode, fed by a copy of iref through an NMOS mirror, so that a line
+# held at vdd never reaches the reference diode
+COPY = "XMCOPY"
+COPY_FINGERS = 2
+LINES = ("XMLINE", "XMLINE10G")
+COPY_NFET = ("XMCOPYDIODE", "XMCOPYSINK")
+COPY_NFET_WIDTH = 20.0
+COPY_NFET_FINGERS = 4
+COPY_NFET_LENGTH = 1.0
+# The shift resistor lowers the NMOS diode's drain towards the sink's, which sits at the tail
+# line near vdd - Vsg. 5 kohm is the value of the copy trials, which put the 2.5 GHz tail at
+# 0.96 (slow) to 1.07 (fast) of today's, above it at the weakest start crossing.
+SHIFT = ("XRSHIFT", 5000.0)
+# A MIM from vdd charges the copy diode during the supply ramp. Without it the fast_hot_low
+# start at code 3 and Vtune 1.6 V settled 5 ns later than with the line on the reference diode.
+KICK = ("XCKICK", 12.0)
+STEER = (("XMSTEER", "XMSTEER10G"), 10.0, 0.15)
+HOLD = (("XMHOLD", "XMHOLD10G"), 4.0, 0.15)
+INVERTER = (("XMRATEP", "pfet", 1.0), ("XMRATEN", "nfet", 0.5))
+
+# Power at tt, blocks that are not this one's or the buffer's, as estimates until they land
+CORE_FINGERS = 21
+CORE_10G = 5.0e-3
+PRESCALER = 2.5e-3
+DIVIDER = 1.33e-3
+POWER_LIMIT = 25e-3
 
 # Kit corner values of res_high_po and cap_mim_m3_1 (continuous models)
 SHEET = {None: 325.0, "high": 370.0, "low": 277.0}
@@ -222,6 +246,38 @@ def vvar_noise(frequency=1e6):
     return white / abs(1 + 2j * math.pi * frequency * resistance * bypass), resistance * bypass
 
 
+def copy_chain(corner):
+    """Estimated tail line current of the copy chain over that of the reference diode, at a corner."""
+    pfet = gmid.load_table(corner["name"], "pfet", LENGTH)
+    nfet = gmid.load_table(corner["name"], "nfet", COPY_NFET_LENGTH)
+    vsg = vgs_at_current(pfet, IREF / DIODE_FINGERS / FINGER)
+    pslope = gmid.at_vgs(pfet, vsg, "gds_per_um") / gmid.at_vgs(pfet, vsg, "id_per_um")
+    vgs = vgs_at_current(nfet, IREF / COPY_NFET_WIDTH)
+    nslope = gmid.at_vgs(nfet, vgs, "gds_per_um") / gmid.at_vgs(nfet, vgs, "id_per_um")
+    vdsat = gmid.at_vgs(nfet, vgs, "vdsat")
+    shift = IREF * res_high_po(RESISTOR_WIDTH, res_length(SHIFT[1], RESISTOR_WIDTH), corner)
+    line = corner["vdd"] - vsg
+    ratio = (1 + pslope * (corner["vdd"] - vgs - vsg)) * (1 + nslope * (line - (vgs - shift)))
+    return dict(vsg=vsg, vgs=vgs, drain=vgs - shift, line=line, margin=line - vdsat, ratio=ratio)
+
+
+def power_table(legs):
+    """Supply current of each block at tt in each mode, from these sizes and the estimates."""
+    import size_buffer
+    bias = IREF + sum(leg["current"] for leg in legs.values()) + 2 * IREF
+    rows = []
+    for rate in (0, 1):
+        rows.append((rate, [
+            ("bias, both tail line diodes and the iref copy", bias, "these sizes"),
+            ("cml_buffer", size_buffer.buffer_current(rate), "these sizes"),
+            ("vco_core", CORE_FINGERS * IREF if rate == 0 else 0.0, "these sizes, idle at rate 1"),
+            ("vco_core_10g", CORE_10G if rate == 1 else 0.0, "estimate, idle at rate 0"),
+            ("prescaler and mux", PRESCALER, "estimate, its /2 is off at rate 0, so an upper bound there"),
+            ("divider", DIVIDER, "today's"),
+        ]))
+    return rows
+
+
 def main():
     print("size_bias: reference diode and mirror legs (pfet_01v8, L 0.5 um, 5 um fingers)")
     diode_w = FINGER * DIODE_FINGERS
@@ -263,15 +319,51 @@ def main():
     print(f"  vvar noise at 1 MHz {noise * 1e9:.1f} nV/rtHz (resistor and leg, pole at "
           f"{1 / (2 * math.pi * tau) / 1e3:.0f} kHz), filtered again by the varactor bias resistors")
 
-    name, width, length = JOIN
-    join = res_high_po(width, length, corner_by_name("tt"))
-    print(f"  iref to vbp join {join:.0f} ohm")
+    print("size_bias: tail lines, each a diode fed by a copy of iref (nfet_01v8 mirror, L 1 um)")
+    shift_length = res_length(SHIFT[1], RESISTOR_WIDTH)
+    for corner in corners.corners():
+        chain = copy_chain(corner)
+        print(f"  {corner['name']:>4}: line {chain['line']:.3f} V, sink margin {chain['margin']:.2f} V, "
+              f"copy diode Vgs {chain['vgs']:.3f} V with its drain shifted to {chain['drain']:.3f} V, "
+              f"line current {chain['ratio']:.3f} of the reference")
+    print(f"  shift {res_high_po(RESISTOR_WIDTH, shift_length, corner_by_name('tt')) / 1e3:.2f} kohm, "
+          f"the running line steered by rate, the idle line held at vdd")
+    kick = mim(KICK[1], KICK[1], corner_by_name("tt"))
+    print(f"  supply ramp kick {kick * 1e12:.2f} pF, {kick * 1.8 / 10e-9 * 1e6:.0f} uA into the copy diode "
+          f"during a 10 ns ramp")
+
+    print("size_bias: supply current at tt, 1.8 V")
+    tt = corner_by_name("tt")
+    for rate, rows in power_table(mirror(tt)[3]):
+        total = sum(current for _, current, _ in rows)
+        print(f"  rate {rate} ({'10' if rate else '5'} Gb/s):")
+        for name, current, source in rows:
+            print(f"    {name:46s} {current * 1e3:5.2f} mA  {source}")
+        verdict = "within" if total * tt["vdd"] <= POWER_LIMIT else "over"
+        print(f"    {'total':46s} {total * 1e3:5.2f} mA, {total * tt['vdd'] * 1e3:.1f} mW, "
+              f"{verdict} the specification's {POWER_LIMIT * 1e3:.0f} mW")
 
     print("size_bias: instance values")
     area, perimeter = junctions(diode_w, DIODE_FINGERS)
     print(f"size XMD w={diode_w:g} l={LENGTH:g} nf={DIODE_FINGERS} ad={area:g} as={area:g} "
           f"pd={perimeter:g} ps={perimeter:g}")
-    print(f"size {name} w={width:g} l={length:g}")
+    for name in (COPY, *LINES):
+        area, perimeter = junctions(FINGER * COPY_FINGERS, COPY_FINGERS)
+        print(f"size {name} w={FINGER * COPY_FINGERS:g} l={LENGTH:g} nf={COPY_FINGERS} ad={area:g} as={area:g} "
+              f"pd={perimeter:g} ps={perimeter:g}")
+    print(f"size {SHIFT[0]} w={RESISTOR_WIDTH:g} l={res_length(SHIFT[1], RESISTOR_WIDTH):g}")
+    print(f"size {KICK[0]} w={KICK[1]:g} l={KICK[1]:g}")
+    for name in COPY_NFET:
+        area, perimeter = junctions(COPY_NFET_WIDTH, COPY_NFET_FINGERS)
+        print(f"size {name} w={COPY_NFET_WIDTH:g} l={COPY_NFET_LENGTH:g} nf={COPY_NFET_FINGERS} "
+              f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
+    for names, width, length in (STEER, HOLD):
+        for name in names:
+            area, perimeter = junctions(width, 1)
+            print(f"size {name} w={width:g} l={length:g} nf=1 ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
+    for name, _, width in INVERTER:
+        area, perimeter = junctions(width, 1)
+        print(f"size {name} w={width:g} l=0.15 nf=1 ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
     for leg, (net, fingers) in LEGS.items():
         area, perimeter = junctions(FINGER * fingers, fingers)
         print(f"size {leg} w={FINGER * fingers:g} l={LENGTH:g} nf={fingers} ad={area:g} as={area:g} "

@@ -26,6 +26,22 @@ BUFFER_GATE_WIRE = 5e-15
 BUFFER_COUPLING = (10.0, 10.0)
 BUFFER_BIAS = (0.35, 10.0)
 
+# The prescaler's clock coupling and its mux's direct pair, a stand-in until that block lands
+PRESCALER_LOAD = 100e-15
+
+# 5 GHz input of the mux, at 3 mA so that each side keeps 300 mV at 5.8 GHz
+EXTRA_RATIO = 24
+F_10G = 5.8e9
+TANK_10G_PEAK = 0.25
+COUPLING_RATIO = 0.85
+SIDE_SWING_MIN = 0.3
+STEER_WIDTH = 100.0
+ENABLE_WIDTH = 64.0
+EXTRA_GATE = (0.35, 18.0)
+GATE_DRIVER = (("XMbufgatep", "XMbufgate10gp", 1.0, 0.15), ("XMbufgaten", "XMbufgate10gn", 0.42, 8.0))
+GATE_DRIVER_CAP = (8.0, 8.0)
+INVERTER = (("XMbufratep", 1.0), ("XMbufraten", 0.5))
+
 # Latch targets
 LATCH_RATIO = 4.5
 LATCH_SWING = 0.5
@@ -113,6 +129,16 @@ def split(table, width, tail, offset):
     return 1.0 - on / tail, low
 
 
+def buffer_current(rate):
+    """Nominal buffer tail current in each mode, from the mirror ratios."""
+    return (BUFFER_RATIO + (EXTRA_RATIO if rate else 0)) * IBUF
+
+
+def capacitance_per_um2(corner):
+    """MIM density from the measured 10 x 10 um square."""
+    return capacitance(corner, 10.0, 10.0) / 100.0
+
+
 def gm(table, width, current):
     """Return the transconductance of a device carrying a current."""
     return width * at_current(table, current / width, "gm_per_um")
@@ -140,6 +166,9 @@ def main():
     half = tail_current / 2
     pair_width = round_up(half / gmid.at_gm_id(tables["tt"], BUFFER_PAIR_GM_ID, "id_per_um"), 8.0)
     sizes += [("XMbufp", pair_width, 0.15), ("XMbufn", pair_width, 0.15)]
+    tail_10g = buffer_current(1)
+    half_10g = tail_10g / 2
+    pair_10g = round_up(half_10g / gmid.at_gm_id(tables["tt"], BUFFER_PAIR_GM_ID, "id_per_um"), 8.0)
     load_length = resistor_length(2.85, BUFFER_DC_SWING / tail_current)
     coupling = capacitance("tt", *BUFFER_COUPLING)
     print(f"pair: W {pair_width:g} um at gm/ID {BUFFER_PAIR_GM_ID:g} (tt), loads w 2.85 l {load_length:g} um")
@@ -154,11 +183,9 @@ def main():
         r = resistance(c, 2.85, load_length)
         cc = capacitance(c, *BUFFER_COUPLING)
 
-        # Load each output with the CDR, the divider's clock coupling into two clock gates and the pair drain
-        clock_gate = 2 * clock_width * at_current(t, LATCH_RATIO * IDIV / 2 / clock_width, "cgg_per_um") * 1e-15
-        clock_cc = capacitance(c, *CLOCK_COUPLING)
-        divider = clock_cc * clock_gate / (clock_cc + clock_gate)
-        load = CDR_LOAD + BUFFER_WIRE + divider + drain
+        # Load each output with the CDR, the prescaler's stand-in and both pairs' drains
+        drain_10g = pair_10g * at_current(t, half_10g / pair_10g, "cdd_per_um") * 1e-15
+        load = CDR_LOAD + PRESCALER_LOAD + BUFFER_WIRE + drain + drain_10g
         ratio = cc / (cc + gate + BUFFER_GATE_WIRE)
         tank = cc * (gate + BUFFER_GATE_WIRE) / (cc + gate + BUFFER_GATE_WIRE)
 
@@ -182,6 +209,48 @@ def main():
     sizes += [("XRbufloadp", 2.85, load_length), ("XRbufloadn", 2.85, load_length),
               ("XCbufp", *BUFFER_COUPLING), ("XCbufn", *BUFFER_COUPLING),
               ("XRbufbiasp", *BUFFER_BIAS), ("XRbufbiasn", *BUFFER_BIAS)]
+
+    # 5 GHz pair, tail and steering
+    print()
+    print("== CML mux, 5 GHz input ==")
+    gate_10g = pair_10g * at_current(tables["tt"], half_10g / pair_10g, "cgg_per_um") * 1e-15 + BUFFER_GATE_WIRE
+    coupling_10g = COUPLING_RATIO / (1 - COUPLING_RATIO) * gate_10g
+    side_10g = round(math.sqrt(coupling_10g / capacitance_per_um2("tt")))
+    print(f"tail: {tail_10g * 1e3:.2f} mA at rate 1, the 1.8 mA tail steered to this pair and "
+          f"{EXTRA_RATIO} x ibuf more, switched at its drain")
+    print(f"pair: W {pair_width:g} um for the 2.5 GHz tank, W {pair_10g:g} um for the 5 GHz tank, "
+          f"both at gm/ID {BUFFER_PAIR_GM_ID:g} (tt), so vmid serves both")
+    print(f"coupling: {side_10g:g} x {side_10g:g} um MIM for {COUPLING_RATIO:.2f} of the 5 GHz tank swing")
+    for c in CORNERS:
+        t = tables[c]
+        r = resistance(c, 2.85, load_length)
+        drains = sum(w * at_current(t, i / w, "cdd_per_um") for w, i in
+                     ((pair_width, half), (pair_10g, half_10g))) * 1e-15
+        load = CDR_LOAD + PRESCALER_LOAD + BUFFER_WIRE + drains
+        g = pair_10g * at_current(t, half_10g / pair_10g, "gm_per_um")
+        gate = pair_10g * at_current(t, half_10g / pair_10g, "cgg_per_um") * 1e-15 + BUFFER_GATE_WIRE
+        cc = capacitance(c, side_10g, side_10g)
+        ratio = cc / (cc + gate)
+        share = fundamental(2 * TANK_10G_PEAK * ratio, tail_10g / g)
+        wrc = 2 * math.pi * F_10G * r * load
+        swing_10g = share * tail_10g / 2 * r / math.sqrt(1 + wrc ** 2) * 2
+        limit = 4 / math.pi * tail_10g / (2 * math.pi * F_10G * load)
+        verdict = "meets" if swing_10g >= SIDE_SWING_MIN else "misses"
+        print(f"  {c:5s} load {load * 1e15:.0f} fF a side, swing at 5.8 GHz {swing_10g:.2f} V a side "
+              f"(bound {limit:.2f} V), {verdict} {SIDE_SWING_MIN:.1f} V, coupling {ratio:.2f}, "
+              f"tank load {cc * gate / (cc + gate) * 1e15:.0f} fF a side")
+    sizes += [("XMbuf10gp", pair_10g, 0.15), ("XMbuf10gn", pair_10g, 0.15),
+              ("XCbuf10gp", side_10g, side_10g), ("XCbuf10gn", side_10g, side_10g),
+              ("XRbuf10gbiasp", *BUFFER_BIAS), ("XRbuf10gbiasn", *BUFFER_BIAS),
+              ("XMbufextra", EXTRA_RATIO * diode_width, 0.5), ("XRbufextra", *EXTRA_GATE),
+              ("XMbufsteer", STEER_WIDTH, 0.15), ("XMbufsteer10g", STEER_WIDTH, 0.15),
+              ("XMbufenable", ENABLE_WIDTH, 0.15),
+              ("XCbufgate", *GATE_DRIVER_CAP), ("XCbufgate10g", *GATE_DRIVER_CAP)]
+    for first, second, width, length in GATE_DRIVER:
+        sizes += [(first, width, length), (second, width, length)]
+    sizes += [(name, width, 0.15) for name, width in INVERTER]
+    print(f"steering: switches W {STEER_WIDTH:g} um, extra tail switch W {ENABLE_WIDTH:g} um, "
+          f"gate drivers quick to turn on and slow to turn off")
 
     # Latch tail, load and devices
     print()
