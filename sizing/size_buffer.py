@@ -17,9 +17,10 @@ IDIV = 100e-6
 VMID = 1.0
 
 # Buffer targets
-BUFFER_RATIO = 36
+BUFFER_RATIO = 38
 BUFFER_PAIR_GM_ID = 10.0
-BUFFER_DC_SWING = 0.8
+# 444 ohm loads, 0.8 V of switched swing at 1.8 mA, kept when the tail rose to 1.9 mA
+BUFFER_LOAD = 0.8 / 1.8e-3
 CDR_LOAD = 50e-15
 BUFFER_WIRE = 10e-15
 BUFFER_GATE_WIRE = 5e-15
@@ -30,7 +31,10 @@ BUFFER_BIAS = (0.35, 10.0)
 PRESCALER_LOAD = 100e-15
 
 # 5 GHz input of the mux, at 3 mA so that each side keeps 300 mV at 5.8 GHz
-EXTRA_RATIO = 24
+EXTRA_RATIO = 22
+# The 5 GHz pair is narrower than gm/ID 10 asks, because its drains load the 2.5 GHz clock:
+# at 64 um the divider lost clocks at slow behind a 0.455 V clock swing.
+PAIR_10G_WIDTH = 48.0
 F_10G = 5.8e9
 TANK_10G_PEAK = 0.25
 COUPLING_RATIO = 0.85
@@ -168,8 +172,8 @@ def main():
     sizes += [("XMbufp", pair_width, 0.15), ("XMbufn", pair_width, 0.15)]
     tail_10g = buffer_current(1)
     half_10g = tail_10g / 2
-    pair_10g = round_up(half_10g / gmid.at_gm_id(tables["tt"], BUFFER_PAIR_GM_ID, "id_per_um"), 8.0)
-    load_length = resistor_length(2.85, BUFFER_DC_SWING / tail_current)
+    pair_10g = PAIR_10G_WIDTH
+    load_length = resistor_length(2.85, BUFFER_LOAD)
     coupling = capacitance("tt", *BUFFER_COUPLING)
     print(f"pair: W {pair_width:g} um at gm/ID {BUFFER_PAIR_GM_ID:g} (tt), loads w 2.85 l {load_length:g} um")
     clock_width = round_up(LATCH_RATIO * IDIV / 2 / gmid.at_gm_id(tables["tt"], CLOCK_GM_ID, "id_per_um"), 8.0)
@@ -216,10 +220,12 @@ def main():
     gate_10g = pair_10g * at_current(tables["tt"], half_10g / pair_10g, "cgg_per_um") * 1e-15 + BUFFER_GATE_WIRE
     coupling_10g = COUPLING_RATIO / (1 - COUPLING_RATIO) * gate_10g
     side_10g = round(math.sqrt(coupling_10g / capacitance_per_um2("tt")))
-    print(f"tail: {tail_10g * 1e3:.2f} mA at rate 1, the 1.8 mA tail steered to this pair and "
-          f"{EXTRA_RATIO} x ibuf more, switched at its drain")
-    print(f"pair: W {pair_width:g} um for the 2.5 GHz tank, W {pair_10g:g} um for the 5 GHz tank, "
-          f"both at gm/ID {BUFFER_PAIR_GM_ID:g} (tt), so vmid serves both")
+    print(f"tail at rate 0: {buffer_current(0) * 1e3:.2f} mA into the 2.5 GHz pair")
+    print(f"tail: {tail_10g * 1e3:.2f} mA at rate 1, the {buffer_current(0) * 1e3:.1f} mA tail steered to this pair "
+          f"and {EXTRA_RATIO} x ibuf more, switched at its drain")
+    gm_id_10g = at_current(tables["tt"], half_10g / pair_10g, "gm_id")
+    print(f"pair: W {pair_width:g} um for the 2.5 GHz tank at gm/ID {BUFFER_PAIR_GM_ID:g}, W {pair_10g:g} um "
+          f"for the 5 GHz tank at gm/ID {gm_id_10g:.1f} (tt)")
     print(f"coupling: {side_10g:g} x {side_10g:g} um MIM for {COUPLING_RATIO:.2f} of the 5 GHz tank swing")
     for c in CORNERS:
         t = tables[c]

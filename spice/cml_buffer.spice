@@ -28,25 +28,26 @@ XRbufbiasn gaten vmid vss sky130_fd_pr__res_high_po w=0.35 l=10
 XMbufp outn gatep tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=5 ad=11.6 as=11.6 pd=82.9 ps=82.9
 XMbufn outp gaten tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=5 ad=11.6 as=11.6 pd=82.9 ps=82.9
 
-* input coupling from the 5 GHz tank, 0.85 of the tank swing reaches the wider pair's gates
-XCbuf10gp inp_10g gate10gp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCbuf10gn inn_10g gate10gn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* input coupling from the 5 GHz tank, 0.85 of the tank swing reaches the gates
+XCbuf10gp inp_10g gate10gp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCbuf10gn inn_10g gate10gn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * gate bias to vmid
 XRbuf10gbiasp gate10gp vmid vss sky130_fd_pr__res_high_po w=0.35 l=10
 XRbuf10gbiasn gate10gn vmid vss sky130_fd_pr__res_high_po w=0.35 l=10
 
-* 5 GHz input pair, 1.5 mA a side at the 2.5 GHz pair's current density
-XMbuf10gp outn gate10gp tail10g vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
-XMbuf10gn outp gate10gn tail10g vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
+* 5 GHz input pair, 1.5 mA a side, narrow because its drains load the 2.5 GHz clock
+XMbuf10gp outn gate10gp tail10g vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
+XMbuf10gn outp gate10gn tail10g vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
 
-* loads, 444 ohm at tt, 0.8 V of switched swing at DC from 1.8 mA
+* loads, 444 ohm at tt, 0.84 V of switched swing at DC from 1.9 mA
 XRbufloadp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=2.64
 XRbufloadn vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=2.64
 
-* tail mirror, 36 x ibuf = 1.8 mA, diode at gm/ID 12
+* tail mirror, 38 x ibuf = 1.9 mA, diode at gm/ID 12
+* Two units above 1.8 mA make up the clock swing that the 5 GHz pair's drains take at 2.9 GHz.
 XMbufdiode ibuf ibuf vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMbuftail steer ibuf vss vss sky130_fd_pr__nfet_01v8 w=288 l=0.5 nf=36 ad=83.52 as=83.52 pd=596.88 ps=596.88
+XMbuftail steer ibuf vss vss sky130_fd_pr__nfet_01v8 w=304 l=0.5 nf=38 ad=88.16 as=88.16 pd=630.04 ps=630.04
 
 * tail steering to the running pair
 * The tail device stays on in both modes, since turning a mirror device on or off takes its
@@ -54,10 +55,10 @@ XMbuftail steer ibuf vss vss sky130_fd_pr__nfet_01v8 w=288 l=0.5 nf=36 ad=83.52 
 XMbufsteer tail steergate steer vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 XMbufsteer10g tail10g steergate10g steer vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 
-* extra tail for the 5 GHz pair, 24 x ibuf = 1.2 mA, switched at its drain
+* extra tail for the 5 GHz pair, 22 x ibuf = 1.1 mA, switched at its drain
 * Its gate takes ibuf through 20 kohm, so the channel charge that the switch moves stays off ibuf.
 XRbufextra ibuf extragate vss sky130_fd_pr__res_high_po w=0.35 l=18
-XMbufextra extra extragate vss vss sky130_fd_pr__nfet_01v8 w=192 l=0.5 nf=24 ad=55.68 as=55.68 pd=397.92 ps=397.92
+XMbufextra extra extragate vss vss sky130_fd_pr__nfet_01v8 w=176 l=0.5 nf=22 ad=51.04 as=51.04 pd=364.76 ps=364.76
 XMbufenable tail10g steergate10g extra vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
 
 * wire estimates
