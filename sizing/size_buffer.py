@@ -44,6 +44,8 @@ ENABLE_WIDTH = 64.0
 EXTRA_GATE = (0.35, 18.0)
 GATE_DRIVER = (("XMbufgatep", "XMbufgate10gp", 1.0, 0.15), ("XMbufgaten", "XMbufgate10gn", 0.42, 8.0))
 GATE_DRIVER_CAP = (8.0, 8.0)
+# 1 pF on ibuf, so the hand-over on a rate change moves it by under 1% at fast_hot_low
+IBUF_BYPASS = (22.0, 22.0)
 INVERTER = (("XMbufratep", 1.0), ("XMbufraten", 0.5))
 
 # Latch targets
@@ -251,7 +253,7 @@ def main():
               ("XMbufextra", EXTRA_RATIO * diode_width, 0.5), ("XRbufextra", *EXTRA_GATE),
               ("XMbufsteer", STEER_WIDTH, 0.15), ("XMbufsteer10g", STEER_WIDTH, 0.15),
               ("XMbufenable", ENABLE_WIDTH, 0.15),
-              ("XCbufgate", *GATE_DRIVER_CAP), ("XCbufgate10g", *GATE_DRIVER_CAP)]
+              ("XCbufgate", *GATE_DRIVER_CAP), ("XCbufgate10g", *GATE_DRIVER_CAP), ("XCbufibuf", *IBUF_BYPASS)]
     for first, second, width, length in GATE_DRIVER:
         sizes += [(first, width, length), (second, width, length)]
     sizes += [(name, width, 0.15) for name, width in INVERTER]

@@ -48,6 +48,8 @@ XRbufloadn vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=2.64
 * Two units above 1.8 mA make up the clock swing that the 5 GHz pair's drains take at 2.9 GHz.
 XMbufdiode ibuf ibuf vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMbuftail steer ibuf vss vss sky130_fd_pr__nfet_01v8 w=304 l=0.5 nf=38 ad=88.16 as=88.16 pd=630.04 ps=630.04
+* 1 pF holds ibuf within 1% while the pairs hand over on a rate change
+XCbufibuf ibuf vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * tail steering to the running pair
 * The tail device stays on in both modes, since turning a mirror device on or off takes its
