@@ -14,7 +14,7 @@ Slitone is a 2.5 GHz LC VCO hard macro in SKY130 for the half-rate clock-and-dat
 
 ## Operation
 
-You bias the macro by sinking 100 uA from iref. The bias block mirrors it into the 2.1 mA tail of the oscillator, which alone sets the tank swing, and into the buffer and divider, and makes the gate and varactor bias voltages from mirrored currents into resistors. The buffer's mid-rail bias is a mirrored current into a resistor over an NMOS diode, so it follows the buffer pair's threshold. The tank runs with its centre tap at vss, so outp and outn sit at 0 V DC. Frequency falls as vtune rises, and band code 1 (band1 low, band0 high) is the nominal band at the typical corner.
+You bias the macro by sinking 100 uA from iref. The bias block mirrors it into the 2.1 mA tail of the oscillator, which alone sets the tank swing, and into the buffer and divider, and makes the gate and varactor bias voltages from mirrored currents into resistors. The buffer's mid-rail bias is a mirrored current into a resistor over an NMOS diode, so it follows the buffer pair's threshold. Each core's tail line comes from its own PMOS diode, fed by a copy of iref, and rate steers that copy to the running core while the idle core's line is held at vdd. The buffer is a CML 2:1 mux with one input pair on each tank, and rate steers its tail to the running core's pair. The tank runs with its centre tap at vss, so outp and outn sit at 0 V DC. Frequency falls as vtune rises, and band code 1 (band1 low, band0 high) is the nominal band at the typical corner.
 
 The varactor bias nodes settle through 1 Mohm resistors, so allow 30 us after power-up before you rely on the frequency. After a band change, allow 200 ns for the plates of the switches that turned off.
 
@@ -26,6 +26,7 @@ For the self-test, you hold rst_n high, run ref_clk at 125 MHz, set count_min an
 | iref | input | 100 uA bias reference, sunk by the environment |
 | vtune | input | 0.2 to 1.6 V from the CDR loop filter |
 | band1, band0 | input | static band select, code 1 is nominal at tt |
+| rate | input | static link rate, low for 5 Gb/s (2.5 GHz core), high for 10 Gb/s (5 GHz core) |
 | clkp, clkn | output | 2.5 GHz CML clock to the CDR |
 | div8 | output | CMOS clock at f/8, to the self-test logic |
 
