@@ -268,7 +268,7 @@ def power_table(legs):
     rows = []
     for rate in (0, 1):
         rows.append((rate, [
-            ("bias, both tail line diodes and the iref copy", bias, "these sizes"),
+            ("bias, the running tail line and the iref copy", bias, "these sizes"),
             ("cml_buffer", size_buffer.buffer_current(rate), "these sizes"),
             ("vco_core", CORE_FINGERS * IREF if rate == 0 else 0.0, "these sizes, idle at rate 1"),
             ("vco_core_10g", CORE_10G if rate == 1 else 0.0, "estimate, idle at rate 0"),
