@@ -50,15 +50,16 @@ COPY_NFET_WIDTH = 20.0
 COPY_NFET_FINGERS = 4
 COPY_NFET_LENGTH = 1.0
 # The shift resistor lowers the NMOS diode's drain towards the sink's, which sits at the tail
-# line near vdd - Vsg. 5 kohm is the value of the copy trials, which put the 2.5 GHz tail at
-# 0.96 (slow) to 1.07 (fast) of today's, above it at the weakest start crossing.
+# line near vdd - Vsg. With 5 kohm, operating-point trials of the copy chain beside the reference
+# diode (2026-12-24) put the tail line at about 0.96 of the reference at slow, 1.05 at fast and
+# 1.02 at the fast_hot_low crossing, where the weakest start is.
 SHIFT = ("XRSHIFT", 5000.0)
 # A MIM from vdd charges the copy diode during the supply ramp. Without it the fast_hot_low
 # start at code 3 and Vtune 1.6 V settled 5 ns later than with the line on the reference diode.
 KICK = ("XCKICK", 12.0)
 STEER = (("XMSTEER", "XMSTEER10G"), 10.0, 0.15)
 HOLD = (("XMHOLD", "XMHOLD10G"), 4.0, 0.15)
-INVERTER = (("XMRATEP", "pfet", 1.0), ("XMRATEN", "nfet", 0.5))
+INVERTER = (("XMRATEP", 1.0), ("XMRATEN", 0.5))
 
 # Power at tt, blocks that are not this one's or the buffer's, as estimates until they land
 CORE_FINGERS = 21
@@ -361,7 +362,7 @@ def main():
         for name in names:
             area, perimeter = junctions(width, 1)
             print(f"size {name} w={width:g} l={length:g} nf=1 ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
-    for name, _, width in INVERTER:
+    for name, width in INVERTER:
         area, perimeter = junctions(width, 1)
         print(f"size {name} w={width:g} l=0.15 nf=1 ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
     for leg, (net, fingers) in LEGS.items():
