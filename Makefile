@@ -87,8 +87,8 @@ plots: layout
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: all
-	$(SIGNOFF) sim benches/crossings.toml startup divide tuning -j 2 --out build/crossings \
-	  --corner slow_cold_high,fast_hot_low,slow_passives_low,fast_passives_high
+	$(SIGNOFF) sim benches/crossings.toml startup divide tuning startup_10g divide_10g tuning_10g -j 2 \
+	  --out build/crossings --corner slow_cold_high,fast_hot_low,slow_hot,slow_passives_low,fast_passives_high
 
 # Seconds and MOS instances of every bench in the last sign-off run
 cost:

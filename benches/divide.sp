@@ -13,18 +13,22 @@ Vdivsense vdd vdddiv 0
 Iref iref 0 100u
 Rref iref 0 1meg
 
-* The bias block does not yet source the prescaler's reference, so a bench source feeds ipre.
-Ipre vddbias ipre 100u
-
 * rate pin at 0 V through its source impedance
 Vrate rate_source 0 0
 Rrate rate_source rate 1k
 
 * blocks as in the macro
-Xbias vddbias 0 iref vbp vgate vvar vmid ibuf idiv bias
-Xbuf vddbuf 0 inp inn clkp clkn ibuf vmid cml_buffer
+Xbias vddbias 0 iref rate vbp vbp_10g vgate vvar vmid ibuf idiv ipre bias
+Xbuf vddbuf 0 inp inn idlep idlen rate clkp clkn ibuf vmid cml_buffer
 Xprescaler vddpre 0 clkp clkn rate ipre divp divn prescaler
 Xdiv vdddiv 0 divp divn idiv div8 divider
+
+* Idle 5 GHz tank at the buffer's second input, a small capacitance with the DC path of its
+* coil's centre tap, without which the operating point fails
+Cidlep idlep 0 10f
+Cidlen idlen 0 10f
+Ridlep idlep 0 10k
+Ridlen idlen 0 10k
 
 * bias outputs that feed the oscillator here only see small loads
 Cvbp vbp 0 100f

@@ -3,6 +3,8 @@
 .include $ROOT/spice/bias.spice
 .include $ROOT/spice/vco_core.spice
 .include $ROOT/spice/vco_bank.spice
+.include $ROOT/spice/vco_core_10g.spice
+.include $ROOT/spice/vco_bank_10g.spice
 .include $ROOT/spice/cml_buffer.spice
 .include $ROOT/spice/prescaler.spice
 .include $ROOT/spice/divider.spice
@@ -10,16 +12,16 @@
 .include $ROOT/spice/slitone.spice
 .include $ROOT/benches/environment.inc
 
-* The bias block does not yet source the prescaler's reference, so a bench source feeds ipre.
-Ipre vdd ipre 100u
-
-* rate pin at 0 V through its source impedance
-Vrate rate_source 0 0
-Rrate rate_source rate 1k
-
-* Macro
-Xdut vdd 0 iref vtune band1 band0 rate clkp clkn div8 ipre slitone
-Inoise xdut.outp xdut.outn dc 0 trrandom(2 10p 0 {tank_noise_rms} 0)
+* Macro, with seeded noise in both tanks
+* The noise's sample grid sets the solver's steps. A bench whose rows do not rest on the absolute
+* frequency may hold it over 20 ps instead (noise_step=20p), at the same density. At the longer
+* steps the solver reads a tank's frequency slightly low, which cancels where a count
+* is compared with the frequency of the same waveform.
+.param noise_step=10p
+.param macro_noise_rms={tank_noise_rms * sqrt(10p / noise_step)}
+Xdut vdd 0 iref vtune band1 band0 rate clkp clkn div8 slitone
+Inoise xdut.outp xdut.outn dc 0 trrandom(2 {noise_step} 0 {macro_noise_rms} 0)
+Inoise_10g xdut.outp_10g xdut.outn_10g dc 0 trrandom(2 {noise_step} 0 {macro_noise_rms} 0)
 
 * Self-test flip-flop clock pin
 Cdiv8 div8 0 15f

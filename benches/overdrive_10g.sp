@@ -6,10 +6,7 @@ Vdd vdd 0 {vdd}
 * Reference current sunk by the environment
 Iref iref 0 100u
 Rref iref 0 1meg
-Xbias vdd 0 iref vbp vgate vvar vmid ibuf idiv bias
-
-* The bias block does not yet source the prescaler's reference, so a bench source feeds ipre.
-Ipre vdd ipre 100u
+Xbias vdd 0 iref rate vbp vbp_10g vgate vvar vmid ibuf idiv ipre bias
 
 * rate pin at vdd through its source impedance
 Vrate rate_source 0 {vdd}
@@ -21,10 +18,17 @@ Rsine_p sine_p inp 50
 Vsine_n sine_n 0 sin(0 -0.25 5.8g)
 Rsine_n sine_n inn 50
 
-* Buffer, prescaler and divider as in the macro, with their loads, the buffer driven on its only input pair
-Xbuffer vdd 0 inp inn clkp clkn ibuf vmid cml_buffer
+* Buffer, prescaler and divider as in the macro, with their loads, the sine on the buffer's 5 GHz input
+Xbuffer vdd 0 idlep idlen inp inn rate clkp clkn ibuf vmid cml_buffer
 Xprescaler vdd 0 clkp clkn rate ipre divp divn prescaler
 Xdivider vdd 0 divp divn idiv div8 divider
+* Idle 2.5 GHz tank at the buffer's first input, a small capacitance with the DC path of its
+* coil's centre tap, without which the operating point fails
+Cidlep idlep 0 10f
+Cidlen idlen 0 10f
+Ridlep idlep 0 10k
+Ridlen idlen 0 10k
+
 Cclkp clkp 0 50f
 Cclkn clkn 0 50f
 Cdiv8 div8 0 15f

@@ -1,6 +1,6 @@
 Slitone 5 GHz phase-noise estimate inputs at three tuning voltages
 .param force_ohms=1e12
-.include $ROOT/benches/oscillator_10g.inc
+.include $ROOT/benches/oscillator.inc
 
 * Probe current into the tank
 Iprobe xdut.outn_10g xdut.outp_10g dc 0 ac 1
@@ -14,6 +14,9 @@ Rforce xdut.cs_10g 0 {force_ohms}
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
+
+* Select the 5 GHz core
+alterparam rate_set=1
 save xdut.outp_10g xdut.outn_10g
 
 foreach tune 0.2 0.9 1.6

@@ -9,7 +9,9 @@ set wr_vecnames
 option numdgt=8
 save xdut.outp xdut.outn vdd#branch count7 count6 count5 count4 count3 count2 count1 count0 done pass fail window
 
-* Measure once at code 1 and Vtune 0.9 V
+* Measure once at code 1 and Vtune 0.9 V, with the noise over 20 ps samples
+alterparam noise_step=20p
+reset
 * Largest step 40 ps: a run at 20 ps gave the same figures
 tran 5p 380n 0 40p
 let tank = v(xdut.outp) - v(xdut.outn)

@@ -1,10 +1,13 @@
 Slitone 5 GHz start-up from a 10 ns supply ramp
-.include $ROOT/benches/oscillator_10g.inc
+.include $ROOT/benches/oscillator.inc
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
+
+* Select the 5 GHz core
+alterparam rate_set=1
 save xdut.outp_10g xdut.outn_10g
 
 * Ramp supply and reference from zero

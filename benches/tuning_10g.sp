@@ -1,10 +1,13 @@
 Slitone 5 GHz tuning range at the band codes
-.include $ROOT/benches/oscillator_10g.inc
+.include $ROOT/benches/oscillator.inc
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
+
+* Select the 5 GHz core
+alterparam rate_set=1
 save xdut.outp_10g xdut.outn_10g xdut.xbank_10g.plate0p xdut.xbank_10g.plate0n xdut.xbank_10g.plate1p xdut.xbank_10g.plate1n
 + band0 band1 vtune xdut.xbank_10g.varp xdut.xbank_10g.varn
 

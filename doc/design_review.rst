@@ -290,8 +290,8 @@ Review of the signed-off 2.5 GHz band and of the 10 Gb/s plan
 
 The signed-off design was read as netlists, layouts and start-up waveforms at every
 corner, and the plan's sections Drawn divider and 10 Gb/s band were read against the
-built netlists. Findings T1 to T4 wait for the 5 GHz band, and S4 and S5 for the next
-model fit, so they stand in signoff/pending.
+built netlists. Findings T1 to T4 are answered by the 5 GHz band's first cut on the
+schematic. S4 and S5 wait for the next model fit, so they stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -355,28 +355,35 @@ model fit, so they stand in signoff/pending.
      - A 5 GHz pair sized for a loop gain of 2 at slow gets its least gm hot, so G
        falls to 1.46 at fast.
      - high
-     - Open with the 5 GHz band. Size the pair at fast and at the slow-hot crossing.
-     - Pending (band_10g).
+     - Fixed. The 300 um pair at a 5 mA tail is sized at fast and at the slow-hot
+       crossing, and the gate divider is n 0.76. The sizing prints G at every corner
+       and crossing, 2.28 at fast and 2.58 at slow-hot at the least.
+     - settle_10g and swing_10g at every corner (CIRUN), and the startup_10g
+       crossing runs in the Slitone crossing runs document.
    * - T2
      - With rate 1 and a dead 5 GHz tank, the prescaler's MIM-coupled latches ring at
        2 to 3 GHz and the self-test can pass.
      - high
-     - Open with the 5 GHz band. A clock-bias offset after the prescaler's MIMs, or a
-       swing detector.
-     - Pending (band_10g).
+     - Fixed. The prescaler holds its clock gates 82 to 102 mV apart after its
+       coupling MIMs, at most 36% of its smallest input peak (slow), as its sizing
+       prints.
+     - dead_tank_10g_pass and dead_tank_10g_fail (whole self-test with the 5 GHz coil
+       open, every corner), dead_tank_10g_input and its 30 samples (CIRUN).
    * - T3
      - A 2 mA mux buffer cannot swing 300 mV a side into about 220 fF at 5.8 GHz.
      - medium
-     - Open with the 5 GHz band. About 3 mA in the buffer, or a separate driver for
-       the divider path.
-     - Pending (band_10g).
+     - Fixed. The mux buffer adds 1.1 mA at rate 1, so it runs 3.0 mA, and the
+       prescaler's inputs load each output by about 55 fF.
+     - clock_swing_10g, the smaller side's swing at 5.8 GHz at every corner, and
+       overdrive_10g (CIRUN).
    * - T4
      - A tail line held at vdd and connected onto the shared reference diode on a rate
        change turns off every bias leg for 13 to 22 ns at slow.
      - medium
-     - Open with the 5 GHz band. Each tail line gets its own diode fed by a mirrored
-       copy of iref.
-     - Pending (band_10g).
+     - Fixed. Each tail line has its own PMOS diode, and rate steers a mirrored copy
+       of iref to the running core's diode. No line ever meets the reference diode.
+     - rate_up and rate_down, with the buffer and divider running, at every corner
+       (CIRUN).
    * - T5
      - The 5 GHz benches would about triple a sign-off that already cost about 260 CPU
        minutes.

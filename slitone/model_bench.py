@@ -16,7 +16,7 @@ MACRO = ROOT / "benches" / "macro.inc"
 OSCILLATOR = ROOT / "benches" / "oscillator.inc"
 COILS = ROOT / "spice" / "coils.spice"
 SIZING = ROOT / "build" / "sizing" / "size_core.txt"
-BLOCKS = ("bias", "vco_core", "vco_bank", "cml_buffer", "divider")
+BLOCKS = ("bias", "vco_core", "vco_bank", "vco_core_10g", "vco_bank_10g", "cml_buffer", "prescaler", "divider")
 
 # Runs
 FIT_CODE = 1

@@ -1,33 +1,40 @@
 # Slitone
 
-Slitone is a 2.5 GHz LC VCO hard macro in SKY130 for the half-rate clock-and-data-recovery loop of a 5 Gb/s optical receiver. A PMOS cross-coupled pair drives a 3.6 nH tank through a capacitive feedback divider, as in a Colpitts stage, so the drain swing can exceed the gate swing and the pair stays out of triode. Two sections of inversion-mode nfet_01v8 varactors, biased at different levels so that their C-V steps share the tuning range, tune the tank, and two static band pins switch MIM capacitors. A CML buffer drives the CDR, and a divide-by-8 chain feeds a small self-test counter, because a production tester cannot probe 2.5 GHz.
+Slitone is an LC VCO hard macro in SKY130 for the half-rate clock-and-data-recovery loop of an optical receiver, with a built-in frequency self-test, because a production tester cannot probe the clock. It has two cores. The 2.5 GHz core serves 5 Gb/s links and the 5 GHz core serves 10 Gb/s links, and a static pin, rate, selects one of them. In each core a PMOS cross-coupled pair drives a centre-tapped tank through a capacitive feedback divider, as in a Colpitts stage, so the drain swing can exceed the gate swing and the pair stays out of triode. Two sections of inversion-mode nfet_01v8 varactors, biased at different levels so that their C-V steps share the tuning range, tune each tank, and two static band pins switch MIM capacitors in whichever bank runs. A CML 2:1 mux buffer drives the CDR from the running tank. A divider chain feeds a small self-test counter, with a CML divide-by-2 prescaler switched in at rate 1, so that the counter sees 80 counts over its window in both modes.
 
 ```
- iref --> [bias] --vbp--------------------------+  vgate, vvar, vmid, ibuf, idiv
-                                                 |
- vdd --[tail PMOS]--tail--(L tail)--cs--[PMOS pair + C1/C2]--outp/outn--[cml_buffer]--clkp/clkn --> CDR
-           |  C_T to vdd                          |   (L tank, centre tap to vss)        |
-                                     vtune, band[1:0] --[vco_bank]                  [divider] /2 CML, /4 TSPC
-                                                                                       | div8
+ iref --> [bias] --vbp------> [vco_core] 2.5 GHz --outp/outn-----+
+            |  \--vbp_10g--> [vco_core_10g] 5 GHz --outp_10g/outn_10g--+
+            |   vgate, vvar, vmid, ibuf, ipre, idiv                |     |
+            |  vtune, band[1:0] --> [vco_bank]  [vco_bank_10g]     |     |
+ rate ------+----------------------------------------------> [cml_buffer] 2:1 mux --clkp/clkn--> CDR
+                                                                         |
+                                        [prescaler] /2 CML at rate 1, 2:1 mux --divp/divn--> [divider] /2 CML, /4 TSPC
+                                                                                                 | div8
                                   ref_clk, test_en, count_min/max --> [selftest logic] --> count, done, pass, fail
 ```
 
 ## Operation
 
-You bias the macro by sinking 100 uA from iref. The bias block mirrors it into the 2.1 mA tail of the oscillator, which alone sets the tank swing, and into the buffer and divider, and makes the gate and varactor bias voltages from mirrored currents into resistors. The buffer's mid-rail bias is a mirrored current into a resistor over an NMOS diode, so it follows the buffer pair's threshold. The tank runs with its centre tap at vss, so outp and outn sit at 0 V DC. Frequency falls as vtune rises, and band code 1 (band1 low, band0 high) is the nominal band at the typical corner.
+You bias the macro by sinking 100 uA from iref and set rate low for a 5 Gb/s link or high for a 10 Gb/s link. The bias block mirrors iref into a copy that rate steers to the running core's own tail diode, while the idle core's tail line is held at vdd, so the idle core draws nothing. The running core's tail current (2.1 mA at 2.5 GHz, 5 mA at 5 GHz) alone sets its tank swing. The bias block also feeds the buffer, the prescaler and the divider, and makes the gate and varactor bias voltages from mirrored currents into resistors. Both tanks run with their centre taps at vss, so their outputs sit at 0 V DC. Frequency falls as vtune rises, and band code 1 (band1 low, band0 high) is the nominal band of both cores at the typical corner.
 
-The varactor bias nodes settle through 1 Mohm resistors, so allow 30 us after power-up before you rely on the frequency. After a band change, allow 200 ns for the plates of the switches that turned off.
+The buffer is a CML 2:1 mux with one input pair on each tank and shared loads, and rate steers its tail to the running core's pair, with 1.1 mA more at rate 1 so that the 5 GHz clock keeps its swing into the CDR. At rate 1 the prescaler divides the buffer's clock by two and its mux passes the result to the divider, and at rate 0 the mux passes the buffer's clock straight on. So div8 runs at f/8 at rate 0 and at f/16 at rate 1, and the self-test counts 80 over 256 ns at 2.5 GHz and at 5 GHz alike. The pin keeps its name div8 in both modes.
 
-For the self-test, you hold rst_n high, run ref_clk at 125 MHz, set count_min and count_max, and raise test_en. The logic clears its counter, counts div8 over 32 ref_clk cycles (256 ns, 80 counts at 2.5 GHz), and raises done with pass or fail about 45 ref_clk cycles after test_en rose. Lower test_en to clear the result. The datasheet gives the whole procedure.
+The varactor bias nodes settle through 1 Mohm resistors, so allow 30 us after power-up before you rely on the frequency. After a band change, allow 200 ns for the plates of the switches that turned off. After a rate change, the new core's swing settles within 40 ns, as the rate_up and rate_down rows below show.
+
+For the self-test, you hold rst_n high, run ref_clk at 125 MHz, set count_min and count_max, and raise test_en. The logic clears its counter, counts div8 over 32 ref_clk cycles (256 ns, 80 counts at 2.5 GHz at rate 0 or at 5 GHz at rate 1), and raises done with pass or fail about 45 ref_clk cycles after test_en rose. Lower test_en to clear the result. The datasheet gives the whole procedure.
 
 | Macro pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | iref | input | 100 uA bias reference, sunk by the environment |
 | vtune | input | 0.2 to 1.6 V from the CDR loop filter |
-| band1, band0 | input | static band select, code 1 is nominal at tt |
-| clkp, clkn | output | 2.5 GHz CML clock to the CDR |
-| div8 | output | CMOS clock at f/8, to the self-test logic |
+| band1, band0 | input | static band select for the running core, code 1 is nominal at tt |
+| rate | input | static link rate, low for 5 Gb/s (2.5 GHz core), high for 10 Gb/s (5 GHz core) |
+| clkp, clkn | output | CML clock to the CDR, 2.5 GHz at rate 0 and 5 GHz at rate 1 |
+| div8 | output | CMOS clock to the self-test logic, f/8 at rate 0 and f/16 at rate 1 |
+
+The 5 GHz tank coil (1.6 nH differential, Q 10 at 5 GHz) and tail coil (Q 8 at 10 GHz) are assumptions of this design, since the specification gives only the 2.5 GHz coils. The 5 GHz core and bank and the prescaler are simulated from their schematics with estimated wire capacitors until they are drawn.
 
 ## Results
 
