@@ -12,9 +12,10 @@ op
 let supply = v(vdd)
 set supply = "$&supply"
 
-* Power up at code 0, so that all four plates charge from 0 V
+* Power up at code 0, so that all four plates charge from 0 V, with the noise over 20 ps samples
 alterparam powered=0
 alterparam band1_set=0
+alterparam noise_step=20p
 alterparam band0_set=0
 reset
 * Largest step 40 ps: a run at 20 ps gave the same figures

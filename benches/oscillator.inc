@@ -30,6 +30,11 @@ Xbuffer vdd vss outp outn outp_10g outn_10g rate clkp clkn ibuf vmid cml_buffer
 .ends oscillator
 
 * Oscillator, with seeded noise in both tanks
+* The noise's sample grid sets the solver's steps. A bench whose rows do not rest on a tank's
+* frequency may hold it over 20 ps instead (noise_step=20p), at the same density, since the
+* longer steps only move the frequency that the solver reads.
+.param noise_step=10p
+.param oscillator_noise_rms={tank_noise_rms * sqrt(10p / noise_step)}
 Xdut vdd 0 iref vtune band1 band0 rate clkp clkn oscillator
-Inoise xdut.outp xdut.outn dc 0 trrandom(2 10p 0 {tank_noise_rms} 0)
-Inoise_10g xdut.outp_10g xdut.outn_10g dc 0 trrandom(2 10p 0 {tank_noise_rms} 0)
+Inoise xdut.outp xdut.outn dc 0 trrandom(2 {noise_step} 0 {oscillator_noise_rms} 0)
+Inoise_10g xdut.outp_10g xdut.outn_10g dc 0 trrandom(2 {noise_step} 0 {oscillator_noise_rms} 0)

@@ -7,8 +7,9 @@ set wr_vecnames
 option numdgt=8
 save xdut.outp xdut.outn
 
-* Ramp supply and reference from zero
+* Ramp supply and reference from zero, with the noise over 20 ps samples
 alterparam powered=0
+alterparam noise_step=20p
 reset
 * Largest step 40 ps: a run at 20 ps gave the same figures
 tran 5p 100n 0 40p

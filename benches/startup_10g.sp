@@ -10,8 +10,9 @@ option numdgt=8
 alterparam rate_set=1
 save xdut.outp_10g xdut.outn_10g
 
-* Ramp supply and reference from zero
+* Ramp supply and reference from zero, with the noise over 20 ps samples
 alterparam powered=0
+alterparam noise_step=20p
 reset
 * Largest step 20 ps: a run at 10 ps gave the same figures
 tran 2.5p 100n 0 20p

@@ -4,12 +4,13 @@ Slitone's sign-off corners pair the slow process with low supply, cold and high 
 
 ## Corners
 
-The four crossings swap the supply ends against the process corners, and the passives against the transistors.
+The crossings swap the supply ends against the process corners, and the passives against the transistors, and slow_hot runs the slow process hot, where a PMOS pair gives its least gm at the slow supply.
 
 | Corner | Process | Supply | Temperature | Resistors and MIMs |
 |---|---|---|---|---|
 | slow_cold_high | ss | 1.89 V | -40 C | high |
 | fast_hot_low | ff | 1.71 V | 85 C | low |
+| slow_hot | ss | 1.71 V | 85 C | high |
 | slow_passives_low | ss | 1.71 V | -40 C | low |
 | fast_passives_high | ff | 1.89 V | 85 C | high |
 
@@ -17,8 +18,8 @@ The four crossings swap the supply ends against the process corners, and the pas
 
 Run `make crossings` from the project's root. It builds everything that `make all` builds, then runs
 
-    signoff sim benches/crossings.toml startup divide tuning -j 2 --out build/crossings \
-      --corner slow_cold_high,fast_hot_low,slow_passives_low,fast_passives_high
+    signoff sim benches/crossings.toml startup divide tuning startup_10g divide_10g tuning_10g -j 2 \
+      --out build/crossings --corner slow_cold_high,fast_hot_low,slow_hot,slow_passives_low,fast_passives_high
 
 and leaves each run's deck and log, with a table of the figures, in build/crossings/spec.
 
@@ -27,6 +28,50 @@ and leaves each run's deck and log, with a table of the figures, in build/crossi
 | startup | bias, core, bank, coils, buffer | 10 ns supply ramp, code 1, Vtune 0.9 V, 100 ns |
 | divide | bias, buffer, divider | 2.9 GHz, 1.0 Vpp differential sine for 40 ns, then a still input |
 | tuning | bias, core, bank, coils, buffer | 4 band codes x Vtune 0.2 and 1.6 V |
+| startup_10g, tuning_10g | the same at rate 1, with the 5 GHz core and bank | as startup and tuning |
+| divide_10g | bias, buffer, prescaler, divider | 5.8 GHz, 1.0 Vpp differential sine for 45 ns at rate 1, then a still input |
+
+The 2.5 GHz benches run the macro's blocks at rate 0, so the prescaler's mux sits between the buffer and the divider in the divide bench.
+
+## Run of 2026-12-25, both bands
+
+The crossing runs ran on commit 62193fb from 00:21 to 00:27 UTC on 2026-12-25, as `make crossings` runs them but with `-j 6`, with the five crossings and the benches of both bands. vco_core, vco_bank and divider were simulated extracted, from Magic's netlists with parallel fingers merged, and bias, cml_buffer, prescaler, vco_core_10g and vco_bank_10g from their schematics. No mismatch sample was run. Every figure meets its limit except the 2.5 GHz lock range at slow_hot, which stands in signoff/pending (lock_slow_hot).
+
+### Start-up
+
+| Corner | 2.5 GHz settling (max 40 ns) | 2.5 GHz swing (min 1.0 Vpp) | 5 GHz settling | 5 GHz swing |
+|---|---|---|---|---|
+| slow_cold_high | 16.03 ns | 1.487 Vpp | 19.40 ns | 2.424 Vpp |
+| fast_hot_low | 27.63 ns | 1.365 Vpp | 26.17 ns | 2.205 Vpp |
+| slow_hot | 19.22 ns | 1.355 Vpp | 21.04 ns | 2.229 Vpp |
+| slow_passives_low | 20.78 ns | 1.463 Vpp | 23.00 ns | 2.428 Vpp |
+| fast_passives_high | 15.50 ns | 1.566 Vpp | 18.91 ns | 2.422 Vpp |
+
+Start-up runs with code 3 and Vtune 1.6 V, the weakest start point of each core, ran on the same commit as `signoff sim benches/crossings.toml startup startup_10g -j 2 --out build/crossings_weak --corner fast_hot_low,slow_hot --at band1_set=1 --at band0_set=1 --at vtune_set=1.6`. The 2.5 GHz core settled in 33.13 ns with 1.104 Vpp at fast_hot_low and in 25.63 ns with 1.074 Vpp at slow_hot. The 5 GHz core settled in 27.83 ns with 2.000 Vpp at fast_hot_low and in 23.35 ns with 1.954 Vpp at slow_hot. The 2.5 GHz core's weakest start is 3.8 ns quicker than in the night run below, because its tail line now has its own diode, charged during the supply ramp.
+
+### Divide
+
+The clock swing is the smaller of clkp's and clkn's peak-to-peak swings while the sine runs.
+
+| Corner | 2.9 GHz ratio (8 +- 0.01) | Late edges | Clock swing | 5.8 GHz ratio (16 +- 0.02) | Late edges | Clock swing (min 0.3 V) |
+|---|---|---|---|---|---|---|
+| slow_cold_high | 7.9998 | 0 | 0.588 V | 15.999 | 0 | 0.502 V |
+| fast_hot_low | 7.9999 | 0 | 0.482 V | 16.000 | 0 | 0.437 V |
+| slow_hot | 7.9995 | 0 | 0.544 V | 16.002 | 0 | 0.437 V |
+| slow_passives_low | 8.0000 | 0 | 0.498 V | 16.000 | 0 | 0.458 V |
+| fast_passives_high | 7.9999 | 0 | 0.571 V | 16.000 | 0 | 0.482 V |
+
+### Tuning
+
+| Corner | 2.5 GHz best code | 2.5 GHz lock range | 5 GHz best code | 5 GHz lock range |
+|---|---|---|---|---|
+| slow_cold_high | 1 | 2.3680 to 2.5638 GHz | 0 | 4.8562 to 5.3954 GHz |
+| fast_hot_low | 1 | 2.3830 to 2.6303 GHz | 1 | 4.7329 to 5.3137 GHz |
+| slow_hot | 0 | 2.4504 to 2.6593 GHz, missed | 0 | 4.7763 to 5.2739 GHz |
+| slow_passives_low | 1 | 2.3744 to 2.6370 GHz | 1 | 4.7090 to 5.3244 GHz |
+| fast_passives_high | 1 | 2.3735 to 2.5575 GHz | 0 | 4.8776 to 5.3419 GHz |
+
+At slow_hot no 2.5 GHz code covers 2.45 to 2.55 GHz. Code 0 reaches down to 2.4504 GHz, 0.4 MHz short, and code 1 (2.3369 to 2.5261 GHz) stops 24 MHz short of the top. A tuning run at slow_hot on commit ed072e9, from before the 10 Gb/s band, with that corner added to a copy of its crossings configuration, gave 2.4522 GHz for code 0, so the gap is the drawn bank's and was there before the band was added. It was not mended here and stands in signoff/pending. The 2.5 GHz lock range's top holds by 7.5 MHz at fast_passives_high. The largest off-switch oxide voltage is 1.496 V in the 2.5 GHz bank (slow_cold_high) and 1.503 V in the 5 GHz bank (fast_passives_high).
 
 ## Run of 2026-12-24, night
 
