@@ -259,6 +259,32 @@ def frequency(capacitance):
     return 1 / (2 * math.pi * math.sqrt(HALF_COIL * capacitance))
 
 
+def print_instances(width):
+    """Print the instance values of the pair, tail, MIMs and gate resistors."""
+    print("size_core: instance values")
+    area, perimeter = junctions(tail_width(), TAIL_FINGERS)
+    print(f"size XMT w={tail_width():g} l={TAIL_LENGTH:g} nf={TAIL_FINGERS} ad={area:g} as={area:g} "
+          f"pd={perimeter:g} ps={perimeter:g}")
+    for prefix, value in (("XCT", TAIL_SHUNT), ("XCS", CS_MIM)):
+        side = unit_side(value)
+        for unit in range(1, UNITS + 1):
+            print(f"size {prefix}{unit} w={side:g} l={side:g}")
+    area, perimeter = junctions(width, PAIR_FINGERS)
+    for name in ("XM1", "XM2"):
+        print(f"size {name} w={width:g} l={PAIR_LENGTH:g} nf={PAIR_FINGERS} ad={area:g} as={area:g} "
+              f"pd={perimeter:g} ps={perimeter:g}")
+    c1_side = unit_side(c1_value())
+    for name in ("XC1P", "XC1N"):
+        for unit in range(1, UNITS + 1):
+            print(f"size {name}{unit} w={c1_side:g} l={c1_side:g}")
+    c2_side = mim_side(C2)
+    for name in ("XC2P", "XC2N"):
+        print(f"size {name} w={c2_side:g} l={c2_side:g}")
+    gate_length = res_length(GATE_BIAS, GATE_BIAS_WIDTH)
+    for name in ("XRGP", "XRGN"):
+        print(f"size {name} w={GATE_BIAS_WIDTH:g} l={gate_length:g}")
+
+
 def main_10g():
     width = pair_width()
     print(f"size_core: band {BAND}, vco_core_10g")
@@ -345,28 +371,7 @@ def main_10g():
     print(f"  vco_core_10g tail {current * 1e3:.3f} mA ({current * tt['vdd'] * 1e3:.2f} mW), "
           f"its own tail line's diode and the bank draw the rest in the bias block")
 
-    print("size_core: instance values")
-    area, perimeter = junctions(tail_width(), TAIL_FINGERS)
-    print(f"size XMT w={tail_width():g} l={TAIL_LENGTH:g} nf={TAIL_FINGERS} ad={area:g} as={area:g} "
-          f"pd={perimeter:g} ps={perimeter:g}")
-    for prefix, value in (("XCT", TAIL_SHUNT), ("XCS", CS_MIM)):
-        side = unit_side(value)
-        for unit in range(1, UNITS + 1):
-            print(f"size {prefix}{unit} w={side:g} l={side:g}")
-    area, perimeter = junctions(width, PAIR_FINGERS)
-    for name in ("XM1", "XM2"):
-        print(f"size {name} w={width:g} l={PAIR_LENGTH:g} nf={PAIR_FINGERS} ad={area:g} as={area:g} "
-              f"pd={perimeter:g} ps={perimeter:g}")
-    c1_side = unit_side(c1_value())
-    for name in ("XC1P", "XC1N"):
-        for unit in range(1, UNITS + 1):
-            print(f"size {name}{unit} w={c1_side:g} l={c1_side:g}")
-    c2_side = mim_side(C2)
-    for name in ("XC2P", "XC2N"):
-        print(f"size {name} w={c2_side:g} l={c2_side:g}")
-    gate_length = res_length(GATE_BIAS, GATE_BIAS_WIDTH)
-    for name in ("XRGP", "XRGN"):
-        print(f"size {name} w={GATE_BIAS_WIDTH:g} l={gate_length:g}")
+    print_instances(width)
     for name in ("Ltankp", "Ltankn"):
         print(f"size {name} {HALF_COIL * 1e9:g}n")
     for name in ("Rtankp", "Rtankn"):
@@ -476,29 +481,7 @@ def main(arguments):
     total = sum(table.values())
     print(f"  {'total':<40} {total * 1e3:6.3f} mA {total * tt['vdd'] * 1e3:6.2f} mW (goal {POWER_GOAL * 1e3:g} mW)")
 
-    print("size_core: instance values")
-    tail_w = tail_width()
-    area, perimeter = junctions(tail_w, TAIL_FINGERS)
-    print(f"size XMT w={tail_w:g} l={TAIL_LENGTH:g} nf={TAIL_FINGERS} ad={area:g} as={area:g} "
-          f"pd={perimeter:g} ps={perimeter:g}")
-    for prefix, value in (("XCT", TAIL_SHUNT), ("XCS", CS_MIM)):
-        side = unit_side(value)
-        for unit in range(1, UNITS + 1):
-            print(f"size {prefix}{unit} w={side:g} l={side:g}")
-    area, perimeter = junctions(width, PAIR_FINGERS)
-    for name in ("XM1", "XM2"):
-        print(f"size {name} w={width:g} l={PAIR_LENGTH:g} nf={PAIR_FINGERS} ad={area:g} as={area:g} "
-              f"pd={perimeter:g} ps={perimeter:g}")
-    c1_side = unit_side(c1_value())
-    c2_side = mim_side(C2)
-    for name in ("XC1P", "XC1N"):
-        for unit in range(1, UNITS + 1):
-            print(f"size {name}{unit} w={c1_side:g} l={c1_side:g}")
-    for name in ("XC2P", "XC2N"):
-        print(f"size {name} w={c2_side:g} l={c2_side:g}")
-    gate_length = res_length(GATE_BIAS, GATE_BIAS_WIDTH)
-    for name in ("XRGP", "XRGN"):
-        print(f"size {name} w={GATE_BIAS_WIDTH:g} l={gate_length:g}")
+    print_instances(width)
     print(f"size Lt {coil * 1e9:g}n")
     print(f"size Rt {loss:.2f}")
     return 0
