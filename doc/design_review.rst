@@ -358,7 +358,7 @@ schematic. S4 and S5 wait for the next model fit, so they stand in signoff/pendi
      - Fixed. The 300 um pair at a 5 mA tail is sized at fast and at the slow-hot
        crossing, and the gate divider is n 0.76. The sizing prints G at every corner
        and crossing, 2.28 at fast and 2.58 at slow-hot at the least.
-     - settle_10g and swing_10g at every corner (CIRUN), and the startup_10g
+     - settle_10g and swing_10g at every corner (clean-clone run of .ci/run on aa5d248), and the startup_10g
        crossing runs in the Slitone crossing runs document.
    * - T2
      - With rate 1 and a dead 5 GHz tank, the prescaler's MIM-coupled latches ring at
@@ -368,14 +368,14 @@ schematic. S4 and S5 wait for the next model fit, so they stand in signoff/pendi
        coupling MIMs, at most 36% of its smallest input peak (slow), as its sizing
        prints.
      - dead_tank_10g_pass and dead_tank_10g_fail (whole self-test with the 5 GHz coil
-       open, every corner), dead_tank_10g_input and its 30 samples (CIRUN).
+       open, every corner), dead_tank_10g_input and its 30 samples (clean-clone run of .ci/run on aa5d248).
    * - T3
      - A 2 mA mux buffer cannot swing 300 mV a side into about 220 fF at 5.8 GHz.
      - medium
      - Fixed. The mux buffer adds 1.1 mA at rate 1, so it runs 3.0 mA, and the
        prescaler's inputs load each output by about 55 fF.
      - clock_swing_10g, the smaller side's swing at 5.8 GHz at every corner, and
-       overdrive_10g (CIRUN).
+       overdrive_10g (clean-clone run of .ci/run on aa5d248).
    * - T4
      - A tail line held at vdd and connected onto the shared reference diode on a rate
        change turns off every bias leg for 13 to 22 ns at slow.
@@ -383,15 +383,18 @@ schematic. S4 and S5 wait for the next model fit, so they stand in signoff/pendi
      - Fixed. Each tail line has its own PMOS diode, and rate steers a mirrored copy
        of iref to the running core's diode. No line ever meets the reference diode.
      - rate_up and rate_down, with the buffer and divider running, at every corner
-       (CIRUN).
+       (clean-clone run of .ci/run on aa5d248).
    * - T5
      - The 5 GHz benches would about triple a sign-off that already cost about 260 CPU
        minutes.
      - high
-     - Sign-off was cut to about 60 CPU minutes before the 5 GHz band is built, as S1
-       says. The band's benches are to use the same merged netlists and short runs.
-     - The cost table in the README, and the clean-clone run of .ci/run on 53ac14a on
-       two cores (1998 s of wall time).
+     - Open. Sign-off was cut to 53.9 CPU minutes before the 5 GHz band was built, as
+       S1 says, and the band's benches use the same merged netlists and short runs, with
+       the tank noise held over 20 ps where no row rests on the absolute frequency. The
+       whole sign-off still spends 140.9 CPU minutes against 90, so the finding stays
+       open (the failure note Sign-off over its CPU budget).
+     - The cost table in the README, from the clean-clone run of .ci/run on aa5d248 on
+       two cores (4719 s of wall time). Pending (signoff_cost).
    * - D1
      - The drawn divider's latch outputs carry 18 to 24 fF of wiring against the 5 fF
        estimated, and the converter pair's gate load made the slave latch lopsided, so 2

@@ -38,36 +38,62 @@ The 5 GHz tank coil (1.6 nH differential, Q 10 at 5 GHz) and tail coil (Q 8 at 1
 
 ## Results
 
-The latest sign-off run is the clean-clone run of .ci/run on commit 53ac14a, with an empty HOME and on two cores (taskset -c 0,1), from 21:06 to 21:39 UTC on 2026-12-24 (1998 s of wall time, 82 pytest cases passed). slitone.toml, divider.toml, vco_bank.toml and vco_core.toml each ended SIGNOFF PASS, with every row met at every corner and every planted fault caught. vco_core, vco_bank and divider were simulated extracted from their drawn layout, through Magic's netlists with parallel fingers merged (the Extracted netlists document), and bias and cml_buffer from their schematics. The drawn cells are clean in Magic DRC and matched in netgen LVS. The Slitone datasheet, in doc/, gives the figures at each corner.
+The latest sign-off run is the clean-clone run of .ci/run on commit aa5d248, with an empty HOME and on two cores (taskset -c 0,1), from 02:00 to 03:19 UTC on 2026-12-25 (4719 s of wall time, 89 pytest cases passed). slitone.toml, divider.toml, vco_bank.toml and vco_core.toml each ended SIGNOFF PASS, with every row met at every corner and every planted fault caught. vco_core, vco_bank and divider were simulated extracted from their drawn layout, through Magic's netlists with parallel fingers merged (the Extracted netlists document). bias, cml_buffer, prescaler, vco_core_10g and vco_bank_10g were simulated from their schematics, the 5 GHz cells with estimated wire capacitors, since they are not drawn yet. The drawn cells are clean in Magic DRC and matched in netgen LVS. The Slitone datasheet, in doc/, gives the figures at each corner.
+
+The 2.5 GHz band (rate 0) and the whole macro:
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| lock_low, lowest frequency of the best band | at most 2.45 GHz | 2.395 GHz | fast | extracted |
-| lock_high, highest frequency of the same band | at least 2.55 GHz | 2.563 GHz | slow | extracted |
-| settle, after a 10 ns supply ramp | at most 40 ns | 31.3 ns | fast | extracted |
-| swing, final differential | at least 1.0 Vpp | 1.43 Vpp | fast | extracted |
-| count_match, self-test count against the tank frequency | at most 1 count | 0.370 | slow | extracted, logic in d_cosim |
+| lock_low, lowest frequency of the best band | at most 2.45 GHz | 2.388 GHz | fast | extracted core and bank |
+| lock_high, highest frequency of the same band | at least 2.55 GHz | 2.561 GHz | slow | extracted core and bank |
+| settle, after a 10 ns supply ramp | at most 40 ns | 23.8 ns | fast | extracted core and bank |
+| swing, final differential | at least 1.0 Vpp | 1.36 Vpp | slow | extracted core and bank |
+| count_match, self-test count against the tank frequency | at most 1 count | 0.558 | fast | extracted, logic in d_cosim |
 | flag, pass and fail against count and limits | 0 | 0 | every corner | extracted, logic in d_cosim |
-| overdrive, count of a 2.9 GHz sine against 92.8 | at most 1 count | 0.2 | every corner | extracted divider, logic in d_cosim |
-| divide_mismatch, ratio at 2.9 GHz, 30 samples | 7.99 to 8.01 | 7.9997 | tt | extracted divider |
+| overdrive, count of a 2.9 GHz sine against 92.8 | at most 1 count | 0.8 | fast | extracted divider, logic in d_cosim |
+| divide_mismatch, ratio at 2.9 GHz, 30 samples | 7.99 to 8.01 | 7.9997 | tt | extracted divider, schematic prescaler mux |
 | dead_tank, late div8 edges after the input stops | 0 | 0 | every corner, 30 samples at tt | extracted divider |
-| band_power_up and band_change, plate settling | at most 200 ns | 126 ns, 124 ns | slow | extracted |
-| pushing at Vtune 0.9 V | at most 100 MHz/V | 21.6 MHz/V | slow | extracted |
-| phase_noise at 1 MHz, estimate | at most -105 dBc/Hz | -115.9 dBc/Hz | fast | Leeson estimate from .noise, .ac and transient, extracted |
-| phase_noise_typical at 1 MHz, stretch, estimate | at most -112 dBc/Hz | -117.1 dBc/Hz | tt | Leeson estimate from .noise, .ac and transient, extracted |
-| power at tt | at most 25 mW | 10.04 mW | tt | extracted |
-| main_tt, frequency at code 1, Vtune 0.9 V | 2.45 to 2.55 GHz | 2.5012 GHz | tt | extracted, whole circuit |
-| model_agreement, model against transistors at Vtune 0.9 V, codes 1 and 2 | at most 1% | 0.395% | slow | model fitted on the extracted cells at the same corner |
+| band_power_up and band_change, plate settling | at most 200 ns | 120 ns, 120 ns | slow | extracted |
+| pushing at Vtune 0.9 V | at most 100 MHz/V | 52.6 MHz/V | slow | extracted core and bank |
+| phase_noise at 1 MHz, estimate | at most -105 dBc/Hz | -115.7 dBc/Hz | fast | Leeson estimate from .noise, .ac and transient, extracted |
+| phase_noise_typical at 1 MHz, stretch, estimate | at most -112 dBc/Hz | -116.9 dBc/Hz | tt | Leeson estimate, extracted |
+| power at tt, rate 0 | at most 25 mW | 12.98 mW | tt | extracted and schematic, whole circuit |
+| main_tt, frequency at code 1, Vtune 0.9 V | 2.45 to 2.55 GHz | 2.4972 GHz | tt | extracted, whole circuit |
+| model_agreement, model against transistors at Vtune 0.9 V, codes 1 and 2 | at most 1% | 0.479% | slow | model fitted on the extracted cells at the same corner |
 | logic_bench, cases missed by the self-checking bench | 0 | 0 of 21 | tt | RTL in Icarus around the model with its tt fit |
 | reset_test, output samples unknown after reset | 0 | 0 | tt | RTL in Icarus |
 | routed, violations after detailed routing | 0 | 0 | slow and fast | stock OpenROAD flow, sky130_fd_sc_hd |
 | setup_slack with a 5% derate | at least 0 ns | 0.38 ns | slow | stock OpenROAD flow |
 | hold_slack with a 5% derate | at least 0 ns | 0.14 ns | fast | stock OpenROAD flow |
-| ratio (divider.toml), divide bench at 2.9 GHz | 7.99 to 8.01 | 7.9997 | slow | extracted divider |
+| ratio (divider.toml), divide bench at 2.9 GHz | 7.99 to 8.01 | 7.9995 | slow | extracted divider |
 
-Some margins are thin, and you should know them. lock_high holds by 13 MHz at slow (8 MHz at the fast_passives_high crossing), and the start-up at the weakest crossing (fast, hot, 1.71 V, code 3, Vtune 1.6 V) settled in 36.9 ns with 1.10 Vpp in the crossing runs. The design goals of this revision are met for loaded Q (8.85 at tt) and peak tuning sensitivity (201 MHz/V at fast), and missed for phase noise (-115.9 against -117 dBc/Hz) and power (10.04 against 10 mW). Both misses stand in signoff/pending.
+The 10 Gb/s band (rate 1). Its rows are the project's own, with the specification's limits carried over to the 5 GHz band, and its 5 GHz core and bank and the prescaler are schematics:
 
-Four faults are planted as patches in tests/faults/, and each must fail its row in a copy of the project.
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| lock_low_10g, lowest frequency of the best band | at most 4.90 GHz | 4.836 GHz | slow | schematic core and bank |
+| lock_high_10g, highest frequency of the same band | at least 5.10 GHz | 5.198 GHz | tt | schematic core and bank |
+| settle_10g, after a 10 ns supply ramp at rate 1 | at most 40 ns | 24.9 ns | fast | schematic core and bank |
+| swing_10g, final differential | at least 1.0 Vpp | 2.24 Vpp | slow | schematic core and bank |
+| count_match_10g, self-test count against the tank frequency | at most 1 count | 0.394 | slow | whole circuit, logic in d_cosim |
+| flag_10g, pass and fail against count and limits | 0 | 0 | every corner | whole circuit, logic in d_cosim |
+| overdrive_10g, count of a 5.8 GHz sine against 92.8 | at most 1 count | 0.2 | every corner | schematic prescaler, extracted divider, logic in d_cosim |
+| divide_10g, ratio at 5.8 GHz | 15.98 to 16.02 | 15.9991 | slow | schematic prescaler, extracted divider |
+| divide_10g_mismatch, the same over 30 samples | 15.98 to 16.02 | 15.9993 | tt | schematic prescaler, extracted divider |
+| dead_tank_10g_input, late div8 edges after the 5.8 GHz input stops | 0 | 0 | every corner, 30 samples at tt | schematic prescaler, extracted divider |
+| clock_swing_10g, smaller side's CDR clock at 5.8 GHz | at least 0.3 V | 0.456 V | fast | schematic buffer and prescaler |
+| pushing_10g at Vtune 0.9 V | at most 100 MHz/V | 86.7 MHz/V | slow | schematic core and bank |
+| phase_noise_10g at 1 MHz, estimate | at most -105 dBc/Hz | -108.95 dBc/Hz | fast | Leeson estimate, schematic |
+| phase_noise_10g_typical at 1 MHz, stretch, estimate | at most -110 dBc/Hz | -110.69 dBc/Hz | tt | Leeson estimate, schematic |
+| power_10g at tt, rate 1 | at most 25 mW | 22.14 mW | tt | whole circuit |
+| main_10g_tt, frequency at code 1, Vtune 0.9 V | 4.90 to 5.10 GHz | 4.9836 GHz | tt | whole circuit |
+| rate_up, 5 GHz swing after rate rises while powered | at most 40 ns | 22.5 ns | fast | whole circuit |
+| rate_down, 2.5 GHz swing after rate falls while powered | at most 40 ns | 24.2 ns | fast | whole circuit |
+| dead_tank_10g_pass and dead_tank_10g_fail, self-test with the 5 GHz coil open | no pass, fail | fail, count 0 | every corner | whole circuit, logic in d_cosim |
+
+Some margins are thin, and you should know them. lock_high holds by 11 MHz at slow and by 7.5 MHz at the fast_passives_high crossing, and at the slow_hot crossing (ss, 1.71 V, 85 C) no 2.5 GHz code covers the range, code 0 missing its bottom by 0.4 MHz. That gap was there before the 10 Gb/s band was added, and it stands in signoff/pending. pushing_10g reads 86.7 MHz/V at slow against 100, because the copy of iref that feeds each tail line follows the supply. The weakest starts (fast, hot, 1.71 V, code 3, Vtune 1.6 V) settled in 33.1 ns at 2.5 GHz and 27.8 ns at 5 GHz in the crossing runs on 62193fb. The 5 GHz phase-noise estimate at fast is set as much by the varactor bias noise through its 525 MHz/V tuning sensitivity as by the tank. The design goals are met for loaded Q (8.80 at tt) and peak tuning sensitivity of the 2.5 GHz band (212 MHz/V at fast), and missed for phase noise (-115.7 against -117 dBc/Hz) and power at rate 0 (12.98 against 10 mW). Both misses stand in signoff/pending.
+
+Five faults are planted as patches in tests/faults/, and each must fail its row in a copy of the project.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -75,6 +101,7 @@ Four faults are planted as patches in tests/faults/, and each must fail its row 
 | band0_mim_size | band 0's MIM pair drawn at band 1's size in the layout and the schematic alike, so the bands are no longer binary weighted | model_agreement |
 | short_window | the self-test window timer reloaded one count short, 31 ref_clk cycles | logic_bench |
 | open_gatep_via | a via left out of the core's drawn gate connection | LVS in signoff/vco_core.toml |
+| prescaler_select | the prescaler mux's select lines swapped, so at rate 1 the divider gets the buffer's 5.8 GHz clock straight | divide_10g |
 
 ## Building and checking
 
@@ -91,34 +118,44 @@ make check
 
 ### Sign-off cost
 
-One whole sign-off must stay within 60 CPU minutes, so that CI finishes on a machine with two cores. Each ngspice run is one thread, so the seconds of a run are its CPU seconds. The table gives each bench's seconds at each corner, before and after the drawn cells were simulated from merged netlists and the benches were cut to what their rows need, with the largest number of MOS instances in any of its netlists. The before column is `signoff run` of every configuration on commit f28f947 with `-j 4`, from 14:49 to 16:30 UTC on 2026-12-24, on a machine that other runs shared, so its seconds run a little long. The after column is the clean-clone run of .ci/run above, on two cores. `make cost` prints the table.
+One whole sign-off should stay within 90 CPU minutes of bench runs, so that CI finishes well inside its time on a machine with two cores. Each ngspice run is one thread, so the seconds of a run are its CPU seconds. The table gives each bench's seconds at each corner in the clean-clone run of .ci/run on aa5d248 above, where signoff ran two simulations at a time on the two cores, with the largest number of MOS instances in any of its netlists. `make cost` prints the table.
 
-| Configuration | Bench | MOS (before, after) | tt s (before, after) | slow s (before, after) | fast s (before, after) | tt samples s (before, after) |
+| Configuration | Bench | MOS | tt s | slow s | fast s | tt samples s |
 |---|---|---|---|---|---|---|
-| divider | divide | 0, 71 | -, 17 | -, 11 | -, 10 | -, - |
-| slitone | band_settle | 508, 47 | 1151, 104 | 1150, 110 | 1118, 106 | -, - |
-| slitone | divide | 61, 82 | 33, 9 | 32, 8 | 24, 8 | 640 (30 runs), 279 (30 runs) |
-| slitone | flow | 0, 0 | 162, 127 | -, - | -, - | -, - |
-| slitone | logic | 0, 0 | 0, 0 | -, - | -, - | -, - |
-| slitone | model | 508, 118 | 452, 99 | 558, 87 | 572, 81 | -, - |
-| slitone | overdrive | 61, 82 | 37, 16 | 35, 20 | 38, 17 | -, - |
-| slitone | phase_noise | 508, 47 | 766, 83 | 793, 91 | 797, 97 | -, - |
-| slitone | pushing | 508, 47 | 143, 20 | 154, 20 | 147, 19 | -, - |
-| slitone | reset | 0, 0 | 0, 0 | -, - | -, - | -, - |
-| slitone | selftest | 508, 118 | 1041, 229 | 1001, 234 | 1016, 232 | -, - |
-| slitone | startup | 508, 47 | 184, 25 | 196, 24 | 190, 24 | -, - |
-| slitone | tuning | 508, 47 | 652, 80 | 683, 80 | 659, 73 | -, - |
-| slitone, fault band0_mim_size | model | 508, 118 | 435, 189 | 878, 99 | 827, 170 | -, - |
-| slitone, fault reference_diode_fingers | startup | 508, 47 | 290, 38 | 290, 37 | 157, 17 | -, - |
-| slitone, fault short_window | logic | 0, 0 | 0, 0 | -, - | -, - | -, - |
-| vco_bank | tuning | 215, 90 | 258, 68 | 270, 74 | 252, 62 | -, - |
-| vco_core | startup | 365, 81 | 136, 14 | 136, 14 | 127, 11 | -, - |
+| divider | divide | 71 | 19 | 15 | 14 | - |
+| slitone | band_settle | 84 | 134 | 140 | 135 | - |
+| slitone | dead_tank_10g | 181 | 69 | 53 | 71 | - |
+| slitone | divide | 132 | 18 | 29 | 18 | 480 (30 runs) |
+| slitone | divide_10g | 132 | 23 | 18 | 20 | 567 (30 runs) |
+| slitone | flow | 0 | 165 | - | - | - |
+| slitone | logic | 0 | 0 | - | - | - |
+| slitone | model | 181 | 211 | 198 | 213 | - |
+| slitone | overdrive | 132 | 44 | 44 | 36 | - |
+| slitone | overdrive_10g | 132 | 57 | 69 | 52 | - |
+| slitone | phase_noise | 84 | 159 | 176 | 174 | - |
+| slitone | phase_noise_10g | 84 | 167 | 164 | 152 | - |
+| slitone | pushing | 84 | 39 | 38 | 37 | - |
+| slitone | pushing_10g | 84 | 34 | 33 | 34 | - |
+| slitone | rate_change | 181 | 70 | 70 | 62 | - |
+| slitone | reset | 0 | 0 | - | - | - |
+| slitone | selftest | 181 | 210 | 218 | 213 | - |
+| slitone | selftest_10g | 181 | 372 | 359 | 344 | - |
+| slitone | startup | 84 | 21 | 21 | 23 | - |
+| slitone | startup_10g | 84 | 29 | 30 | 31 | - |
+| slitone | tuning | 84 | 122 | 123 | 126 | - |
+| slitone | tuning_10g | 84 | 172 | 171 | 184 | - |
+| slitone, fault band0_mim_size | model | 181 | 315 | 154 | 329 | - |
+| slitone, fault prescaler_select | divide_10g | 132 | 34 | 16 | 36 | - |
+| slitone, fault reference_diode_fingers | startup | 84 | 30 | 30 | 16 | - |
+| slitone, fault short_window | logic | 0 | 0 | - | - | - |
+| vco_bank | tuning | 153 | 121 | 124 | 110 | - |
+| vco_core | startup | 144 | 17 | 18 | 15 | - |
 
-| Total of the run seconds | Before | After |
+| Total of the run seconds | Seconds | CPU minutes |
 |---|---|---|
-| Benches, every configuration with its faults (CPU minutes) | 308.0 | 53.9 |
+| Benches, every configuration with its faults | 8455 | 140.9 |
 
-The after total of 53.9 minutes is within the 60-minute budget, and the whole CI job took 1998 s of wall time on its two cores. During the fault check signoff ran more ngspice runs than the two cores, so the faults' seconds there are longer than their CPU time. The band0_mim_size model runs took 189, 99 and 170 s against 99, 87 and 81 s for the same bench in the clean run, so the table reads a little high.
+The total of 140.9 CPU minutes is over the 90-minute budget, and it stands in signoff/pending (signoff_cost). The whole CI job took 4719 s of wall time on its two cores. Three quarters of the seconds go to the whole-circuit self-tests (1716 s), the phase-noise benches (992 s), the tuning benches (898 s, and 355 s more in vco_bank.toml), the 30 mismatch samples of each divide bench (1047 s) and the model bench (622 s, and 798 s more under the band0_mim_size fault). The failure note Sign-off over its CPU budget gives the attempts made so far.
 
 The flow bench runs OpenROAD on two cores, so its CPU time is about twice its seconds. The logic, reset and short_window benches run in Icarus in under a second. The MOS counts are instances in the netlists that ngspice reads, so a merged group of fingers counts once.
 
