@@ -23,12 +23,9 @@ Xbuf vddbuf 0 inp inn idlep idlen rate clkp clkn ibuf vmid cml_buffer
 Xprescaler vddpre 0 clkp clkn rate ipre divp divn prescaler
 Xdiv vdddiv 0 divp divn idiv div8 divider
 
-* Idle 5 GHz tank at the buffer's second input, a small capacitance with the DC path of its
-* coil's centre tap, without which the operating point fails
-Cidlep idlep 0 10f
-Cidlen idlen 0 10f
-Ridlep idlep 0 10k
-Ridlen idlen 0 10k
+* Idle 5 GHz tank at the buffer's second input
+.include $ROOT/benches/idle_tank.inc
+Xidle idlep idlen idle_tank
 
 * bias outputs that feed the oscillator here only see small loads
 Cvbp vbp 0 100f

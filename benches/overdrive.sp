@@ -22,12 +22,9 @@ Rsine_n sine_n inn 50
 Xbuffer vdd 0 inp inn idlep idlen rate clkp clkn ibuf vmid cml_buffer
 Xprescaler vdd 0 clkp clkn rate ipre divp divn prescaler
 Xdivider vdd 0 divp divn idiv div8 divider
-* Idle 5 GHz tank at the buffer's second input, a small capacitance with the DC path of its
-* coil's centre tap, without which the operating point fails
-Cidlep idlep 0 10f
-Cidlen idlen 0 10f
-Ridlep idlep 0 10k
-Ridlen idlen 0 10k
+* Idle 5 GHz tank at the buffer's second input
+.include $ROOT/benches/idle_tank.inc
+Xidle idlep idlen idle_tank
 
 Cclkp clkp 0 50f
 Cclkn clkn 0 50f
