@@ -10,9 +10,9 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT = build/gds/vco_core.gds build/gds/vco_bank.gds build/gds/divider.gds
 MERGED = $(patsubst build/gds/%.gds,build/merged/%.spice,$(LAYOUT))
 
-.PHONY: all setup tables sizes layout flow sim check test signoff clean plots crossings cost
+.PHONY: all setup tables sizes idle layout flow sim check test signoff clean plots crossings powerup cost
 
-all: tables sizes cosim layout
+all: tables sizes cosim idle layout
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -e ".[test,layout]"
@@ -28,13 +28,14 @@ build/tables/delay_tspc.csv: sizing/delay_tables.py build/header/tt.spice
 
 tables: build/tables/tt_nfet_0.15.csv build/tables/delay_tspc.csv
 
-build/sizing/%.txt: sizing/%.py tables
+# Each script may import the others, so any of them rebuilds every size
+build/sizing/%.txt: sizing/%.py $(wildcard sizing/*.py) tables
 	@mkdir -p build/sizing
 	$(PYTHON) $< > $@.part && mv $@.part $@
 	@echo "sizes: wrote $@"
 
 # The core and bank scripts also size the 5 GHz cells
-build/sizing/%_10g.txt: sizing/%.py tables
+build/sizing/%_10g.txt: sizing/%.py $(wildcard sizing/*.py) tables
 	@mkdir -p build/sizing
 	$(PYTHON) $< 10g > $@.part && mv $@.part $@
 	@echo "sizes: wrote $@"
@@ -42,6 +43,12 @@ build/sizing/%_10g.txt: sizing/%.py tables
 sizes: $(patsubst sizing/%.py,build/sizing/%.txt,$(SIZING)) build/sizing/size_core_10g.txt build/sizing/size_bank_10g.txt
 
 include mk/cosim.mk
+
+# Schematic copy of the 2.5 GHz bank, which the 5 GHz benches hold while it idles
+build/benches/vco_bank_idle.spice: slitone/idle.py spice/vco_bank.spice
+	$(PYTHON) -m slitone.idle
+
+idle: build/benches/vco_bank_idle.spice
 
 build/gds/vco_core.gds: layout/draw_core.py layout/devices.py
 	$(PYTHON) layout/draw_core.py
@@ -89,6 +96,16 @@ plots: layout
 crossings: all
 	$(SIGNOFF) sim benches/crossings.toml startup divide tuning startup_10g divide_10g tuning_10g -j 2 \
 	  --out build/crossings --corner slow_cold_high,fast_hot_low,slow_hot,slow_passives_low,fast_passives_high
+
+# Power-up runs outside CI: 10 us from the ramp against the operating point, a 1 us ramp, and the
+# start-up at every crossing at code 1 and at the weakest start (code 3, Vtune 1.6 V), both bands
+CROSSINGS = slow_cold_high,fast_hot_low,slow_hot,slow_passives_low,fast_passives_high
+powerup: all
+	$(SIGNOFF) sim benches/powerup.toml startup_10us startup_10us_10g -j 3 --out build/powerup/long --corner tt,slow,fast
+	$(SIGNOFF) sim benches/powerup.toml startup_1us startup_1us_10g -j 2 --out build/powerup/ramp --corner slow,fast
+	$(SIGNOFF) sim benches/crossings.toml startup startup_10g -j 2 --out build/powerup/code1 --corner $(CROSSINGS)
+	$(SIGNOFF) sim benches/crossings.toml startup startup_10g -j 2 --out build/powerup/weakest --corner $(CROSSINGS) \
+	  --at band1_set=1 --at band0_set=1 --at vtune_set=1.6
 
 # Seconds and MOS instances of every bench in the last sign-off run
 cost:

@@ -18,7 +18,7 @@ Vrate rate_source 0 0
 Rrate rate_source rate 1k
 
 * blocks as in the macro
-Xbias vddbias 0 iref rate vbp vbp_10g vgate vvar vmid ibuf idiv ipre bias
+Xbias vddbias 0 iref rate vbp vbp_10g vgate vvar vvarlow vplate vmid ibuf idiv ipre boost boost_10g bias
 Xbuf vddbuf 0 inp inn idlep idlen rate clkp clkn ibuf vmid cml_buffer
 Xprescaler vddpre 0 clkp clkn rate ipre divp divn prescaler
 Xdiv vdddiv 0 divp divn idiv div8 divider
@@ -48,12 +48,19 @@ Rsourcen sinen inn 50
 * as designed, so the still phase runs more than four of them before late edges are counted.
 
 * seeded noise across the first latch, so that a still divider must hold against it
-Inoise xdiv.masterp xdiv.mastern dc 0 trrandom(2 10p 0 3u 0)
+* It is held over 20 ps samples at the density of 3 uA rms over 10 ps, so that 8 ps steps need no cut
+* at every sample.
+.param latch_noise_rms={3u * sqrt(10p / 20p)}
+Inoise xdiv.masterp xdiv.mastern dc 0 trrandom(2 20p 0 {latch_noise_rms} 0)
+
+* KLU, which gives the same figures as the default solver in less time
+.option klu
 
 .control
 save v(div8) v(clkp) v(clkn) v(divp) v(divn) v(iref) v(vmid) v(vdd) i(vbiassense) i(vbufsense) i(vpresense) i(vdivsense)
-* Largest step 4 ps: a run at 2 ps gave the ratio within 0.0001 and no late edges
-tran 1p 65n 0 4p
+* Largest step 8 ps: runs at 4 ps with the latch noise over 10 ps, and at 2 ps, gave the ratio within
+* 0.0001 and no late edges
+tran 1p 65n 0 8p
 let half = v(vdd)[0] / 2
 
 * Ratio over eight div8 periods in the last part of the sine

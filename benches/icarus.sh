@@ -18,7 +18,7 @@ work=${SIGNOFF_DIR:-$(mktemp -d)}
 
 # Compile the bench with the design
 echo "icarus: compiling ${sources[*]}"
-iverilog -g2012 -o "$work/bench.vvp" "${sources[@]}"
+iverilog -g2012 -I "$PWD" -o "$work/bench.vvp" "${sources[@]}"
 
 # Run it, keeping its log
 echo "icarus: running in $work"

@@ -109,17 +109,7 @@ module logic_bench;
     return error <= 1.0 && error >= -1.0;
   endfunction
 
-  function automatic bit flags_are(input bit expect_pass);
-    return done === 1'b1 && pass === expect_pass && fail === !expect_pass;
-  endfunction
-
-  function automatic bit timely();
-    return latency >= LatencyMin && latency <= LatencyMax;
-  endfunction
-
-  function automatic bit cleared();
-    return {count, done, pass, fail} === 11'b0;
-  endfunction
+  `include "benches/result_checks.svh"
 
   // Record one case, keeping every miss
   task automatic record(input string name, input bit ok);

@@ -6,7 +6,7 @@ Vdd vdd 0 {vdd}
 * Reference current sunk by the environment
 Iref iref 0 100u
 Rref iref 0 1meg
-Xbias vdd 0 iref rate vbp vbp_10g vgate vvar vmid ibuf idiv ipre bias
+Xbias vdd 0 iref rate vbp vbp_10g vgate vvar vvarlow vplate vmid ibuf idiv ipre boost boost_10g bias
 
 * rate pin at vdd through its source impedance
 Vrate rate_source 0 {vdd}
@@ -30,13 +30,17 @@ Cclkp clkp 0 50f
 Cclkn clkn 0 50f
 Cdiv8 div8 0 15f
 
+* KLU, which gives the same figures as the default solver in less time
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save div8 count7 count6 count5 count4 count3 count2 count1 count0 done pass fail
 * Largest step 10 ps for the 5.8 GHz clock
-tran 5p 380n 0 10p
+* End one ref_clk cycle after done rises, 45 cycles after test_en
+tran 5p 370n 0 10p
 wrdata overdrive.txt div8 count7 count6 count5 count4 count3 count2 count1 count0 done pass fail
 .endc
 .end

@@ -16,6 +16,10 @@ set wr_vecnames
 option numdgt=8
 save xdut.outp xdut.outn
 
+* Hold the tank noise over 20 ps samples at the same density in the transients. The estimate rests on
+* swing and tuning slope, not on the absolute frequency, and it moved by 0.08 dB at most against 10 ps.
+alterparam noise_step=20p
+
 foreach tune 0.2 0.9 1.6
   alterparam vtune_set=$tune
   alterparam vtune_step=0

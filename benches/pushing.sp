@@ -1,6 +1,9 @@
 Slitone supply pushing at Vtune 0.9 V
 .include $ROOT/benches/oscillator.inc
 
+* KLU, which gives the same figures as the default solver in less time
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,5 +1,8 @@
 Slitone 5 GHz supply pushing at Vtune 0.9 V
-.include $ROOT/benches/oscillator.inc
+.include $ROOT/benches/oscillator_10g.inc
+
+* KLU, which gives the same figures as the default solver in less time
+.option klu
 
 .control
 set wr_singlescale

@@ -1,6 +1,9 @@
 Slitone tuning range at the band codes
 .include $ROOT/benches/oscillator.inc
 
+* KLU, which gives the same figures as the default solver in less time
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -406,3 +406,130 @@ schematic. S4 and S5 wait for the next model fit, so they stand in signoff/pendi
      - divide_mismatch and dead_tank_mismatch (divide bench, 30 samples at tt, clean-clone
        run of .ci/run on 53ac14a). The slow margin stands in
        signoff/pending (divider_slow_margin).
+
+Review of both bands
+--------------------
+
+A clean clone of a6ef7ea was read as netlists, start-up waveforms and bias nodes at tt, and the
+start-up deck was run from the supply ramp and from the operating point for 100 ns and 2 us. The
+plan's sections Power-up of the bias nodes, Lock margin and Power in 5 Gb/s mode were then worked
+through with runs of the extracted cells. V1 and V4 to V9 are answered by the power-up boost, the
+steady reference of the start-up benches and the bench cuts, V4, V7, V8 and V9 only in part, and
+what they leave stands in signoff/pending. The lock margin and power work answered V2 and V10,
+and V3 in part, and what V3 leaves stands in signoff/pending too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The start-up rows were judged against the end of a 100 ns run, while the varactor
+       nodes, vvar, vgate and the off plates took 0.1 to 5 us to settle. Against the
+       steady swing the macro stayed under 90% for microseconds in both bands.
+     - blocks
+     - The start-up benches run the same circuit from its operating point and judge
+       settling and swing against that run's swing. A power-up pulse drives the slow
+       nodes from replicas of their legs and holds the tank still until it falls. The
+       swing settles within 40 ns at tt, slow and fast in both bands. Not every node
+       reaches 1% of its level (see V7).
+     - settle, swing, settle_10g, swing_10g and vco_core.toml's swing, against the steady
+       swing, in the clean-clone run of .ci/run on 38c7489. The 10 us runs of
+       `make powerup` on bbb429b and 38c7489 (the Slitone power-up runs document).
+   * - V2
+     - No 2.5 GHz code covers 2.45 to 2.55 GHz at the slow_hot crossing, and the top
+       holds by 11 MHz at slow.
+     - margin
+     - Fixed. The band step is 2.1% of the tank at 2.5 GHz and 3% at 5 GHz, so that
+       adjacent codes overlap by more than the lock range and 20 MHz (40 MHz at 5 GHz)
+       at each end, and a centring pair in each bank puts code 1 back where it was
+       (the failure notes Lock margin short at the slow corners and its 5 GHz one).
+     - lock_margin_low, lock_margin_high and their 10g pair at tt, slow and fast in the
+       clean-clone run of .ci/run on 372b4e5 (18.5 MHz of room at slow at 2.5 GHz), and
+       the tuning runs at the five crossings on bf77d46 (8.6 MHz at slow_hot), in the
+       Slitone crossing runs document.
+   * - V3
+     - Power at tt in 5 Gb/s mode rose from 10.04 to 12.98 mW with the 10 Gb/s path.
+     - margin
+     - The sizing prints a line-item budget at both rates. At rate 0 the prescaler is
+       off and a pass switch carries the buffer's clock to the divider, which brings tt
+       to 11.63 mW. The 11 mW goal is missed by 0.63 mW, since the buffer needs 50 units
+       to drive the drawn divider in every mismatch sample at slow (the failure note
+       Power at rate 0 over its 11 mW goal).
+     - power, 11.63 mW at tt in the clean-clone run on 372b4e5, and the divide bench
+       over 30 samples at slow on e45edf3. Pending (power_goal).
+   * - V4
+     - One whole sign-off spent 114.5 CPU minutes on 8 cores and 140.9 on two.
+     - blocks
+     - KLU in every transient deck without .noise, the idle 2.5 GHz bank from its
+       schematic in the 5 GHz benches, longer noise samples where no row rests on the
+       absolute frequency, and shorter self-test runs (the failure note Sign-off over
+       its CPU budget).
+     - The README's cost table, from the clean-clone run on 38c7489 on two cores,
+       112.4 CPU minutes against 90. Pending (signoff_cost).
+   * - V5
+     - pushing_10g read 86.2 MHz/V at slow, because the copy of iref that feeds the
+       tail lines followed the supply.
+     - minor
+     - Fixed. A low-Vt cascode holds the copy's drain, and a cascode on the copy's NMOS
+       diode makes its drain follow the sink's (the failure note Copy diode's drain off
+       the sink's).
+     - pushing_10g, 61.9 MHz/V at slow in the clean-clone run on 38c7489.
+   * - V6
+     - sizing/size_bank.py and sizing/size_bias.py imported each other, the bench of the
+       self-test logic in tests/cases copied check functions of benches/logic.sv, and
+       bias.spice said vgate settles in 11 ns.
+     - minor
+     - Fixed. The low section's level is now the tap of the vvar leg, so the bias
+       script no longer reads the bank's divider and imports run one way. The kit
+       device helpers of the sizing scripts have one home, sizing/devices.py, which
+       the bias, bank and core scripts import. Both logic benches include
+       benches/result_checks.svh. The comment on vgate gives its real settling.
+     - tests/test_sizes.py, tests/test_selftest_rtl.py and logic_bench in the clean-clone
+       run on 372b4e5.
+   * - V7
+     - A switch across each 1 Mohm resistor cannot settle the nodes within 40 ns, since
+       the legs are too weak and the low level comes from a divider.
+     - blocks
+     - The pulse drives vvar, its low tap, vgate and the off plate level from replicas
+       at 150, 40 and 25 times their legs, fed by a copy of iref boosted to 2 mA, and
+       gives the running band's cells alone switches across their resistors. The
+       replicas land within +2% to -3% of their legs over the corners. The worst node at
+       the pulse's end is 3.6% low at tt, 9.2% at slow and 1.2% at fast, against 1%
+       asked (the failure note Slow nodes short of their levels when the pulse ends).
+     - The start-up benches print every node at the pulse's end, in the clean-clone run
+       on 38c7489. Pending (powerup_node_levels).
+   * - V8
+     - The low section's troughs reach -0.24 V at the operating point, so a fixed
+       forward-bias bound fails the steady state.
+     - high
+     - The start-up benches compare the lowest varactor trough after the pulse with the
+       lowest of the operating point run at the same corner, code and Vtune. The ramp
+       run dips 8 mV lower at slow and up to 19 mV at the crossings, since its high
+       nodes sit low.
+     - trough_margin_v in the start-up benches, clean-clone run on 38c7489. Pending
+       (powerup_troughs).
+   * - V9
+     - A fixed pulse opens its switches after the bench ends, and a trigger from vdd may
+       not fire on a 1 us ramp.
+     - high
+     - The pulse is timed by a capacitor charged from iref and ends 20 to 26.5 ns into a
+       10 ns ramp, and the start-up benches run at least 40 ns past it. It does not rise
+       on ramps slower than about 20 ns (the failure note No power-up pulse on a 1 us
+       supply ramp).
+     - pulse_end_ns in the start-up benches, clean-clone run on 38c7489, and the 1 us
+       ramps of `make powerup` on bbb429b. Pending (powerup_slow_ramp).
+   * - V10
+     - With the rate mux folded into the divider's input, the divider stopped at slow,
+       so the rate-0 floor is about 10.6 mW.
+     - high
+     - The divider's dead-tank offset falls from 235 to 180 mV, so that it divides
+       from about 0.34 V of clock, and the buffer runs 50 units at rate 0. All 30
+       mismatch samples at slow divide, from 0.379 V at the divider's input.
+     - divide_mismatch and dead_tank_mismatch in the clean-clone run on 372b4e5, the
+       divide bench over 30 samples at slow on e45edf3, and the divide runs at the five
+       crossings on 372b4e5. Pending (power_goal, dead_tank_10g_slow).

@@ -22,6 +22,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 LAYERS = [
     ("nwell", (64, 20), "#d9c27a", 0.35),
     ("diff", (65, 20), "#3a9a3a", 0.7),
+    ("lvtn", (125, 44), "#7a3ad8", 0.35),
     ("tap", (65, 44), "#7fbf5f", 0.7),
     ("poly", (66, 20), "#c8283c", 0.7),
     ("res_high_po", (86, 20), "#f08a9a", 0.35),

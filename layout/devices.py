@@ -14,7 +14,7 @@ LAYERS = {
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "lvtn": (125, 44),
     "polyres": (66, 13), "capm": (89, 44), "boundary": (235, 4),
 }
 METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
@@ -36,6 +36,8 @@ STRIP_GAP = 0.35
 STRIP_HEIGHT = 0.33
 STRIP_METAL = 0.26
 IMPLANT = 0.125
+# Threshold implants and their enclosure of the gate (lvtn.4b)
+THRESHOLD = {"lvtn": 0.18}
 
 
 def snap(value):
@@ -105,7 +107,7 @@ def via_stack(cell, area, bottom, top):
     return area
 
 
-def mos(cell, kind, x, y, width, length, gates, top="", bottom=""):
+def mos(cell, kind, x, y, width, length, gates, top="", bottom="", implant=""):
     """A row of fingers of nfet_01v8 ("n") or pfet_01v8 ("p") with shared source and drain strips.
 
     (x, y) is the lower-left corner of the diffusion; every finger is width tall and length long.
@@ -116,6 +118,8 @@ def mos(cell, kind, x, y, width, length, gates, top="", bottom=""):
     by the nets shorts the dummies. Each dummy gate is tied to the outer strip beside it.
     The gates of each letter in top join a poly strip above the diffusion, those in bottom one below,
     each with licon, li, mcon and a met1 rail.
+    implant "lvtn" makes every finger low Vt (nfet_01v8_lvt or pfet_01v8_lvt, w at least 0.42),
+    with the implant over the diffusion grown by 0.18. Keep other diffusion 0.42 um from this one.
 
     Returns a dict: "strips" [(x centre, net)] with net "S" or the drain's letter, each strip a met1
     column STRIP_METAL wide from y to y + width; "rails" {letter: met1 box}; "diff" the diffusion box;
@@ -125,6 +129,8 @@ def mos(cell, kind, x, y, width, length, gates, top="", bottom=""):
     count = len(gates)
     diff = box(cell, "diff", x, y, x + count * pitch + SOURCE_DRAIN, y + width)
     box(cell, "psdm" if kind == "p" else "nsdm", *grow(diff, IMPLANT))
+    if implant:
+        box(cell, implant, *grow(diff, THRESHOLD[implant]))
     gate_left = [x + SOURCE_DRAIN + i * pitch for i in range(count)]
     core = [i for i, letter in enumerate(gates) if letter != "D"]
 

@@ -5,7 +5,9 @@ mirrored about x = 0. Each side's two coupling arrays sit at the top, the low se
 the high section's, the band and centring MIMs below them, and the devices in a guard ring at
 the bottom: the varactors in one common-centroid row, the band switches above them, the plate
 resistors and dividers in the middle, the selectors beside them and the high section's bias
-resistors folded at both sides, with the low section's bias resistors and level divider above.
+resistors folded at both sides, with the low section's bias resistors above. The boost switches
+lie in two rows of mirrored twins, the plate switches and the feeders beside the plate resistors,
+and the bias node switches in the middle above the selectors.
 """
 import pathlib
 import sys
@@ -31,7 +33,7 @@ VARACTOR_LINES = {"varp": 4.2, "varlowp": 3.1, "varlown": 2.0, "varn": 0.9}
 # Band switches: nfet_01v8 fingers of 5 um by 0.15 um
 SWITCH_FINGER = 5.0
 SWITCH_LENGTH = 0.15
-SWITCH_FINGERS = {0: 22, 1: 43}
+SWITCH_FINGERS = {0: 10, 1: 20}
 
 # Selectors: one finger each
 SELECTOR_P = (2.0, 0.15)
@@ -41,8 +43,6 @@ SELECTOR_N = (0.5, 0.15)
 RESISTOR_WIDTH = 0.35
 BIAS_SEGMENTS = 24
 BIAS_SEGMENT = 40.9
-# Low section level divider, the upper resistor in two series halves
-LEVEL_RESISTORS = {"XRDL": 14.1, "XRDH2": 31.7, "XRDH1": 31.7}
 PLATE_RESISTOR = 19.1
 DIVIDER_RESISTOR = 19.1
 RESISTOR_PITCH = 1.0
@@ -50,8 +50,10 @@ RESISTOR_PITCH = 1.0
 # MIM sides, each coupling MIM as two by two units of a quarter of its area
 COUPLING_UNIT = 24.425
 UNIT_GAP = 1.0
-BAND = {0: 11.3, 1: 16.0}
-CENTRING = 0.0
+BAND = {0: 7.65, 1: 10.85}
+CENTRING = 10.65
+# Band MIMs start clear of the middle, so that each covers its riser
+BAND_START = 6.5
 
 # Floor plan, with the low section's bias resistors above the high section's
 LOW_BIAS_Y = 66.0
@@ -75,6 +77,21 @@ RISER_TOP = 113.0
 COLUMN = {"high": 49.3, "low": 50.3}
 # The low section's met4 risers pass outside the high section's coupling arrays
 LOW_RISER = 52.5
+
+# Boost switches: nfet_01v8 fingers of 5 um by 0.15 um, each row's diffusion starting at its y,
+# low Vt where they pass the 0.85 V levels
+BOOST_FINGER = 5.0
+BOOST_LENGTH = 0.15
+PLATE_ROW_Y = 41.0
+NODE_ROW_Y = 67.0
+# Inner diffusion edge of each p-side device, its n-side twin mirrored about x = 0
+PLATE_SWITCH_X = {1: 10.39, 0: 17.99}
+FEEDER_X = 4.65
+NODE_SWITCH_X = {"high": 2.0, "low": 5.0}
+# The low section's switches pass only about 0.16 V, so they keep the standard threshold
+NODE_IMPLANT = {"high": "lvtn", "low": ""}
+# Bottom pins of the boost ports, each on a met4 lane from its row
+LANE = {"vvarlow": -9.6, "vplate": -8.4, "boost": 8.4}
 
 # Wire widths
 MET2 = 0.4
@@ -259,6 +276,118 @@ def selector(cell, bit, sign):
     return ring
 
 
+def twin(cell, sign, inner, y, gates, nets, top="", bottom="", implant=""):
+    """One boost switch of a mirrored pair, its inner diffusion edge inner from x = 0 on the sign side.
+
+    gates and nets run from the outer side inward, nets one a strip, so that the n-side twin is the
+    p-side one mirrored. Returns the strips as (x, net) from the outer side and the gate rails.
+    """
+    width = len(gates) * (BOOST_LENGTH + devices.SOURCE_DRAIN) + devices.SOURCE_DRAIN
+    if sign < 0:
+        drawn = devices.mos(cell, "n", -inner - width, y, BOOST_FINGER, BOOST_LENGTH, gates, top=top, bottom=bottom,
+                            implant=implant)
+        strips = [centre for centre, _ in drawn["strips"]]
+    else:
+        drawn = devices.mos(cell, "n", inner, y, BOOST_FINGER, BOOST_LENGTH, gates[::-1], top=top, bottom=bottom,
+                            implant=implant)
+        strips = [centre for centre, _ in drawn["strips"]][::-1]
+    return list(zip(strips, nets)), drawn["rails"]
+
+
+def past(x, other, margin=0.2):
+    """x moved away from other by margin, so that a wire from other to x encloses a via at x."""
+    return x + margin if x > other else x - margin
+
+
+def rise(cell, x, y, line):
+    """Take a strip up on met1 from the diffusion top at y to a met2 line above it."""
+    box(cell, "met1", x - devices.STRIP_METAL / 2, y, x + devices.STRIP_METAL / 2, line + 0.16)
+    via1(cell, x, line)
+
+
+def plate_row(cell, select_lines, drive_x):
+    """The boost plate switches and feeders, each band's feeder on its selector's side.
+
+    Returns the boost line and the vplate bus end that the pin lane joins.
+    """
+    y = PLATE_ROW_Y
+    top = y + BOOST_FINGER
+    stub_y, feed_y, vplate_y = y + 2.5, y + 1.0, y + 3.0
+    rails, vplate = [], []
+    for sign, side, feeder_bit in ((-1, "p", 1), (1, "n", 0)):
+        # Plate switches beside their risers, plate strip outside
+        for bit in (1, 0):
+            strips, gate = twin(cell, sign, PLATE_SWITCH_X[bit], y, "A", [f"plate{bit}{side}", f"select{bit}"],
+                                bottom="A", implant="lvtn")
+            rails.append(gate["A"])
+            plate, select = strips[0][0], strips[1][0]
+            via1(cell, plate, stub_y)
+            hwire(cell, "met2", sign * RISER[bit], past(plate, sign * RISER[bit]), stub_y, MET2)
+            via(cell, sign * RISER[bit], stub_y, "met2", "met3")
+            rise(cell, select, top, select_lines[f"select{bit}"])
+            hwire(cell, "met2", past(select, 0), 0.0, select_lines[f"select{bit}"], MET2)
+
+        # Feeder of the band whose selector lies on this side, boost gates outside and drive gates inside
+        bit = feeder_bit
+        nets = [f"feed{bit}", f"select{bit}", f"feed{bit}", "vplate", f"feed{bit}"]
+        strips, gate = twin(cell, sign, FEEDER_X, y, "AABB", nets, top="B", bottom="A", implant="lvtn")
+        rails.append(gate["A"])
+        feeds = [x for x, net in strips if net.startswith("feed")]
+        for x in feeds:
+            via1(cell, x, feed_y)
+        hwire(cell, "met2", past(feeds[0], feeds[-1]), past(feeds[-1], feeds[0]), feed_y, MET2)
+        select = next(x for x, net in strips if net.startswith("select"))
+        rise(cell, select, top, select_lines[f"select{bit}"])
+        hwire(cell, "met2", past(select, 0), 0.0, select_lines[f"select{bit}"], MET2)
+        vplate.append(next(x for x, net in strips if net == "vplate"))
+        via1(cell, vplate[-1], vplate_y)
+        rail = gate["B"]
+        middle = (rail[1] + rail[3]) / 2
+        via1(cell, (rail[0] + rail[2]) / 2, middle)
+        hwire(cell, "met2", drive_x[bit], past((rail[0] + rail[2]) / 2, drive_x[bit]), middle, MET2)
+        via(cell, drive_x[bit], middle, "met2", "met3")
+
+        # Tap the substrate below the row, 0.5 um clear of the plate resistors' rpm
+        x0, x1 = sign * 4.8, sign * (PLATE_SWITCH_X[0] + 1.3)
+        tap_patch(cell, (min(x0, x1), y - 1.7, max(x0, x1), y - 1.29))
+
+    # Join the vplate strips and take them out to the pin lane
+    hwire(cell, "met2", LANE["vplate"], max(vplate) + 0.2, vplate_y, MET2)
+    boost = box(cell, "met1", min(rail[0] for rail in rails), rails[0][1], max(rail[2] for rail in rails), rails[0][3])
+    return {"boost": boost, "vplate": (LANE["vplate"], vplate_y)}
+
+
+def node_row(cell):
+    """The boost switches of the four varactor bias nodes, the low section's outside the high's.
+
+    Returns the boost line and the y of the vvar and vvarlow buses.
+    """
+    y = NODE_ROW_Y
+    lines = {"vvarlow": y + 0.8, "vvar": y + 1.9, "low": y + 3.0, "high": y + 4.1}
+    rails, levels = [], {"vvar": [], "vvarlow": []}
+    for sign, side in ((-1, "p"), (1, "n")):
+        for section, level in (("high", "vvar"), ("low", "vvarlow")):
+            node = ("varlow" if section == "low" else "var") + side
+            strips, gate = twin(cell, sign, NODE_SWITCH_X[section], y, "AAA", [level, node, level, node], top="A",
+                                implant=NODE_IMPLANT[section])
+            rails.append(gate["A"])
+            for x, net in strips:
+                via1(cell, x, lines[section] if net == node else lines[level])
+                if net == level:
+                    levels[level].append(x)
+            # Run the side line from the section's column to the innermost node strip
+            column = sign * COLUMN[section]
+            hwire(cell, "met2", column, past(strips[-1][0], column), lines[section], MET2)
+            via(cell, column, lines[section], "met2", "met3")
+    for level, xs in levels.items():
+        hwire(cell, "met2", min(xs) - 0.2, max(xs) + 0.2, lines[level], MET2)
+    tap_patch(cell, (-NODE_SWITCH_X["low"] - 2.2, y - 1.2, NODE_SWITCH_X["low"] + 2.2, y - 0.79))
+    # Run the boost line out to its pin lane
+    right = max(max(rail[2] for rail in rails), LANE["boost"] + 0.3)
+    boost = box(cell, "met1", min(rail[0] for rail in rails), rails[0][1], right, rails[0][3])
+    return {"boost": boost, **lines}
+
+
 def mim_array(cell, x, y, unit, columns, rows):
     """An array of MIM units on one met3 sheet and one met4 sheet; (x, y) is the lower-left capm corner."""
     for i in range(columns):
@@ -303,7 +432,7 @@ def mims(cell, sign):
     low = mim_array(cell, x0, COUPLING_Y + span + UNIT_GAP, COUPLING_UNIT, 2, 2)
     box(cell, "met3", coupling["bottom"][0], coupling["bottom"][3] - 0.1, coupling["bottom"][2], low["bottom"][1] + 0.1)
     band = {}
-    inner = MIDDLE_GAP
+    inner = BAND_START
     for bit in (1, 0):
         x0, x1 = at(inner, inner + BAND[bit])
         band[bit] = devices.mim(cell, x0, BAND_Y, BAND[bit], BAND[bit])
@@ -361,10 +490,10 @@ def build():
     bias = {sign: bias_resistor(cell, sign, SWITCH_Y[1] + 2.0) for sign in (-1, 1)}
     low_bias = {sign: bias_resistor(cell, sign, LOW_BIAS_Y) for sign in (-1, 1)}
 
-    # Tie each side's varactor end to its column and its level end to the level line
+    # Tie each side's varactor end to its column and its level end to the vvar or vvarlow line
     vvar_y = 10.5
-    level_y = LOW_BIAS_Y - 3.0
-    for chains, section, line_y in ((bias, "high", vvar_y), (low_bias, "low", level_y)):
+    vvarlow_y = LOW_BIAS_Y - 3.0
+    for chains, section, line_y in ((bias, "high", vvar_y), (low_bias, "low", vvarlow_y)):
         for sign, side in ((-1, "p"), (1, "n")):
             net = ("varlow" if section == "low" else "var") + side
             start, end = chains[sign]
@@ -380,35 +509,6 @@ def build():
             vwire(cell, "met2", centre, end[1] + 0.4, line_y, MET2)
         hwire(cell, "met2", -BIAS_X, BIAS_X, line_y, MET2)
 
-    # Low section level divider in the middle above the selectors, fed from vvar on met4
-    level_heads = {}
-    for index, (name, length) in enumerate(LEVEL_RESISTORS.items()):
-        level_heads[name] = devices.res_high_po(cell, (index - 1) * RESISTOR_PITCH - RESISTOR_WIDTH / 2,
-                                                LOW_BIAS_Y, RESISTOR_WIDTH, length)
-
-    def head_centre(name, end):
-        head = level_heads[name][end]
-        return (head[0] + head[2]) / 2, (head[1] + head[3]) / 2
-
-    # Join the two upper halves at their top heads
-    first, second = level_heads["XRDH2"]["high"], level_heads["XRDH1"]["high"]
-    box(cell, "met1", first[0], first[1], second[2], first[1] + 0.5)
-    # Join the lower heads of XRDH2 and XRDL on the level line
-    for name in ("XRDH2", "XRDL"):
-        x, _ = head_centre(name, "low")
-        via(cell, x, level_heads[name]["low"][1] + 0.4, "met1", "met2", 0.35)
-        vwire(cell, "met2", x, level_heads[name]["low"][1] + 0.4, level_y, MET2)
-    # Tie XRDL's top head to the ring above
-    head = level_heads["XRDL"]["high"]
-    box(cell, "met1", head[0], head[1], head[2], RING[3])
-    # Feed XRDH1's lower head from the vvar line on met4
-    x, _ = head_centre("XRDH1", "low")
-    feed_x = 1.4
-    via(cell, feed_x, vvar_y, "met2", "met4", 0.6)
-    vwire(cell, "met4", feed_x, vvar_y, level_heads["XRDH1"]["low"][1] + 0.4, 0.6)
-    via(cell, feed_x, level_heads["XRDH1"]["low"][1] + 0.4, "met1", "met4", 0.6)
-    hwire(cell, "met1", x, feed_x, level_heads["XRDH1"]["low"][1] + 0.4, 0.6)
-
     # Plate resistors and dividers
     heads = resistor_block(cell)
 
@@ -417,11 +517,13 @@ def build():
         return (head[0] + head[2]) / 2
 
     # Join the select lines over the top heads
+    select_lines = {}
     for net, y, names in (("select1", RESISTOR_Y + PLATE_RESISTOR + 0.5, ("XRB1P", "XRL1", "XRH1", "XRB1N")),
                           ("select0", RESISTOR_Y + PLATE_RESISTOR + 1.5, ("XRB0P", "XRH0", "XRL0", "XRB0N"))):
         for name in names:
             via1(cell, centre_of(name), y)
         hwire(cell, "met2", centre_of("XRB1P") - 0.25, centre_of("XRB1N") + 0.25, y, MET2)
+        select_lines[net] = y
 
     # Take the plate ends to the risers, band 1 on met3 and band 0 on met2
     for sign, side in ((-1, "P"), (1, "N")):
@@ -459,12 +561,38 @@ def build():
     # Selectors, band 1 on the left and band 0 on the right
     rings = {bit: selector(cell, bit, sign) for bit, sign in ((1, -1), (0, 1))}
 
+    # Boost switches of the plates and the bias nodes
+    plates = plate_row(cell, select_lines, {bit: centre_of(f"XRH{bit}") for bit in (0, 1)})
+    nodes = node_row(cell)
+
+    # Feed the node row's vvar bus from the vvar line on met4, and its vvarlow bus from the vvarlow line
+    feed_x = 1.4
+    via(cell, feed_x, vvar_y, "met2", "met4", 0.6)
+    vwire(cell, "met4", feed_x, vvar_y, nodes["vvar"], 0.6)
+    via(cell, feed_x, nodes["vvar"], "met2", "met4", 0.6)
+    vwire(cell, "met2", 0.0, vvarlow_y, nodes["vvarlow"], MET2)
+
+    # Bring the boost ports down to the bottom edge on met4 lanes
+    ends = {"vvarlow": vvarlow_y, "vplate": plates["vplate"][1],
+            "boost": (nodes["boost"][1] + nodes["boost"][3]) / 2}
+    for name, x in LANE.items():
+        vwire(cell, "met3", x, PIN_Y, -0.7, MET3)
+        via(cell, x, -1.0, "met3", "met4", 0.6)
+        vwire(cell, "met4", x, -1.0, ends[name], 0.6)
+    via(cell, LANE["vvarlow"], vvarlow_y, "met2", "met4", 0.6)
+    via(cell, *plates["vplate"], "met2", "met4", 0.6)
+    for line in (plates["boost"], nodes["boost"]):
+        via(cell, LANE["boost"], (line[1] + line[3]) / 2, "met1", "met4", 0.6)
+
     # Band pins rise to the switch gates and on to the selectors
     for bit, sign in ((1, -1), (0, 1)):
         x = sign * 2.4
         rail = switches[bit]["rail"]
         middle = (rail[1] + rail[3]) / 2
-        via(cell, x, middle, "met1", "met3")
+        # Step in onto a rail that ends short of the pin's line
+        inside = sign * min(2.4, rail[2] - 0.35)
+        via(cell, inside, middle, "met1", "met3")
+        hwire(cell, "met3", inside, x, middle, MET3)
         vwire(cell, "met3", x, PIN_Y, 52.0, MET3)
 
     # Join the selector wells to vdd and take vdd down to its pin
@@ -489,7 +617,7 @@ def build():
     pins = {"outp": mims(cell, -1), "outn": mims(cell, 1)}
 
     # Label the ports
-    for name, x in (("band1", -2.4), ("vvar", -0.8), ("vtune", 0.8), ("band0", 2.4), ("vdd", 16.0)):
+    for name, x in (("band1", -2.4), ("vvar", -0.8), ("vtune", 0.8), ("band0", 2.4), ("vdd", 16.0), *LANE.items()):
         label(cell, name, "met3", (x - 0.25, PIN_Y, x + 0.25, PIN_Y + 1.0))
     label(cell, "vss", "met1", ring[0])
     for name, pin in pins.items():

@@ -2,8 +2,8 @@
 
 Writes build/gds/vco_core.gds. The pair sits in the middle under its feedback capacitors'
 gate straps, C1N (outp side) on its left and C1P (outn side) on its right, mirrored about
-the pair's centre line. The tail source, C_T and cs lie below, the gate bias resistors above,
-with the coil pins on met5 at the top and bottom edges.
+the pair's centre line. The tail source, C_T and cs lie below, the gate bias resistors above
+with a boost switch outside each, and the coil pins on met5 at the top and bottom edges.
 """
 import pathlib
 import sys
@@ -29,14 +29,19 @@ TAIL_LENGTH = 0.5
 TAIL_ROWS = ["G" * 21, "G" * 21]
 
 # MIM units, each device an array of square units of the same side
-C1_UNIT = 20.975
+C1_UNIT = 20.125
 CT_UNIT = 27.3
 CS_UNIT = 15.725
-C2_SIDE = 8.5
+C2_SIDE = 6.9
 UNIT_GAP = 1.0
 
 # Resistors
 GATE_BIAS = (0.35, 11.1)
+
+# Boost switches: nfet_01v8 of two fingers, 5 um by 0.15 um
+BOOST_FINGER = 5.0
+BOOST_LENGTH = 0.15
+BOOST_GATES = "AA"
 
 # Routing
 TRUNK = 2.5
@@ -190,8 +195,38 @@ def main():
         stack = gate_stacks[name]
         box(cell, "met1", min(head[0], stack[0]), stack[1], max(head[2], stack[2]), stack[1] + 0.5)
         box(cell, "met1", head[0], stack[1], head[2], head[3])
-    vgate = box(cell, "met1", bias["gaten"]["high"][0], bias["gaten"]["high"][3] - 0.5,
-                bias["gatep"]["high"][2], bias["gaten"]["high"][3])
+
+    # Boost switches outside the gate bias resistors, gates on one boost line below them
+    switch_width = len(BOOST_GATES) * (BOOST_LENGTH + devices.SOURCE_DRAIN) + devices.SOURCE_DRAIN
+    # Gate rails 0.2 um above the resistors' low heads
+    switch_y = bias["gaten"]["low"][3] + 0.2 + 0.145 + 0.515
+    sources, rails = [], []
+    for name, sign in (("gaten", -1), ("gatep", 1)):
+        rpm = bias[name]["extent"]
+        x = rpm[2] + 0.5 if sign > 0 else rpm[0] - 0.5 - switch_width
+        switch = devices.mos(cell, "n", x, switch_y, BOOST_FINGER, BOOST_LENGTH, BOOST_GATES, bottom="A")
+        # Take the drain down to the gate's bar from the resistor head
+        drain = next(strip for strip, net in switch["strips"] if net == "A")
+        bar_y = gate_stacks[name][1] + 0.25
+        middle = switch_y + BOOST_FINGER / 2
+        box(cell, "via", drain - 0.075, middle - 0.075, drain + 0.075, middle + 0.075)
+        box(cell, "met2", drain - 0.2, bar_y - 0.25, drain + 0.2, middle + 0.25)
+        via1(cell, (drain - 0.2, bar_y - 0.25, drain + 0.2, bar_y + 0.25))
+        # Raise the sources to the vgate bar
+        for strip, net in switch["strips"]:
+            if net == "S":
+                box(cell, "met1", strip - devices.STRIP_METAL / 2, switch_y, strip + devices.STRIP_METAL / 2,
+                    bias[name]["high"][3])
+                sources.append(strip)
+        # Tap the substrate beside the switch
+        diff = switch["diff"]
+        tap_x = diff[2] + 0.41 if sign > 0 else diff[0] - 0.82
+        devices.tap_strip(cell, (tap_x, diff[1], tap_x + 0.41, diff[3]), "p")
+        rails.append(switch["rails"]["A"])
+    boost = box(cell, "met1", rails[0][0], rails[0][1], rails[-1][2], rails[-1][3])
+    label(cell, "boost", "met1", boost)
+    vgate = box(cell, "met1", min(sources) - devices.STRIP_METAL / 2, bias["gaten"]["high"][3] - 0.5,
+                max(sources) + devices.STRIP_METAL / 2, bias["gaten"]["high"][3])
 
     # Take the trunks up to the coil pins above the gate bias
     top_edge = vgate[3] + 2.0 + PIN

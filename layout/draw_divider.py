@@ -84,7 +84,7 @@ LATCHES = {
               "track": "slavetrack", "clock_bias": "biaslow"},
 }
 
-BIAS_ROWS = [("resistors", [(1.41, 9.0, "idiv", "biaslow"), (1.41, 6.16, "biaslow", "ndiode")])]
+BIAS_ROWS = [("resistors", [(1.41, 6.61, "idiv", "biaslow"), (1.41, 7.36, "biaslow", "ndiode")])]
 BIAS_TRUNKS = ["idiv", "biaslow", "ndiode"]
 LATCH_EXPORTS = {"master": {"vss", "vdd", "ndiode", "idiv"},
                  "slave": {"vss", "vdd", "ndiode", "biaslow"}}

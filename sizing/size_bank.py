@@ -6,8 +6,9 @@ import sys
 import numpy
 
 import corners
+import devices
 import size_bias
-from size_bias import corner_by_name, junctions, mim, mim_side, res_high_po, res_length
+from devices import corner_by_name, junctions, mim, mim_side, res_high_po, res_length
 
 BOLTZMANN = 1.380649e-23
 F0 = 2.5e9
@@ -22,9 +23,6 @@ VARACTOR_FINGER = 4.7
 VARACTOR_FINGERS = 14
 SECTIONS = ("high", "low")
 # Low section level from vvar, 15 kohm under 65 kohm, 10 uA that the bias leg's resistor gives up
-# The upper resistor is two series halves, so that each fits beside the low section's bias resistors
-LOW_DIVIDER = (65e3, 15e3)
-LOW_DIVIDER_WIDTH = 0.35
 # Each section keeps the whole varactor's coupling, so that its bias node is as quiet
 COUPLING = 4.8e-12
 COUPLING_RATIO = 4.0
@@ -40,8 +38,9 @@ VARACTOR_WIRE = 10e-15
 AMPLITUDE = 0.45
 AMPLITUDE_TOP = 0.55
 
-# Band switches
-STEP = 0.045
+# Band switches, a 2.1% step so that neighbouring codes overlap by about the lock margin's 140 MHz
+# or more, and a process or temperature point between two codes still finds one that covers it
+STEP = 0.0208
 SWITCH_LENGTH = 0.15
 SWITCH_FINGER = 5.0
 SWITCH_Q = 60.0
@@ -56,15 +55,19 @@ DIVIDER = 40e3
 DIVIDER_WIDTH = 0.35
 PLATE_LEVEL = 0.5
 
-# Centring pair, set so that code 1 runs near 2.50 GHz at tt and Vtune 0.9 V with the extracted
-# core and bank. The drawn bank's second coupling arrays carry more than this pair once held, so
-# it is gone, and the varactor fingers shrank to 4.7 um to bring code 1 up to 2.50 GHz.
-CENTRING = 0.0
+# Centring pair, which gives back the capacitance that the smaller band MIMs and switches took
+# from code 1. Set from the extracted runs, so that code 1 stays near 2.50 GHz at tt and Vtune
+# 0.9 V and code 0 has the same room at both ends of the window at the slow corners.
+CENTRING = 0.233e-12
 
 # Buffer input estimate, coil end and bank wiring on each side
 FIXED_LOAD = {"buffer input": 40e-15, "tank coil end": 20e-15, "bank wiring": 20e-15}
 
 VGS_POINTS = numpy.round(numpy.arange(-1.0, 1.801, 0.05), 3)
+
+# Lock range widened by the project's margin, which some code must cover at every corner and crossing
+MARGIN = (2.43e9, 2.57e9)
+TABLE_CORNER = {"tt": "tt", "ss": "slow", "ff": "fast"}
 
 # Values of the 5 GHz bank that differ from the 2.5 GHz bank's, for the 1.6 nH tank coil
 BANDS = {"10g": {
@@ -72,13 +75,15 @@ BANDS = {"10g": {
     "HALF_COIL": 0.8e-9,
     # 10 fingers for a code span near 11%, since the core's fixed share of the tank is larger
     "VARACTOR_FINGERS": 10,
-    # Ten times the 2.5 GHz divider, so that the second bank takes about 1 uA from the shared vvar
-    "LOW_DIVIDER": (650e3, 150e3),
-    "CENTRING": 0.102e-12,
+    # A 3% step, two thirds of the 2.5 GHz bank's former one, so that adjacent codes overlap by
+    # more than the lock window and its margins where the MIMs run high and the span is narrowest
+    "STEP": 0.030,
+    # Set with the band step from the schematic tuning runs, code 1 near 5.00 GHz at tt and Vtune 0.9 V
+    "CENTRING": 0.175e-12,
+    "MARGIN": (4.86e9, 5.14e9),
     "FIXED_LOAD": {"buffer input": 40e-15, "tank coil end": 20e-15, "bank wiring": 20e-15},
 }}
 BAND = "5g"
-BASE_LOW_DIVIDER = LOW_DIVIDER
 
 
 def select(band):
@@ -91,44 +96,20 @@ def select(band):
     OMEGA = 2 * math.pi * F0
     TANK = 1 / (OMEGA ** 2 * HALF_COIL)
 
-    # Load vvar with both banks' level dividers, as in the macro
-    def both_dividers(corner):
-        own = sum(divider_resistance(corner))
-        base = sum(base_divider_resistance(corner))
-        return own * base / (own + base)
-    size_bias.LOADS["vvar"] = both_dividers
-
-
-def base_divider_resistance(corner):
-    """The 2.5 GHz bank's level divider at a corner."""
-    upper = res_length(BASE_LOW_DIVIDER[0] / 2, LOW_DIVIDER_WIDTH)
-    lower = res_length(BASE_LOW_DIVIDER[1], LOW_DIVIDER_WIDTH)
-    return [2 * res_high_po(LOW_DIVIDER_WIDTH, upper, corner), res_high_po(LOW_DIVIDER_WIDTH, lower, corner)]
-
 
 def varactor_width():
     return VARACTOR_FINGER * VARACTOR_FINGERS
 
 
-def divider_lengths_low():
-    """Lengths of each upper half and of the lower resistor of the low section's level divider."""
-    return res_length(LOW_DIVIDER[0] / 2, LOW_DIVIDER_WIDTH), res_length(LOW_DIVIDER[1], LOW_DIVIDER_WIDTH)
-
-
-def divider_resistance(corner):
-    """Upper and lower resistors of the low section's level divider at a corner."""
-    upper, lower = divider_lengths_low()
-    return [2 * res_high_po(LOW_DIVIDER_WIDTH, upper, corner), res_high_po(LOW_DIVIDER_WIDTH, lower, corner)]
-
-
 def level(name, section):
     """Source and drain level of one varactor section at a corner."""
     corner = corner_by_name(name)
-    vvar = size_bias.mirror(corner)[3]["XMA"]["voltage"]
+    # Take a crossing's gm/ID tables from the locked corner of its process
+    tables = {**corner, "name": TABLE_CORNER[corner["process"]]}
+    vvar = size_bias.mirror(tables)[3]["XMA"]["voltage"]
     if section == "high":
         return vvar
-    upper, lower = divider_resistance(corner)
-    return vvar * lower / (upper + lower)
+    return vvar * size_bias.low_share(corner)
 
 
 @functools.lru_cache(maxsize=None)
@@ -147,7 +128,7 @@ def cv_curve(name, section="high"):
     for index, vgs in enumerate(VGS_POINTS):
         commands += [f"alter Vg dc = {vvar + vgs:.4f}", f"ac lin 1 {F0:g} {F0:g}",
                      f"let c = imag(-i(Vs))/{OMEGA:.6e}", f"echo value cv{index} $&c"]
-    values = size_bias.simulate(corner, body, commands)
+    values = devices.simulate(corner, body, commands)
     return vvar, numpy.array([values[f"cv{i}"] for i in range(len(VGS_POINTS))])
 
 
@@ -211,7 +192,7 @@ def plate_level(name):
         f"XRL select 0 0 sky130_fd_pr__res_high_po w={DIVIDER_WIDTH:g} l={lower:g}"])
     commands = ["op", "echo value level $&v(select)", "let supply = -i(Vdd)",
                 "echo value current $&supply"]
-    values = size_bias.simulate(corner, body, commands)
+    values = devices.simulate(corner, body, commands)
     return values["level"], values["current"]
 
 
@@ -230,7 +211,7 @@ def switch_unit(name):
     commands = ["op", "let r = 0.01/(-i(Vdon))", "echo value ron $&r",
                 f"ac lin 1 {F0:g} {F0:g}", f"let c = imag(-i(Vdoff))/{OMEGA:.6e}",
                 "echo value coff $&c"]
-    values = size_bias.simulate(corner, body, commands)
+    values = devices.simulate(corner, body, commands)
     return values["ron"] * 100, values["coff"] / 100, plate
 
 
@@ -286,6 +267,39 @@ def tuning(name, offset=0.0, points=(0.2, 0.9, 1.6)):
     return result
 
 
+def bank_side(name, code, vtune):
+    """Capacitance the bank puts on each tank side at one code and tuning voltage."""
+    corner = corner_by_name(name)
+    bands = 0.0
+    for bit in (0, 1):
+        figures = band_figures(bit, corner)
+        bands += figures["cap"] if code >> bit & 1 else figures["residual"]
+    side = mim_side(CENTRING)
+    centring = mim(side, side, corner) if CENTRING else 0.0
+    return varactor_side(name, vtune)[0] + bands + centring + sum(FIXED_LOAD.values())
+
+
+def code_ranges(name):
+    """Each code's frequency at Vtune 0.2 and 1.6 V, the rest of the tank held at its tt value."""
+    rest = TANK - bank_side("tt", 1, 0.9)
+    return {code: [F0 * math.sqrt(TANK / (rest + bank_side(name, code, vtune))) for vtune in (0.2, 1.6)]
+            for code in range(4)}
+
+
+def print_code_ranges():
+    """Print each code's range at every corner and crossing, and the code that covers the margin best."""
+    low, high = MARGIN
+    print(f"size_bank: each code's range, Vtune 0.2 to 1.6 V, against {low / 1e9:g} to {high / 1e9:g} GHz")
+    print("  The bank's share alone, the core and wiring held at tt with code 1 at Vtune 0.9 V on "
+          f"{F0 / 1e9:g} GHz. The tuning benches judge the whole tank.")
+    for corner in devices.every_corner():
+        ranges = code_ranges(corner["name"])
+        spans = ", ".join(f"code {code} {ends[1] / 1e9:.3f} to {ends[0] / 1e9:.3f}" for code, ends in ranges.items())
+        room = {code: min(ends[0] - high, low - ends[1]) for code, ends in ranges.items()}
+        best = max(room, key=room.get)
+        print(f"  {corner['name']:>18}: {spans} GHz, code {best} best by {room[best] / 1e6:+.0f} MHz")
+
+
 def main(arguments):
     if len(arguments) > 1 or (arguments and arguments[0] not in BANDS):
         print(f"usage: size_bank.py [{'|'.join(BANDS)}]", file=sys.stderr)
@@ -325,6 +339,8 @@ def main(arguments):
               f"{grid[slope.argmax()]:.2f} V" + (" (goal 250)" if BAND == "5g" else ""))
         if corner["name"] == "tt":
             peak = slope.max()
+
+    print_code_ranges()
 
     print("size_bank: varactor bias noise at 1 MHz, tt, each section's node")
     tt = corner_by_name("tt")
@@ -383,9 +399,6 @@ def main(arguments):
     for name in ("XRVP", "XRVN", "XRVLP", "XRVLN"):
         for segment in range(1, VARACTOR_BIAS_SEGMENTS + 1):
             print(f"size {name}{segment} w={VARACTOR_BIAS_WIDTH:g} l={length:g}")
-    upper, lower = divider_lengths_low()
-    for name, length in (("XRDH1", upper), ("XRDH2", upper), ("XRDL", lower)):
-        print(f"size {name} w={LOW_DIVIDER_WIDTH:g} l={length:g}")
     plate_length = res_length(PLATE_BIAS, PLATE_BIAS_WIDTH)
     for bit in (0, 1):
         side_cap, fingers = band(bit)

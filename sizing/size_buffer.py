@@ -17,21 +17,25 @@ IDIV = 100e-6
 VMID = 1.0
 
 # Buffer targets
-BUFFER_RATIO = 38
+BUFFER_RATIO = 50
 BUFFER_PAIR_GM_ID = 10.0
-# 444 ohm loads, 0.8 V of switched swing at 1.8 mA, kept when the tail rose to 1.9 mA
+# 444 ohm loads, 0.8 V of switched swing at 1.8 mA, kept when the tail rose to 2.5 mA
 BUFFER_LOAD = 0.8 / 1.8e-3
+# The 2.5 GHz pair keeps the 40 um that the tank was centred with, sized at 1.9 mA, and runs near
+# gm/ID 8.5 at 2.5 mA, since a wider pair loads both the tank and the clock
+PAIR_CURRENT = 1.9e-3
 CDR_LOAD = 50e-15
 BUFFER_WIRE = 10e-15
 BUFFER_GATE_WIRE = 5e-15
 BUFFER_COUPLING = (10.0, 10.0)
 BUFFER_BIAS = (0.35, 10.0)
 
-# The prescaler's clock coupling and its mux's direct pair, a stand-in until that block lands
-PRESCALER_LOAD = 100e-15
+# At rate 0 the prescaler's idle clock input and its pass path to the divider's clock input, from an
+# .ac run at slow on Magic's netlist of the drawn divider
+PRESCALER_LOAD = 200e-15
 
 # 5 GHz input of the mux, at 3 mA so that each side keeps 300 mV at 5.8 GHz
-EXTRA_RATIO = 22
+EXTRA_RATIO = 10
 # The 5 GHz pair is narrower than gm/ID 10 asks, because its drains load the 2.5 GHz clock:
 # at 64 um the divider lost clocks at slow behind a 0.455 V clock swing.
 PAIR_10G_WIDTH = 48.0
@@ -59,7 +63,10 @@ CONVERTER_PAIR = 10.0
 CLOCK_COUPLING = (20.0, 20.0)
 CLOCK_BIAS_TAU = 2.5e-9
 CLOCK_BIAS_CENTRE = 1.05
-DEAD_OFFSET = 0.235
+# The dead-tank offset is 180 mV, 38 mV above the least that holds at fast, since each mV of it is
+# clock swing that the buffer must give the divider at rate 0. At 235 mV the divider at slow needed
+# 0.49 V at its clock input.
+DEAD_OFFSET = 0.18
 BYPASS = (20.0, 20.0)
 
 F_MAX = 2.9e9
@@ -170,14 +177,15 @@ def main():
 
     # Buffer pair
     half = tail_current / 2
-    pair_width = round_up(half / gmid.at_gm_id(tables["tt"], BUFFER_PAIR_GM_ID, "id_per_um"), 8.0)
+    pair_width = round_up(PAIR_CURRENT / 2 / gmid.at_gm_id(tables["tt"], BUFFER_PAIR_GM_ID, "id_per_um"), 8.0)
     sizes += [("XMbufp", pair_width, 0.15), ("XMbufn", pair_width, 0.15)]
     tail_10g = buffer_current(1)
     half_10g = tail_10g / 2
     pair_10g = PAIR_10G_WIDTH
     load_length = resistor_length(2.85, BUFFER_LOAD)
     coupling = capacitance("tt", *BUFFER_COUPLING)
-    print(f"pair: W {pair_width:g} um at gm/ID {BUFFER_PAIR_GM_ID:g} (tt), loads w 2.85 l {load_length:g} um")
+    print(f"pair: W {pair_width:g} um at gm/ID {BUFFER_PAIR_GM_ID:g} (tt) at {PAIR_CURRENT * 1e3:.1f} mA, "
+          f"loads w 2.85 l {load_length:g} um")
     clock_width = round_up(LATCH_RATIO * IDIV / 2 / gmid.at_gm_id(tables["tt"], CLOCK_GM_ID, "id_per_um"), 8.0)
     for c in CORNERS:
         t = tables[c]

@@ -2,16 +2,16 @@
 import functools
 import math
 import sys
-import tomllib
 
 import numpy
 
 import corners
+import devices
 import gmid
 import size_bank
 import size_bias
 import size_buffer
-from size_bias import corner_by_name, junctions, mim, mim_side, res_high_po, res_length
+from devices import corner_by_name, junctions, mim, mim_side, res_high_po, res_length
 
 F0 = size_bank.F0
 OMEGA = size_bank.OMEGA
@@ -35,7 +35,7 @@ PAIR_FINGERS = 112
 
 # Gate divider
 DIVIDER = 0.85
-C2 = 0.15e-12
+C2 = 0.10e-12
 GATE_BIAS = 12e3
 GATE_BIAS_WIDTH = 0.35
 
@@ -77,7 +77,6 @@ BAND = "5g"
 
 # Slow-hot crossing, where a PMOS at fixed current gives its least gm
 SLOW_HOT = {"name": "slow_hot", "process": "ss", "vdd": 1.71, "temp": 85}
-CROSSINGS = size_bias.ROOT / "benches" / "crossings.toml"
 # Start-up gain that the 5 GHz pair must reach at fast and at the slow-hot crossing
 GAIN_TARGET = 2.0
 SIDE_BUDGET = 0.45e-12
@@ -128,7 +127,7 @@ def vgate(corner):
 def operating(corner, kind, length, width, current):
     """Table point of a device carrying a current."""
     table = gmid.load_table(corner["name"], kind, length)
-    vgs = size_bias.vgs_at_current(table, current / width)
+    vgs = devices.vgs_at_current(table, current / width)
     point = {name: gmid.at_vgs(table, vgs, name) for name in table if name != "vgs"}
     point["vgs"] = vgs
     point["gm"] = point["gm_per_um"] * width
@@ -152,7 +151,7 @@ def pair_caps(name):
     device = "@m.xm.msky130_fd_pr__pfet_01v8"
     names = ("id", "capbd", "cgdo", "cgso", "cdd", "cdg", "cgs", "cgg")
     commands = ["op"] + [f"echo value {n} $&{device}[{n}]" for n in names]
-    return size_bias.simulate(corner, body, commands)
+    return devices.simulate(corner, body, commands)
 
 
 def divider(corner):
@@ -226,14 +225,12 @@ def pair_probe(corner):
     device = "@m.xm.msky130_fd_pr__pfet_01v8"
     commands = ["op", "let vsg = v(s) - v(g)", "echo value vsg $&vsg"]
     commands += [f"echo value {n} $&{device}[{n}]" for n in ("gm", "gds", "cgg")]
-    return size_bias.simulate(corner, body, commands)
+    return devices.simulate(corner, body, commands)
 
 
 def gain_corners():
     """Locked corners, the crossings and the slow-hot crossing."""
-    with open(CROSSINGS, "rb") as handle:
-        crossings = tomllib.load(handle)["corner"]
-    return [*corners.corners(), *crossings, SLOW_HOT]
+    return [*devices.every_corner(), SLOW_HOT]
 
 
 def divider_at(corner, cgg):
@@ -241,18 +238,6 @@ def divider_at(corner, cgg):
     c1 = mim_units(c1_value(), corner)
     side = mim_side(C2)
     return c1 / (c1 + mim(side, side, corner) + cgg)
-
-
-def bank_side(name, code, vtune):
-    """Capacitance the 5 GHz bank puts on each tank side at one code and tuning voltage."""
-    corner = corner_by_name(name)
-    varactor = size_bank.varactor_side(name, vtune)[0]
-    bands = 0.0
-    for bit in (0, 1):
-        figures = size_bank.band_figures(bit, corner)
-        bands += figures["cap"] if code >> bit & 1 else figures["residual"]
-    side = mim_side(size_bank.CENTRING)
-    return varactor + bands + mim(side, side, corner) + sum(size_bank.FIXED_LOAD.values())
 
 
 def frequency(capacitance):
@@ -345,7 +330,7 @@ def main_10g():
     for corner in corners.corners():
         core_side = sum(pair_side(corner).values())
         for code in range(4):
-            values = [frequency(core_side + bank_side(corner["name"], code, vtune)) for vtune in (0.2, 0.9, 1.6)]
+            values = [frequency(core_side + size_bank.bank_side(corner["name"], code, vtune)) for vtune in (0.2, 0.9, 1.6)]
             print(f"  {corner['name']:>4} code {code}: " + ", ".join(f"{v / 1e9:.3f}" for v in values) + " GHz")
 
     print(f"size_core: tail filter, coil {coil * 1e9:.3f} nH with {loss:.2f} ohm for Q {TAIL_Q:g}")
@@ -453,7 +438,7 @@ def main(arguments):
     print(f"  {'room for centring and extracted wiring':<44} {(TANK - total) * 1e12:6.3f} pF")
     print(f"  {'centring MIM, set from the extracted tt run':<44} {centring * 1e12:6.3f} pF")
     print(f"  {'left for extracted wiring and estimate error':<44} {(TANK - total - centring) * 1e12:6.3f} pF")
-    print("  The extracted core and bank's wiring takes all of the room, so the bank has no centring MIM.")
+    print("  The bank's centring MIM gives back to code 1 what its small band MIMs and switches took away.")
 
     print(f"size_core: tail filter, coil {coil * 1e9:.2f} nH with {loss:.2f} ohm for Q {TAIL_Q:g}")
     for corner in corners.corners():

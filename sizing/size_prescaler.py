@@ -1,10 +1,10 @@
-"""CML prescaler and rate mux sizing."""
+"""CML prescaler and rate selection sizing."""
 import math
 import sys
 
 import gmid
-from size_buffer import (CORNERS, at_current, capacitance, gm, resistance, resistor_length,
-                         round_to, round_up, split)
+from size_buffer import (CORNERS, at_current, capacitance, capacitance_per_um2, gm, resistance,
+                         resistor_length, round_to, round_up, split)
 
 IPRE = 100e-6
 F_IN = 5.8e9
@@ -32,19 +32,35 @@ OFFSET_TT = 0.0923
 CLOCK_BIAS_CENTRE = 0.975
 BYPASS = (10.0, 10.0)
 
-# Mux targets
-MUX_RATIO = 13
-MUX_LOAD = 800.0
-MUX_GM_ID = 8.0
-SWITCH_WIDTH = 24.0
-MUX_WIRE = 10e-15
+# Output stage targets, on at rate 1 alone
+OUTPUT_RATIO = 13
+OUTPUT_LOAD = 800.0
+OUTPUT_GM_ID = 8.0
+OUTPUT_WIRE = 10e-15
+# The load switches and the cascodes hang on the divider's clock input at rate 0, so they are small
+LOAD_SWITCH = 10.0
+CASCODE = 12.0
 
-# Divider's clock input: 824 fF MIMs to about 60 fF of clock gates and its drawn wiring
-DIVIDER_INPUT = 70e-15
+# Divider's clock input: its 824 fF MIMs, clock gates, bias resistors and drawn wiring, from an .ac
+# run of Magic's netlist of the drawn divider at slow
+DIVIDER_INPUT = 110e-15
+
+# Pass path at rate 0: a coupling MIM from the buffer's outputs, a bias resistor to vss and an nfet
+# switch, so that the switch sees the whole supply as gate drive, its pole twice the clock. A pfet
+# switch at the buffer's 1.3 V common mode kept only 0.58 of the clock at slow.
+PASS_SHARE = 0.92
+PASS_POLE = 2.0 * F_OUT
+PASS_BIAS_TAU = 30e-9
+PASS_WIRE = 5e-15
 
 # Static switches and the rate inverter, which carry no signal
 FIXED = [("XMrateinvn", 1.0, 0.15), ("XMrateinvp", 2.0, 0.15),
          ("XMlatchpass", 2.0, 0.15), ("XMlatchoff", 1.0, 0.15)]
+
+
+def block_current(rate):
+    """Nominal supply current of the block and its ipre leg in each mode, from the mirror ratios."""
+    return (2 * LATCH_RATIO + OUTPUT_RATIO + 1) * IPRE if rate else 0.0
 
 
 def main():
@@ -56,16 +72,16 @@ def main():
     print("== Tail reference ==")
     diode = round_to(IPRE / gmid.at_gm_id(long["tt"], 12.0, "id_per_um"), 8.0)
     latch_tail = LATCH_RATIO * IPRE
-    mux_tail = MUX_RATIO * IPRE
+    output_tail = OUTPUT_RATIO * IPRE
     print(f"diode W {diode:g} um at gm/ID 12 from ipre {IPRE * 1e6:.0f} uA, latch tails {LATCH_RATIO} x "
-          f"({latch_tail * 1e6:.0f} uA), mux tail {MUX_RATIO} x ({mux_tail * 1e6:.0f} uA)")
+          f"({latch_tail * 1e6:.0f} uA), output stage tail {OUTPUT_RATIO} x ({output_tail * 1e6:.0f} uA)")
     for c in CORNERS:
         print(f"  {c:5s} diode Vgs {at_current(long[c], IPRE / diode, 'vgs'):.3f} V, "
               f"Vdsat {at_current(long[c], IPRE / diode, 'vdsat'):.3f} V")
     sizes += [("XMprediode", diode, 0.5), ("XMmastertail", LATCH_RATIO * diode, 0.5),
-              ("XMslavetail", LATCH_RATIO * diode, 0.5), ("XMmuxtail", MUX_RATIO * diode, 0.5)]
-    print(f"block current at tt from the mirror ratios: {(IPRE + 2 * latch_tail + mux_tail) * 1e3:.2f} mA at rate 1, "
-          f"{(IPRE + mux_tail) * 1e3:.2f} mA at rate 0 (ipre included)")
+              ("XMslavetail", LATCH_RATIO * diode, 0.5), ("XMouttail", OUTPUT_RATIO * diode, 0.5)]
+    print(f"block current at tt from the mirror ratios: {block_current(1) * 1e3:.2f} mA at rate 1 "
+          f"(ipre included), none at rate 0, where the bias block turns ipre off")
 
     # Latches
     print()
@@ -75,7 +91,7 @@ def main():
     # Find the narrowest hold pair that regenerates with gain 2 at fast from 95% of the tail
     r = resistance("fast", 2.85, latch_length)
     hold_width = next(float(w) for w in range(4, 65, 4) if gm(short["fast"], w, 0.95 * latch_tail / 2) * r >= HOLD_GAIN)
-    mux_width = round_up(mux_tail / 2 / gmid.at_gm_id(short["tt"], MUX_GM_ID, "id_per_um"), 4.0)
+    output_width = round_up(output_tail / 2 / gmid.at_gm_id(short["tt"], OUTPUT_GM_ID, "id_per_um"), 4.0)
     print(f"loads w 2.85 l {latch_length:g} um, track pair W {TRACK_WIDTH:g} um, hold pair W {hold_width:g} um "
           f"(gm R {HOLD_GAIN:g} at fast), clock pair W {clock_width:g} um (gm/ID {CLOCK_GM_ID:g} at tt)")
     for c in CORNERS:
@@ -85,8 +101,8 @@ def main():
         own = hold_width * (at_current(t, density, "cgg_per_um") + at_current(t, density, "cdd_per_um"))
         track = TRACK_WIDTH * (at_current(t, latch_tail / 2 / TRACK_WIDTH, "cgg_per_um")
                                + at_current(t, latch_tail / 2 / TRACK_WIDTH, "cdd_per_um"))
-        mux_gate = mux_width * at_current(t, mux_tail / 2 / mux_width, "cgg_per_um")
-        out = (own + track + mux_gate) * 1e-15 + LATCH_WIRE
+        output_gate = output_width * at_current(t, output_tail / 2 / output_width, "cgg_per_um")
+        out = (own + track + output_gate) * 1e-15 + LATCH_WIRE
         wrc = 2 * math.pi * F_OUT * r * out
         swing = 4 / math.pi * latch_tail * r / math.sqrt(1 + wrc ** 2)
         g_hold = gm(t, hold_width, latch_tail / 2)
@@ -121,7 +137,6 @@ def main():
     print(f"coupling MIM {side:g} x {side:g} um, clock-gate resistors w 0.35 l {bias_length:g} um, "
           f"time constant {tau * 1e9:.2f} ns")
     print(f"offset resistor w 1.41 l {offset_length:g} um, string resistor w 1.41 l {string_length:g} um")
-    direct_width = mux_width
     for c in CORNERS:
         t = short[c]
         cc = capacitance(c, *coupling)
@@ -134,15 +149,12 @@ def main():
         # A still clock leaves the slave holding, so its hold pair's current must beat its track pair's
         hold = gm(t, hold_width, (1 - share) * latch_tail / 2) * r
         series = cc * (gates[c] + CLOCK_WIRE) / (cc + gates[c] + CLOCK_WIRE)
-        direct = direct_width * at_current(t, mux_tail / 2 / direct_width, "cgg_per_um") * 1e-15
-        load = series + direct
         print(f"  {c:5s} coupling {ratio:.2f}, differential gate peak at the smallest swing {peak * 1e3:.0f} mV, "
               f"offset {offset * 1e3:.0f} mV ({offset / peak * 100:.0f}% of it, at most {OFFSET_SHARE * 100:.0f}%)")
         print(f"        clock gates at {low:.3f} and {low + offset:.3f} V, slave hold pair {(1 - share) * 100:.0f}% "
               f"of the tail against {share * 100:.0f}% in its track pair, hold gain {hold:.2f}")
-        print(f"        buffer load a side {load * 1e15:.0f} fF (coupling {series * 1e15:.0f}, mux pair "
-              f"{direct * 1e15:.0f}) of {BUFFER_BUDGET * 1e15:.0f} fF, largest swing keeps the gates above "
-              f"{low - INPUT_LARGEST * ratio / 2:.2f} V")
+        print(f"        buffer load a side at rate 1 {series * 1e15:.0f} fF of {BUFFER_BUDGET * 1e15:.0f} fF, "
+              f"largest swing keeps the gates above {low - INPUT_LARGEST * ratio / 2:.2f} V")
         if offset > OFFSET_SHARE * peak:
             raise SystemExit(f"size_prescaler: the offset exceeds {OFFSET_SHARE:g} of the gate peak at {c}")
     sizes += [("XCclockp", *coupling), ("XCclockn", *coupling),
@@ -150,26 +162,53 @@ def main():
               ("XRoffset", 1.41, offset_length), ("XRstring", 1.41, string_length),
               ("XCbiashigh", *BYPASS), ("XCbiaslow", *BYPASS)]
 
-    # Mux into the divider's clock input
+    # Take an idle device's drain capacitance, which the divider's clock input carries
+    def drain(t, width):
+        return width * at_current(t, 1e-6, "cdd_per_um") * 1e-15
+
+    # Output stage into the divider's clock input at rate 1
     print()
-    print("== Rate mux ==")
-    mux_length = resistor_length(2.85, MUX_LOAD)
-    print(f"pairs W {mux_width:g} um at gm/ID {MUX_GM_ID:g} (tt), select switches W {SWITCH_WIDTH:g} um, "
-          f"loads w 2.85 l {mux_length:g} um")
+    print("== Output stage, on at rate 1 ==")
+    output_length = resistor_length(2.85, OUTPUT_LOAD)
+    print(f"pair W {output_width:g} um at gm/ID {OUTPUT_GM_ID:g} (tt), loads w 2.85 l {output_length:g} um "
+          f"behind pfet switches W {LOAD_SWITCH:g} um, cascodes W {CASCODE:g} um, tail on the latch tail line")
     for c in CORNERS:
         t = short[c]
-        r = resistance(c, 2.85, mux_length)
-        drains = 2 * mux_width * at_current(t, mux_tail / 2 / mux_width, "cdd_per_um") * 1e-15
-        load = DIVIDER_INPUT + drains + MUX_WIRE
+        r = resistance(c, 2.85, output_length)
+        load = DIVIDER_INPUT + drain(t, CASCODE) + OUTPUT_WIRE
         wrc = 2 * math.pi * F_OUT * r * load
-        swing = 4 / math.pi * mux_tail * r / math.sqrt(1 + wrc ** 2)
-        print(f"  {c:5s} R {r:.0f} ohm, DC swing {mux_tail * r:.2f} V, load {load * 1e15:.0f} fF, "
+        swing = 4 / math.pi * output_tail * r / math.sqrt(1 + wrc ** 2)
+        print(f"  {c:5s} R {r:.0f} ohm, DC swing {output_tail * r:.2f} V, load {load * 1e15:.0f} fF, "
               f"pole {1 / (2 * math.pi * r * load) / 1e9:.2f} GHz, fundamental at {F_OUT / 1e9:.1f} GHz "
-              f"{min(swing, mux_tail * r):.2f} Vpp a side if fully steered")
-    sizes += [("XRmuxp", 2.85, mux_length), ("XRmuxn", 2.85, mux_length),
-              ("XMmuxdirectp", mux_width, 0.15), ("XMmuxdirectn", mux_width, 0.15),
-              ("XMmuxdividedp", mux_width, 0.15), ("XMmuxdividedn", mux_width, 0.15),
-              ("XMmuxselectdirect", SWITCH_WIDTH, 0.15), ("XMmuxselectdivided", SWITCH_WIDTH, 0.15)]
+              f"{min(swing, output_tail * r):.2f} Vpp a side if fully steered")
+
+    # Pass path at rate 0
+    print()
+    print("== Pass path, on at rate 0 ==")
+    tt = short["tt"]
+    load_tt = DIVIDER_INPUT + drain(tt, CASCODE) + OUTPUT_WIRE + PASS_WIRE
+    pass_cap = PASS_SHARE / (1 - PASS_SHARE) * load_tt
+    side = round(math.sqrt(pass_cap / capacitance_per_um2("tt")))
+    conductance = gmid.at_vgs(short["slow"], 1.71, "gm_per_um")
+    pass_width = round_up(2 * math.pi * PASS_POLE * load_tt / conductance, 2.0)
+    bias_length = round(resistor_length(0.35, PASS_BIAS_TAU / capacitance("tt", side, side)), 1)
+    print(f"coupling MIM {side:g} x {side:g} um for {PASS_SHARE:.2f} of the clock, bias to vss through "
+          f"w 0.35 l {bias_length:g} um, nfet switches W {pass_width:g} um on ratebar")
+    for c in CORNERS:
+        t = short[c]
+        load = DIVIDER_INPUT + drain(t, CASCODE) + drain(t, pass_width) + OUTPUT_WIRE + PASS_WIRE
+        cc = capacitance(c, side, side)
+        g = pass_width * gmid.at_vgs(t, {"tt": 1.8, "slow": 1.71, "fast": 1.89}[c], "gm_per_um")
+        print(f"  {c:5s} divider side {load * 1e15:.0f} fF, {cc / (cc + load):.2f} of the clock passes, "
+              f"switch about {1 / g:.0f} ohm, pole {g / (2 * math.pi * load) / 1e9:.1f} GHz, buffer load a side "
+              f"{cc * load / (cc + load) * 1e15:.0f} fF, bias {resistance(c, 0.35, bias_length) / 1e3:.0f} kohm")
+    sizes += [("XRoutp", 2.85, output_length), ("XRoutn", 2.85, output_length),
+              ("XMoutp", output_width, 0.15), ("XMoutn", output_width, 0.15),
+              ("XMoutcascp", CASCODE, 0.15), ("XMoutcascn", CASCODE, 0.15),
+              ("XMloadonp", LOAD_SWITCH, 0.15), ("XMloadonn", LOAD_SWITCH, 0.15),
+              ("XCpassp", side, side), ("XCpassn", side, side),
+              ("XRpassp", 0.35, bias_length), ("XRpassn", 0.35, bias_length),
+              ("XMpassp", pass_width, 0.15), ("XMpassn", pass_width, 0.15)]
     print("the divide benches have the last word on the swings, which steer partly at 2.9 GHz")
     sizes += FIXED
 

@@ -35,6 +35,9 @@ LONG_RUN_NS = 38
 SAVE_FROM_NS = 4
 # Largest step: `signoff sim` at tt with 20 ps printed every figure to the same digits on 2026-12-24
 MAX_STEP = "40p"
+# Tank noise held over 20 ps samples at the same density. The solver then reads every frequency
+# slightly low, in the fits and in the compared runs alike, and the agreement moved by 0.01 points at most.
+NOISE_STEP = "20p"
 MEASURE = (24e-9, 32e-9)
 DIVIDED = (20e-9, 38e-9)
 
@@ -91,7 +94,7 @@ def environment(path):
 
 def transients(all_runs, supply, divided):
     """Return the control lines of one transient for each run, with div8 where divided."""
-    steps = []
+    steps = [f"alterparam noise_step={NOISE_STEP}"]
     for run in all_runs:
         steps += [
             f"alterparam band1_set={run.code >> 1 & 1}",
@@ -112,11 +115,34 @@ def transients(all_runs, supply, divided):
 
 
 def tank_deck(header, netlist, supply, all_runs):
-    """Return the oscillator deck of the fit and supply runs, then .noise and .ac at mid-tune.
+    """Return the oscillator deck of the fit and supply runs.
 
     The fits need only the tank, so they run without the divider, which the buffer isolates.
     """
     return f"""Slitone model bench, oscillator
+.include {header}
+.include {netlist}
+{environment(OSCILLATOR)}
+
+* KLU, which gives the same figures as the default solver in less time
+.option klu
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save xdut.outp xdut.outn
+
+* Transients
+{transients(all_runs, supply, False)}
+.endc
+.end
+"""
+
+
+def passive_deck(header, netlist):
+    """Return the oscillator deck of .noise and .ac at mid-tune, on the default solver, since KLU breaks .noise."""
+    return f"""Slitone model bench, tank noise and passive tank
 .include {header}
 .include {netlist}
 {environment(OSCILLATOR)}
@@ -132,14 +158,10 @@ set wr_vecnames
 option numdgt=8
 save xdut.outp xdut.outn
 
-* Transients
-{transients(all_runs, supply, False)}
-
 * Tank noise at code {FIT_CODE} and mid-tune
 alterparam band1_set={FIT_CODE >> 1 & 1}
 alterparam band0_set={FIT_CODE & 1}
 alterparam vtune_set={MID_TUNE}
-alterparam supply_offset=0
 reset
 noise v(xdut.outp, xdut.outn) Iprobe dec 20 10k 10g 1
 setplot previous
@@ -166,6 +188,9 @@ def macro_deck(header, netlist, supply, all_runs):
 .include {header}
 .include {netlist}
 {environment(MACRO)}
+
+* KLU, which gives the same figures as the default solver in less time
+.option klu
 
 .control
 set wr_singlescale
@@ -293,6 +318,7 @@ def bench(folder, corner, supply, kelvin):
     fitted, ends, compared = runs(supply)
     header, netlist = post.setting("SIGNOFF_HEADER"), post.setting("SIGNOFF_NETLIST")
     simulate(folder, "model_tank", tank_deck(header, netlist, supply, fitted + ends))
+    simulate(folder, "model_passive", passive_deck(header, netlist))
     simulate(folder, "model", macro_deck(header, netlist, supply, compared))
 
     # Fit the frequency law

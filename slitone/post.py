@@ -10,8 +10,16 @@ from slitone import bands, leeson, waveform
 
 # Lock range of each band, named by its link rate (5 Gb/s at 2.5 GHz, 10 Gb/s at 5 GHz)
 LOCK = {"5g": (2.45e9, 2.55e9), "10g": (4.90e9, 5.10e9)}
+# The same widened by 20 MHz at 2.5 GHz and 40 MHz at 5 GHz, the project's lock margin
+MARGIN = {"5g": (2.43e9, 2.57e9), "10g": (4.86e9, 5.14e9)}
 MEASURE = (25e-9, 40e-9)
-SETTLED = 80e-9
+# Start-up: the operating point run's steady window, how long the ramp run must go on past the
+# power-up pulse, the window of each slow node before the pulse ends, and the early frequency window
+STEADY_WINDOW = 40e-9
+SETTLED_AFTER = 40e-9
+NODE_WINDOW = 1e-9
+NODE_FLOOR = 0.05
+FREQUENCY_WINDOW = 10e-9
 PUSH_STEP = 0.09
 WINDOW = 256e-9
 # Divide ratio ahead of the counter at rate 0 and rate 1
@@ -79,26 +87,144 @@ def tuning(folder, band="5g"):
     print(f"best_code = {code}")
     print(f"lock_low_ghz = {lowest / 1e9:.5f}")
     print(f"lock_high_ghz = {highest / 1e9:.5f}")
+    code, lowest, highest = bands.best_band(measured, *MARGIN[band])
+    print(f"lock_margin_code = {code}")
+    print(f"lock_margin_low_ghz = {lowest / 1e9:.5f}")
+    print(f"lock_margin_high_ghz = {highest / 1e9:.5f}")
     print(f"switch_oxide_v = {oxide:.3f}")
     print(f"varactor_gate_v = {varactor:.3f}")
 
 
-def startup(folder):
-    """Print the settling time from the start of the supply ramp and the final swing.
+def node_name(column):
+    """Return a slow node's short name from its waveform column, v(xdut.xbank.varp) as varp."""
+    return column.removeprefix("v(").removesuffix(")").split(".")[-1]
 
+
+def startup_runs(folder):
+    """Return the operating point run and the ramp run, each as a dict of named columns."""
+    runs = []
+    for name in ("steady.txt", "startup.txt"):
+        data = waveform.read_wrdata(folder / name)
+        if "tank" not in data or not any(column.startswith("v(") for column in data):
+            raise waveform.MeasurementError(f"{folder / name} holds no tank or no slow nodes")
+        columns = {node_name(column) if column.startswith("v(") else column: values
+                   for column, values in data.items()}
+        # Take either band's power-up pulse as the boost column
+        columns["boost"] = columns.pop("boost_10g", columns.get("boost"))
+        runs.append(columns)
+    return runs
+
+
+def startup(folder):
+    """Print the start-up from a supply ramp against a run from the operating point.
+
+    The operating point run gives the steady swing and frequency, and each slow node's steady value
+    at its start. The ramp run gives the settling time against that steady swing, the end of the
+    power-up pulse, each slow node's error there, and the final swing and frequency at least
+    SETTLED_AFTER past the pulse. The lowest varactor trough after the pulse is compared with the
+    lowest of the operating point run, since both runs start their tank the same way.
     A tank that never oscillates has no whole cycles, so its swing is the raw peak to peak
     and its settling time is given as the length of the run, which it did not settle within.
     """
-    time, value = tank(folder / "startup.txt")
+    steady, ramp = startup_runs(folder)
+    nodes = [name for name in steady if name not in ("time", "tank", "boost")]
+    missing = [name for name in nodes + ["boost"] if name not in ramp]
+    if missing:
+        raise waveform.MeasurementError(f"the ramp run lacks {', '.join(missing)}")
+
+    # Take the steady state from the run that starts at the operating point
+    time = steady["time"]
+    steady_swing = waveform.swing(time, steady["tank"], STEADY_WINDOW, time[-1])
+    steady_frequency = waveform.frequency(time, steady["tank"], STEADY_WINDOW, time[-1])
+    steady_trough = min(float(steady[name].min()) for name in nodes if name.startswith("var"))
+    print(f"steady_swing_vpp = {steady_swing:.4f}")
+    print(f"steady_frequency_ghz = {steady_frequency / 1e9:.5f}")
+
+    # Find where the power-up pulse ends; a pulse that never rose above half the supply leaves the
+    # nodes to be judged SETTLED_AFTER before the end of the run, and one that never ends at the end
+    time = ramp["time"]
+    fired = bool(numpy.any(ramp["boost"] > supply() / 2))
+    falls = waveform.falling_crossings(time, ramp["boost"], supply() / 2)
+    print(f"pulse_fired = {int(fired)}")
+    if fired and falls.size == 0:
+        print("startup: the power-up pulse never ends within the run")
+    pulse_end = float(falls[-1]) if falls.size else float(time[-1] - (0 if fired else SETTLED_AFTER))
+    print(f"pulse_end_ns = {pulse_end * 1e9:.3f}")
+
+    # Take the final swing over the last half of SETTLED_AFTER past the pulse, or over the run's last
+    # half of it where a late pulse leaves less, so a late power-up is judged where the run ends
+    final = (min(pulse_end + SETTLED_AFTER / 2, time[-1] - SETTLED_AFTER / 2), time[-1])
+    if time[-1] < pulse_end + SETTLED_AFTER:
+        print(f"startup: the run ends {(time[-1] - pulse_end) * 1e9:.1f} ns after the pulse, under "
+              f"{SETTLED_AFTER * 1e9:.0f} ns, so the final swing is taken over its last {SETTLED_AFTER / 2 * 1e9:.0f} ns")
+
+    # Compare each slow node over the last nanosecond of the pulse with its operating point; a node
+    # that sits near 0 V there, such as an on band's plate, is compared in millivolts alone
+    worst = 0.0
+    for name in nodes:
+        value = time_average(time, ramp[name], pulse_end - NODE_WINDOW, pulse_end)
+        target = float(steady[name][0])
+        print(f"node_{name}_error_mv = {(value - target) * 1e3:.2f}")
+        if abs(target) >= NODE_FLOOR:
+            error = 100 * (value - target) / target
+            print(f"node_{name}_error_pct = {error:.3f}")
+            worst = max(worst, abs(error))
+    print(f"node_error_pct = {worst:.3f}")
+
+    # Compare the lowest varactor trough after the pulse with the steady one
+    trough = min(float(waveform.window(time, ramp[name], min(pulse_end, final[0]), time[-1])[1].min())
+                 for name in nodes if name.startswith("var"))
+    print(f"trough_v = {trough:.4f}")
+    print(f"steady_trough_v = {steady_trough:.4f}")
+    print(f"trough_margin_v = {trough - steady_trough:.4f}")
+
     try:
-        swing = waveform.swing(time, value, SETTLED, time[-1])
-        settle = waveform.settle_time(time, value, 0.0, SETTLED)
+        swing = waveform.swing(time, ramp["tank"], *final)
+        frequency = waveform.frequency(time, ramp["tank"], *final)
+    except waveform.MeasurementError as error:
+        print(f"startup: no oscillation at the end of the run ({error})")
+        swing, frequency = waveform.peak_to_peak(time, ramp["tank"], *final), None
+    try:
+        settle = waveform.settle_to(time, ramp["tank"], 0.0, steady_swing)
+        early = waveform.frequency(time, ramp["tank"], settle, settle + FREQUENCY_WINDOW)
     except waveform.MeasurementError as error:
         print(f"startup: no settled oscillation ({error})")
-        swing = waveform.peak_to_peak(time, value, SETTLED, time[-1])
-        settle = time[-1]
+        settle, early = time[-1], None
     print(f"settle_ns = {settle * 1e9:.3f}")
     print(f"swing_vpp = {swing:.4f}")
+    print(f"swing_error_pct = {100 * (swing - steady_swing) / steady_swing:.3f}")
+
+    # Print the frequency figures only where the tank oscillates and settles, since nothing stands in
+    if frequency is not None:
+        print(f"frequency_error_pct = {100 * (frequency - steady_frequency) / steady_frequency:.4f}")
+    if frequency is not None and early is not None:
+        print(f"frequency_move_pct = {100 * abs(frequency - early) / steady_frequency:.4f}")
+
+
+def long_run(folder):
+    """Print how far the ramp run's last microsecond lies from the operating point run's.
+
+    Both runs last 10 us and write their last microsecond alone. The swing and frequency are taken
+    over that microsecond, and each slow node as its mean there.
+    """
+    steady, ramp = startup_runs(folder)
+    nodes = [name for name in steady if name not in ("time", "tank", "boost")]
+    worst = 0.0
+    for name in ("swing", "frequency"):
+        measure = waveform.swing if name == "swing" else waveform.frequency
+        values = [measure(run["time"], run["tank"], run["time"][0], run["time"][-1]) for run in (steady, ramp)]
+        print(f"steady_{name} = {values[0]:.6g}")
+        print(f"{name}_error_pct = {100 * (values[1] - values[0]) / values[0]:.4f}")
+    for name in nodes:
+        if name not in ramp:
+            raise waveform.MeasurementError(f"the ramp run lacks {name}")
+        values = [time_average(run["time"], run[name], run["time"][0], run["time"][-1]) for run in (steady, ramp)]
+        print(f"node_{name}_error_mv = {(values[1] - values[0]) * 1e3:.3f}")
+        if abs(values[0]) >= NODE_FLOOR:
+            error = 100 * (values[1] - values[0]) / values[0]
+            print(f"node_{name}_error_pct = {error:.4f}")
+            worst = max(worst, abs(error))
+    print(f"node_error_pct = {worst:.4f}")
 
 
 def pushing(folder):
@@ -278,7 +404,7 @@ def phase_noise(folder):
     print(f"pn_1mhz_dbc = {worst:.2f}")
 
 
-BENCHES = {"phase_noise": phase_noise, "tuning": tuning, "startup": startup, "pushing": pushing,
+BENCHES = {"phase_noise": phase_noise, "tuning": tuning, "startup": startup, "long_run": long_run, "pushing": pushing,
            "selftest": selftest, "overdrive": overdrive}
 
 # The 10 Gb/s band's benches write the same files, judged against that band's figures

@@ -123,7 +123,13 @@ def swing(time, value, start, stop, level=0.0):
 def settle_time(time, value, start, final_start, fraction=0.9, level=0.0):
     """Return the time from start until every later cycle swings above fraction of the final swing."""
     time, value = check_trace(time, value)
-    final = swing(time, value, final_start, time[-1], level)
+    return settle_to(time, value, start, swing(time, value, final_start, time[-1], level), fraction, level)
+
+
+def settle_to(time, value, start, final, fraction=0.9, level=0.0):
+    """Return the time from start until every later cycle swings above fraction of a given final swing."""
+    if not final > 0:
+        raise MeasurementError(f"a final swing of {final:g} gives no settling threshold")
     middles, swings = cycle_swings(time, value, level)
     low = numpy.nonzero(swings < fraction * final)[0]
     if low.size == 0:

@@ -24,7 +24,8 @@ XCbufn inn gaten sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XRbufbiasp gatep vmid vss sky130_fd_pr__res_high_po w=0.35 l=10
 XRbufbiasn gaten vmid vss sky130_fd_pr__res_high_po w=0.35 l=10
 
-* 2.5 GHz input pair, gm/ID 10 at 0.9 mA a side (tt), switched fully by the smallest tank swing
+* 2.5 GHz input pair, gm/ID 10 at 0.95 mA a side (tt) and near 8.5 at 1.25 mA, switched fully by the
+* smallest tank swing
 XMbufp outn gatep tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=5 ad=11.6 as=11.6 pd=82.9 ps=82.9
 XMbufn outp gaten tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=5 ad=11.6 as=11.6 pd=82.9 ps=82.9
 
@@ -40,14 +41,15 @@ XRbuf10gbiasn gate10gn vmid vss sky130_fd_pr__res_high_po w=0.35 l=10
 XMbuf10gp outn gate10gp tail10g vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
 XMbuf10gn outp gate10gn tail10g vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
 
-* loads, 444 ohm at tt, 0.84 V of switched swing at DC from 1.9 mA
+* loads, 444 ohm at tt, 1.1 V of switched swing at DC from 2.5 mA
 XRbufloadp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=2.64
 XRbufloadn vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=2.64
 
-* tail mirror, 38 x ibuf = 1.9 mA, diode at gm/ID 12
-* Two units above 1.8 mA make up the clock swing that the 5 GHz pair's drains take at 2.9 GHz.
+* tail mirror, 50 x ibuf = 2.5 mA, diode at gm/ID 12
+* At rate 0 the buffer drives the divider's clock input through the prescaler's pass path. At 44 units
+* 5 of 30 mismatch samples at slow lost div8 below 0.356 V of clock, and 50 units add about 35 mV.
 XMbufdiode ibuf ibuf vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMbuftail steer ibuf vss vss sky130_fd_pr__nfet_01v8 w=304 l=0.5 nf=38 ad=88.16 as=88.16 pd=630.04 ps=630.04
+XMbuftail steer ibuf vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=50 ad=116 as=116 pd=829 ps=829
 * 1 pF holds ibuf within 1% while the pairs hand over on a rate change
 XCbufibuf ibuf vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
@@ -57,10 +59,10 @@ XCbufibuf ibuf vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XMbufsteer tail steergate steer vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 XMbufsteer10g tail10g steergate10g steer vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=29 as=29 pd=205.8 ps=205.8
 
-* extra tail for the 5 GHz pair, 22 x ibuf = 1.1 mA, switched at its drain
+* extra tail for the 5 GHz pair, 10 x ibuf = 0.5 mA, switched at its drain, 3.0 mA in all at rate 1
 * Its gate takes ibuf through 20 kohm, so the channel charge that the switch moves stays off ibuf.
 XRbufextra ibuf extragate vss sky130_fd_pr__res_high_po w=0.35 l=18
-XMbufextra extra extragate vss vss sky130_fd_pr__nfet_01v8 w=176 l=0.5 nf=22 ad=51.04 as=51.04 pd=364.76 ps=364.76
+XMbufextra extra extragate vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=10 ad=23.2 as=23.2 pd=165.8 ps=165.8
 XMbufenable tail10g steergate10g extra vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
 
 * wire estimates

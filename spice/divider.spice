@@ -10,10 +10,11 @@ XCclockn clkn clockn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XRclockp clockp idiv vss sky130_fd_pr__res_high_po w=0.35 l=1.9
 XRclockn clockn biaslow vss sky130_fd_pr__res_high_po w=0.35 l=1.9
 
-* Keep clockp 235 mV above clockn, so that a still clock leaves the master transparent and the slave
+* Keep clockp 180 mV above clockn, so that a still clock leaves the master transparent and the slave
 * holding instead of letting the two latches run as a ring. idiv flows through the string into the diode.
-XRoffset idiv biaslow vss sky130_fd_pr__res_high_po w=1.41 l=9
-XRstring biaslow ndiode vss sky130_fd_pr__res_high_po w=1.41 l=6.16
+* The offset is no larger, since the buffer must give the divider that much more clock swing at rate 0.
+XRoffset idiv biaslow vss sky130_fd_pr__res_high_po w=1.41 l=6.61
+XRstring biaslow ndiode vss sky130_fd_pr__res_high_po w=1.41 l=7.36
 XCbiashigh idiv vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCbiaslow biaslow vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 

@@ -1,13 +1,13 @@
 * Varactor and band bank
 
-.subckt vco_bank vdd vss outp outn vtune band1 band0 vvar
+.subckt vco_bank vdd vss outp outn vtune band1 band0 vvar vvarlow vplate boost
 
 * varactors, two sections whose source and drain sit at different levels, so that their C-V steps
 * spread over the tuning range
 * high section, source and drain at vvar, its step in the upper half of the range
 XVP varp vtune varp vss sky130_fd_pr__nfet_01v8 w=65.8 l=0.5 nf=14 ad=19.082 as=19.082 pd=139.72 ps=139.72
 XVN varn vtune varn vss sky130_fd_pr__nfet_01v8 w=65.8 l=0.5 nf=14 ad=19.082 as=19.082 pd=139.72 ps=139.72
-* low section, source and drain at 0.19 vvar, its step in the lower half
+* low section, source and drain at vvarlow, its step in the lower half
 XVLP varlowp vtune varlowp vss sky130_fd_pr__nfet_01v8 w=65.8 l=0.5 nf=14 ad=19.082 as=19.082 pd=139.72 ps=139.72
 XVLN varlown vtune varlown vss sky130_fd_pr__nfet_01v8 w=65.8 l=0.5 nf=14 ad=19.082 as=19.082 pd=139.72 ps=139.72
 * 4.8 pF for each section, so that each bias node is as quiet as the single varactor's was, four units a side
@@ -99,7 +99,7 @@ XRVLP20 biaslowp19 biaslowp20 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
 XRVLP21 biaslowp20 biaslowp21 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
 XRVLP22 biaslowp21 biaslowp22 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
 XRVLP23 biaslowp22 biaslowp23 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
-XRVLP24 biaslowp23 lowlevel vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLP24 biaslowp23 vvarlow vss sky130_fd_pr__res_high_po w=0.35 l=40.9
 XRVLN1 varlown biaslown1 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
 XRVLN2 biaslown1 biaslown2 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
 XRVLN3 biaslown2 biaslown3 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
@@ -123,19 +123,23 @@ XRVLN20 biaslown19 biaslown20 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
 XRVLN21 biaslown20 biaslown21 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
 XRVLN22 biaslown21 biaslown22 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
 XRVLN23 biaslown22 biaslown23 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
-XRVLN24 biaslown23 lowlevel vss sky130_fd_pr__res_high_po w=0.35 l=40.9
-* low section level, 15 kohm under two 32.5 kohm halves from vvar, 0.16 V at tt
-XRDH1 vvar levelupper vss sky130_fd_pr__res_high_po w=0.35 l=31.7
-XRDH2 levelupper lowlevel vss sky130_fd_pr__res_high_po w=0.35 l=31.7
-XRDL lowlevel vss vss sky130_fd_pr__res_high_po w=0.35 l=14.1
+XRVLN24 biaslown23 vvarlow vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+* power-up switches on boost, about 0.2 kohm against 5.3 pF, so that each node skips its 1 Mohm string,
+* and with the core's gate switches they hold the tank still until boost falls
+* high section low Vt, so it still conducts at 0.85 V at slow
+XSWVP varp boost vvar vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XSWVN varn boost vvar vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+* low section standard Vt, enough at its 0.16 V
+XSWVLP varlowp boost vvarlow vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XSWVLN varlown boost vvarlow vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
 * band 0
-* 0.26 pF for a 4.5% step
-XCB0P plate0p outp sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3
-XCB0N plate0n outn sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3
-* Ron under 8 ohm, Q above 60 at every corner
-XSW0 plate0p band0 plate0n vss sky130_fd_pr__nfet_01v8 w=110 l=0.15 nf=22 ad=31.9 as=31.9 pd=232.76 ps=232.76
-* 20 kohm, light against the off switch, plates within 5% in 41 ns
+* 0.12 pF for a 2.1% step, so that neighbouring codes overlap by more than the lock window
+XCB0P plate0p outp sky130_fd_pr__cap_mim_m3_1 w=7.65 l=7.65
+XCB0N plate0n outn sky130_fd_pr__cap_mim_m3_1 w=7.65 l=7.65
+* Ron under 18 ohm, Q above 60 at every corner
+XSW0 plate0p band0 plate0n vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8
+* 20 kohm, light against the off switch, plates within 5% in 19 ns
 XRB0P plate0p select0 vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 XRB0N plate0n select0 vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 * 20 kohm halves, off plates near half the supply keep the oxide under 1.5 V and the junctions reversed
@@ -144,14 +148,22 @@ XRL0 select0 vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 * selector on vdd, full overdrive, small because it drives the divider only
 XSP0 drive0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSN0 drive0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* power-up plate switches on boost, which skip the 20 kohm plate resistors
+* low Vt, so they still conduct at 0.85 V at slow
+XSWB0P plate0p boost select0 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XSWB0N plate0n boost select0 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* feeder to the plate level replica, on only while boost is high and band 0 is off, so on plates stay at 0 V
+* low Vt, so both still conduct at 0.85 V at slow
+XMFEED0A select0 boost feed0 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMFEED0B feed0 drive0 vplate vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * band 1
-* 0.52 pF for a 9% step
-XCB1P plate1p outp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCB1N plate1n outn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-* Ron under 4 ohm, Q above 60 at every corner
-XSW1 plate1p band1 plate1n vss sky130_fd_pr__nfet_01v8 w=215 l=0.15 nf=43 ad=62.35 as=62.35 pd=454.94 ps=454.94
-* 20 kohm, light against the off switch, plates within 5% in 81 ns
+* 0.24 pF for a 4.2% step, twice band 0's
+XCB1P plate1p outp sky130_fd_pr__cap_mim_m3_1 w=10.85 l=10.85
+XCB1N plate1n outn sky130_fd_pr__cap_mim_m3_1 w=10.85 l=10.85
+* Ron under 9 ohm, Q above 60 at every corner
+XSW1 plate1p band1 plate1n vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=29 as=29 pd=211.6 ps=211.6
+* 20 kohm, light against the off switch, plates within 5% in 37 ns
 XRB1P plate1p select1 vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 XRB1N plate1n select1 vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 * 20 kohm halves, off plates near half the supply keep the oxide under 1.5 V and the junctions reversed
@@ -160,5 +172,18 @@ XRL1 select1 vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 * selector on vdd, full overdrive, small because it drives the divider only
 XSP1 drive1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSN1 drive1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* power-up plate switches on boost, which skip the 20 kohm plate resistors
+* low Vt, so they still conduct at 0.85 V at slow
+XSWB1P plate1p boost select1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XSWB1N plate1n boost select1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* feeder to the plate level replica, on only while boost is high and band 1 is off, so on plates stay at 0 V
+* low Vt, so both still conduct at 0.85 V at slow
+XMFEED1A select1 boost feed1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMFEED1B feed1 drive1 vplate vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+
+* centring
+* 0.23 pF, gives back what the smaller band MIMs and switches took from code 1
+XCCP outp vss sky130_fd_pr__cap_mim_m3_1 w=10.65 l=10.65
+XCCN outn vss sky130_fd_pr__cap_mim_m3_1 w=10.65 l=10.65
 
 .ends vco_bank

@@ -1,6 +1,6 @@
 * Varactor and band bank, 5 GHz
 
-.subckt vco_bank_10g vdd vss outp outn vtune band1 band0 vvar
+.subckt vco_bank_10g vdd vss outp outn vtune band1 band0 vvar vvarlow vplate boost
 
 * varactors, two sections whose source and drain sit at different levels, so that their C-V steps
 * spread over the tuning range
@@ -8,7 +8,7 @@
 * 47 um a section for a code span near 11%, since the core holds a larger share of the tank
 XVP varp vtune varp vss sky130_fd_pr__nfet_01v8 w=47 l=0.5 nf=10 ad=13.63 as=13.63 pd=99.8 ps=99.8
 XVN varn vtune varn vss sky130_fd_pr__nfet_01v8 w=47 l=0.5 nf=10 ad=13.63 as=13.63 pd=99.8 ps=99.8
-* low section, source and drain at 0.19 vvar, its step in the lower half
+* low section, source and drain at vvarlow, 0.19 vvar, its step in the lower half
 XVLP varlowp vtune varlowp vss sky130_fd_pr__nfet_01v8 w=47 l=0.5 nf=10 ad=13.63 as=13.63 pd=99.8 ps=99.8
 XVLN varlown vtune varlown vss sky130_fd_pr__nfet_01v8 w=47 l=0.5 nf=10 ad=13.63 as=13.63 pd=99.8 ps=99.8
 * 4.8 pF for each section as in the 2.5 GHz bank, so that each bias node is as quiet, four units a side
@@ -100,7 +100,7 @@ XRVLP20 biaslowp19 biaslowp20 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
 XRVLP21 biaslowp20 biaslowp21 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
 XRVLP22 biaslowp21 biaslowp22 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
 XRVLP23 biaslowp22 biaslowp23 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
-XRVLP24 biaslowp23 lowlevel vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+XRVLP24 biaslowp23 vvarlow vss sky130_fd_pr__res_high_po w=0.35 l=40.9
 XRVLN1 varlown biaslown1 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
 XRVLN2 biaslown1 biaslown2 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
 XRVLN3 biaslown2 biaslown3 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
@@ -124,20 +124,22 @@ XRVLN20 biaslown19 biaslown20 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
 XRVLN21 biaslown20 biaslown21 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
 XRVLN22 biaslown21 biaslown22 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
 XRVLN23 biaslown22 biaslown23 vss sky130_fd_pr__res_high_po w=0.35 l=40.9
-XRVLN24 biaslown23 lowlevel vss sky130_fd_pr__res_high_po w=0.35 l=40.9
-* low section level, 150 kohm under two 325 kohm halves from vvar, 0.16 V at tt
-* Ten times the 2.5 GHz bank's divider, so that this bank takes about 1 uA from the shared vvar
-XRDH1 vvar levelupper vss sky130_fd_pr__res_high_po w=0.35 l=325.7
-XRDH2 levelupper lowlevel vss sky130_fd_pr__res_high_po w=0.35 l=325.7
-XRDL lowlevel vss vss sky130_fd_pr__res_high_po w=0.35 l=149.8
+XRVLN24 biaslown23 vvarlow vss sky130_fd_pr__res_high_po w=0.35 l=40.9
+* power-up switches on boost, about 0.2 kohm against 5.3 pF, so that each node skips its 1 Mohm string,
+* and with the core's gate switches they hold the tank still until boost falls
+* low Vt on the high section, so it still conducts at 0.85 V at slow
+XSWVP varp boost vvar vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XSWVN varn boost vvar vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.15 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XSWVLP varlowp boost vvarlow vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XSWVLN varlown boost vvarlow vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
 * band 0
-* 0.18 pF for a 4.5% step
-XCB0P plate0p outp sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35
-XCB0N plate0n outn sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35
-* Ron under 6 ohm, Q above 60 at every corner
-XSW0 plate0p band0 plate0n vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=43.5 as=43.5 pd=317.4 ps=317.4
-* 20 kohm, light against the off switch, plates within 5% in 34 ns
+* 0.12 pF for a 3% step, so that adjacent codes overlap by more than the lock window and its margins
+XCB0P plate0p outp sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
+XCB0N plate0n outn sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
+* Ron under 9 ohm, Q above 60 at every corner
+XSW0 plate0p band0 plate0n vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=29 as=29 pd=211.6 ps=211.6
+* 20 kohm, light against the off switch, plates within 5% in 23 ns
 XRB0P plate0p select0 vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 XRB0N plate0n select0 vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 * 20 kohm halves, off plates near half the supply keep the oxide under 1.5 V and the junctions reversed
@@ -146,14 +148,20 @@ XRL0 select0 vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 * selector on vdd, full overdrive, small because it drives the divider only
 XSP0 drive0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSN0 drive0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* power-up plate switches on boost, low Vt, which skip the 20 kohm plate resistors
+XSWB0P plate0p boost select0 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XSWB0N plate0n boost select0 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* feeder to the plate level replica, on only while boost is high and band 0 is off, so on plates stay at 0 V
+XMFEED0A select0 boost feed0 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMFEED0B feed0 drive0 vplate vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * band 1
-* 0.36 pF for a 9% step
-XCB1P plate1p outp sky130_fd_pr__cap_mim_m3_1 w=13.25 l=13.25
-XCB1N plate1n outn sky130_fd_pr__cap_mim_m3_1 w=13.25 l=13.25
-* Ron under 3 ohm, Q above 60 at every corner
-XSW1 plate1p band1 plate1n vss sky130_fd_pr__nfet_01v8 w=295 l=0.15 nf=59 ad=85.55 as=85.55 pd=624.22 ps=624.22
-* 20 kohm, light against the off switch, plates within 5% in 68 ns
+* 0.24 pF for a 6% step
+XCB1P plate1p outp sky130_fd_pr__cap_mim_m3_1 w=10.85 l=10.85
+XCB1N plate1n outn sky130_fd_pr__cap_mim_m3_1 w=10.85 l=10.85
+* Ron under 5 ohm, Q above 60 at every corner
+XSW1 plate1p band1 plate1n vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=58 as=58 pd=423.2 ps=423.2
+* 20 kohm, light against the off switch, plates within 5% in 46 ns
 XRB1P plate1p select1 vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 XRB1N plate1n select1 vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 * 20 kohm halves, off plates near half the supply keep the oxide under 1.5 V and the junctions reversed
@@ -162,10 +170,17 @@ XRL1 select1 vss vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 * selector on vdd, full overdrive, small because it drives the divider only
 XSP1 drive1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSN1 drive1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* power-up plate switches on boost, low Vt, which skip the 20 kohm plate resistors
+XSWB1P plate1p boost select1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XSWB1N plate1n boost select1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* feeder to the plate level replica, on only while boost is high and band 1 is off, so on plates stay at 0 V
+XMFEED1A select1 boost feed1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XMFEED1B feed1 drive1 vplate vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
-* centring pair, set so that code 1 runs near 5.00 GHz at tt and Vtune 0.9 V on the schematic
-XCCP outp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCCN outn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* centring pair, set so that code 1 runs near 5.00 GHz at tt and Vtune 0.9 V on the schematic,
+* 0.175 pF, which takes over what the smaller band MIMs gave up
+XCCP outp vss sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
+XCCN outn vss sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
 
 * wire estimates
 cw_outp outp vss 20f
@@ -174,6 +189,8 @@ cw_varp varp vss 10f
 cw_varn varn vss 10f
 cw_varlowp varlowp vss 10f
 cw_varlown varlown vss 10f
+cw_vvarlow vvarlow vss 10f
+cw_boost boost vss 10f
 cw_vtune vtune vss 10f
 cw_plate0p plate0p vss 5f
 cw_plate0n plate0n vss 5f

@@ -1,6 +1,6 @@
 * VCO core with tail filter, 5 GHz
 
-.subckt vco_core_10g vdd vss vbp vgate outp outn tail cs
+.subckt vco_core_10g vdd vss vbp vgate outp outn tail cs boost
 
 * tail current source
 * 100 bias-diode fingers for 5 mA, so that the 300 um pair reaches G of 2 at fast
@@ -41,6 +41,10 @@ XC2N gaten vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 * 12 kohm, above 10 kohm at every corner, gates settle in 16 ns
 XRGP gatep vgate vss sky130_fd_pr__res_high_po w=0.35 l=11.1
 XRGN gaten vgate vss sky130_fd_pr__res_high_po w=0.35 l=11.1
+* power-up switches on boost, about 0.3 kohm against 1.6 pF of gate, and their load holds the tank
+* still until boost falls
+XSWGP gatep boost vgate vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+XSWGN gaten boost vgate vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * wire estimates
 cw_outp outp vss 15f

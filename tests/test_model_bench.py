@@ -32,3 +32,11 @@ def test_missing_corner_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(model_bench, "SIZING", sizing)
     with pytest.raises(waveform.MeasurementError):
         model_bench.start_threshold("fast")
+
+
+def test_noise_runs_on_the_default_solver():
+    print("model bench: checking that KLU stays out of the noise deck")
+    passive = model_bench.passive_deck("header.spice", "netlist.spice")
+    transient = model_bench.tank_deck("header.spice", "netlist.spice", 1.8, [model_bench.Run(1, 0.9, 1.8)])
+    assert "\nnoise " in passive and "klu" not in passive.lower()
+    assert ".option klu" in transient and "\nnoise " not in transient

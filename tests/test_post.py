@@ -79,6 +79,9 @@ def test_tuning_picks_the_covering_band(tmp_path, capsys):
     assert printed["best_code"] == "1"
     assert float(printed["lock_low_ghz"]) == pytest.approx(2.42, abs=1e-4)
     assert float(printed["lock_high_ghz"]) == pytest.approx(2.58, abs=1e-4)
+    # Code 1 reaches 2.42 to 2.58 GHz, past the margin's 2.43 to 2.57 GHz at both ends
+    assert printed["lock_margin_code"] == "1"
+    assert float(printed["lock_margin_high_ghz"]) == pytest.approx(2.58, abs=1e-4)
     assert float(printed["switch_oxide_v"]) == pytest.approx(0.9)
     assert float(printed["varactor_gate_v"]) == pytest.approx(0.7)
 
@@ -100,23 +103,143 @@ def test_main_rejects_an_unknown_bench():
     assert post.main(["nothing"]) == 2
 
 
-def test_startup_without_oscillation_reports_failing_figures(tmp_path, capsys):
-    time = numpy.arange(0, 100e-9 + STEP / 2, STEP)
-    write_columns(tmp_path / "startup.txt", {"time": time, "tank": 1e-6 * numpy.sin(1e8 * time)})
-    post.startup(tmp_path)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(printed["settle_ns"]) == pytest.approx(100.0)
-    assert float(printed["swing_vpp"]) < 1e-5
+def startup_files(folder, ramp_tank, nodes_at_end, pulse_end=30e-9, stop=80e-9, steady_amplitude=0.8):
+    """Write an operating point run and a ramp run, with the pulse falling at pulse_end."""
+    steady_nodes = {"v(xdut.vvar)": 0.85, "v(xdut.xbank.varp)": 0.85, "v(xdut.vgate)": 0.30}
+    time = numpy.arange(0, 60e-9 + STEP / 2, STEP)
+    carrier = numpy.sin(2 * math.pi * 2.5e9 * time)
+    columns = {"time": time, "tank": steady_amplitude * carrier, "v(xdut.boost)": 0 * time}
+    columns.update({name: value + 0.2 * (name.endswith("varp)")) * carrier for name, value in steady_nodes.items()})
+    write_columns(folder / "steady.txt", columns)
+    time = numpy.arange(0, stop + STEP / 2, STEP)
+    carrier = numpy.sin(2 * math.pi * 2.5e9 * time)
+    columns = {"time": time, "tank": ramp_tank(time) * carrier, "v(xdut.boost)": numpy.where(time < pulse_end, 1.8, 0.0)}
+    for name, value in nodes_at_end.items():
+        columns[name] = value + 0 * time + 0.2 * (name.endswith("varp)")) * carrier * (time > pulse_end)
+    write_columns(folder / "startup.txt", columns)
 
 
-def test_startup_of_settling_sine(tmp_path, capsys):
-    time = numpy.arange(0, 100e-9 + STEP / 2, STEP)
-    envelope = 1 - numpy.exp(-time / 5e-9)
-    write_columns(tmp_path / "startup.txt", {"time": time, "tank": 0.8 * envelope * numpy.sin(2 * math.pi * 2.5e9 * time)})
+def printed_figures(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
+
+
+def test_startup_judged_against_the_operating_point(tmp_path, monkeypatch, capsys):
+    # The ramp run's swing rises with a 5 ns time constant from the pulse's end to 0.9 of the steady
+    # swing, so it never reaches 90% of the steady swing, which its own end would have hidden
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    nodes = {"v(xdut.vvar)": 0.85 * 0.98, "v(xdut.xbank.varp)": 0.85 * 1.01, "v(xdut.vgate)": 0.30 * 0.995}
+    startup_files(tmp_path, lambda t: 0.72 * (1 - numpy.exp(-numpy.maximum(t - 30e-9, 0) / 5e-9)), nodes)
     post.startup(tmp_path)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["settle_ns"]) == pytest.approx(5 * math.log(10), abs=0.5)
-    assert float(printed["swing_vpp"]) == pytest.approx(1.6, rel=0.01)
+    figures = printed_figures(capsys)
+    assert figures["steady_swing_vpp"] == pytest.approx(1.6, rel=0.01)
+    assert figures["settle_ns"] == pytest.approx(80.0)
+    assert figures["swing_vpp"] == pytest.approx(1.44, rel=0.01)
+    assert figures["pulse_end_ns"] == pytest.approx(30.0, abs=0.01)
+    assert figures["node_vvar_error_pct"] == pytest.approx(-2.0, abs=0.01)
+    assert figures["node_varp_error_pct"] == pytest.approx(1.0, abs=0.01)
+    assert figures["node_error_pct"] == pytest.approx(2.0, abs=0.01)
+    assert figures["node_vvar_error_mv"] == pytest.approx(-17.0, abs=0.1)
+
+
+def test_startup_compares_a_node_near_0_v_in_millivolts(tmp_path, monkeypatch, capsys):
+    # An on band's plate sits at 0 V in the steady state, so a percent would divide by nearly nothing
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    nodes = {"v(xdut.vvar)": 0.85, "v(xdut.xbank.varp)": 0.85, "v(xdut.vgate)": 0.30}
+    startup_files(tmp_path, lambda t: 0.8 + 0 * t, nodes)
+    steady = (tmp_path / "steady.txt").read_text().replace("v(xdut.vgate)", "v(xdut.xbank.plate1p)")
+    (tmp_path / "steady.txt").write_text(steady.replace(" 3.000000000e-01", " 1.000000000e-06"))
+    (tmp_path / "startup.txt").write_text((tmp_path / "startup.txt").read_text().replace("v(xdut.vgate)", "v(xdut.xbank.plate1p)"))
+    post.startup(tmp_path)
+    figures = printed_figures(capsys)
+    assert "node_plate1p_error_pct" not in figures
+    assert figures["node_plate1p_error_mv"] == pytest.approx(300.0, abs=0.1)
+    assert figures["node_error_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_startup_settles_against_the_steady_swing(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    nodes = {"v(xdut.vvar)": 0.85 * 1.03, "v(xdut.xbank.varp)": 0.85 * 0.99, "v(xdut.vgate)": 0.30}
+    startup_files(tmp_path, lambda t: 0.8 * (1 - numpy.exp(-numpy.maximum(t - 30e-9, 0) / 2e-9)), nodes)
+    post.startup(tmp_path)
+    figures = printed_figures(capsys)
+    assert figures["settle_ns"] == pytest.approx(30 + 2 * math.log(10), abs=0.5)
+    assert figures["swing_vpp"] == pytest.approx(1.6, rel=0.01)
+    assert figures["node_error_pct"] == pytest.approx(3.0, abs=0.01)
+    assert figures["trough_v"] == pytest.approx(0.85 * 0.99 - 0.2, abs=0.002)
+    assert figures["trough_margin_v"] == pytest.approx(-0.0085, abs=0.002)
+    assert figures["frequency_move_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_startup_without_oscillation_reports_failing_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    startup_files(tmp_path, lambda t: 1e-6 + 0 * t, {"v(xdut.vvar)": 0.85, "v(xdut.xbank.varp)": 0.85, "v(xdut.vgate)": 0.3})
+    post.startup(tmp_path)
+    figures = printed_figures(capsys)
+    assert figures["settle_ns"] == pytest.approx(80.0)
+    assert figures["swing_vpp"] < 1e-5
+
+
+def test_long_run_compares_the_last_microsecond(tmp_path, capsys):
+    # Two runs of 2.5 GHz over one microsecond, the ramp run 1% lower in swing and 2% high in vvar
+    time = numpy.arange(9e-6, 10e-6 + STEP / 2, STEP)
+    carrier = numpy.sin(2 * math.pi * 2.5e9 * time)
+    for name, swing, vvar in (("steady.txt", 0.8, 0.85), ("startup.txt", 0.792, 0.867)):
+        write_columns(tmp_path / name, {"time": time, "tank": swing * carrier, "v(xdut.vvar)": vvar + 0 * time,
+                                        "v(xdut.xbank.plate0p)": 0 * time})
+    post.long_run(tmp_path)
+    figures = printed_figures(capsys)
+    assert figures["swing_error_pct"] == pytest.approx(-1.0, abs=0.01)
+    assert figures["frequency_error_pct"] == pytest.approx(0.0, abs=0.01)
+    assert figures["node_vvar_error_pct"] == pytest.approx(2.0, abs=0.01)
+    assert "node_plate0p_error_pct" not in figures
+    assert figures["node_error_pct"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_startup_without_a_pulse_judges_the_nodes_at_the_end(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    startup_files(tmp_path, lambda t: 0.8 + 0 * t, {"v(xdut.vvar)": 0.85 * 0.9, "v(xdut.xbank.varp)": 0.85, "v(xdut.vgate)": 0.3},
+                  pulse_end=0.0)
+    post.startup(tmp_path)
+    figures = printed_figures(capsys)
+    assert figures["pulse_fired"] == 0
+    assert figures["pulse_end_ns"] == pytest.approx(40.0)
+    assert figures["node_vvar_error_pct"] == pytest.approx(-10.0, abs=0.01)
+
+
+def test_startup_judges_a_late_pulse_at_the_end_of_the_run(tmp_path, monkeypatch, capsys):
+    # A pulse that ends 30 ns before the run does leaves the final swing to the run's last 20 ns,
+    # where this tank has fallen to half its steady swing
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    startup_files(tmp_path, lambda t: numpy.where(t < 55e-9, 0.8, 0.4),
+                  {"v(xdut.vvar)": 0.85, "v(xdut.xbank.varp)": 0.85, "v(xdut.vgate)": 0.3}, pulse_end=50e-9)
+    post.startup(tmp_path)
+    output = capsys.readouterr().out
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in output.splitlines() if " = " in line)}
+    assert "under 40 ns" in output
+    assert figures["pulse_end_ns"] == pytest.approx(50.0, abs=0.1)
+    assert figures["swing_vpp"] == pytest.approx(0.8, rel=0.01)
+
+
+def test_startup_judges_a_pulse_that_never_ends_at_the_end_of_the_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    startup_files(tmp_path, lambda t: 1e-6 + 0 * t, {"v(xdut.vvar)": 0.85 * 0.5, "v(xdut.xbank.varp)": 0.85, "v(xdut.vgate)": 0.3},
+                  pulse_end=1.0)
+    post.startup(tmp_path)
+    output = capsys.readouterr().out
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in output.splitlines() if " = " in line)}
+    assert "never ends" in output
+    assert figures["pulse_end_ns"] == pytest.approx(80.0)
+    assert figures["node_vvar_error_pct"] == pytest.approx(-50.0, abs=0.1)
+    assert figures["swing_vpp"] < 1e-3
+
+
+def test_startup_fails_without_its_operating_point_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    startup_files(tmp_path, lambda t: 0.8 + 0 * t, {"v(xdut.vvar)": 0.85, "v(xdut.xbank.varp)": 0.85, "v(xdut.vgate)": 0.3})
+    (tmp_path / "steady.txt").unlink()
+    with pytest.raises(waveform.MeasurementError):
+        post.startup(tmp_path)
 
 
 def test_selftest_measures_over_the_counted_window(tmp_path, monkeypatch, capsys):

@@ -15,7 +15,7 @@ def test_selftest_bench(tmp_path):
 
     # Compile the bench and the logic
     print(f"compiling {BENCH.name} with {DESIGN.name}")
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(BENCH), str(DESIGN)],
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT), "-o", str(image), str(BENCH), str(DESIGN)],
                    check=True, timeout=120)
 
     # Run every case

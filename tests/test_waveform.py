@@ -63,6 +63,17 @@ def test_settle_fails_when_it_never_settles():
         waveform.settle_time(time, value, 0.0, 49.7e-9)
 
 
+def test_settle_to_a_given_final_swing():
+    # A sine that settles to 1.0 Vpp is judged against a steady 1.2 Vpp, so its 0.9 of 1.2 comes later
+    time = numpy.arange(0, 100e-9, STEP)
+    value = 0.5 * (1 - numpy.exp(-time / 5e-9)) * numpy.sin(2 * math.pi * 2.5e9 * time)
+    assert waveform.settle_to(time, value, 0.0, 1.0) == pytest.approx(5e-9 * math.log(10), abs=0.5e-9)
+    with pytest.raises(waveform.MeasurementError):
+        waveform.settle_to(time, value, 0.0, 1.2)
+    with pytest.raises(waveform.MeasurementError):
+        waveform.settle_to(time, value, 0.0, 0.0)
+
+
 def test_too_few_crossings_fail():
     time, value = sine(1e8, 1.0, 10e-9)
     with pytest.raises(waveform.MeasurementError):

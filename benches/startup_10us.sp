@@ -1,0 +1,37 @@
+Slitone start-up over 10 us, from the ramp and from the operating point
+.include $ROOT/benches/oscillator.inc
+
+* KLU, which gives the same figures as the default solver in less time
+.option klu
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+
+* Save the tank and the slow nodes that set the tank at code 1, and write the last microsecond alone
+save xdut.outp xdut.outn xdut.boost xdut.vvar xdut.vvarlow xdut.vgate xdut.vbp xdut.xcore.gatep xdut.xcore.gaten
++ xdut.xbank.varp xdut.xbank.varn xdut.xbank.varlowp xdut.xbank.varlown xdut.xbank.plate1p xdut.xbank.plate1n
+
+* Run from the operating point, with the noise over 50 ps samples, since only the two runs are compared
+alterparam powered=1
+alterparam noise_step=50p
+reset
+tran 5p 10u 9u 50p
+let tank = v(xdut.outp) - v(xdut.outn)
+wrdata steady.txt tank v(xdut.boost) v(xdut.vvar) v(xdut.vvarlow) v(xdut.vgate) v(xdut.vbp) v(xdut.xcore.gatep)
++ v(xdut.xcore.gaten) v(xdut.xbank.varp) v(xdut.xbank.varn) v(xdut.xbank.varlowp) v(xdut.xbank.varlown)
++ v(xdut.xbank.plate1p) v(xdut.xbank.plate1n)
+echo "startup_10us: operating point run done"
+
+* Ramp supply and reference from zero in 10 ns
+alterparam powered=0
+reset
+tran 5p 10u 9u 50p
+let tank = v(xdut.outp) - v(xdut.outn)
+wrdata startup.txt tank v(xdut.boost) v(xdut.vvar) v(xdut.vvarlow) v(xdut.vgate) v(xdut.vbp) v(xdut.xcore.gatep)
++ v(xdut.xcore.gaten) v(xdut.xbank.varp) v(xdut.xbank.varn) v(xdut.xbank.varlowp) v(xdut.xbank.varlown)
++ v(xdut.xbank.plate1p) v(xdut.xbank.plate1n)
+echo "startup_10us: ramp run done"
+.endc
+.end

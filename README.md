@@ -5,11 +5,12 @@ Slitone is an LC VCO hard macro in SKY130 for the half-rate clock-and-data-recov
 ```
  iref --> [bias] --vbp------> [vco_core] 2.5 GHz --outp/outn-----+
             |  \--vbp_10g--> [vco_core_10g] 5 GHz --outp_10g/outn_10g--+
-            |   vgate, vvar, vmid, ibuf, ipre, idiv                |     |
+            |   vgate, vvar, vvarlow, vplate, boost, boost_10g,    |     |
+            |   vmid, ibuf, ipre, idiv                             |     |
             |  vtune, band[1:0] --> [vco_bank]  [vco_bank_10g]     |     |
  rate ------+----------------------------------------------> [cml_buffer] 2:1 mux --clkp/clkn--> CDR
                                                                          |
-                                        [prescaler] /2 CML at rate 1, 2:1 mux --divp/divn--> [divider] /2 CML, /4 TSPC
+                                        [prescaler] /2 CML at rate 1, pass at rate 0 --divp/divn--> [divider] /2 CML, /4 TSPC
                                                                                                  | div8
                                   ref_clk, test_en, count_min/max --> [selftest logic] --> count, done, pass, fail
 ```
@@ -18,9 +19,9 @@ Slitone is an LC VCO hard macro in SKY130 for the half-rate clock-and-data-recov
 
 You bias the macro by sinking 100 uA from iref and set rate low for a 5 Gb/s link or high for a 10 Gb/s link. The bias block mirrors iref into a copy that rate steers to the running core's own tail diode, while the idle core's tail line is held at vdd, so the idle core draws nothing. The running core's tail current (2.1 mA at 2.5 GHz, 5 mA at 5 GHz) alone sets its tank swing. The bias block also feeds the buffer, the prescaler and the divider, and makes the gate and varactor bias voltages from mirrored currents into resistors. Both tanks run with their centre taps at vss, so their outputs sit at 0 V DC. Frequency falls as vtune rises, and band code 1 (band1 low, band0 high) is the nominal band of both cores at the typical corner.
 
-The buffer is a CML 2:1 mux with one input pair on each tank and shared loads, and rate steers its tail to the running core's pair, with 1.1 mA more at rate 1 so that the 5 GHz clock keeps its swing into the CDR. At rate 1 the prescaler divides the buffer's clock by two and its mux passes the result to the divider, and at rate 0 the mux passes the buffer's clock straight on. So div8 runs at f/8 at rate 0 and at f/16 at rate 1, and the self-test counts 80 over 256 ns at 2.5 GHz and at 5 GHz alike. The pin keeps its name div8 in both modes.
+The buffer is a CML 2:1 mux with one input pair on each tank and shared loads, and rate steers its tail to the running core's pair, with 0.5 mA more at rate 1 so that the 5 GHz clock keeps its swing into the CDR. At rate 1 the prescaler divides the buffer's clock by two and its output stage drives the divider. At rate 0 the prescaler draws nothing, and a pass switch on its own coupling capacitors carries the buffer's clock straight to the divider. So div8 runs at f/8 at rate 0 and at f/16 at rate 1, and the self-test counts 80 over 256 ns at 2.5 GHz and at 5 GHz alike. The pin keeps its name div8 in both modes.
 
-The varactor bias nodes settle through 1 Mohm resistors, so allow 30 us after power-up before you rely on the frequency. After a band change, allow 200 ns for the plates of the switches that turned off. After a rate change, the new core's swing settles within 40 ns, as the rate_up and rate_down rows below show.
+A self-timed pulse in the bias block brings the running band's bias nodes to their levels during power-up and holds its tank still until they are there. After a supply ramp of at most 20 ns the swing settles within 40 ns of the ramp's start. The varactor nodes then finish settling through their 1 Mohm resistors, so allow 10 us before you rely on the frequency to 0.2%, and 30 us after a slower ramp or before the first rate change. The datasheet's section Power-up gives the sequence. After a band change, allow 200 ns for the plates of the switches that turned off. After a rate change, the new core's swing settles within 40 ns, as the rate_up and rate_down rows below show.
 
 For the self-test, you hold rst_n high, run ref_clk at 125 MHz, set count_min and count_max, and raise test_en. The logic clears its counter, counts div8 over 32 ref_clk cycles (256 ns, 80 counts at 2.5 GHz at rate 0 or at 5 GHz at rate 1), and raises done with pass or fail about 45 ref_clk cycles after test_en rose. Lower test_en to clear the result. The datasheet gives the whole procedure.
 
@@ -38,60 +39,64 @@ The 5 GHz tank coil (1.6 nH differential, Q 10 at 5 GHz) and tail coil (Q 8 at 1
 
 ## Results
 
-The latest sign-off run is the clean-clone run of .ci/run on commit aa5d248, with an empty HOME and on two cores (taskset -c 0,1), from 02:00 to 03:19 UTC on 2026-12-25 (4719 s of wall time, 89 pytest cases passed). slitone.toml, divider.toml, vco_bank.toml and vco_core.toml each ended SIGNOFF PASS, with every row met at every corner and every planted fault caught. vco_core, vco_bank and divider were simulated extracted from their drawn layout, through Magic's netlists with parallel fingers merged (the Extracted netlists document). bias, cml_buffer, prescaler, vco_core_10g and vco_bank_10g were simulated from their schematics, the 5 GHz cells with estimated wire capacitors, since they are not drawn yet. The drawn cells are clean in Magic DRC and matched in netgen LVS. The Slitone datasheet, in doc/, gives the figures at each corner.
+The latest sign-off run is the clean-clone run of .ci/run on commit 372b4e5, with an empty HOME and on two cores (taskset -c 0,1), from 14:28 to 15:39 UTC on 2026-12-25 (4231 s of wall time, 107 pytest cases passed). slitone.toml, divider.toml, vco_bank.toml and vco_core.toml each ended SIGNOFF PASS, with every row met at every corner and every planted fault caught. vco_core, vco_bank and divider were simulated extracted from their drawn layout, through Magic's netlists with parallel fingers merged (the Extracted netlists document). bias, cml_buffer, prescaler, vco_core_10g and vco_bank_10g were simulated from their schematics, the 5 GHz cells with estimated wire capacitors, since they are not drawn yet. The drawn cells are clean in Magic DRC and matched in netgen LVS. The start-up rows are judged against a run of the same circuit from its operating point at the same corner. The Slitone datasheet, in doc/, gives the figures at each corner.
 
 The 2.5 GHz band (rate 0) and the whole macro:
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| lock_low, lowest frequency of the best band | at most 2.45 GHz | 2.388 GHz | fast | extracted core and bank |
-| lock_high, highest frequency of the same band | at least 2.55 GHz | 2.561 GHz | slow | extracted core and bank |
-| settle, after a 10 ns supply ramp | at most 40 ns | 23.8 ns | fast | extracted core and bank |
-| swing, final differential | at least 1.0 Vpp | 1.36 Vpp | slow | extracted core and bank |
-| count_match, self-test count against the tank frequency | at most 1 count | 0.558 | fast | extracted, logic in d_cosim |
+| lock_low, lowest frequency of the best band | at most 2.45 GHz | 2.412 GHz | slow | extracted core and bank |
+| lock_high, highest frequency of the same band | at least 2.55 GHz | 2.593 GHz | tt | extracted core and bank |
+| lock_margin_low, the same against the project's margin | at most 2.43 GHz | 2.412 GHz | slow | extracted core and bank |
+| lock_margin_high | at least 2.57 GHz | 2.593 GHz | tt | extracted core and bank |
+| settle, after a 10 ns supply ramp, against the steady swing | at most 40 ns | 38.7 ns | slow | extracted core and bank |
+| swing, final differential | at least 1.0 Vpp | 1.69 Vpp | fast | extracted core and bank |
+| count_match, self-test count against the tank frequency | at most 1 count | 0.363 | fast | extracted, logic in d_cosim |
 | flag, pass and fail against count and limits | 0 | 0 | every corner | extracted, logic in d_cosim |
-| overdrive, count of a 2.9 GHz sine against 92.8 | at most 1 count | 0.8 | fast | extracted divider, logic in d_cosim |
-| divide_mismatch, ratio at 2.9 GHz, 30 samples | 7.99 to 8.01 | 7.9997 | tt | extracted divider, schematic prescaler mux |
+| overdrive, count of a 2.9 GHz sine against 92.8 | at most 1 count | 0.2 | every corner | extracted divider, logic in d_cosim |
+| divide_mismatch, ratio at 2.9 GHz, 30 samples | 7.99 to 8.01 | 7.9998 | tt | extracted divider, schematic prescaler pass switch |
 | dead_tank, late div8 edges after the input stops | 0 | 0 | every corner, 30 samples at tt | extracted divider |
-| band_power_up and band_change, plate settling | at most 200 ns | 120 ns, 120 ns | slow | extracted |
-| pushing at Vtune 0.9 V | at most 100 MHz/V | 52.6 MHz/V | slow | extracted core and bank |
+| band_power_up and band_change, plate settling | at most 200 ns | 24 ns, 60 ns | fast, slow | extracted |
+| pushing at Vtune 0.9 V | at most 100 MHz/V | 21.7 MHz/V | slow | extracted core and bank |
 | phase_noise at 1 MHz, estimate | at most -105 dBc/Hz | -115.7 dBc/Hz | fast | Leeson estimate from .noise, .ac and transient, extracted |
-| phase_noise_typical at 1 MHz, stretch, estimate | at most -112 dBc/Hz | -116.9 dBc/Hz | tt | Leeson estimate, extracted |
-| power at tt, rate 0 | at most 25 mW | 12.98 mW | tt | extracted and schematic, whole circuit |
-| main_tt, frequency at code 1, Vtune 0.9 V | 2.45 to 2.55 GHz | 2.4972 GHz | tt | extracted, whole circuit |
-| model_agreement, model against transistors at Vtune 0.9 V, codes 1 and 2 | at most 1% | 0.479% | slow | model fitted on the extracted cells at the same corner |
+| phase_noise_typical at 1 MHz, stretch, estimate | at most -112 dBc/Hz | -116.8 dBc/Hz | tt | Leeson estimate, extracted |
+| power at tt, rate 0 | at most 25 mW | 11.63 mW | tt | extracted and schematic, whole circuit |
+| main_tt, frequency at code 1, Vtune 0.9 V | 2.45 to 2.55 GHz | 2.4981 GHz | tt | extracted, whole circuit |
+| model_agreement, model against transistors at Vtune 0.9 V, codes 1 and 2 | at most 1% | 0.359% | tt | model fitted on the extracted cells at the same corner |
 | logic_bench, cases missed by the self-checking bench | 0 | 0 of 21 | tt | RTL in Icarus around the model with its tt fit |
 | reset_test, output samples unknown after reset | 0 | 0 | tt | RTL in Icarus |
 | routed, violations after detailed routing | 0 | 0 | slow and fast | stock OpenROAD flow, sky130_fd_sc_hd |
 | setup_slack with a 5% derate | at least 0 ns | 0.38 ns | slow | stock OpenROAD flow |
 | hold_slack with a 5% derate | at least 0 ns | 0.14 ns | fast | stock OpenROAD flow |
-| ratio (divider.toml), divide bench at 2.9 GHz | 7.99 to 8.01 | 7.9995 | slow | extracted divider |
+| ratio (divider.toml), divide bench at 2.9 GHz | 7.99 to 8.01 | 7.9999 | slow | extracted divider |
 
 The 10 Gb/s band (rate 1). Its rows are the project's own, with the specification's limits carried over to the 5 GHz band, and its 5 GHz core and bank and the prescaler are schematics:
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| lock_low_10g, lowest frequency of the best band | at most 4.90 GHz | 4.836 GHz | slow | schematic core and bank |
-| lock_high_10g, highest frequency of the same band | at least 5.10 GHz | 5.198 GHz | tt | schematic core and bank |
-| settle_10g, after a 10 ns supply ramp at rate 1 | at most 40 ns | 24.9 ns | fast | schematic core and bank |
-| swing_10g, final differential | at least 1.0 Vpp | 2.24 Vpp | slow | schematic core and bank |
-| count_match_10g, self-test count against the tank frequency | at most 1 count | 0.394 | slow | whole circuit, logic in d_cosim |
+| lock_low_10g, lowest frequency of the best band | at most 4.90 GHz | 4.769 GHz | slow | schematic core and bank |
+| lock_high_10g, highest frequency of the same band | at least 5.10 GHz | 5.205 GHz | tt | schematic core and bank |
+| lock_margin_low_10g, the same against the project's margin | at most 4.86 GHz | 4.769 GHz | slow | schematic core and bank |
+| lock_margin_high_10g | at least 5.14 GHz | 5.205 GHz | tt | schematic core and bank |
+| settle_10g, after a 10 ns supply ramp at rate 1, against the steady swing | at most 40 ns | 29.5 ns | slow | schematic core and bank |
+| swing_10g, final differential | at least 1.0 Vpp | 2.51 Vpp | fast | schematic core and bank |
+| count_match_10g, self-test count against the tank frequency | at most 1 count | 0.689 | fast | whole circuit, logic in d_cosim |
 | flag_10g, pass and fail against count and limits | 0 | 0 | every corner | whole circuit, logic in d_cosim |
 | overdrive_10g, count of a 5.8 GHz sine against 92.8 | at most 1 count | 0.2 | every corner | schematic prescaler, extracted divider, logic in d_cosim |
-| divide_10g, ratio at 5.8 GHz | 15.98 to 16.02 | 15.9991 | slow | schematic prescaler, extracted divider |
+| divide_10g, ratio at 5.8 GHz | 15.98 to 16.02 | 15.9992 | slow | schematic prescaler, extracted divider |
 | divide_10g_mismatch, the same over 30 samples | 15.98 to 16.02 | 15.9993 | tt | schematic prescaler, extracted divider |
 | dead_tank_10g_input, late div8 edges after the 5.8 GHz input stops | 0 | 0 | every corner, 30 samples at tt | schematic prescaler, extracted divider |
-| clock_swing_10g, smaller side's CDR clock at 5.8 GHz | at least 0.3 V | 0.456 V | fast | schematic buffer and prescaler |
-| pushing_10g at Vtune 0.9 V | at most 100 MHz/V | 86.7 MHz/V | slow | schematic core and bank |
-| phase_noise_10g at 1 MHz, estimate | at most -105 dBc/Hz | -108.95 dBc/Hz | fast | Leeson estimate, schematic |
-| phase_noise_10g_typical at 1 MHz, stretch, estimate | at most -110 dBc/Hz | -110.69 dBc/Hz | tt | Leeson estimate, schematic |
-| power_10g at tt, rate 1 | at most 25 mW | 22.14 mW | tt | whole circuit |
-| main_10g_tt, frequency at code 1, Vtune 0.9 V | 4.90 to 5.10 GHz | 4.9836 GHz | tt | whole circuit |
-| rate_up, 5 GHz swing after rate rises while powered | at most 40 ns | 22.5 ns | fast | whole circuit |
-| rate_down, 2.5 GHz swing after rate falls while powered | at most 40 ns | 24.2 ns | fast | whole circuit |
+| clock_swing_10g, smaller side's CDR clock at 5.8 GHz | at least 0.3 V | 0.446 V | fast | schematic buffer and prescaler |
+| pushing_10g at Vtune 0.9 V | at most 100 MHz/V | 51.9 MHz/V | slow | schematic core and bank |
+| phase_noise_10g at 1 MHz, estimate | at most -105 dBc/Hz | -109.07 dBc/Hz | fast | Leeson estimate, schematic |
+| phase_noise_10g_typical at 1 MHz, stretch, estimate | at most -110 dBc/Hz | -111.11 dBc/Hz | tt | Leeson estimate, schematic |
+| power_10g at tt, rate 1 | at most 25 mW | 22.23 mW | tt | whole circuit |
+| main_10g_tt, frequency at code 1, Vtune 0.9 V | 4.90 to 5.10 GHz | 5.0060 GHz | tt | whole circuit |
+| rate_up, 5 GHz swing after rate rises while powered | at most 40 ns | 20.0 ns | fast | whole circuit |
+| rate_down, 2.5 GHz swing after rate falls while powered | at most 40 ns | 27.1 ns | slow | whole circuit |
 | dead_tank_10g_pass and dead_tank_10g_fail, self-test with the 5 GHz coil open | no pass, fail | fail, count 0 | every corner | whole circuit, logic in d_cosim |
 
-Some margins are thin, and you should know them. lock_high holds by 11 MHz at slow and by 7.5 MHz at the fast_passives_high crossing, and at the slow_hot crossing (ss, 1.71 V, 85 C) no 2.5 GHz code covers the range, code 0 missing its bottom by 0.4 MHz. That gap was there before the 10 Gb/s band was added, and it stands in signoff/pending. pushing_10g reads 86.7 MHz/V at slow against 100, because the copy of iref that feeds each tail line follows the supply. The weakest starts (fast, hot, 1.71 V, code 3, Vtune 1.6 V) settled in 33.1 ns at 2.5 GHz and 27.8 ns at 5 GHz in the crossing runs on 62193fb. The 5 GHz phase-noise estimate at fast is set as much by the varactor bias noise through its 525 MHz/V tuning sensitivity as by the tank. The design goals are met for loaded Q (8.80 at tt) and peak tuning sensitivity of the 2.5 GHz band (212 MHz/V at fast), and missed for phase noise (-115.7 against -117 dBc/Hz) and power at rate 0 (12.98 against 10 mW). Both misses stand in signoff/pending.
+Some margins are thin, and you should know them. The lock margin rows hold with 18.5 MHz to spare at slow, where code 0 is the best band, and at the crossings the least room is 8.6 MHz at slow_hot (the Slitone crossing runs document, runs on bf77d46). The datasheet's section Lock margin and power gives both bands at every corner and crossing. settle reads 38.7 ns at slow against 40, because the tank is held still until the power-up pulse ends at 26.4 ns there, and at slow_cold_high the 2.5 GHz band settles in 44.0 ns, which stands in signoff/pending with the bias nodes that are not yet within 1% of their levels when the pulse ends. The 5 GHz phase-noise estimate at fast is set as much by the varactor bias noise through its 520 MHz/V tuning sensitivity as by the tank. Power at rate 0 is 11.63 mW at tt, down from 13.09 mW, since the prescaler is now off at rate 0 and a pass switch carries the buffer's clock to the divider. The design goals of 11 and 10 mW are missed, and so is the phase-noise goal of -117 dBc/Hz (-115.7 at fast). The loaded Q goal is met (8.86 at tt). The misses stand in signoff/pending.
 
 Five faults are planted as patches in tests/faults/, and each must fail its row in a copy of the project.
 
@@ -101,7 +106,7 @@ Five faults are planted as patches in tests/faults/, and each must fail its row 
 | band0_mim_size | band 0's MIM pair drawn at band 1's size in the layout and the schematic alike, so the bands are no longer binary weighted | model_agreement |
 | short_window | the self-test window timer reloaded one count short, 31 ref_clk cycles | logic_bench |
 | open_gatep_via | a via left out of the core's drawn gate connection | LVS in signoff/vco_core.toml |
-| prescaler_select | the prescaler mux's select lines swapped, so at rate 1 the divider gets the buffer's 5.8 GHz clock straight | divide_10g |
+| prescaler_select | the rate lines swapped on the prescaler's pass switches and output cascodes, so at rate 1 the divider gets the buffer's 5.8 GHz clock straight | divide_10g |
 
 ## Building and checking
 
@@ -114,48 +119,48 @@ make setup
 make check
 ```
 
-`make setup` installs the Python package with its test and layout dependencies. `make check` builds the gm/ID tables, sizes, cosim library, the drawn cells' GDS and their merged extracted netlists, runs pytest, and then runs `signoff run` on every configuration in signoff/: slitone.toml for the whole macro, and divider.toml, vco_core.toml and vco_bank.toml for the three drawn cells. `make sim` runs the typical self-test bench alone. `make flow` runs the stock OpenROAD flow on the self-test logic outside sign-off, `make plots` draws the datasheet's model plots from the last sign-off run, `make crossings` runs the crossing runs that CI does not run, and `make cost` prints the cost table below from the last sign-off run.
+`make setup` installs the Python package with its test and layout dependencies. `make check` builds the gm/ID tables, sizes, cosim library, the drawn cells' GDS and their merged extracted netlists, runs pytest, and then runs `signoff run` on every configuration in signoff/: slitone.toml for the whole macro, and divider.toml, vco_core.toml and vco_bank.toml for the three drawn cells. `make sim` runs the typical self-test bench alone. `make flow` runs the stock OpenROAD flow on the self-test logic outside sign-off, `make plots` draws the datasheet's model plots from the last sign-off run, `make crossings` runs the crossing runs that CI does not run, `make powerup` runs the long, slow-ramp and crossing start-up runs of the Slitone power-up runs document (hours of CPU), and `make cost` prints the cost table below from the last sign-off run.
 
 ### Sign-off cost
 
-One whole sign-off should stay within 90 CPU minutes of bench runs, so that CI finishes well inside its time on a machine with two cores. Each ngspice run is one thread, so the seconds of a run are its CPU seconds. The table gives each bench's seconds at each corner in the clean-clone run of .ci/run on aa5d248 above, where signoff ran two simulations at a time on the two cores, with the largest number of MOS instances in any of its netlists. `make cost` prints the table.
+One whole sign-off should stay within 90 CPU minutes of bench runs, so that CI finishes well inside its time on a machine with two cores. Each ngspice run is one thread, so the seconds of a run are its CPU seconds. The table gives each bench's seconds at each corner in the clean-clone run of .ci/run on 372b4e5 above, where signoff ran two simulations at a time on the two cores, with the largest number of MOS instances in any of its netlists. `make cost` prints the table.
 
 | Configuration | Bench | MOS | tt s | slow s | fast s | tt samples s |
 |---|---|---|---|---|---|---|
-| divider | divide | 71 | 19 | 15 | 14 | - |
-| slitone | band_settle | 84 | 134 | 140 | 135 | - |
-| slitone | dead_tank_10g | 181 | 69 | 53 | 71 | - |
-| slitone | divide | 132 | 18 | 29 | 18 | 480 (30 runs) |
-| slitone | divide_10g | 132 | 23 | 18 | 20 | 567 (30 runs) |
-| slitone | flow | 0 | 165 | - | - | - |
+| divider | divide | 71 | 14 | 11 | 9 | - |
+| slitone | band_settle | 165 | 78 | 78 | 73 | - |
+| slitone | dead_tank_10g | 236 | 67 | 54 | 86 | - |
+| slitone | divide | 175 | 9 | 10 | 18 | 287 (30 runs) |
+| slitone | divide_10g | 175 | 17 | 13 | 14 | 469 (30 runs) |
+| slitone | flow | 0 | 113 | - | - | - |
 | slitone | logic | 0 | 0 | - | - | - |
-| slitone | model | 181 | 211 | 198 | 213 | - |
-| slitone | overdrive | 132 | 44 | 44 | 36 | - |
-| slitone | overdrive_10g | 132 | 57 | 69 | 52 | - |
-| slitone | phase_noise | 84 | 159 | 176 | 174 | - |
-| slitone | phase_noise_10g | 84 | 167 | 164 | 152 | - |
-| slitone | pushing | 84 | 39 | 38 | 37 | - |
-| slitone | pushing_10g | 84 | 34 | 33 | 34 | - |
-| slitone | rate_change | 181 | 70 | 70 | 62 | - |
+| slitone | model | 264 | 115 | 106 | 106 | - |
+| slitone | overdrive | 175 | 34 | 33 | 33 | - |
+| slitone | overdrive_10g | 175 | 65 | 77 | 68 | - |
+| slitone | phase_noise | 165 | 116 | 118 | 119 | - |
+| slitone | phase_noise_10g | 137 | 134 | 138 | 126 | - |
+| slitone | pushing | 165 | 39 | 40 | 39 | - |
+| slitone | pushing_10g | 137 | 51 | 50 | 44 | - |
+| slitone | rate_change | 264 | 51 | 59 | 50 | - |
 | slitone | reset | 0 | 0 | - | - | - |
-| slitone | selftest | 181 | 210 | 218 | 213 | - |
-| slitone | selftest_10g | 181 | 372 | 359 | 344 | - |
-| slitone | startup | 84 | 21 | 21 | 23 | - |
-| slitone | startup_10g | 84 | 29 | 30 | 31 | - |
-| slitone | tuning | 84 | 122 | 123 | 126 | - |
-| slitone | tuning_10g | 84 | 172 | 171 | 184 | - |
-| slitone, fault band0_mim_size | model | 181 | 315 | 154 | 329 | - |
-| slitone, fault prescaler_select | divide_10g | 132 | 34 | 16 | 36 | - |
-| slitone, fault reference_diode_fingers | startup | 84 | 30 | 30 | 16 | - |
+| slitone | selftest | 264 | 217 | 213 | 228 | - |
+| slitone | selftest_10g | 236 | 281 | 287 | 330 | - |
+| slitone | startup | 165 | 42 | 43 | 45 | - |
+| slitone | startup_10g | 137 | 39 | 40 | 44 | - |
+| slitone | tuning | 165 | 172 | 181 | 186 | - |
+| slitone | tuning_10g | 137 | 140 | 138 | 155 | - |
+| slitone, fault band0_mim_size | model | 264 | 220 | 117 | 221 | - |
+| slitone, fault prescaler_select | divide_10g | 175 | 22 | 10 | 21 | - |
+| slitone, fault reference_diode_fingers | startup | 165 | 71 | 71 | 32 | - |
 | slitone, fault short_window | logic | 0 | 0 | - | - | - |
-| vco_bank | tuning | 153 | 121 | 124 | 110 | - |
-| vco_core | startup | 144 | 17 | 18 | 15 | - |
+| vco_bank | tuning | 236 | 173 | 173 | 218 | - |
+| vco_core | startup | 215 | 57 | 47 | 50 | - |
 
 | Total of the run seconds | Seconds | CPU minutes |
 |---|---|---|
-| Benches, every configuration with its faults | 8455 | 140.9 |
+| Benches, every configuration with its faults | 7516 | 125.3 |
 
-The total of 140.9 CPU minutes is over the 90-minute budget, and it stands in signoff/pending (signoff_cost). The whole CI job took 4719 s of wall time on its two cores. Three quarters of the seconds go to the whole-circuit self-tests (1716 s), the phase-noise benches (992 s), the tuning benches (898 s, and 355 s more in vco_bank.toml), the 30 mismatch samples of each divide bench (1047 s) and the model bench (622 s, and 798 s more under the band0_mim_size fault). The failure note Sign-off over its CPU budget gives the attempts made so far.
+The total of 125.3 CPU minutes is over the 90-minute budget, and it stands in signoff/pending (signoff_cost). It was 112.4 in the run on 38c7489 and 140.9 in the run on aa5d248. The whole CI job took 4231 s of wall time on its two cores. The whole-circuit self-tests take 1556 s, the tuning benches 972 s and 564 s more in vco_bank.toml, the phase-noise benches 751 s, the 30 mismatch samples of the two divide benches 756 s, and the model bench 327 s and 558 s more under the band0_mim_size fault. Against the run on 38c7489 the rate 1 benches grew most, selftest_10g from 733 to 898 s and the 5 GHz divide samples from 306 to 469 s, with the prescaler's new output stage and pass switches. The failure note Sign-off over its CPU budget gives each cut and why the tuning runs cannot be shortened.
 
 The flow bench runs OpenROAD on two cores, so its CPU time is about twice its seconds. The logic, reset and short_window benches run in Icarus in under a second. The MOS counts are instances in the netlists that ngspice reads, so a merged group of fingers counts once.
 

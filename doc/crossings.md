@@ -25,7 +25,7 @@ and leaves each run's deck and log, with a table of the figures, in build/crossi
 
 | Bench | Blocks | Stimulus at each crossing |
 |---|---|---|
-| startup | bias, core, bank, coils, buffer | 10 ns supply ramp, code 1, Vtune 0.9 V, 100 ns |
+| startup | bias, core, bank, coils, buffer | 60 ns from the operating point, then 80 ns from a 10 ns supply ramp, code 1, Vtune 0.9 V |
 | divide | bias, buffer, divider | 2.9 GHz, 1.0 Vpp differential sine for 40 ns, then a still input |
 | tuning | bias, core, bank, coils, buffer | 4 band codes x Vtune 0.2 and 1.6 V |
 | startup_10g, tuning_10g | the same at rate 1, with the 5 GHz core and bank | as startup and tuning |
@@ -33,9 +33,53 @@ and leaves each run's deck and log, with a table of the figures, in build/crossi
 
 The 2.5 GHz benches run the macro's blocks at rate 0, so the prescaler's mux sits between the buffer and the divider in the divide bench.
 
+## Run of 2026-12-25, lock margin
+
+These runs judge the lock margin of both bands, which the smaller band steps now give at every crossing. The start-up and tuning benches of both bands ran on commit bf77d46 from 14:02 to 14:12 UTC, as `signoff sim benches/crossings.toml startup tuning startup_10g tuning_10g -j 4 --out build/crossings17` with the five crossings. The divide benches ran on commit 372b4e5, with the rate 0 power route, from 14:29 to 14:31 UTC, as `signoff sim benches/crossings.toml divide divide_10g -j 4 --out build/crossings17d`. Between the two commits only the prescaler, buffer, divider and the bias block's prescaler leg changed, and the start-up and tuning benches hold the same cores and banks. vco_core, vco_bank and divider were simulated extracted, and bias, cml_buffer, prescaler, vco_core_10g and vco_bank_10g from their schematics. No mismatch sample was run.
+
+### Tuning
+
+The margin band is the code that covers 2.43 to 2.57 GHz, or 4.86 to 5.14 GHz, with most room. Room is the smaller of its two distances past those ends.
+
+| Corner | 2.5 GHz code | 2.5 GHz range | Room | 5 GHz code | 5 GHz range | Room |
+|---|---|---|---|---|---|---|
+| slow_cold_high | 0 | 2.4181 to 2.6144 GHz | 11.9 MHz | 0 | 4.7814 to 5.2979 GHz | 78.6 MHz |
+| fast_hot_low | 1 | 2.3883 to 2.6306 GHz | 41.7 MHz | 1 | 4.7450 to 5.3203 GHz | 115.0 MHz |
+| slow_hot | 0 | 2.3866 to 2.5786 GHz | 8.6 MHz | 0 | 4.7099 to 5.1839 GHz | 43.9 MHz |
+| slow_passives_low | 1 | 2.3828 to 2.6410 GHz | 47.2 MHz | 1 | 4.7283 to 5.3316 GHz | 131.7 MHz |
+| fast_passives_high | 0 | 2.4170 to 2.6107 GHz | 13.0 MHz | 0 | 4.8068 to 5.2726 GHz | 53.2 MHz |
+
+Every crossing holds both margins. The 2.5 GHz band has the least room at slow_hot, where code 0 reaches 2.5786 GHz, and the slow_hot gap of the run below is gone. The largest off band-switch oxide voltage is 1.432 V at slow_cold_high at 2.5 GHz and 1.446 V at slow_cold_high and fast_passives_high at 5 GHz.
+
+### Start-up
+
+The start-up benches run at code 1 and Vtune 0.9 V and judge settling against a run from the operating point at the same crossing.
+
+| Corner | 2.5 GHz settling (max 40 ns) | 2.5 GHz swing | 5 GHz settling | 5 GHz swing |
+|---|---|---|---|---|
+| slow_cold_high | **44.00 ns** | 1.787 Vpp | 29.33 ns | 2.887 Vpp |
+| fast_hot_low | 33.62 ns | 1.669 Vpp | 25.91 ns | 2.480 Vpp |
+| slow_hot | 36.91 ns | 1.648 Vpp | 30.61 ns | 2.597 Vpp |
+| slow_passives_low | 29.14 ns | 1.750 Vpp | 26.12 ns | 2.781 Vpp |
+| fast_passives_high | 35.47 ns | 1.701 Vpp | 28.58 ns | 2.629 Vpp |
+
+The 2.5 GHz band at slow_cold_high misses 40 ns, as it did on bbb429b (43.7 ns, the Slitone power-up runs document), and stands in signoff/pending (powerup_crossings).
+
+### Divide
+
+The CDR clock swing is the smaller of clkp's and clkn's, and the divider clock is the smaller side's swing at the divider's clock input. At rate 0 the buffer now drives the divider through a pass switch, and at rate 1 the prescaler does.
+
+| Corner | 2.9 GHz ratio (8 +- 0.01) | Late edges | CDR clock | Divider clock | 5.8 GHz ratio (16 +- 0.02) | Late edges | CDR clock (min 0.3 V) | Divider clock |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold_high | 7.9999 | 0 | 0.466 V | 0.408 V | 16.000 | 0 | 0.488 V | 0.525 V |
+| fast_hot_low | 8.0000 | 0 | 0.400 V | 0.333 V | 16.000 | 0 | 0.427 V | 0.374 V |
+| slow_hot | 7.9997 | 0 | 0.413 V | 0.353 V | 16.000 | 0 | 0.421 V | 0.398 V |
+| slow_passives_low | 8.0000 | 0 | 0.415 V | 0.351 V | 16.000 | 0 | 0.445 V | 0.453 V |
+| fast_passives_high | 7.9999 | 0 | 0.448 V | 0.388 V | 16.000 | 0 | 0.470 V | 0.450 V |
+
 ## Run of 2026-12-25, both bands
 
-The crossing runs ran on commit 62193fb from 00:21 to 00:27 UTC on 2026-12-25, as `make crossings` runs them but with `-j 6`, with the five crossings and the benches of both bands. vco_core, vco_bank and divider were simulated extracted, from Magic's netlists with parallel fingers merged, and bias, cml_buffer, prescaler, vco_core_10g and vco_bank_10g from their schematics. No mismatch sample was run. Every figure meets its limit except the 2.5 GHz lock range at slow_hot, which stands in signoff/pending (lock_slow_hot).
+The crossing runs ran on commit 62193fb from 00:21 to 00:27 UTC on 2026-12-25, as `make crossings` runs them but with `-j 6`, with the five crossings and the benches of both bands. vco_core, vco_bank and divider were simulated extracted, from Magic's netlists with parallel fingers merged, and bias, cml_buffer, prescaler, vco_core_10g and vco_bank_10g from their schematics. No mismatch sample was run. Every figure met its limit except the 2.5 GHz lock range at slow_hot, which the run above closes.
 
 ### Start-up
 

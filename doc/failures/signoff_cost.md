@@ -6,18 +6,84 @@ One whole sign-off should cost at most 90 CPU minutes of bench runs. With the 10
 
 The 10 Gb/s band doubled the benches of the whole macro. Its whole-circuit self-test is the dearest run of all, about 360 s a corner, because over the same 380 ns of power-up and window its 5 GHz tank took 142355 time points at tt, against 99617 for the 2.5 GHz self-test. Each whole-circuit deck also carries both cores, both banks and the drawn 2.5 GHz bank's 472 wiring capacitors, whichever core runs. The two divide benches run 30 mismatch samples each.
 
+The seeded tank noise sets the solver's steps. A 40 ns tuning run takes about 18000 time points at either band with the noise over 10 ps samples, and about 3400 without the noise, but then it reads the 5 GHz tank 1.3% low. So the noise samples also hold the step that the frequency rows need, and a coarser sample is only open to benches whose rows do not rest on the absolute frequency.
+
 ## Attempts
 
-Each attempt held the seeded tank noise source over a longer sample, so that ngspice breaks its time axis less often. None of them touches a bench whose row rests on an absolute frequency, because a coarser step reads an LC tank's frequency low (the failure note 5 GHz tuning bench over its time). The seconds were measured with `signoff sim` at tt on this machine while other simulations shared it, so they compare only with each other, and their logs were not kept.
+The first three attempts held the tank noise over longer samples in dead_tank_10g (50 ps) and in selftest, selftest_10g, rate_change, startup, startup_10g and band_settle (20 ps). The cuts below came after them.
 
-| Attempt | Change | Seconds at tt, before and after |
+| Cut | Benches | Change |
 |---|---|---|
-| 1 | dead_tank_10g, noise held over 50 ps, since its tank is open and only the prescaler's stillness is judged | 280, 85 |
-| 2 | selftest, selftest_10g and rate_change, noise held over 20 ps (noise_step in the macro environment) | 409, 246 and 475, 318 and 142, 84 |
-| 3 | startup, startup_10g and band_settle, noise held over 20 ps | 52, 25 and 192, 115 |
+| KLU | every transient deck without .noise | `.option klu`. The model bench now runs its .noise and .ac in a deck of their own on the default solver, since KLU leaves .noise empty and cannot be switched within a deck. |
+| Idle bank from its schematic | tuning_10g, pushing_10g, phase_noise_10g, selftest_10g, dead_tank_10g | oscillator_10g.inc and macro_10g.inc hold a renamed copy of the 2.5 GHz bank's schematic (slitone/idle.py, built by make all) in place of the drawn bank's extracted netlist, which signoff would put in. |
+| Latch noise over 20 ps, 8 ps steps | divide, divide_10g, and divide in divider.toml | The noise across the first latch is held over 20 ps at the density of 3 uA over 10 ps, and the largest step goes from 4 ps to 8 ps. |
+| Tank noise over 20 ps | phase_noise, phase_noise_10g (transients), model | Same density. The model's fits and its compared runs take the same steps. |
+| Tank noise over 40 ps | band_settle, rate_change | Same density, from 20 ps. |
+| End at 370 ns | selftest, selftest_10g, dead_tank_10g, overdrive, overdrive_10g | done rises at 362.1 ns at every corner, so the run ends one ref_clk cycle later instead of at 380 ns. |
 
-A run of every configuration with -j 7 before these changes, on a machine that other runs shared, spent 163.7 CPU minutes. The clean-clone run after them spent 140.9.
+The idle bank reaches the running 5 GHz core only through vtune, vvar and the band pins, where its devices are the same in both netlists, and its tank does not oscillate. The schematic copy leaves out the drawn bank's wiring capacitors. The idle core stays as drawn, because its capacitance holds the idle tank's common mode, through which the idle varactors load vtune at the running tank's second harmonic.
+
+Each bench ran with `signoff sim signoff/slitone.toml BENCH --corner tt,slow,fast --samples 0 -j 2` (and `--corner tt --samples 30` for the samples), on a6ef7ea before and on 1cb013d after, whose decks differ from the runs only in comments, on 2026-12-25 between 07:16 and 09:50 UTC. Other simulations shared the machine, and its load changed over those hours, so the seconds carry about 15% of scatter. Where a cut moves no figure, runs of both versions side by side give its share. KLU took 108 s against 127 s for tuning at tt, and 141 s against 158 s of analysis for selftest at tt, with the same figures to the last printed digit.
+
+| Bench | Rows fed | Cuts | tt s | slow s | fast s | 30 samples s |
+|---|---|---|---|---|---|---|
+| selftest | count_match, flag, power, main_tt | KLU, 370 ns | 145, 145 | 144, 143 | 154, 145 | - |
+| selftest_10g | count_match_10g, flag_10g, power_10g, main_10g_tt | KLU, idle bank, 370 ns | 244, 204 | 242, 206 | 236, 233 | - |
+| model | model_agreement, and the fault band0_mim_size | KLU, noise 20 ps | 126, 64 | 127, 66 | 125, 68 | - |
+| divide | dead_tank, dead_tank_mismatch, divide_mismatch, ratio | KLU, latch noise, 8 ps | 12, 6 | 12, 6 | 12, 6 | 364, 173 |
+| divide_10g | divide_10g, dead_tank_10g_input, clock_swing_10g and their samples, and the fault prescaler_select | KLU, latch noise, 8 ps | 15, 7 | 13, 7 | 14, 7 | 440, 210 |
+| tuning | lock_low, lock_high | KLU | 97, 91 | 98, 93 | 95, 97 | - |
+| tuning in vco_bank.toml | lock_high | KLU | 90, 91 | 92, 90 | 89, 86 | - |
+| tuning_10g | lock_low_10g, lock_high_10g | KLU, idle bank | 108, 82 | 107, 81 | 105, 76 | - |
+| pushing | pushing | KLU | 25, 23 | 25, 23 | 24, 23 | - |
+| pushing_10g | pushing_10g | KLU, idle bank | 27, 20 | 27, 20 | 26, 19 | - |
+| phase_noise | phase_noise, phase_noise_typical | noise 20 ps | 117, 64 | 119, 67 | 113, 63 | - |
+| phase_noise_10g | phase_noise_10g, phase_noise_10g_typical | idle bank, noise 20 ps | 128, 58 | 128, 58 | 122, 55 | - |
+| band_settle | band_power_up, band_change | KLU, noise 40 ps | 81, 45 | 81, 47 | 82, 46 | - |
+| rate_change | rate_up, rate_down | KLU, noise 40 ps | 50, 31 | 50, 30 | 48, 30 | - |
+| dead_tank_10g | dead_tank_10g_pass, dead_tank_10g_fail | KLU, idle bank, 370 ns | 53, 43 | 41, 34 | 53, 42 | - |
+| overdrive | overdrive | KLU, 370 ns | 34, 33 | 34, 33 | 28, 26 | - |
+| overdrive_10g | overdrive_10g | KLU, 370 ns | 41, 38 | 47, 42 | 39, 36 | - |
+
+Over these benches the runs came to 3544 s against 4976 s before. The rows' figures moved as follows, worst corner first and then each corner where a figure rests on one.
+
+| Row | Limit | Before | After |
+|---|---|---|---|
+| lock_low, lock_high | at most 2.45, at least 2.55 GHz | 2.38831, 2.56073 | 2.38831, 2.56073 |
+| lock_high (vco_bank.toml) | at least 2.55 GHz | 2.55445 | 2.55445 |
+| lock_low_10g, lock_high_10g | at most 4.90, at least 5.10 GHz | 4.83625, 5.1981 | 4.83638, 5.19835 |
+| main_tt at tt | 2.45 to 2.55 GHz | 2.4973 | 2.4973 |
+| main_10g_tt at tt | 4.90 to 5.10 GHz | 4.9836 | 4.9843 |
+| pushing | at most 100 MHz/V | 52.557 | 52.445 |
+| pushing_10g | at most 100 MHz/V | 86.808 | 86.911 |
+| model_agreement at tt, slow, fast | at most 1% | 0.4785, 0.479, 0.3748 | 0.4762, 0.4867, 0.3847 |
+| count_match | at most 1 count | 0.558 | 0.442 |
+| count_match_10g at tt, slow, fast | at most 1 count | 0.262, 0.394, 0.113 | 0.252, 0.374, 0.885 |
+| power, power_10g at tt | at most 25 mW | 12.982, 22.143 | 12.982, 22.143 |
+| overdrive, overdrive_10g | at most 1 count | 0.8, 0.2 | 0.2, 0.2 |
+| divide_mismatch, 30 samples | 7.99 to 8.01 | 7.9997 to 8 | 7.9997 to 8 |
+| divide_10g, divide_10g_mismatch | 15.98 to 16.02 | 15.9991, 15.999 to 16 | 15.9992, 15.999 to 16 |
+| clock_swing_10g | at least 0.3 V | 0.4558 | 0.4536 |
+| dead_tank, dead_tank_10g_input and their samples | 0 | 0 | 0 |
+| phase_noise, phase_noise_10g | at most -105 dBc/Hz | -115.68, -108.95 | -115.65, -108.94 |
+| band_power_up, band_change | at most 200 ns | 120, 120 | 122, 122 |
+| rate_up, rate_down | at most 40 ns | 22.515, 24.236 | 20.973, 24.537 |
+| flag, flag_10g, dead_tank_10g_pass and fail | 0, 0, 0 and 1 | met | met |
+
+The frequency rows moved by 0.7 MHz at most (main_10g_tt), against margins of 11 MHz and more. The 5 GHz frequencies at Vtune 1.6 V moved by 0.8 MHz at most (4.6672 to 4.6678 GHz for code 1 at tt). The counts move by whole counts with the divider's phase at the window's opening, so count_match_10g at fast read 80 against 80.887 expected, where it read 81 before. The model's fits and compared runs now read every frequency about 0.1% low (code 1 at Vtune 0.9 V at tt, 2.4956 GHz against 2.4983 GHz), in both alike, so the agreement moved by 0.01 points. On copies with the planted faults, band0_mim_size still failed model_agreement at every corner (8.42% to 9.81%), and prescaler_select still left divide_10g unmeasured at every corner.
+
+These were tried and dropped:
+
+- Runs of 32 ns measured from 24 ns on, in the tuning, pushing and phase-noise benches, would save a fifth of their time. At slow the 2.5 GHz tank at Vtune 0.9 V still read 0.4 MHz low and 8 mV short of its swing over 24 to 32 ns, and at slow with code 0 and Vtune 0.2 V its cycle swing beat between 1.06 V and 3.1 V over about 6 ns through the whole run, so those windows are not steady.
+- A noise source with a delay, trrandom(2 10p 38n 3u 0), gave no noise at all in ngspice 45, so the divide benches could not start their latch noise at the still phase that way. An 8 ps step with the noise still over 10 ps took 29258 time points against 16266 at 4 ps.
+- Leaving the idle core out of the 5 GHz forms, as well as the idle bank's band switches, halved tuning_10g's analysis time but read code 1 at Vtune 1.6 V 5.1 MHz high and its swing 1.4% high. Without the band section it also dropped the 45 uA that the band 1 selector's divider takes from the supply, which power rests on. The 2.5 GHz benches gained too little from forms of the idle 5 GHz cells, which are schematics already, to keep one.
+- The self-test with the noise over 40 ps ran 17% faster at tt, but read main_tt 1.7 MHz low. selftest_10g gained nothing from 40 ps noise or a 40 ps largest step, since its steps follow the 20 ps noise.
+- Aiming band0_mim_size at a cheaper row would need a bench that fits every parameter of the model, because the model reads them all, and that bench is the model bench.
 
 ## Result
 
-Open, in signoff/pending as signoff_cost with its figure. What is left to cut is the self-tests' power-up, the idle cells that each whole-circuit deck carries, the mismatch samples' run length and the model bench, and each of those touches what a row judges, so each needs its own run against the rows it feeds.
+Open, in signoff/pending as signoff_cost. Scaling each bench's seconds in the aa5d248 run by its ratio above, with the KLU share from the side-by-side runs where the load hid it, gives about 5520 s (92 CPU minutes) for every bench but the start-up benches, against the 4700 s that leaves room for them. With the start-up benches (281 s in that run, with the fault reference_diode_fingers and vco_core.toml) and their second run from the operating point, a whole sign-off comes to about 6000 to 6100 s, 100 CPU minutes. The largest items left are selftest_10g (about 960 s), the three tuning benches (1010 s), the model bench with its planted fault (740 s) and the self-test at rate 0 (555 s). A whole run must confirm these figures.
+
+The whole run came after. The clean-clone run of .ci/run on 38c7489, on two cores from 11:35 to 12:39 UTC on 2026-12-25, spent 6743 s (112.4 CPU minutes) in its bench runs, and the CI job took 3784 s of wall time. The README's cost table gives every bench. Most benches took longer there than in the runs above (tuning 178 s at tt against 91 s, tuning in vco_bank.toml 167 s against 91 s, selftest 188 s against 145 s), two at a time on its two cores. The start-up benches with their fault and vco_core.toml took 519 s. So the budget is still missed by 22 CPU minutes, after the three attempts and the cuts above.
+
+The clean-clone run of .ci/run on 372b4e5, on two cores from 14:28 to 15:39 UTC on 2026-12-25, spent 7516 s (125.3 CPU minutes) in its bench runs, and the CI job took 4231 s. The rate 1 benches grew with the prescaler's new output stage and pass switches, selftest_10g from 733 to 898 s over three corners and the 5 GHz divide samples from 306 to 469 s. No cut was tried in that work, so the budget stays missed, by 35 CPU minutes.
