@@ -48,8 +48,9 @@ foreach tune 0.2 0.9 1.6
   setplot previous
   wrdata pn_varlown_{$tune}.txt onoise_spectrum
 
-  * Measure swing and frequency at this point and 50 mV each side
-  foreach step -0.05 0 0.05
+  * Measure swing and frequency 50 mV each side of this point
+  * Their means stand for the point itself, since both vary smoothly over 100 mV.
+  foreach step -0.05 0.05
     alterparam vtune_step=$step
     reset
     * Largest step 40 ps: a run at 20 ps gave the same figures

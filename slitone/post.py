@@ -66,15 +66,20 @@ def tuning(folder, band="5g"):
     """Print each band's ends, the lock range of the best band and the largest oxide voltages.
 
     A band switch is judged only while its bit is off, when its plates sit at their bias level.
+    The deck leaves out the 1.6 V run of a band whose top lies under the lock range. Such a band
+    cannot cover either range, and if no band that was run at both ends covers one, the skipped
+    band's margin is not known, so no range is printed.
     """
-    measured = {}
+    measured, skipped = {}, {}
     oxide, varactor = 0.0, 0.0
     for code in range(4):
         name = f"{code >> 1}{code & 1}"
         ends = []
         for tune in ("0.2", "1.6"):
-            data = waveform.read_wrdata(folder / f"tuning_{name}_{tune}.txt",
-                                        ["tank", "oxide0", "oxide1", "varactor"])
+            path = folder / f"tuning_{name}_{tune}.txt"
+            if tune == "1.6" and not path.exists():
+                break
+            data = waveform.read_wrdata(path, ["tank", "oxide0", "oxide1", "varactor"])
             ends.append(waveform.frequency(data["time"], data["tank"], *MEASURE))
             for bit in (0, 1):
                 if not code >> bit & 1:
@@ -82,15 +87,25 @@ def tuning(folder, band="5g"):
             varactor = max(varactor, float(data["varactor"].max()))
         for tune, frequency in zip(("0p2", "1p6"), ends):
             print(f"f_code{code}_{tune}_ghz = {frequency / 1e9:.5f}")
-        measured[code] = ends
-    code, lowest, highest = bands.best_band(measured, *LOCK[band])
-    print(f"best_code = {code}")
-    print(f"lock_low_ghz = {lowest / 1e9:.5f}")
-    print(f"lock_high_ghz = {highest / 1e9:.5f}")
-    code, lowest, highest = bands.best_band(measured, *MARGIN[band])
-    print(f"lock_margin_code = {code}")
-    print(f"lock_margin_low_ghz = {lowest / 1e9:.5f}")
-    print(f"lock_margin_high_ghz = {highest / 1e9:.5f}")
+        if len(ends) == 2:
+            measured[code] = ends
+            continue
+        if ends[0] >= LOCK[band][1]:
+            raise waveform.MeasurementError(f"band {name} reaches {ends[0] / 1e9:.5f} GHz at 0.2 V, "
+                                            "but the deck left out its 1.6 V run")
+        skipped[code] = ends[0]
+    for label, (low, high) in (("lock", LOCK[band]), ("lock_margin", MARGIN[band])):
+        code, lowest, highest = bands.best_band(measured, low, high)
+        best = bands.lock_margin(measured[code], low, high)
+        if best < 0 and any(top - high > best for top in skipped.values()):
+            raise waveform.MeasurementError(f"no band run at both ends covers {low / 1e9} to {high / 1e9} GHz, "
+                                            "and a band whose 1.6 V run was left out could hold more of it")
+        if label == "lock_margin":
+            print(f"lock_margin_code = {code}")
+        else:
+            print(f"best_code = {code}")
+        print(f"{label}_low_ghz = {lowest / 1e9:.5f}")
+        print(f"{label}_high_ghz = {highest / 1e9:.5f}")
     print(f"switch_oxide_v = {oxide:.3f}")
     print(f"varactor_gate_v = {varactor:.3f}")
 
@@ -368,12 +383,12 @@ def phase_noise(folder):
     worst = None
     for tune in TUNES:
         label = tune.replace(".", "p")
-        time, value = tank(folder / f"pn_tran_{tune}_0.txt")
-        f0 = waveform.frequency(time, value, *MEASURE)
-        swing = waveform.swing(time, value, *MEASURE)
+        # Take the point's frequency and swing as the means of the runs 50 mV each side
+        sides = [tank(folder / f"pn_tran_{tune}_{step}.txt") for step in ("-0.05", "0.05")]
+        below, above = (waveform.frequency(*side, *MEASURE) for side in sides)
+        f0 = (below + above) / 2
+        swing = sum(waveform.swing(*side, *MEASURE) for side in sides) / 2
         _, resistance, quality = passive_tank(folder / f"pn_ac_{tune}.txt")
-        below = tank_frequency(folder / f"pn_tran_{tune}_-0.05.txt")
-        above = tank_frequency(folder / f"pn_tran_{tune}_0.05.txt")
         sensitivity = (above - below) / TUNE_STEP
         density = spectrum_at(folder / f"pn_tank_{tune}.txt", "inoise_spectrum", f0)
         factor = leeson.noise_factor(density, resistance, kelvin)

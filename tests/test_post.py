@@ -86,6 +86,36 @@ def test_tuning_picks_the_covering_band(tmp_path, capsys):
     assert float(printed["varactor_gate_v"]) == pytest.approx(0.7)
 
 
+def write_bands(folder, ends):
+    """Write each band's runs, leaving out the 1.6 V run where its bottom is None."""
+    for name, (top, bottom) in ends.items():
+        write_tank(folder / f"tuning_{name}_0.2.txt", top)
+        if bottom is not None:
+            write_tank(folder / f"tuning_{name}_1.6.txt", bottom)
+
+
+def test_tuning_judges_a_band_without_its_low_end(tmp_path, capsys):
+    write_bands(tmp_path, {"00": (2.75e9, 2.62e9), "01": (2.58e9, 2.42e9), "10": (2.47e9, None), "11": (2.35e9, None)})
+    post.tuning(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["best_code"] == "1"
+    assert "f_code2_1p6_ghz" not in printed
+    assert float(printed["f_code2_0p2_ghz"]) == pytest.approx(2.47, abs=1e-4)
+
+
+def test_tuning_refuses_a_skipped_band_that_reaches_the_range(tmp_path):
+    write_bands(tmp_path, {"00": (2.75e9, 2.62e9), "01": (2.58e9, None), "10": (2.47e9, None), "11": (2.35e9, None)})
+    with pytest.raises(waveform.MeasurementError):
+        post.tuning(tmp_path)
+
+
+def test_tuning_refuses_when_a_skipped_band_could_be_best(tmp_path):
+    # No band run at both ends covers the range, and band 01 stops 20 MHz short of its top
+    write_bands(tmp_path, {"00": (2.75e9, 2.60e9), "01": (2.53e9, None), "10": (2.47e9, None), "11": (2.35e9, None)})
+    with pytest.raises(waveform.MeasurementError):
+        post.tuning(tmp_path)
+
+
 def test_pushing_of_known_shift(tmp_path, capsys):
     write_tank(tmp_path / "pushing_-0.045.txt", 2.500e9)
     write_tank(tmp_path / "pushing_0.045.txt", 2.4955e9)
