@@ -177,3 +177,5 @@ The flow bench runs OpenROAD on two cores, so its CPU time is about twice its se
 | signoff | the sign-off configuration, the locked limits and the open items |
 | tests | pytest, test cases and planted faults |
 | doc | the datasheet, the design review, the extracted netlists and crossing runs, the notes on design failures, and the plot and cost scripts |
+
+A figure in doc/ names the commit that its run was made on. Some of those commits were intermediate ones of this work that were later folded into one and are not in the history. Their changes are in the first later commit that is, such as 2fcbbec for 372b4e5, bf77d46, bbb429b, 38c7489, 2f8d46e and 1cb013d.

@@ -87,3 +87,22 @@ Open, in signoff/pending as signoff_cost. Scaling each bench's seconds in the aa
 The whole run came after. The clean-clone run of .ci/run on 38c7489, on two cores from 11:35 to 12:39 UTC on 2026-12-25, spent 6743 s (112.4 CPU minutes) in its bench runs, and the CI job took 3784 s of wall time. The README's cost table gives every bench. Most benches took longer there than in the runs above (tuning 178 s at tt against 91 s, tuning in vco_bank.toml 167 s against 91 s, selftest 188 s against 145 s), two at a time on its two cores. The start-up benches with their fault and vco_core.toml took 519 s. So the budget is still missed by 22 CPU minutes, after the three attempts and the cuts above.
 
 The clean-clone run of .ci/run on 372b4e5, on two cores from 14:28 to 15:39 UTC on 2026-12-25, spent 7516 s (125.3 CPU minutes) in its bench runs, and the CI job took 4231 s. The rate 1 benches grew with the prescaler's new output stage and pass switches, selftest_10g from 733 to 898 s over three corners and the 5 GHz divide samples from 306 to 469 s. No cut was tried in that work, so the budget stays missed, by 35 CPU minutes.
+
+Three more cuts came after that run, in 00e1de9.
+
+| Cut | Benches | Change |
+|---|---|---|
+| No low end for a band under the range | tuning, tuning_10g, tuning in vco_bank.toml | The deck reads each band's top at Vtune 0.2 V over 30 cycles (60 at 5 GHz) and leaves out its 1.6 V run when the top lies 0.2% or more under the lock range's top, since such a band can never be the best. The post refuses a skipped band that its own reading puts inside the range, and refuses to judge when no band run at both ends covers the range. |
+| Phase-noise point from its side runs | phase_noise, phase_noise_10g | The frequency and swing at each tuning point are the means of the runs 50 mV each side, so each corner runs 6 transients instead of 9. |
+| Flow on one core | flow | NUM_CORES=1, so the flow takes no core from a simulation that signoff runs beside it. |
+
+`signoff sim signoff/slitone.toml BENCH --corner CORNER` on 00e1de9's decks, between 17:05 and 17:30 UTC on 2026-12-25, with other runs on the machine, gave the figures below. The tuning benches left out the 1.6 V runs of codes 2 and 3 at tt and slow and of code 3 at fast in both bands, and none in vco_bank.toml, whose schematic core runs higher, so the cut saves nothing there.
+
+| Row | Before | After |
+|---|---|---|
+| lock_low, lock_high at tt | 2.37189, 2.59318 GHz (2fcbbec's deck, 8 runs) | 2.37189, 2.59318 GHz (6 runs) |
+| lock_low_10g, lock_high_10g at tt | not run | 4.68151, 5.20483 GHz (6 runs) |
+| phase_noise_10g at tt | -111.12 dBc/Hz (2fcbbec's deck, run beside) | -111.12 dBc/Hz |
+| phase_noise at tt | not run | -116.81 dBc/Hz |
+
+The flow took 96 s on one core against 113 s on two in the run on 372b4e5.
