@@ -66,40 +66,42 @@ def tuning(folder, band="5g"):
     """Print each band's ends, the lock range of the best band and the largest oxide voltages.
 
     A band switch is judged only while its bit is off, when its plates sit at their bias level.
-    The deck leaves out the 1.6 V run of a band whose top lies under the lock range. Such a band
-    cannot cover either range, and if no band that was run at both ends covers one, the skipped
-    band's margin is not known, so no range is printed.
+    The deck leaves out one end of a band whose other end leaves less room past its own edge of
+    the range than the best band has. Its margin is then at most that room, so the best band stands
+    only where every band left out falls short of it by this reading too, and otherwise no range
+    is printed.
     """
-    measured, skipped = {}, {}
+    measured, partial = {}, {}
     oxide, varactor = 0.0, 0.0
     for code in range(4):
         name = f"{code >> 1}{code & 1}"
-        ends = []
+        ends = {}
         for tune in ("0.2", "1.6"):
             path = folder / f"tuning_{name}_{tune}.txt"
-            if tune == "1.6" and not path.exists():
-                break
+            if not path.exists():
+                continue
             data = waveform.read_wrdata(path, ["tank", "oxide0", "oxide1", "varactor"])
-            ends.append(waveform.frequency(data["time"], data["tank"], *MEASURE))
+            ends[tune] = waveform.frequency(data["time"], data["tank"], *MEASURE)
             for bit in (0, 1):
                 if not code >> bit & 1:
                     oxide = max(oxide, float(data[f"oxide{bit}"].max()))
             varactor = max(varactor, float(data["varactor"].max()))
-        for tune, frequency in zip(("0p2", "1p6"), ends):
-            print(f"f_code{code}_{tune}_ghz = {frequency / 1e9:.5f}")
+        if not ends:
+            raise waveform.MeasurementError(f"band {name} has no tuning run in {folder}")
+        for tune, frequency in ends.items():
+            print(f"f_code{code}_{tune.replace('.', 'p')}_ghz = {frequency / 1e9:.5f}")
         if len(ends) == 2:
-            measured[code] = ends
-            continue
-        if ends[0] >= LOCK[band][1]:
-            raise waveform.MeasurementError(f"band {name} reaches {ends[0] / 1e9:.5f} GHz at 0.2 V, "
-                                            "but the deck left out its 1.6 V run")
-        skipped[code] = ends[0]
+            measured[code] = [ends["0.2"], ends["1.6"]]
+        else:
+            partial[code] = ends
     for label, (low, high) in (("lock", LOCK[band]), ("lock_margin", MARGIN[band])):
         code, lowest, highest = bands.best_band(measured, low, high)
         best = bands.lock_margin(measured[code], low, high)
-        if best < 0 and any(top - high > best for top in skipped.values()):
-            raise waveform.MeasurementError(f"no band run at both ends covers {low / 1e9} to {high / 1e9} GHz, "
-                                            "and a band whose 1.6 V run was left out could hold more of it")
+        for other, ends in partial.items():
+            room = ends["0.2"] - high if "0.2" in ends else low - ends["1.6"]
+            if room > best:
+                raise waveform.MeasurementError(f"band {other}, run at one end only, could cover {low / 1e9} to "
+                                                f"{high / 1e9} GHz with more room than band {code}")
         if label == "lock_margin":
             print(f"lock_margin_code = {code}")
         else:

@@ -104,16 +104,31 @@ def test_tuning_judges_a_band_without_its_low_end(tmp_path, capsys):
 
 
 def test_tuning_refuses_a_skipped_band_that_reaches_the_range(tmp_path):
+    # No band run at both ends covers the range, and band 01 reaches its top
     write_bands(tmp_path, {"00": (2.75e9, 2.62e9), "01": (2.58e9, None), "10": (2.47e9, None), "11": (2.35e9, None)})
     with pytest.raises(waveform.MeasurementError):
         post.tuning(tmp_path)
 
 
 def test_tuning_refuses_when_a_skipped_band_could_be_best(tmp_path):
-    # No band run at both ends covers the range, and band 01 stops 20 MHz short of its top
-    write_bands(tmp_path, {"00": (2.75e9, 2.60e9), "01": (2.53e9, None), "10": (2.47e9, None), "11": (2.35e9, None)})
+    # Band 00 covers the range with 20 MHz of room, and band 01 could have 30 MHz
+    write_bands(tmp_path, {"00": (2.60e9, 2.43e9), "01": (2.58e9, None), "10": (2.47e9, None), "11": (2.35e9, None)})
     with pytest.raises(waveform.MeasurementError):
         post.tuning(tmp_path)
+
+
+def test_tuning_judges_bands_without_their_top(tmp_path, capsys):
+    # The bank's own deck runs from code 11 and the 1.6 V end, so codes 10, 01 and 00 lack their top
+    for name, (top, bottom) in {"00": (None, 2.52e9), "01": (None, 2.47e9), "10": (None, 2.42e9),
+                                "11": (2.61e9, 2.38e9)}.items():
+        if top is not None:
+            write_tank(tmp_path / f"tuning_{name}_0.2.txt", top)
+        write_tank(tmp_path / f"tuning_{name}_1.6.txt", bottom)
+    post.tuning(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["best_code"] == "3"
+    assert float(printed["lock_high_ghz"]) == pytest.approx(2.61, abs=1e-4)
+    assert "f_code0_0p2_ghz" not in printed
 
 
 def test_pushing_of_known_shift(tmp_path, capsys):

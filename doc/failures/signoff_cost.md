@@ -92,11 +92,11 @@ Three more cuts came after that run, in 00e1de9.
 
 | Cut | Benches | Change |
 |---|---|---|
-| No low end for a band under the range | tuning, tuning_10g, tuning in vco_bank.toml | The deck reads each band's top at Vtune 0.2 V over 30 cycles (60 at 5 GHz) and leaves out its 1.6 V run when the top lies 0.2% or more under the lock range's top, since such a band can never be the best. The post refuses a skipped band that its own reading puts inside the range, and refuses to judge when no band run at both ends covers the range. |
+| One end of a band that cannot be best | tuning, tuning_10g, and tuning in vco_bank.toml from its own deck | The frequency falls with Vtune, so one end's room past its own edge of the lock range bounds the band's room. The deck reads each run's frequency over 30 cycles (60 at 5 GHz) and leaves out a band's second end when its first end leaves 0.2% less room than the best band so far. The post judges each band left out again from its own reading and refuses to print a range where one could beat the best band. The 2.5 GHz and 5 GHz decks run from code 00 and the 0.2 V end. vco_bank.toml, whose schematic core runs high so that code 11 is its best band, runs from code 11 and the 1.6 V end. |
 | Phase-noise point from its side runs | phase_noise, phase_noise_10g | The frequency and swing at each tuning point are the means of the runs 50 mV each side, so each corner runs 6 transients instead of 9. |
 | Flow on one core | flow | NUM_CORES=1, so the flow takes no core from a simulation that signoff runs beside it. |
 
-`signoff sim signoff/slitone.toml BENCH --corner CORNER` on 00e1de9's decks, between 17:05 and 17:30 UTC on 2026-12-25, with other runs on the machine, gave the figures below. The tuning benches left out the 1.6 V runs of codes 2 and 3 at tt and slow and of code 3 at fast in both bands, and none in vco_bank.toml, whose schematic core runs higher, so the cut saves nothing there.
+`signoff sim signoff/slitone.toml BENCH --corner CORNER` on 00e1de9's decks, between 17:05 and 17:30 UTC on 2026-12-25, with other runs on the machine, gave the figures below. The tuning benches left out the 1.6 V runs of codes 2 and 3 at tt, slow and fast in both bands, and vco_bank.toml at tt left out the 0.2 V runs of codes 10, 01 and 00, so each runs 5 or 6 transients of 40 ns instead of 8. At fast they gave 2.38934 and 2.63008 GHz (lock_low and lock_high) and 4.75151 and 5.32386 GHz (the 5 GHz pair), and vco_bank.toml gave lock_high 2.60847 GHz at tt with all 8 runs and with 5.
 
 | Row | Before | After |
 |---|---|---|
