@@ -9,6 +9,7 @@ Each ngspice run is one thread, so a run's seconds are its CPU seconds on an unl
 import argparse
 import pathlib
 import re
+import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -16,13 +17,28 @@ MOS = re.compile(r"^x\S*\s.*\bsky130_fd_pr__[np]fet_\w+", re.IGNORECASE | re.MUL
 SAMPLE = re.compile(r"^(\w+?)_sample_\d+$")
 
 
+def birth_time(path):
+    """Return when a file was created, from the file system."""
+    printed = subprocess.run(["stat", "--format=%.3W", str(path)], capture_output=True, text=True, check=True).stdout
+    if not printed.strip() or float(printed) <= 0:
+        raise RuntimeError(f"cost_table: the file system gives no creation time for {path}")
+    return float(printed)
+
+
 def run_seconds(folder):
-    """Return the seconds from a run's command file to the last file that it wrote."""
+    """Return the seconds from the start of a run's first command to the last file that it wrote.
+
+    signoff writes a command file when it queues a run, and the command's log when the run starts,
+    so a run that waited for a free core starts at its log's creation, not at the command file.
+    """
     commands = sorted(folder.glob("*.log.cmd"), key=lambda path: path.stat().st_mtime)
     if not commands:
         raise RuntimeError(f"cost_table: no command file in {folder}")
+    log = commands[0].with_suffix("")
+    if not log.exists():
+        raise RuntimeError(f"cost_table: {commands[0]} has no log, so its run never started")
     files = [path for path in folder.rglob("*") if path.is_file()]
-    return max(path.stat().st_mtime for path in files) - commands[0].stat().st_mtime
+    return max(path.stat().st_mtime for path in files) - birth_time(log)
 
 
 def mos_count(folder):
