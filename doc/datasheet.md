@@ -2,7 +2,7 @@
 
 Slitone is an LC VCO hard macro in SKY130 with a built-in frequency self-test, for the half-rate CDR of a 5 Gb/s or a 10 Gb/s optical receiver. It has a 2.5 GHz core and a 5 GHz core, and the static pin rate selects one of them. In each core a PMOS cross-coupled pair with a C1/C2 capacitive feedback divider drives a centre-tapped tank (3.6 nH at 2.5 GHz, 1.6 nH at 5 GHz), which two sections of inversion-mode nfet_01v8 varactors and two switched MIM bands tune. Each tail current source has a 6 pF capacitor to vdd and a series tail coil resonant near twice the tank frequency, and its current (2.1 mA at 2.5 GHz, 5 mA at 5 GHz) alone sets the tank swing. A CML 2:1 mux buffer drives the CDR clock pins from the running tank. At rate 1 a CML divide-by-2 prescaler drives the divider, and at rate 0 the prescaler is off and a pass switch carries the buffer's clock to the divider. A CML divide-by-2 and two TSPC divide-by-2 stages then give div8 for the self-test counter.
 
-Every figure below comes from the clean-clone run of .ci/run on commit 372b4e5, on two cores from 14:28 to 15:39 UTC on 2026-12-25, unless the text says otherwise. In that run vco_core, vco_bank and divider were simulated extracted from their drawn layout (capacitance only, so the tank and tail coils are the off-core coil models), through Magic's netlists with parallel fingers merged, and bias, cml_buffer, prescaler, vco_core_10g and vco_bank_10g from their SPICE schematics, the 5 GHz cells with estimated wire capacitors. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, resistors and capacitors low).
+Every figure below comes from the clean-clone run of .ci/run on commit 1a17315, on two cores from 18:27 to 19:18 UTC on 2026-12-25, unless the text says otherwise. In that run vco_core, vco_bank and divider were simulated extracted from their drawn layout (capacitance only, so the tank and tail coils are the off-core coil models), through Magic's netlists with parallel fingers merged, and bias, cml_buffer, prescaler, vco_core_10g and vco_bank_10g from their SPICE schematics, the 5 GHz cells with estimated wire capacitors. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, resistors and capacitors low).
 
 ## Pins
 
@@ -36,7 +36,7 @@ The plates of a band switch that is off are held near half the supply by a small
 
 ![Tuning curves of every band code at each corner, from the model](tuning_curves_model.png)
 
-The curves come from the real-number model, fitted by the model bench on the extracted core and bank at each corner in the run named at the top, and swept by `make plots` in that run's clone (doc/plot_model.py, which also writes the data to doc/tuning_curves_model.csv). The grey band is 2.45 to 2.55 GHz. In the run named at the top the model agrees with the transistors at Vtune 0.9 V within 0.36% at tt, 0.30% at slow and 0.33% at fast, at codes 1 and 2. Most of that is the model's binary band law, since band 1 is a little more than twice band 0 in the drawn bank. The tuning bench's end points on the extracted cells are in the table below, and at tt they are 2.417 to 2.645 GHz for code 0, 2.372 to 2.593 GHz for code 1, 2.325 to 2.538 GHz for code 2 and 2.288 to 2.490 GHz for code 3.
+The curves come from the real-number model, fitted by the model bench on the extracted core and bank at each corner in the run named at the top, and swept by `make plots` in that run's clone (doc/plot_model.py, which also writes the data to doc/tuning_curves_model.csv). The grey band is 2.45 to 2.55 GHz. In the run named at the top the model agrees with the transistors at Vtune 0.9 V within 0.36% at tt, 0.31% at slow and 0.33% at fast, at codes 1 and 2. Most of that is the model's binary band law, since band 1 is a little more than twice band 0 in the drawn bank. The tuning bench's end points on the extracted cells are in the table below, and at tt they are 2.417 to 2.645 GHz for code 0 and 2.372 to 2.593 GHz for code 1, while code 2 tops out at 2.538 GHz and code 3 at 2.490 GHz. The bench leaves out the 1.6 V ends of codes that cannot be the best band, and the curves above give them.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
@@ -62,7 +62,7 @@ The start-up, divide and tuning benches of both bands were also run once outside
 
 ## Power-up
 
-The macro powers up by itself. Ramp vdd within 20 ns, with the sink on iref and the pins rate, band1 and band0 at their levels. A self-timed pulse in the bias block rises with the supply and falls when a 175 fF capacitor, charged from iref, crosses an inverter's threshold, 20 to 26.5 ns after the ramp starts. While the pulse is high, the bias block drives vvar, its low tap vvarlow, vgate and the off band plates' level from replicas of their own legs at 150, 150, 40 and 25 times their current. Switches in the running band's core and bank tie the varactor nodes, the pair's gates and the off plates to those levels, and the same switches hold the tank still. When the pulse falls, the tank starts from near its operating point, and its swing passes 90% of the steady swing within 40 ns of the ramp's start.
+The macro powers up by itself. Ramp vdd within 20 ns, with the sink on iref and the pins rate, band1 and band0 at their levels. A self-timed pulse in the bias block rises with the supply and falls when a 175 fF capacitor, charged from iref, crosses an inverter's threshold, 20.2 to 26.4 ns after the ramp starts. While the pulse is high, the bias block drives vvar, its low tap vvarlow, vgate and the off band plates' level from replicas of their own legs at 150, 150, 40 and 25 times their current. Switches in the running band's core and bank tie the varactor nodes, the pair's gates and the off plates to those levels, and the same switches hold the tank still. When the pulse falls, the tank starts from near its operating point, and its swing passes 90% of the steady swing within 40 ns of the ramp's start.
 
 The start-up benches run the macro from a 10 ns ramp and again from its operating point at the same corner, code 1 and Vtune 0.9 V, and judge the ramp run against the second. The figures below come from the run named at the top of this datasheet, on the extracted 2.5 GHz core and bank and the schematic 5 GHz cells.
 
@@ -73,9 +73,9 @@ The start-up benches run the macro from a 10 ns ramp and again from its operatin
 | Steady swing, from the operating point (Vpp) | 1.76 | 1.72 | 1.69 | 2.82 | 2.81 | 2.59 | |
 | Final swing, from 20 ns after the pulse to 80 ns (Vpp) | 1.76 | 1.73 | 1.69 | 2.76 | 2.80 | 2.51 | at least 1.0 |
 | Worst bias node at the pulse's end, against steady (%) | -3.5 | -9.2 | -1.2 | -4.9 | -9.4 | 5.7 | |
-| Frequency from 20 ns after the pulse to 80 ns, against steady (%) | 0.00 | -0.02 | 0.05 | -0.33 | -0.32 | -0.26 | |
-| Frequency move after the pulse (%) | 0.26 | 0.20 | 0.18 | 0.39 | 0.33 | 0.37 | |
-| Lowest varactor trough against the steady run's (mV) | 2.7 | -17.1 | -1.6 | 6.3 | 16.0 | 6.8 | |
+| Frequency from 20 ns after the pulse to 80 ns, against steady (%) | 0.00 | -0.02 | 0.05 | -0.34 | -0.32 | -0.26 | |
+| Frequency move after the pulse (%) | 0.26 | 0.20 | 0.18 | 0.39 | 0.33 | 0.36 | |
+| Lowest varactor trough against the steady run's (mV) | 2.7 | -17.1 | -1.8 | 6.3 | 16.0 | 6.9 | |
 
 The bias nodes do not all reach their levels before the pulse ends. vvar, the high varactor nodes and vgate stand up to 9.4% low at slow, because the replicas start only once the supply passes about 1.4 V there. They finish settling through their legs and 1 Mohm resistors over microseconds, and the frequency moves by 0.15 to 0.39% meanwhile. Runs of 10 us from the ramp (the Slitone power-up runs document) end with the swing within 0.54% and the frequency within 0.12% of a 10 us run from the operating point, at tt, slow and fast in both bands, the worst of both at slow in the 5 GHz band. So you can rely on the frequency to 0.5% once the swing has settled, and to 0.2% after 10 us. These shortfalls stand in signoff/pending.
 
@@ -92,18 +92,18 @@ With rate high, the 5 GHz core runs and the 2.5 GHz core is off. Its tank is a 1
 
 The pair is 300 um at a 5 mA tail, with a gate divider of n 0.76, which the sizing gives a start-up loop gain of at least 2.28 at every corner and crossing (fast is the least). The band pins and vtune act on the 5 GHz bank as on the 2.5 GHz one. Code 1 is nominal at tt. At rate 1 the buffer runs 0.5 mA more, and the prescaler divides its clock by two ahead of the divider, so div8 runs at f/16 and the self-test counts 80 over 256 ns at 5 GHz with the same limits.
 
-The tuning bench's end points at tt are 4.814 to 5.370 GHz for code 0, 4.682 to 5.205 GHz for code 1, 4.554 to 5.037 GHz for code 2 and 4.445 to 4.889 GHz for code 3. The 5 GHz bank tunes over a wider range than the 2.5 GHz bank, so its tuning sensitivity at Vtune 0.9 V is 380 to 525 MHz/V.
+The tuning bench's end points at tt are 4.814 to 5.370 GHz for code 0 and 4.682 to 5.205 GHz for code 1, and code 2 tops out at 5.037 GHz and code 3 at 4.889 GHz. The bench leaves out the 1.6 V ends of those two codes, since their tops leave less room than code 1 and neither can be the best band. The 5 GHz bank tunes over a wider range than the 2.5 GHz bank, so its tuning sensitivity at Vtune 0.9 V is 377 to 521 MHz/V.
 
 | Figure at rate 1 | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
 | Best band code | 1 | 0 | 1 | | schematic |
-| Lowest frequency of the best band, Vtune 1.6 V (GHz) | 4.682 | 4.769 | 4.751 | at most 4.90, margin 4.86 | schematic |
-| Highest frequency of the best band, Vtune 0.2 V (GHz) | 5.205 | 5.293 | 5.324 | at least 5.10, margin 5.14 | schematic |
+| Lowest frequency of the best band, Vtune 1.6 V (GHz) | 4.682 | 4.769 | 4.752 | at most 4.90, margin 4.86 | schematic |
+| Highest frequency of the best band, Vtune 0.2 V (GHz) | 5.205 | 5.294 | 5.324 | at least 5.10, margin 5.14 | schematic |
 | Room of the best band past 4.86 and 5.14 GHz (MHz) | 64.9 | 91.2 | 108.5 | at least 0 | schematic |
 | Frequency at code 1, Vtune 0.9 V, whole circuit (GHz) | 5.0060 | 4.9290 | 5.0820 | 4.90 to 5.10 at tt | schematic |
 | Settling after a 10 ns supply ramp, against the steady swing (ns) | 26.9 | 29.5 | 25.8 | at most 40 | schematic |
 | Final differential swing (Vpp) | 2.76 | 2.80 | 2.51 | at least 1.0 | schematic |
-| Supply pushing at Vtune 0.9 V (MHz/V) | 37.7 | 51.9 | 31.2 | at most 100 | schematic |
+| Supply pushing at Vtune 0.9 V (MHz/V) | 37.6 | 52.1 | 31.3 | at most 100 | schematic |
 | Total power in test mode at rate 1 (mW) | 22.23 | 20.24 | 24.10 | at most 25 at tt | schematic and extracted |
 | Largest off band-switch oxide voltage (V) | 1.37 | 1.34 | 1.38 | | schematic |
 | 5 GHz swing settling after rate rises while powered (ns) | 18.0 | 17.9 | 20.0 | at most 40 | schematic and extracted |
@@ -111,7 +111,7 @@ The tuning bench's end points at tt are 4.814 to 5.370 GHz for code 0, 4.682 to 
 | Clock swing on the smaller side, 1.0 Vpp input at 5.8 GHz (V) | 0.46 | 0.47 | 0.45 | at least 0.3 | schematic |
 | Supply current of bias, buffer, prescaler and divider at 5.8 GHz (mA) | 0.74, 2.55, 2.40, 1.49 | 0.72, 2.54, 2.34, 1.41 | 0.75, 2.56, 2.47, 1.58 | | extracted divider |
 
-The power at rate 1 is 24.15 mW at fast, close to 25 mW, though the specification sets the power limit at tt alone.
+The power at rate 1 is 24.10 mW at fast, close to 25 mW, though the specification sets the power limit at tt alone.
 
 ## Lock margin and power
 
@@ -153,7 +153,7 @@ Every phase-noise figure here is an estimate, not a simulation of noise in time.
 | Tank resistance, differential (ohm) | 504 | 479 | 523 |
 | Noise factor | 4.35 | 4.38 | 4.49 |
 | Flicker corner (MHz) | 0.46 | 0.63 | 0.32 |
-| Tuning sensitivity (MHz/V) | -193 | -184 | -208 |
+| Tuning sensitivity (MHz/V) | -194 | -184 | -208 |
 | Leeson term at 1 MHz (dBc/Hz, estimate) | -118.7 | -119.1 | -117.8 |
 | Bias modulation term at 1 MHz (dBc/Hz, estimate) | -122.0 | -124.0 | -119.8 |
 | Total at 1 MHz (dBc/Hz, estimate) | -117.0 | -117.9 | -115.7 |
@@ -164,11 +164,11 @@ The 5 GHz core's estimate is made the same way by the phase_noise_10g bench, on 
 
 | Estimate at rate 1, Vtune 0.9 V, schematic core and bank | tt | slow | fast |
 |---|---|---|---|
-| Loaded Q | 6.89 | 6.67 | 7.14 |
+| Loaded Q | 6.89 | 6.67 | 7.13 |
 | Tank resistance, differential (ohm) | 350 | 329 | 370 |
 | Noise factor | 4.97 | 4.79 | 5.19 |
 | Flicker corner (MHz) | 1.26 | 1.87 | 0.83 |
-| Tuning sensitivity (MHz/V) | -431 | -377 | -520 |
+| Tuning sensitivity (MHz/V) | -431 | -377 | -521 |
 | Leeson term at 1 MHz (dBc/Hz, estimate) | -113.7 | -114.0 | -112.8 |
 | Bias modulation term at 1 MHz (dBc/Hz, estimate) | -114.6 | -117.4 | -111.4 |
 | Total at 1 MHz (dBc/Hz, estimate) | -111.1 | -112.4 | -109.1 |

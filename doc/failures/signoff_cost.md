@@ -82,13 +82,13 @@ These were tried and dropped:
 
 ## Result
 
-Open, in signoff/pending as signoff_cost. Scaling each bench's seconds in the aa5d248 run by its ratio above, with the KLU share from the side-by-side runs where the load hid it, gives about 5520 s (92 CPU minutes) for every bench but the start-up benches, against the 4700 s that leaves room for them. With the start-up benches (281 s in that run, with the fault reference_diode_fingers and vco_core.toml) and their second run from the operating point, a whole sign-off comes to about 6000 to 6100 s, 100 CPU minutes. The largest items left are selftest_10g (about 960 s), the three tuning benches (1010 s), the model bench with its planted fault (740 s) and the self-test at rate 0 (555 s). A whole run must confirm these figures.
+This stood open in signoff/pending as signoff_cost until the closing run below. Scaling each bench's seconds in the aa5d248 run by its ratio above, with the KLU share from the side-by-side runs where the load hid it, gives about 5520 s (92 CPU minutes) for every bench but the start-up benches, against the 4700 s that leaves room for them. With the start-up benches (281 s in that run, with the fault reference_diode_fingers and vco_core.toml) and their second run from the operating point, a whole sign-off comes to about 6000 to 6100 s, 100 CPU minutes. The largest items left are selftest_10g (about 960 s), the three tuning benches (1010 s), the model bench with its planted fault (740 s) and the self-test at rate 0 (555 s). A whole run must confirm these figures.
 
 The whole run came after. The clean-clone run of .ci/run on 38c7489, on two cores from 11:35 to 12:39 UTC on 2026-12-25, spent 6743 s (112.4 CPU minutes) in its bench runs, and the CI job took 3784 s of wall time. The README's cost table gives every bench. Most benches took longer there than in the runs above (tuning 178 s at tt against 91 s, tuning in vco_bank.toml 167 s against 91 s, selftest 188 s against 145 s), two at a time on its two cores. The start-up benches with their fault and vco_core.toml took 519 s. So the budget is still missed by 22 CPU minutes, after the three attempts and the cuts above.
 
 The clean-clone run of .ci/run on 372b4e5, on two cores from 14:28 to 15:39 UTC on 2026-12-25, spent 7516 s (125.3 CPU minutes) in its bench runs, and the CI job took 4231 s. The rate 1 benches grew with the prescaler's new output stage and pass switches, selftest_10g from 733 to 898 s over three corners and the 5 GHz divide samples from 306 to 469 s. No cut was tried in that work, so the budget stays missed, by 35 CPU minutes.
 
-Three more cuts came after that run, in 00e1de9.
+Three more cuts came after that run, in 00e1de9 and 50c61db.
 
 | Cut | Benches | Change |
 |---|---|---|
@@ -106,3 +106,15 @@ Three more cuts came after that run, in 00e1de9.
 | phase_noise at tt | not run | -116.81 dBc/Hz |
 
 The flow took 96 s on one core against 113 s on two in the run on 372b4e5.
+
+The clean-clone run of .ci/run on f7d48d2, which held the phase-noise and flow cuts and the first form of the tuning cut (only the 1.6 V end left out, and not in vco_bank.toml), ran on two cores from 17:24 to 18:23 UTC on 2026-12-25, with up to three tuning runs of this work on other cores for about ten minutes of it. Every configuration ended SIGNOFF PASS, and the CI job took 3517 s of wall time. Its bench runs came to 6255 s as the table counted them then, from the command file of each run. signoff writes that file when it queues a run, and in the faults stage a run waited for a free core for up to 105 s before its command started (the band0_mim_size model bench at tt). From the creation of each command's log, when the run really starts, they came to 5989 s (99.8 CPU minutes), and 1a17315 makes `make cost` count so. By that count the budget was still missed, by about 10 CPU minutes.
+
+Cuts that were weighed after that run and dropped:
+
+- Tuning, phase-noise and pushing runs of 32 ns measured from 20 ns would save a fifth of those benches. Read again from the same runs of f7d48d2 over 20 to 32 ns, code 0 at Vtune 0.2 V at slow read 2.17 MHz low with 7% less swing, and the slow pushing points moved by 0.35 and 0.19 MHz, so those windows are still not steady.
+- band_settle runs 250 and 240 ns, since judging a plate within 200 ns needs its final level after 200 ns.
+- The divide samples cost 5 to 16 s each, most of it the transient. Their count of 30 is the specification's for the 2.5 GHz band, and the 5 GHz rows keep it.
+
+## Closing run
+
+The clean-clone run of .ci/run on 1a17315, which holds every cut above, ran on two cores from 18:27 to 19:18 UTC on 2026-12-25 with nothing else on the machine. Every configuration ended SIGNOFF PASS, the CI job took 3053 s of wall time, and its bench runs came to 5165 s, 86.1 CPU minutes, within the budget. The README's cost table gives every bench. The tuning cut of 50c61db saved about 250 s against the run on f7d48d2, vco_bank.toml's tuning going from 508 to 280 s. The rest of the 824 s between the two runs is scatter, since benches whose decks did not change ran 3 to 27% faster, and selftest 5% slower. So the margin of 3.9 CPU minutes is smaller than the scatter between two runs, and a larger block or a busier machine would take the run over again.
