@@ -118,3 +118,5 @@ Cuts that were weighed after that run and dropped:
 ## Closing run
 
 The clean-clone run of .ci/run on 1a17315, which holds every cut above, ran on two cores from 18:27 to 19:18 UTC on 2026-12-25 with nothing else on the machine. Every configuration ended SIGNOFF PASS, the CI job took 3053 s of wall time, and its bench runs came to 5165 s, 86.1 CPU minutes, within the budget. The README's cost table gives every bench. The tuning cut of 50c61db saved about 250 s against the run on f7d48d2, vco_bank.toml's tuning going from 508 to 280 s. The rest of the 824 s between the two runs is scatter, since benches whose decks did not change ran 3 to 27% faster, and selftest 5% slower. So the margin of 3.9 CPU minutes is smaller than the scatter between two runs, and a larger block or a busier machine would take the run over again.
+
+The clean-clone run of .ci/run on 65c1937, where the three tuning decks share one ngspice script and give the same figures, ran on two cores from 20:37 to 21:31 UTC on 2026-12-25. Python and Magic layout work of the next cells ran on other cores for most of it, with no ngspice. Every configuration ended SIGNOFF PASS, the CI job took 3200 s of wall time, and its bench runs came to 5398 s, 89.97 CPU minutes, within the budget by 2 s. Most benches ran 5 to 20% slower than in the run on 1a17315 with the same decks, and selftest 10% faster. The README's cost table now gives this run. A whole sign-off therefore lands between 86 and 90 CPU minutes on this machine, and any new bench needs a cut of the same size first.
