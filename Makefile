@@ -8,9 +8,13 @@ SIZING = $(wildcard sizing/size_*.py)
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT = build/gds/vco_core.gds build/gds/vco_bank.gds build/gds/divider.gds
+# The 5 GHz cells, drawn and checked outside sign-off, which still simulates their schematics
+LAYOUT_10G = build/gds/vco_core_10g.gds build/gds/vco_bank_10g.gds
+DRAWN_10G = $(patsubst build/gds/%.gds,build/drawn/%.spice,$(LAYOUT_10G))
+MERGED_10G = $(patsubst build/gds/%.gds,build/merged/%.spice,$(LAYOUT_10G))
 MERGED = $(patsubst build/gds/%.gds,build/merged/%.spice,$(LAYOUT))
 
-.PHONY: all setup tables sizes idle layout flow sim check test signoff clean plots crossings powerup cost
+.PHONY: all setup tables sizes idle layout drawn_10g flow sim check test signoff clean plots crossings powerup cost
 
 all: tables sizes cosim idle layout
 
@@ -51,10 +55,16 @@ build/benches/vco_bank_idle.spice: slitone/idle.py spice/vco_bank.spice
 idle: build/benches/vco_bank_idle.spice
 
 build/gds/vco_core.gds: layout/draw_core.py layout/devices.py
-	$(PYTHON) layout/draw_core.py
+	$(PYTHON) layout/draw_core.py vco_core
+
+build/gds/vco_core_10g.gds: layout/draw_core.py layout/devices.py
+	$(PYTHON) layout/draw_core.py vco_core_10g
 
 build/gds/vco_bank.gds: layout/draw_bank.py layout/devices.py
-	$(PYTHON) layout/draw_bank.py
+	$(PYTHON) layout/draw_bank.py vco_bank
+
+build/gds/vco_bank_10g.gds: layout/draw_bank.py layout/devices.py
+	$(PYTHON) layout/draw_bank.py vco_bank_10g
 
 build/gds/divider.gds: layout/draw_divider.py layout/devices.py
 	$(PYTHON) layout/draw_divider.py
@@ -64,6 +74,21 @@ build/merged/%.spice: build/gds/%.gds spice/%.spice slitone/merge.py mk/merge.tc
 	$(PYTHON) -m slitone.merge $*
 
 layout: $(LAYOUT) $(MERGED)
+
+# The 5 GHz cells' schematics without their wire estimates, which LVS refuses and the extraction replaces
+$(DRAWN_10G): build/drawn/%.spice: spice/%.spice
+	@mkdir -p build/drawn
+	sed -e '/^\* wire estimates$$/d' -e '/^cw_/d' $< > $@
+
+$(MERGED_10G): build/merged/%.spice: build/gds/%.gds build/drawn/%.spice slitone/merge.py mk/merge.tcl
+	$(PYTHON) -m slitone.merge $* build/drawn/$*.spice
+
+# Draw, extract and check the 5 GHz cells, each in its own configuration, outside CI
+drawn_10g: all $(LAYOUT_10G) $(MERGED_10G)
+	@status=0; for config in $(patsubst build/gds/%.gds,benches/%.toml,$(LAYOUT_10G)); do \
+	  echo "drawn_10g: $$config"; \
+	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
 
 # Self-test logic through the stock OpenROAD flow, in build/flow/orfs
 flow:
@@ -88,9 +113,9 @@ clean:
 	rm -rf build
 
 # Datasheet plots from the model bench's fits in the last sign-off run, and the layout pictures
-plots: layout
+plots: layout $(LAYOUT_10G)
 	$(PYTHON) doc/plot_model.py
-	for cell in $(patsubst build/gds/%.gds,%,$(LAYOUT)); do $(PYTHON) doc/plot_layout.py $$cell || exit 1; done
+	for cell in $(patsubst build/gds/%.gds,%,$(LAYOUT) $(LAYOUT_10G)); do $(PYTHON) doc/plot_layout.py $$cell || exit 1; done
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: all

@@ -1,16 +1,21 @@
 """Varactor and band bank layout.
 
-Writes build/gds/vco_bank.gds. The outp side lies on the left and the outn side on the right,
-mirrored about x = 0. Each side's two coupling arrays sit at the top, the low section's above
-the high section's, the band and centring MIMs below them, and the devices in a guard ring at
-the bottom: the varactors in one common-centroid row, the band switches above them, the plate
-resistors and dividers in the middle, the selectors beside them and the high section's bias
-resistors folded at both sides, with the low section's bias resistors above. The boost switches
-lie in two rows of mirrored twins, the plate switches and the feeders beside the plate resistors,
-and the bias node switches in the middle above the selectors.
+Draws either bank from its row of BANKS, the 2.5 GHz bank by default, into build/gds/CELL.gds:
+
+    python3 layout/draw_bank.py vco_bank_10g
+
+The outp side lies on the left and the outn side on the right, mirrored about x = 0. Each side's
+two coupling arrays sit at the top, the low section's above the high section's, the band MIMs and
+any centring MIMs below them, and the devices in a guard ring at the bottom: the varactors in one
+common-centroid row, the band switches above them, the plate resistors and dividers in the middle,
+the selectors beside them and the high section's bias resistors folded at both sides, with the low
+section's bias resistors above. The boost switches lie in two rows of mirrored twins, the plate
+switches and the feeders beside the plate resistors, and the bias node switches in the middle above
+the selectors.
 """
 import pathlib
 import sys
+import typing
 
 import gdstk
 
@@ -19,21 +24,35 @@ import devices  # noqa: E402
 from devices import box, grow, label, via_stack  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-OUTPUT = ROOT / "build" / "gds" / "vco_bank.gds"
+OUTPUT = ROOT / "build" / "gds"
 
-# Varactors: nfet_01v8 fingers of 4.7 um by 0.5 um, 14 for each section and side, in groups
+
+class Bank(typing.NamedTuple):
+    """The sizes that differ between the banks, as in each schematic."""
+    varactor_fingers: int
+    switch_fingers: dict
+    band: dict
+    centring: float
+
+
+# Sizes of each bank: varactor fingers a section and side, band switch fingers and band MIM sides
+# by bit, and the centring MIM side
+BANKS = {
+    "vco_bank": Bank(14, {0: 10, 1: 20}, {0: 7.65, 1: 10.85}, 10.65),
+    "vco_bank_10g": Bank(10, {0: 20, 1: 40}, {0: 7.6, 1: 10.85}, 9.2),
+}
+
+# Varactors: nfet_01v8 fingers of 4.7 um by 0.5 um, each section and side in two groups,
 # ordered so that all four nets share one centroid
 VARACTOR_FINGER = 4.7
 VARACTOR_LENGTH = 0.5
-VARACTOR_GROUPS = [("varp", 7), ("varlowp", 7), ("varlown", 7), ("varn", 7),
-                   ("varn", 7), ("varlown", 7), ("varlowp", 7), ("varp", 7)]
+VARACTOR_ORDER = ["varp", "varlowp", "varlown", "varn", "varn", "varlown", "varlowp", "varp"]
 # The row's side lines, as offsets above the diffusion
 VARACTOR_LINES = {"varp": 4.2, "varlowp": 3.1, "varlown": 2.0, "varn": 0.9}
 
 # Band switches: nfet_01v8 fingers of 5 um by 0.15 um
 SWITCH_FINGER = 5.0
 SWITCH_LENGTH = 0.15
-SWITCH_FINGERS = {0: 10, 1: 20}
 
 # Selectors: one finger each
 SELECTOR_P = (2.0, 0.15)
@@ -50,8 +69,6 @@ RESISTOR_PITCH = 1.0
 # MIM sides, each coupling MIM as two by two units of a quarter of its area
 COUPLING_UNIT = 24.425
 UNIT_GAP = 1.0
-BAND = {0: 7.65, 1: 10.85}
-CENTRING = 10.65
 # Band MIMs start clear of the middle, so that each covers its riser
 BAND_START = 6.5
 
@@ -151,14 +168,15 @@ def tap_patch(cell, area):
     return area
 
 
-def varactors(cell):
-    """The varactor row, its gate line and its four side lines; returns the lines' y."""
-    total = sum(row_width(count, VARACTOR_LENGTH) for _, count in VARACTOR_GROUPS) + (len(VARACTOR_GROUPS) - 1) * 1.0
+def varactors(cell, fingers):
+    """The varactor row of fingers a section and side, its gate line and its four side lines; returns the lines' y."""
+    groups = [(net, fingers // 2) for net in VARACTOR_ORDER]
+    total = sum(row_width(count, VARACTOR_LENGTH) for _, count in groups) + (len(groups) - 1) * 1.0
     x = -total / 2
     y = VARACTOR_Y
     lines = {net: y + offset for net, offset in VARACTOR_LINES.items()}
     rails = []
-    for net, count in VARACTOR_GROUPS:
+    for net, count in groups:
         drawn, _ = finger_row(cell, "n", x, y, VARACTOR_FINGER, VARACTOR_LENGTH, count, (net, net))
         tie_strips(cell, drawn, [net] * len(drawn["strips"]), lines)
         rails.append(drawn["rails"]["A"])
@@ -179,9 +197,8 @@ def varactors(cell):
     return {"vtune": middle, **lines, "half": total / 2}
 
 
-def switch(cell, bit):
-    """One band switch centred on x = 0; returns its lines and gate rail."""
-    count = SWITCH_FINGERS[bit]
+def switch(cell, bit, count):
+    """One band switch of count fingers centred on x = 0; returns its lines and gate rail."""
     width = row_width(count, SWITCH_LENGTH)
     y = SWITCH_Y[bit]
     p, n = f"plate{bit}p", f"plate{bit}n"
@@ -399,13 +416,13 @@ def mim_array(cell, x, y, unit, columns, rows):
     return {"capm": capm, "bottom": bottom, "top": top}
 
 
-def centring(cell, sign, outer, at):
+def centring(cell, sign, outer, at, side):
     """The centring MIM of one side, outside its band MIMs, its top plate bridged to the tank side."""
     # Place it on its own vss plate
     start = outer + 0.14 + CAPM_CLEAR + 0.9
-    x0, x1 = at(start, start + CENTRING)
-    unit = devices.mim(cell, x0, BAND_Y, CENTRING, CENTRING)
-    tie_x = sign * (start + CENTRING / 2)
+    x0, x1 = at(start, start + side)
+    unit = devices.mim(cell, x0, BAND_Y, side, side)
+    tie_x = sign * (start + side / 2)
     vwire(cell, "met3", tie_x, RING[3] - 0.2, BAND_Y, 1.0)
     via(cell, tie_x, RING[3] - 0.205, "met1", "met3", 0.6)
 
@@ -420,7 +437,7 @@ def centring(cell, sign, outer, at):
     hwire(cell, "met4", x0, x1, bridge_y, 1.0)
 
 
-def mims(cell, sign):
+def mims(cell, sign, bank):
     """The coupling, band and centring MIMs of one side; returns the outp or outn pin box."""
     def at(x0, x1):
         return (sign * x0, sign * x1) if sign > 0 else (sign * x1, sign * x0)
@@ -434,16 +451,16 @@ def mims(cell, sign):
     band = {}
     inner = BAND_START
     for bit in (1, 0):
-        x0, x1 = at(inner, inner + BAND[bit])
-        band[bit] = devices.mim(cell, x0, BAND_Y, BAND[bit], BAND[bit])
-        inner += BAND[bit] + MIM_GAP
+        x0, x1 = at(inner, inner + bank.band[bit])
+        band[bit] = devices.mim(cell, x0, BAND_Y, bank.band[bit], bank.band[bit])
+        inner += bank.band[bit] + MIM_GAP
     outer = inner - MIM_GAP
     # Fill the tank side's bottom plate between its MIMs
     x0, x1 = at(MIDDLE_GAP - 0.14, outer + 0.14)
     box(cell, "met3", x0, BAND_Y - 0.14, x1, COUPLING_Y)
 
-    if CENTRING:
-        centring(cell, sign, outer, at)
+    if bank.centring:
+        centring(cell, sign, outer, at, bank.centring)
 
     # Take each top plate down to its riser, the low section's outside the high section's array
     top = coupling["top"]
@@ -472,19 +489,20 @@ def mims(cell, sign):
     return pin
 
 
-def build():
+def build(name, path):
+    bank = BANKS[name]
     library = gdstk.Library("slitone_bank", unit=1e-6, precision=5e-9)
-    cell = library.new_cell("vco_bank")
+    cell = library.new_cell(name)
 
     # Guard ring around the devices
     ring = devices.tap_ring(cell, RING, "p")
 
     # Varactors and their taps
-    var = varactors(cell)
+    var = varactors(cell, bank.varactor_fingers)
     tap_patch(cell, (-var["half"], 9.5, var["half"], 9.91))
 
     # Band switches
-    switches = {bit: switch(cell, bit) for bit in (0, 1)}
+    switches = {bit: switch(cell, bit, bank.switch_fingers[bit]) for bit in (0, 1)}
 
     # Varactor bias resistors, folded, the high section's beside the switches
     bias = {sign: bias_resistor(cell, sign, SWITCH_Y[1] + 2.0) for sign in (-1, 1)}
@@ -614,7 +632,7 @@ def build():
     vwire(cell, "met3", -0.8, PIN_Y, vvar_y, MET3)
 
     # MIMs of both tank sides
-    pins = {"outp": mims(cell, -1), "outn": mims(cell, 1)}
+    pins = {"outp": mims(cell, -1, bank), "outn": mims(cell, 1, bank)}
 
     # Label the ports
     for name, x in (("band1", -2.4), ("vvar", -0.8), ("vtune", 0.8), ("band0", 2.4), ("vdd", 16.0), *LANE.items()):
@@ -623,17 +641,22 @@ def build():
     for name, pin in pins.items():
         label(cell, name, "met5", pin)
 
-    library.write_gds(OUTPUT)
+    library.write_gds(path)
     return cell
 
 
-def main():
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    cell = build()
+def main(arguments):
+    name = arguments[0] if arguments else "vco_bank"
+    if name not in BANKS or len(arguments) > 1:
+        print(f"usage: draw_bank.py [{' | '.join(BANKS)}]", file=sys.stderr)
+        return 2
+    OUTPUT.mkdir(parents=True, exist_ok=True)
+    path = OUTPUT / f"{name}.gds"
+    cell = build(name, path)
     (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"draw_bank: wrote {OUTPUT.relative_to(ROOT)}, {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    print(f"draw_bank: wrote {path.relative_to(ROOT)}, {x1 - x0:.2f} x {y1 - y0:.2f} um")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -1,9 +1,14 @@
 """VCO core layout.
 
-Writes build/gds/vco_core.gds. The pair sits in the middle under its feedback capacitors'
-gate straps, C1N (outp side) on its left and C1P (outn side) on its right, mirrored about
-the pair's centre line. The tail source, C_T and cs lie below, the gate bias resistors above
-with a boost switch outside each, and the coil pins on met5 at the top and bottom edges.
+Draws either core from its table of sizes into build/gds/CELL.gds:
+
+    python3 layout/draw_core.py vco_core        the 2.5 GHz core
+    python3 layout/draw_core.py vco_core_10g    the 5 GHz core
+
+The pair sits in the middle under its feedback capacitors' gate straps, C1N (outp side) on its
+left and C1P (outn side) on its right, mirrored about the pair's centre line. The tail source,
+C_T and cs lie below, the gate bias resistors above with a boost switch outside each, and the
+coil pins on met5 at the top and bottom edges.
 """
 import pathlib
 import sys
@@ -15,24 +20,41 @@ import devices  # noqa: E402
 from devices import box, cuts, grow, label, via_stack  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-OUTPUT = ROOT / "build" / "gds" / "vco_core.gds"
 
-# Pair: two pfet_01v8 of 112 fingers, 5 um by 0.15 um, in four rows of 28 fingers each
+# Sizes of each core, as in its schematic
+# The pair's rows alternate AABB and BBAA, each device's fingers split evenly between rows, so
+# both devices share one centroid. Each MIM is an array of four square units of one side.
+CORES = {
+    # Pair of 112 fingers a side in four rows of 28, tail of 42 fingers in two rows
+    "vco_core": {
+        "pair_rows": ["AABB" * 14, "BBAA" * 14, "BBAA" * 14, "AABB" * 14],
+        "tail_rows": ["G" * 21, "G" * 21],
+        "c1_unit": 20.125,
+        "ct_unit": 27.3,
+        "cs_unit": 15.725,
+        "c2_side": 6.9,
+    },
+    # Pair of 60 fingers a side in two rows of 30, tail of 100 fingers in four rows of 25
+    "vco_core_10g": {
+        "pair_rows": ["AABB" * 15, "BBAA" * 15],
+        "tail_rows": ["G" * 25] * 4,
+        "c1_unit": 11.325,
+        "ct_unit": 27.3,
+        "cs_unit": 11.1,
+        "c2_side": 4.85,
+    },
+}
+
+# Pair: pfet_01v8 fingers of 5 um by 0.15 um
 PAIR_FINGER = 5.0
 PAIR_LENGTH = 0.15
-PAIR_ROWS = ["AABB" * 14, "BBAA" * 14, "BBAA" * 14, "AABB" * 14]
 ROW_PITCH = 7.2
 
-# Tail source: 42 fingers, 5 um by 0.5 um, in two rows
+# Tail source: pfet_01v8 fingers of 5 um by 0.5 um
 TAIL_FINGER = 5.0
 TAIL_LENGTH = 0.5
-TAIL_ROWS = ["G" * 21, "G" * 21]
 
-# MIM units, each device an array of square units of the same side
-C1_UNIT = 20.125
-CT_UNIT = 27.3
-CS_UNIT = 15.725
-C2_SIDE = 6.9
+# MIM arrays of two by two units
 UNIT_GAP = 1.0
 
 # Resistors
@@ -101,12 +123,15 @@ def mim_array(cell, x, y, unit, columns, rows):
     return {"capm": capm, "bottom": bottom, "top": top, "units": units}
 
 
-def main():
-    library = gdstk.Library("vco_core")
-    cell = library.new_cell("vco_core")
+def draw(cell_name, sizes):
+    """Draw one core from its sizes and return the library."""
+    library = gdstk.Library(cell_name)
+    cell = library.new_cell(cell_name)
+    pair_rows, tail_rows = sizes["pair_rows"], sizes["tail_rows"]
+    c1_unit, ct_unit, cs_unit, c2_side = (sizes[key] for key in ("c1_unit", "ct_unit", "cs_unit", "c2_side"))
 
     # Draw the pair rows
-    pair = rows_of(cell, "p", 0.0, 0.0, PAIR_FINGER, PAIR_LENGTH, PAIR_ROWS, top="A", bottom="B")
+    pair = rows_of(cell, "p", 0.0, 0.0, PAIR_FINGER, PAIR_LENGTH, pair_rows, top="A", bottom="B")
     right = pair[0]["diff"][2]
     centre = right / 2
     low = pair[0]["extent"][1]
@@ -163,10 +188,10 @@ def main():
         gate_stacks[name] = via_stack(cell, stack, "met1", "met4")
 
     # C1N left of the pair, C1P right, mirrored
-    c1_span = 2 * C1_UNIT + UNIT_GAP
+    c1_span = 2 * c1_unit + UNIT_GAP
     c1_low = stack_low + 1.3 + 1.0 - c1_span
-    c1n = mim_array(cell, outp_trunk[0] - 0.5 - c1_span, c1_low, C1_UNIT, 2, 2)
-    c1p = mim_array(cell, outn_trunk[2] + 0.5, c1_low, C1_UNIT, 2, 2)
+    c1n = mim_array(cell, outp_trunk[0] - 0.5 - c1_span, c1_low, c1_unit, 2, 2)
+    c1p = mim_array(cell, outn_trunk[2] + 0.5, c1_low, c1_unit, 2, 2)
     for sheet, trunk in ((c1n, outp_trunk), (c1p, outn_trunk)):
         box(cell, "met3", min(sheet["bottom"][2], trunk[0]), sheet["bottom"][1],
             max(sheet["bottom"][0], trunk[2]), sheet["bottom"][3])
@@ -175,14 +200,14 @@ def main():
 
     # C2N and C2P above the pair, bottom plates on vss
     c2_low = stack_low + 1.3 + CAPM_CLEAR
-    for name, x in (("gaten", 0.5), ("gatep", right - 0.5 - C2_SIDE)):
-        unit = devices.mim(cell, x, c2_low, C2_SIDE, C2_SIDE)
+    for name, x in (("gaten", 0.5), ("gatep", right - 0.5 - c2_side)):
+        unit = devices.mim(cell, x, c2_low, c2_side, c2_side)
         stack = gate_stacks[name]
-        join_x = (x + 0.3, x + 1.6) if name == "gaten" else (x + C2_SIDE - 1.6, x + C2_SIDE - 0.3)
+        join_x = (x + 0.3, x + 1.6) if name == "gaten" else (x + c2_side - 1.6, x + c2_side - 0.3)
         box(cell, "met4", min(join_x[0], stack[0]), stack[1], max(join_x[1], stack[2]), stack[3])
         box(cell, "met4", join_x[0], stack[1], join_x[1], unit["top"][1] + 1.0)
         # Drop the bottom plate to the pair's p ring
-        drop_x = x + C2_SIDE / 2 - 0.75
+        drop_x = x + c2_side / 2 - 0.75
         box(cell, "met3", drop_x, p_ring[3] - 0.41, drop_x + 1.5, unit["bottom"][1] + 0.5)
         via_stack(cell, (drop_x, p_ring[3] - 0.41, drop_x + 1.5, p_ring[3]), "met1", "met3")
 
@@ -237,10 +262,10 @@ def main():
         label(cell, name, "met5", pin)
 
     # Tail source below the cs bar
-    tail_x = centre - (len(TAIL_ROWS[0]) + 2) * (TAIL_LENGTH + devices.SOURCE_DRAIN) / 2 - devices.SOURCE_DRAIN / 2
+    tail_x = centre - (len(tail_rows[0]) + 2) * (TAIL_LENGTH + devices.SOURCE_DRAIN) / 2 - devices.SOURCE_DRAIN / 2
     tail_top = min(cs_bar[1] - 1.0 - 0.58 - 0.41 - 0.41 - 0.45 - 0.68 - 0.4, c1n["capm"][1] - 1.6)
-    tail_y = tail_top - (len(TAIL_ROWS) - 1) * ROW_PITCH - TAIL_FINGER
-    tail = rows_of(cell, "p", tail_x, tail_y, TAIL_FINGER, TAIL_LENGTH, TAIL_ROWS, top="G", bottom="")
+    tail_y = tail_top - (len(tail_rows) - 1) * ROW_PITCH - TAIL_FINGER
+    tail = rows_of(cell, "p", tail_x, tail_y, TAIL_FINGER, TAIL_LENGTH, tail_rows, top="G", bottom="")
     tail_right = tail[0]["diff"][2]
     vbp = box(cell, "met1", tail_x - 0.9, tail[0]["rails"]["G"][1], tail_x - 0.4, tail[-1]["rails"]["G"][3])
     for row in tail:
@@ -263,9 +288,9 @@ def main():
     label(cell, "vdd", "met1", tail_rings["n_sides"][3])
 
     # C_T left of the tail source, its bottom plate on tail
-    ct_span = 2 * CT_UNIT + UNIT_GAP
+    ct_span = 2 * ct_unit + UNIT_GAP
     ct_top = min(c1n["capm"][1] - 0.28 - 1.2 - 0.3, tail_rings["p"][3])
-    ct = mim_array(cell, tail_trunk[0] - 0.5 - ct_span, ct_top - ct_span, CT_UNIT, 2, 2)
+    ct = mim_array(cell, tail_trunk[0] - 0.5 - ct_span, ct_top - ct_span, ct_unit, 2, 2)
     box(cell, "met3", ct["bottom"][2], tail[0]["diff"][1] + 2.6, tail_trunk[2], tail[-1]["diff"][1] + 4.9)
 
     # Tie C_T's top plate to vdd under the tail rows, below C1N's top plate
@@ -274,8 +299,8 @@ def main():
     box(cell, "met4", ct["top"][2] - 1.0, stack[1], stack[2], stack[3])
 
     # cs capacitor right of the tail source, its top plate on the cs bar
-    cs_span = 2 * CS_UNIT + UNIT_GAP
-    xcs = mim_array(cell, c1p["capm"][0], ct["capm"][3] - cs_span, CS_UNIT, 2, 2)
+    cs_span = 2 * cs_unit + UNIT_GAP
+    xcs = mim_array(cell, c1p["capm"][0], ct["capm"][3] - cs_span, cs_unit, 2, 2)
     stack = via_stack(cell, (cs_bar[2] - 1.5, cs_bar[1], cs_bar[2], cs_bar[3]), "met3", "met4")
     column = (outn_trunk[0] + 0.3, outn_trunk[2] - 0.3)
     box(cell, "met4", stack[0], stack[1], column[1], stack[3])
@@ -284,7 +309,9 @@ def main():
 
     # Tie the cs capacitor's bottom plate to the tail's p ring, and join the two p rings
     p_right = tail_rings["p_sides"][3]
-    tie = (p_right[0], tail_y + 1.0, xcs["bottom"][0] + 1.5, tail_y + 2.5)
+    # Raise the tie to the capacitor's foot where the tail reaches below it
+    tie_low = max(tail_y + 1.0, xcs["bottom"][1] + 0.5)
+    tie = (p_right[0], tie_low, xcs["bottom"][0] + 1.5, tie_low + 1.5)
     box(cell, "met1", *tie)
     box(cell, "met3", xcs["bottom"][0] - 0.5 - 1.5, tie[1], xcs["bottom"][0] + 0.5, tie[3])
     via_stack(cell, (xcs["bottom"][0] - 2.0, tie[1], xcs["bottom"][0] - 0.6, tie[3]), "met1", "met3")
@@ -301,12 +328,23 @@ def main():
     label(cell, "cs", "met5", pin)
     label(cell, "vgate", "met1", vgate)
 
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(OUTPUT)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"draw_core: wrote {OUTPUT.relative_to(ROOT)}, {x1 - x0:.1f} by {y1 - y0:.1f} um")
+    return library
+
+
+def main(arguments):
+    if len(arguments) > 1 or (arguments and arguments[0] not in CORES):
+        print(f"usage: python3 layout/draw_core.py [{' | '.join(CORES)}]")
+        return 2
+    name = arguments[0] if arguments else "vco_core"
+    print(f"draw_core: drawing {name}")
+    library = draw(name, CORES[name])
+    output = ROOT / "build" / "gds" / f"{name}.gds"
+    output.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(output)
+    (x0, y0), (x1, y1) = library.top_level()[0].bounding_box()
+    print(f"draw_core: wrote {output.relative_to(ROOT)}, {x1 - x0:.1f} by {y1 - y0:.1f} um")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

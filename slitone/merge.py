@@ -7,7 +7,9 @@ merged device into groups of fingers with equal sizes. The copies then simulate 
 fingers do. It also names the internal nets after the schematic, puts the ports in the schematic's
 order, and sets the kit's mult to M so that mismatch has the whole group's area.
 
-    python3 -m slitone.merge CELL      writes build/merged/CELL.spice from build/gds/CELL.gds
+    python3 -m slitone.merge CELL [SCHEMATIC]
+        writes build/merged/CELL.spice from build/gds/CELL.gds, matched against spice/CELL.spice
+        or the given schematic
 """
 import collections
 import hashlib
@@ -246,16 +248,17 @@ def merge(cell, gds, schematic, output):
 
 
 def main(arguments):
-    if len(arguments) != 1:
-        print(__doc__.strip().splitlines()[-1].strip())
+    if len(arguments) not in (1, 2):
+        print("usage: python3 -m slitone.merge CELL [SCHEMATIC]")
         return 2
     cell = arguments[0]
+    schematic = pathlib.Path(arguments[1]) if len(arguments) == 2 else ROOT / "spice" / f"{cell}.spice"
     gds = ROOT / "build" / "gds" / f"{cell}.gds"
     output = ROOT / "build" / "merged" / f"{cell}.spice"
     output.parent.mkdir(parents=True, exist_ok=True)
     print(f"merge: extracting {gds.relative_to(ROOT)}")
     try:
-        fingers, devices = merge(cell, gds, ROOT / "spice" / f"{cell}.spice", output)
+        fingers, devices = merge(cell, gds, schematic.resolve(), output)
     except (MergeError, subprocess.CalledProcessError) as error:
         print(f"merge: {cell}: {error}")
         return 1

@@ -121,7 +121,7 @@ make setup
 make check
 ```
 
-`make setup` installs the Python package with its test and layout dependencies. `make check` builds the gm/ID tables, sizes, cosim library, the drawn cells' GDS and their merged extracted netlists, runs pytest, and then runs `signoff run` on every configuration in signoff/: slitone.toml for the whole macro, and divider.toml, vco_core.toml and vco_bank.toml for the three drawn cells. `make sim` runs the typical self-test bench alone. `make flow` runs the stock OpenROAD flow on the self-test logic outside sign-off, `make plots` draws the datasheet's model plots from the last sign-off run, `make crossings` runs the crossing runs that CI does not run, `make powerup` runs the long, slow-ramp and crossing start-up runs of the Slitone power-up runs document (hours of CPU), and `make cost` prints the cost table below from the last sign-off run.
+`make setup` installs the Python package with its test and layout dependencies. `make check` builds the gm/ID tables, sizes, cosim library, the drawn cells' GDS and their merged extracted netlists, runs pytest, and then runs `signoff run` on every configuration in signoff/: slitone.toml for the whole macro, and divider.toml, vco_core.toml and vco_bank.toml for the three drawn cells. `make sim` runs the typical self-test bench alone. `make flow` runs the stock OpenROAD flow on the self-test logic outside sign-off, `make plots` draws the datasheet's model plots from the last sign-off run, `make crossings` runs the crossing runs that CI does not run, `make drawn_10g` draws and extracts the 5 GHz core and bank and runs their own configurations in benches/ outside CI, `make powerup` runs the long, slow-ramp and crossing start-up runs of the Slitone power-up runs document (hours of CPU), and `make cost` prints the cost table below from the last sign-off run.
 
 ### Sign-off cost
 
@@ -170,8 +170,8 @@ The flow bench runs OpenROAD on one core. The logic, reset and short_window benc
 |---|---|
 | spice | the five blocks, the coil models and the top level |
 | sizing | corner headers, gm/ID and delay tables, and the sizing scripts |
-| benches | the ngspice benches and their shared environment, and the Icarus logic bench and reset test with their runner |
-| layout | the gdstk scripts that draw vco_core, vco_bank and divider into build/gds, and the device shapes that they share |
+| benches | the ngspice benches and their shared environment, the Icarus logic bench and reset test with their runner, and the configurations of the runs outside CI |
+| layout | the gdstk scripts that draw both cores, both banks and the divider into build/gds, each core and bank from its own table of sizes, and the device shapes that they share |
 | rtl, mk | the self-test logic and its d_cosim build |
 | model | the real-number SystemVerilog model, with its compare and sweep benches |
 | flow | the stock OpenROAD flow's configuration, constraints and run script for the self-test logic |

@@ -231,13 +231,15 @@ The logic bench tunes the model to each case's frequency and expects the count w
 
 ## Layout
 
-vco_core, vco_bank and divider are drawn by layout/draw_core.py, layout/draw_bank.py and layout/draw_divider.py with gdstk, and are clean in Magic DRC and matched in netgen LVS in their own sign-off configurations. The tank and tail coils stay off the cells, on labelled pins. The pictures are drawn by doc/plot_layout.py (`make plots`).
+vco_core, vco_bank and divider are drawn by layout/draw_core.py, layout/draw_bank.py and layout/draw_divider.py with gdstk, and are clean in Magic DRC and matched in netgen LVS in their own sign-off configurations. The core and bank scripts also draw the 5 GHz core and bank, each cell from its own table of sizes. The 5 GHz cells are clean in Magic DRC and matched in netgen LVS too, but they are checked outside sign-off, by `make drawn_10g`, and sign-off still simulates their schematics, because the drawn 5 GHz tank runs below its band (below). The tank and tail coils stay off the cells, on labelled pins. The pictures are drawn by doc/plot_layout.py (`make plots`).
 
 | Cell | Size (um) | Area (um2) | Extracted wiring capacitance |
 |---|---|---|---|
 | vco_core | 134.1 x 122.9 | 16480 | 1462 fF |
 | vco_bank | 106.2 x 240.9 | 25588 | 1586 fF |
 | divider | 118.9 x 75.8 | 9020 | 627 fF |
+| vco_core_10g, outside sign-off | 119.1 x 105.3 | 12542 | 1085 fF |
+| vco_bank_10g, outside sign-off | 106.2 x 240.9 | 25588 | 1600 fF |
 
 ![vco_core](layout_vco_core.png)
 
@@ -246,3 +248,20 @@ vco_core, vco_bank and divider are drawn by layout/draw_core.py, layout/draw_ban
 ![divider](layout_divider.png)
 
 In the core the PMOS pair sits in the middle under its feedback capacitors' gate straps, with C1 as a 2 x 2 MIM array on each side, mirrored about the pair's centre line. The tail source, its filter capacitors and cs lie below, and C2 and the gate bias resistors above, with a boost switch outside each resistor and the coil pins on met5 at the top and bottom edges. The bank's outp side lies on the left and its outn side on the right, mirrored. The coupling MIMs of the two varactor sections sit at the top, the band MIMs below them, and the varactors in one common-centroid row, the band switches, plate dividers and selectors in a guard ring at the bottom. The bank's boost switches stand in mirrored pairs in two rows, the plate switches and each band's feeder beside the plate dividers and the four bias node switches above the selectors. The plate switches, the feeders and the high section's node switches pass levels near 0.85 V, so they are low-Vt nfet_01v8_lvt devices under the kit's lvtn implant. In the divider the master latch is the slave's mirror image, so both see the same clock, data and tail wiring, each pair row is interdigitated, and the clock pair's row is mirror-symmetric. The converter and the two TSPC stages sit in one compact block beside the latches.
+
+The 5 GHz core is drawn by the same script as the 2.5 GHz core. Its pair stands in two rows of 30 fingers a side, AABB over BBAA, its tail in four rows of 25, and its MIMs are 2 x 2 arrays of its own units. The 5 GHz bank is drawn by the bank script with 10 varactor fingers a section and side, band switches of 20 and 40 fingers and its own band and centring MIMs, in the same floor plan.
+
+![vco_core_10g](layout_vco_core_10g.png)
+
+![vco_bank_10g](layout_vco_bank_10g.png)
+
+`make drawn_10g` on 2026-12-25 from 22:32 to 22:45 UTC, on the tree that added it, gave these figures for each drawn 5 GHz cell in its own configuration, with the other 5 GHz cell on its schematic. These are not sign-off figures.
+
+| Drawn 5 GHz cell, row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| vco_core_10g, swing_10g (Vpp) | at least 1.0 | 2.856 | 2.949 | 2.571 |
+| vco_core_10g, code 1 at Vtune 0.9 V from the operating point (GHz) | | 4.843 | 4.781 | 4.900 |
+| vco_bank_10g, lock_high_10g (GHz) | at least 5.10 | 4.799 | 4.722 | 4.897 |
+| vco_bank_10g, lowest frequency of the best band (GHz) | | 4.385 | 4.327 | 4.447 |
+
+The drawn core starts and swings as the schematic does, but it runs 2.8% lower at code 1 at tt (4.9837 GHz on the schematic). The drawn bank runs lower still, 9.4% at code 1 at tt, and with it no code reaches the 5 GHz lock range. The extraction puts about 150 fF on each core tank node against the 15 fF estimated and 95 fF on each bank output against 20 fF, more than twice the 0.175 pF centring pair. The failure notes 5 GHz tank wiring over its estimates and 5 GHz code 1 low on the extracted bank give the split and the fix still to make, a 5 GHz tank with less fixed capacitance or a smaller coil. Until then the 5 GHz figures in this datasheet are the schematic's.

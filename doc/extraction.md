@@ -2,6 +2,8 @@
 
 The drawn cells, vco_core, vco_bank and divider, are simulated in every bench from Magic's extraction of their layout with parallel fingers merged. `make layout` draws each cell into build/gds and then writes build/merged/CELL.spice, and each configuration names that file with `extracted` on the cell's `[[cell]]`. signoff still matches it against the schematic in netgen and holds it to at least half of Magic's capacitance. Any cell added to LAYOUT in the Makefile gets its merged netlist the same way.
 
+The 5 GHz core and bank are drawn too, but they are in LAYOUT_10G and outside sign-off. `make drawn_10g` writes their merged netlists from their schematics without the wire estimates (build/drawn), and runs each in its own configuration in benches/. Their merged netlists have not been compared with their per-finger netlists.
+
 ## How the merged netlist is made
 
 slitone/merge.py runs Magic once on the drawn GDS (mk/merge.tcl) and writes two views of the same extraction, one device per finger and one with `ext2spice merge conservative`. Magic merges fingers of equal W and L on the same nets into one kit device with `M` copies, but it gives every copy the junction areas of the first finger. Magic puts whatever diffusion of a net is left over on one finger, so that copy rule can multiply a 68 um² source area by 35. The script therefore splits each merged device into groups of fingers whose ad, as, pd and ps are equal, and writes each group with `m` and the kit's `mult` set to its count. The copies of a group then simulate exactly as its fingers do.
