@@ -388,13 +388,14 @@ schematic. S4 and S5 wait for the next model fit, so they stand in signoff/pendi
      - The 5 GHz benches would about triple a sign-off that already cost about 260 CPU
        minutes.
      - high
-     - Fixed. Sign-off was cut to 53.9 CPU minutes before the 5 GHz band was built, as
+     - Open. Sign-off was cut to 53.9 CPU minutes before the 5 GHz band was built, as
        S1 says, and the band's benches use the same merged netlists and short runs, with
        the tank noise held over 20 ps where no row rests on the absolute frequency. After
-       the cuts of V4 the whole sign-off spends 86.1 to 90.0 CPU minutes against 90 (the
-       failure note Sign-off over its CPU budget).
-     - The cost table in the README, from the clean-clone run of .ci/run on 65c1937 on
-       two cores (3200 s of wall time), and the run on 1a17315 (86.1 CPU minutes).
+       the cuts of V4 the whole sign-off spends 86.1 to 91.6 CPU minutes against 90 (the
+       failure note Sign-off over its CPU budget). Pending (signoff_cost).
+     - The cost table in the README, from the clean-clone run of .ci/run on 3f82cf7 on
+       two cores (3219 s of wall time), and the runs on 1a17315 (86.1 CPU minutes) and
+       65c1937 (89.97).
    * - D1
      - The drawn divider's latch outputs carry 18 to 24 fF of wiring against the 5 fF
        estimated, and the converter pair's gate load made the slave latch lopsided, so 2
@@ -465,16 +466,16 @@ and V3 in part, and what V3 leaves stands in signoff/pending too.
    * - V4
      - One whole sign-off spent 114.5 CPU minutes on 8 cores and 140.9 on two.
      - blocks
-     - Fixed. KLU in every transient deck without .noise, the idle 2.5 GHz bank from its
+     - Open. KLU in every transient deck without .noise, the idle 2.5 GHz bank from its
        schematic in the 5 GHz benches, longer noise samples where no row rests on the
        absolute frequency, shorter self-test runs, tuning runs left out for bands that
        cannot be the best, the phase-noise point from its two side runs, and the flow on
        one core (the failure note Sign-off over its CPU budget). The run's seconds now
        count from each run's start, not from when signoff queued it.
-     - The README's cost table, from the clean-clone run on 65c1937 on two cores,
-       89.97 CPU minutes against 90, with 3200 s of wall time. The run on 1a17315 came to
-       86.1 and the run on f7d48d2 to 99.8, so the margin is smaller than the scatter
-       between runs.
+     - The README's cost table, from the clean-clone run on 3f82cf7 on two cores,
+       91.6 CPU minutes against 90, with 3219 s of wall time. The same benches came to
+       86.1 on 1a17315 and 89.97 on 65c1937, so the budget lies within the scatter
+       between runs. Pending (signoff_cost).
    * - V5
      - pushing_10g read 86.2 MHz/V at slow, because the copy of iref that feeds the
        tail lines followed the supply.
