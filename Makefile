@@ -14,6 +14,12 @@ DRAWN_10G = $(patsubst build/gds/%.gds,build/drawn/%.spice,$(LAYOUT_10G))
 MERGED_10G = $(patsubst build/gds/%.gds,build/merged/%.spice,$(LAYOUT_10G))
 MERGED = $(patsubst build/gds/%.gds,build/merged/%.spice,$(LAYOUT))
 
+# Run each configuration in $(1), naming it after $(2), and fail after the last if any failed
+run_configs = status=0; for config in $(1); do \
+	  echo "$(2): $$config"; \
+	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
+
 .PHONY: all setup tables sizes idle layout drawn_10g flow sim check test signoff clean plots crossings powerup cost
 
 all: tables sizes cosim idle layout
@@ -54,17 +60,12 @@ build/benches/vco_bank_idle.spice: slitone/idle.py spice/vco_bank.spice
 
 idle: build/benches/vco_bank_idle.spice
 
-build/gds/vco_core.gds: layout/draw_core.py layout/devices.py
-	$(PYTHON) layout/draw_core.py vco_core
+# Each core and bank script draws either band's cell, named on its command line
+build/gds/vco_core.gds build/gds/vco_core_10g.gds: build/gds/%.gds: layout/draw_core.py layout/devices.py
+	$(PYTHON) layout/draw_core.py $*
 
-build/gds/vco_core_10g.gds: layout/draw_core.py layout/devices.py
-	$(PYTHON) layout/draw_core.py vco_core_10g
-
-build/gds/vco_bank.gds: layout/draw_bank.py layout/devices.py
-	$(PYTHON) layout/draw_bank.py vco_bank
-
-build/gds/vco_bank_10g.gds: layout/draw_bank.py layout/devices.py
-	$(PYTHON) layout/draw_bank.py vco_bank_10g
+build/gds/vco_bank.gds build/gds/vco_bank_10g.gds: build/gds/%.gds: layout/draw_bank.py layout/devices.py
+	$(PYTHON) layout/draw_bank.py $*
 
 build/gds/divider.gds: layout/draw_divider.py layout/devices.py
 	$(PYTHON) layout/draw_divider.py
@@ -85,10 +86,7 @@ $(MERGED_10G): build/merged/%.spice: build/gds/%.gds build/drawn/%.spice slitone
 
 # Draw, extract and check the 5 GHz cells, each in its own configuration, outside CI
 drawn_10g: all $(LAYOUT_10G) $(MERGED_10G)
-	@status=0; for config in $(patsubst build/gds/%.gds,benches/%.toml,$(LAYOUT_10G)); do \
-	  echo "drawn_10g: $$config"; \
-	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
-	done; exit $$status
+	@$(call run_configs,$(patsubst build/gds/%.gds,benches/%.toml,$(LAYOUT_10G)),drawn_10g)
 
 # Self-test logic through the stock OpenROAD flow, in build/flow/orfs
 flow:
@@ -102,10 +100,7 @@ test: all
 
 # Run every configuration, and fail after the last if any failed
 signoff: all
-	@status=0; for config in $(CONFIGS); do \
-	  echo "signoff: $$config"; \
-	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
-	done; exit $$status
+	@$(call run_configs,$(CONFIGS),signoff)
 
 check: test signoff
 
