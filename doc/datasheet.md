@@ -255,7 +255,7 @@ The 5 GHz core is drawn by the same script as the 2.5 GHz core. Its pair stands 
 
 ![vco_bank_10g](layout_vco_bank_10g.png)
 
-`make drawn_10g` on 2026-12-25 from 22:32 to 22:45 UTC, on the tree that added it, gave these figures for each drawn 5 GHz cell in its own configuration, with the other 5 GHz cell on its schematic. These are not sign-off figures.
+`make drawn_10g` on 2026-12-25 from 22:32 to 22:45 UTC, on the tree of commit 3f82cf7, gave these figures for each drawn 5 GHz cell in its own configuration, with the other 5 GHz cell on its schematic. These are not sign-off figures.
 
 | Drawn 5 GHz cell, row | Limit | tt | slow | fast |
 |---|---|---|---|---|
