@@ -391,11 +391,11 @@ schematic. S4 and S5 wait for the next model fit, so they stand in signoff/pendi
      - Open. Sign-off was cut to 53.9 CPU minutes before the 5 GHz band was built, as
        S1 says, and the band's benches use the same merged netlists and short runs, with
        the tank noise held over 20 ps where no row rests on the absolute frequency. After
-       the cuts of V4 the whole sign-off spends 86.1 to 91.6 CPU minutes against 90 (the
+       the cuts of V4 the whole sign-off spends 86.1 to 97.1 CPU minutes against 90 (the
        failure note Sign-off over its CPU budget). Pending (signoff_cost).
-     - The cost table in the README, from the clean-clone run of .ci/run on 3f82cf7 on
-       two cores (3219 s of wall time), and the runs on 1a17315 (86.1 CPU minutes) and
-       65c1937 (89.97).
+     - The cost table in the README, from the clean-clone run of .ci/run on d91c9a4 on
+       two cores (3408 s of wall time), and the runs on 1a17315 (86.1 CPU minutes),
+       65c1937 (89.97) and 3f82cf7 (91.6).
    * - D1
      - The drawn divider's latch outputs carry 18 to 24 fF of wiring against the 5 fF
        estimated, and the converter pair's gate load made the slave latch lopsided, so 2
@@ -472,10 +472,10 @@ and V3 in part, and what V3 leaves stands in signoff/pending too.
        cannot be the best, the phase-noise point from its two side runs, and the flow on
        one core (the failure note Sign-off over its CPU budget). The run's seconds now
        count from each run's start, not from when signoff queued it.
-     - The README's cost table, from the clean-clone run on 3f82cf7 on two cores,
-       91.6 CPU minutes against 90, with 3219 s of wall time. The same benches came to
-       86.1 on 1a17315 and 89.97 on 65c1937, so the budget lies within the scatter
-       between runs. Pending (signoff_cost).
+     - The README's cost table, from the clean-clone run on d91c9a4 on two cores,
+       97.1 CPU minutes against 90, with 3408 s of wall time. The same benches came to
+       86.1 on 1a17315, 89.97 on 65c1937 and 91.6 on 3f82cf7, so the budget lies within
+       the scatter between runs. Pending (signoff_cost).
    * - V5
      - pushing_10g read 86.2 MHz/V at slow, because the copy of iref that feeds the
        tail lines followed the supply.

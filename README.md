@@ -39,7 +39,7 @@ The 5 GHz tank coil (1.6 nH differential, Q 10 at 5 GHz) and tail coil (Q 8 at 1
 
 ## Results
 
-The latest sign-off run is the clean-clone run of .ci/run on commit 3f82cf7, with an empty HOME and on two cores (taskset -c 0,1), from 22:43 to 23:37 UTC on 2026-12-25 (3219 s of wall time, 111 pytest cases passed). slitone.toml, divider.toml, vco_bank.toml and vco_core.toml each ended SIGNOFF PASS, with every row met at every corner and every planted fault caught. vco_core, vco_bank and divider were simulated extracted from their drawn layout, through Magic's netlists with parallel fingers merged (the Extracted netlists document). bias, cml_buffer, prescaler, vco_core_10g and vco_bank_10g were simulated from their schematics, the 5 GHz cells with estimated wire capacitors. The 5 GHz core and bank are drawn but stay out of sign-off, because drawn they run below their band (the datasheet's section Layout). The drawn cells are clean in Magic DRC and matched in netgen LVS. The start-up rows are judged against a run of the same circuit from its operating point at the same corner. The Slitone datasheet, in doc/, gives the figures at each corner.
+The latest sign-off run is the clean-clone run of .ci/run on commit d91c9a4, with an empty HOME and on two cores (taskset -c 0,1), from 23:46 UTC on 2026-12-25 to 00:43 UTC on 2026-12-26 (3408 s of wall time, 111 pytest cases passed). slitone.toml, divider.toml, vco_bank.toml and vco_core.toml each ended SIGNOFF PASS, with every row met at every corner and every planted fault caught. vco_core, vco_bank and divider were simulated extracted from their drawn layout, through Magic's netlists with parallel fingers merged (the Extracted netlists document). bias, cml_buffer, prescaler, vco_core_10g and vco_bank_10g were simulated from their schematics, the 5 GHz cells with estimated wire capacitors. The 5 GHz core and bank are drawn but stay out of sign-off, because drawn they run below their band (the datasheet's section Layout). The drawn cells are clean in Magic DRC and matched in netgen LVS. The start-up rows are judged against a run of the same circuit from its operating point at the same corner. The Slitone datasheet, in doc/, gives the figures at each corner.
 
 The 2.5 GHz band (rate 0) and the whole macro:
 
@@ -62,7 +62,7 @@ The 2.5 GHz band (rate 0) and the whole macro:
 | phase_noise_typical at 1 MHz, stretch, estimate | at most -112 dBc/Hz | -116.8 dBc/Hz | tt | Leeson estimate, extracted |
 | power at tt, rate 0 | at most 25 mW | 11.63 mW | tt | extracted and schematic, whole circuit |
 | main_tt, frequency at code 1, Vtune 0.9 V | 2.45 to 2.55 GHz | 2.4981 GHz | tt | extracted, whole circuit |
-| model_agreement, model against transistors at Vtune 0.9 V, codes 1 and 2 | at most 1% | 0.359% | tt | model fitted on the extracted cells at the same corner |
+| model_agreement, model against transistors at Vtune 0.9 V, codes 1 and 2 | at most 1% | 0.357% | tt | model fitted on the extracted cells at the same corner |
 | logic_bench, cases missed by the self-checking bench | 0 | 0 of 21 | tt | RTL in Icarus around the model with its tt fit |
 | reset_test, output samples unknown after reset | 0 | 0 | tt | RTL in Icarus |
 | routed, violations after detailed routing | 0 | 0 | slow and fast | stock OpenROAD flow, sky130_fd_sc_hd |
@@ -82,16 +82,16 @@ The 10 Gb/s band (rate 1). Its rows are the project's own, with the specificatio
 | lock_margin_high_10g | at least 5.14 GHz | 5.205 GHz | tt | schematic core and bank |
 | settle_10g, after a 10 ns supply ramp at rate 1, against the steady swing | at most 40 ns | 29.5 ns | slow | schematic core and bank |
 | swing_10g, final differential | at least 1.0 Vpp | 2.51 Vpp | fast | schematic core and bank |
-| count_match_10g, self-test count against the tank frequency | at most 1 count | 0.689 | fast | whole circuit, logic in d_cosim |
+| count_match_10g, self-test count against the tank frequency | at most 1 count | 0.688 | fast | whole circuit, logic in d_cosim |
 | flag_10g, pass and fail against count and limits | 0 | 0 | every corner | whole circuit, logic in d_cosim |
 | overdrive_10g, count of a 5.8 GHz sine against 92.8 | at most 1 count | 0.2 | every corner | schematic prescaler, extracted divider, logic in d_cosim |
 | divide_10g, ratio at 5.8 GHz | 15.98 to 16.02 | 15.9992 | slow | schematic prescaler, extracted divider |
 | divide_10g_mismatch, the same over 30 samples | 15.98 to 16.02 | 15.9993 | tt | schematic prescaler, extracted divider |
 | dead_tank_10g_input, late div8 edges after the 5.8 GHz input stops | 0 | 0 | every corner, 30 samples at tt | schematic prescaler, extracted divider |
 | clock_swing_10g, smaller side's CDR clock at 5.8 GHz | at least 0.3 V | 0.446 V | fast | schematic buffer and prescaler |
-| pushing_10g at Vtune 0.9 V | at most 100 MHz/V | 52.1 MHz/V | slow | schematic core and bank |
+| pushing_10g at Vtune 0.9 V | at most 100 MHz/V | 52.0 MHz/V | slow | schematic core and bank |
 | phase_noise_10g at 1 MHz, estimate | at most -105 dBc/Hz | -109.06 dBc/Hz | fast | Leeson estimate, schematic |
-| phase_noise_10g_typical at 1 MHz, stretch, estimate | at most -110 dBc/Hz | -111.14 dBc/Hz | tt | Leeson estimate, schematic |
+| phase_noise_10g_typical at 1 MHz, stretch, estimate | at most -110 dBc/Hz | -111.12 dBc/Hz | tt | Leeson estimate, schematic |
 | power_10g at tt, rate 1 | at most 25 mW | 22.23 mW | tt | whole circuit |
 | main_10g_tt, frequency at code 1, Vtune 0.9 V | 4.90 to 5.10 GHz | 5.0060 GHz | tt | whole circuit |
 | rate_up, 5 GHz swing after rate rises while powered | at most 40 ns | 20.0 ns | fast | whole circuit |
@@ -125,44 +125,44 @@ make check
 
 ### Sign-off cost
 
-One whole sign-off should stay within 90 CPU minutes of bench runs, so that CI finishes well inside its time on a machine with two cores. Each ngspice run is one thread, so the seconds of a run are its CPU seconds. The table gives each bench's seconds at each corner in the clean-clone run of .ci/run on 3f82cf7 above, where signoff ran two simulations at a time on the two cores, with the largest number of MOS instances in any of its netlists. A run's seconds count from the start of its command, since signoff queues some runs before a core is free. `make cost` prints the table.
+One whole sign-off should stay within 90 CPU minutes of bench runs, so that CI finishes well inside its time on a machine with two cores. Each ngspice run is one thread, so the seconds of a run are its CPU seconds. The table gives each bench's seconds at each corner in the clean-clone run of .ci/run on d91c9a4 above, where signoff ran two simulations at a time on the two cores, with the largest number of MOS instances in any of its netlists. A run's seconds count from the start of its command, since signoff queues some runs before a core is free. `make cost` prints the table.
 
 | Configuration | Bench | MOS | tt s | slow s | fast s | tt samples s |
 |---|---|---|---|---|---|---|
-| divider | divide | 71 | 8 | 9 | 7 | - |
-| slitone | band_settle | 165 | 75 | 76 | 80 | - |
-| slitone | dead_tank_10g | 236 | 60 | 44 | 62 | - |
-| slitone | divide | 175 | 8 | 10 | 8 | 242 (30 runs) |
-| slitone | divide_10g | 175 | 9 | 9 | 10 | 290 (30 runs) |
-| slitone | flow | 0 | 95 | - | - | - |
+| divider | divide | 71 | 8 | 10 | 8 | - |
+| slitone | band_settle | 165 | 94 | 94 | 86 | - |
+| slitone | dead_tank_10g | 236 | 62 | 47 | 65 | - |
+| slitone | divide | 175 | 8 | 11 | 8 | 245 (30 runs) |
+| slitone | divide_10g | 175 | 10 | 10 | 10 | 331 (30 runs) |
+| slitone | flow | 0 | 104 | - | - | - |
 | slitone | logic | 0 | 0 | - | - | - |
-| slitone | model | 264 | 101 | 100 | 96 | - |
-| slitone | overdrive | 175 | 29 | 28 | 33 | - |
-| slitone | overdrive_10g | 175 | 53 | 65 | 47 | - |
-| slitone | phase_noise | 165 | 75 | 75 | 79 | - |
-| slitone | phase_noise_10g | 137 | 74 | 74 | 71 | - |
-| slitone | pushing | 165 | 39 | 41 | 38 | - |
-| slitone | pushing_10g | 137 | 35 | 34 | 35 | - |
-| slitone | rate_change | 264 | 52 | 48 | 47 | - |
+| slitone | model | 264 | 103 | 107 | 102 | - |
+| slitone | overdrive | 175 | 34 | 30 | 31 | - |
+| slitone | overdrive_10g | 175 | 51 | 64 | 49 | - |
+| slitone | phase_noise | 165 | 72 | 73 | 74 | - |
+| slitone | phase_noise_10g | 137 | 69 | 68 | 66 | - |
+| slitone | pushing | 165 | 39 | 39 | 37 | - |
+| slitone | pushing_10g | 137 | 34 | 34 | 33 | - |
+| slitone | rate_change | 264 | 44 | 48 | 48 | - |
 | slitone | reset | 0 | 0 | - | - | - |
-| slitone | selftest | 264 | 173 | 177 | 195 | - |
-| slitone | selftest_10g | 236 | 263 | 266 | 250 | - |
-| slitone | startup | 165 | 34 | 34 | 33 | - |
-| slitone | startup_10g | 137 | 38 | 35 | 37 | - |
-| slitone | tuning | 165 | 112 | 93 | 109 | - |
-| slitone | tuning_10g | 137 | 111 | 93 | 108 | - |
-| slitone, fault band0_mim_size | model | 264 | 108 | 104 | 97 | - |
-| slitone, fault prescaler_select | divide_10g | 175 | 11 | 10 | 11 | - |
-| slitone, fault reference_diode_fingers | startup | 165 | 60 | 59 | 30 | - |
+| slitone | selftest | 264 | 204 | 211 | 208 | - |
+| slitone | selftest_10g | 236 | 293 | 281 | 253 | - |
+| slitone | startup | 165 | 40 | 37 | 35 | - |
+| slitone | startup_10g | 137 | 44 | 38 | 40 | - |
+| slitone | tuning | 165 | 122 | 102 | 123 | - |
+| slitone | tuning_10g | 137 | 115 | 94 | 118 | - |
+| slitone, fault band0_mim_size | model | 264 | 107 | 121 | 102 | - |
+| slitone, fault prescaler_select | divide_10g | 175 | 11 | 11 | 11 | - |
+| slitone, fault reference_diode_fingers | startup | 165 | 43 | 79 | 35 | - |
 | slitone, fault short_window | logic | 0 | 0 | - | - | - |
-| vco_bank | tuning | 236 | 91 | 107 | 85 | - |
-| vco_core | startup | 215 | 29 | 28 | 29 | - |
+| vco_bank | tuning | 236 | 95 | 114 | 90 | - |
+| vco_core | startup | 215 | 31 | 30 | 29 | - |
 
 | Total of the run seconds | Seconds | CPU minutes |
 |---|---|---|
-| Benches, every configuration with its faults | 5494 | 91.6 |
+| Benches, every configuration with its faults | 5827 | 97.1 |
 
-The total of 91.6 CPU minutes misses the 90-minute budget by 94 s, and the whole CI job took 3219 s of wall time on its two cores, with nothing else running on the machine. The same benches came to 86.1 CPU minutes in the clean-clone run on 1a17315 and to 89.97 in the run on 65c1937, since 3f82cf7 changes no circuit that sign-off simulates. So the budget lies within the scatter between runs of the same sign-off, and the miss stands in signoff/pending as signoff_cost. The whole-circuit self-tests take 1324 s, the divide benches' 30 mismatch samples 532 s, the tuning benches 626 s and 283 s more in vco_bank.toml, and the model bench 297 s and 309 s more under the band0_mim_size fault. The failure note Sign-off over its CPU budget gives each cut and the cuts that were dropped.
+The total of 97.1 CPU minutes misses the 90-minute budget by 427 s, and the whole CI job took 3408 s of wall time on its two cores, with nothing else running on the machine. The same benches came to 86.1 CPU minutes in the clean-clone run on 1a17315, 89.97 on 65c1937 and 91.6 on 3f82cf7, since no later commit changes a circuit that sign-off simulates. So the budget lies within the scatter between runs of the same sign-off, and the miss stands in signoff/pending as signoff_cost. The whole-circuit self-tests take 1450 s, the divide benches' 30 mismatch samples 576 s, the tuning benches 674 s and 299 s more in vco_bank.toml, and the model bench 312 s and 330 s more under the band0_mim_size fault. The failure note Sign-off over its CPU budget gives each cut and the cuts that were dropped.
 
 The flow bench runs OpenROAD on one core. The logic, reset and short_window benches run in Icarus in under a second. The MOS counts are instances in the netlists that ngspice reads, so a merged group of fingers counts once.
 
