@@ -118,7 +118,8 @@ crossings: all
 	  --out build/crossings --corner slow_cold_high,fast_hot_low,slow_hot,slow_passives_low,fast_passives_high
 
 # Power-up runs outside CI: 10 us from the ramp against the operating point, a 1 us ramp, and the
-# start-up at every crossing at code 1 and at the weakest start (code 3, Vtune 1.6 V), both bands
+# start-up at every crossing at code 1 and at the weakest start (code 3, Vtune 1.6 V), both bands,
+# and at the top of code 0 (Vtune 0.2 V) in the 2.5 GHz band
 CROSSINGS = slow_cold_high,fast_hot_low,slow_hot,slow_passives_low,fast_passives_high
 powerup: all
 	$(SIGNOFF) sim benches/powerup.toml startup_10us startup_10us_10g -j 3 --out build/powerup/long --corner tt,slow,fast
@@ -126,6 +127,8 @@ powerup: all
 	$(SIGNOFF) sim benches/crossings.toml startup startup_10g -j 2 --out build/powerup/code1 --corner $(CROSSINGS)
 	$(SIGNOFF) sim benches/crossings.toml startup startup_10g -j 2 --out build/powerup/weakest --corner $(CROSSINGS) \
 	  --at band1_set=1 --at band0_set=1 --at vtune_set=1.6
+	$(SIGNOFF) sim benches/crossings.toml startup -j 2 --out build/powerup/top --corner $(CROSSINGS) \
+	  --at band1_set=0 --at band0_set=0 --at vtune_set=0.2
 
 # Seconds and MOS instances of every bench in the last sign-off run
 cost:

@@ -1,37 +1,11 @@
 Slitone start-up from a 10 ns supply ramp against the operating point
-.include $ROOT/benches/oscillator.inc
+.include $ROOT/benches/macro.inc
 
 * KLU, which gives the same figures as the default solver in less time
 .option klu
 
 .control
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
-* Save the tank, the power-up pulse and the slow nodes that set the tank at code 1, whose band 1 is off
-save xdut.outp xdut.outn xdut.boost xdut.vvar xdut.vvarlow xdut.vgate xdut.vbp xdut.xcore.gatep xdut.xcore.gaten
-+ xdut.xbank.varp xdut.xbank.varn xdut.xbank.varlowp xdut.xbank.varlown xdut.xbank.plate1p xdut.xbank.plate1n
-
-* Run from the operating point, with the noise over 20 ps samples
-alterparam powered=1
-alterparam noise_step=20p
-reset
-* Largest step 40 ps: a run at 20 ps gave the same figures
-tran 5p 60n 0 40p
-let tank = v(xdut.outp) - v(xdut.outn)
-wrdata steady.txt tank v(xdut.boost) v(xdut.vvar) v(xdut.vvarlow) v(xdut.vgate) v(xdut.vbp) v(xdut.xcore.gatep)
-+ v(xdut.xcore.gaten) v(xdut.xbank.varp) v(xdut.xbank.varn) v(xdut.xbank.varlowp) v(xdut.xbank.varlown)
-+ v(xdut.xbank.plate1p) v(xdut.xbank.plate1n)
-echo "startup: operating point run done"
-
-* Ramp supply and reference from zero, and run at least 40 ns past the pulse
-alterparam powered=0
-reset
-tran 5p 80n 0 40p
-let tank = v(xdut.outp) - v(xdut.outn)
-wrdata startup.txt tank v(xdut.boost) v(xdut.vvar) v(xdut.vvarlow) v(xdut.vgate) v(xdut.vbp) v(xdut.xcore.gatep)
-+ v(xdut.xcore.gaten) v(xdut.xbank.varp) v(xdut.xbank.varn) v(xdut.xbank.varlowp) v(xdut.xbank.varlown)
-+ v(xdut.xbank.plate1p) v(xdut.xbank.plate1n)
-echo "startup: ramp run done"
+* Run the environment's code and tuning voltage, code 1 at 0.9 V unless a run sets others
+source $ROOT/benches/startup_runs.ngs
 .endc
 .end

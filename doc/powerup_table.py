@@ -15,8 +15,9 @@ FOLDER = ROOT / "build" / "powerup"
 COLUMNS = {
     "long": ["swing_error_pct", "frequency_error_pct", "node_error_pct"],
     "ramp": ["pulse_fired", "settle_ns", "swing_error_pct", "frequency_error_pct", "node_error_pct"],
-    "code1": ["pulse_end_ns", "settle_ns", "node_error_pct", "frequency_move_pct", "trough_margin_v"],
-    "weakest": ["pulse_end_ns", "settle_ns", "node_error_pct", "frequency_move_pct", "trough_margin_v"],
+    "code1": ["pulse_end_ns", "settle_ns", "modulation_pct", "node_error_pct", "frequency_move_pct", "trough_margin_v"],
+    "weakest": ["pulse_end_ns", "settle_ns", "modulation_pct", "node_error_pct", "frequency_move_pct", "trough_margin_v"],
+    "top": ["pulse_end_ns", "settle_ns", "modulation_pct", "node_error_pct", "frequency_move_pct", "trough_margin_v"],
 }
 
 

@@ -14,9 +14,11 @@ LOCK = {"5g": (2.45e9, 2.55e9), "10g": (4.90e9, 5.10e9)}
 MARGIN = {"5g": (2.43e9, 2.57e9), "10g": (4.86e9, 5.14e9)}
 MEASURE = (25e-9, 40e-9)
 # Start-up: the operating point run's steady window, how long the ramp run must go on past the
-# power-up pulse, the window of each slow node before the pulse ends, and the early frequency window
+# power-up pulse, the shortest window of the envelope's modulation, the window of each slow node
+# before the pulse ends, and the early frequency window
 STEADY_WINDOW = 40e-9
 SETTLED_AFTER = 40e-9
+MODULATION_SPAN = 10e-9
 NODE_WINDOW = 1e-9
 NODE_FLOOR = 0.05
 FREQUENCY_WINDOW = 10e-9
@@ -137,8 +139,9 @@ def startup(folder):
 
     The operating point run gives the steady swing and frequency, and each slow node's steady value
     at its start. The ramp run gives the settling time against that steady swing, the end of the
-    power-up pulse, each slow node's error there, and the final swing and frequency at least
-    SETTLED_AFTER past the pulse. The lowest varactor trough after the pulse is compared with the
+    power-up pulse, each slow node's error there, the final swing and frequency at least
+    SETTLED_AFTER past the pulse, and the depth of the per-cycle swing's modulation from
+    SETTLED_AFTER past the pulse to the end of the run. The lowest varactor trough after the pulse is compared with the
     lowest of the operating point run, since both runs start their tank the same way.
     A tank that never oscillates has no whole cycles, so its swing is the raw peak to peak
     and its settling time is given as the length of the run, which it did not settle within.
@@ -175,6 +178,12 @@ def startup(folder):
         print(f"startup: the run ends {(time[-1] - pulse_end) * 1e9:.1f} ns after the pulse, under "
               f"{SETTLED_AFTER * 1e9:.0f} ns, so the final swing is taken over its last {SETTLED_AFTER / 2 * 1e9:.0f} ns")
 
+    # Take the envelope's modulation from SETTLED_AFTER past the pulse, or over the final window
+    # where that leaves under MODULATION_SPAN
+    modulation_start = pulse_end + SETTLED_AFTER
+    if time[-1] - modulation_start < MODULATION_SPAN:
+        modulation_start = final[0]
+
     # Compare each slow node over the last nanosecond of the pulse with its operating point; a node
     # that sits near 0 V there, such as an on band's plate, is compared in millivolts alone
     worst = 0.0
@@ -198,9 +207,10 @@ def startup(folder):
     try:
         swing = waveform.swing(time, ramp["tank"], *final)
         frequency = waveform.frequency(time, ramp["tank"], *final)
+        depth = waveform.modulation(time, ramp["tank"], modulation_start, time[-1])
     except waveform.MeasurementError as error:
         print(f"startup: no oscillation at the end of the run ({error})")
-        swing, frequency = waveform.peak_to_peak(time, ramp["tank"], *final), None
+        swing, frequency, depth = waveform.peak_to_peak(time, ramp["tank"], *final), None, None
     try:
         settle = waveform.settle_to(time, ramp["tank"], 0.0, steady_swing)
         early = waveform.frequency(time, ramp["tank"], settle, settle + FREQUENCY_WINDOW)
@@ -210,6 +220,8 @@ def startup(folder):
     print(f"settle_ns = {settle * 1e9:.3f}")
     print(f"swing_vpp = {swing:.4f}")
     print(f"swing_error_pct = {100 * (swing - steady_swing) / steady_swing:.3f}")
+    if depth is not None:
+        print(f"modulation_pct = {100 * depth:.3f}")
 
     # Print the frequency figures only where the tank oscillates and settles, since nothing stands in
     if frequency is not None:

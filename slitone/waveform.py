@@ -120,6 +120,18 @@ def swing(time, value, start, stop, level=0.0):
     return float(cycle_swings(*window(time, value, start, stop), level)[1].mean())
 
 
+def modulation(time, value, start, stop, level=0.0):
+    """Return the depth of the per-cycle swing's modulation within a window, as a fraction.
+
+    The depth is (largest - smallest) / (largest + smallest) of the whole cycles' swings, the
+    modulation index of an envelope that moves between the two.
+    """
+    swings = cycle_swings(*window(time, value, start, stop), level)[1]
+    if swings.size < 2 or not swings.max() > 0:
+        raise MeasurementError(f"fewer than two swinging cycles between {start:g} and {stop:g} s")
+    return float((swings.max() - swings.min()) / (swings.max() + swings.min()))
+
+
 def settle_time(time, value, start, final_start, fraction=0.9, level=0.0):
     """Return the time from start until every later cycle swings above fraction of the final swing."""
     time, value = check_trace(time, value)

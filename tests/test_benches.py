@@ -48,10 +48,10 @@ def test_rate_1_forms_keep_the_environment_noise():
 
 def test_tank_benches_leave_out_the_divider():
     print("benches: checking which benches hold the divider")
-    for bench in ("startup", "tuning", "pushing", "phase_noise", "band_settle"):
+    for bench in ("tuning", "pushing", "phase_noise", "band_settle"):
         text = (ROOT / "benches" / f"{bench}.sp").read_text()
         assert "benches/oscillator.inc" in text and "div8" not in text, bench
-    for bench in ("selftest",):
+    for bench in ("selftest", "startup", "startup_band_top"):
         assert "benches/macro.inc" in (ROOT / "benches" / f"{bench}.sp").read_text(), bench
 
 

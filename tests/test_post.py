@@ -216,6 +216,19 @@ def test_startup_settles_against_the_steady_swing(tmp_path, monkeypatch, capsys)
     assert figures["frequency_move_pct"] == pytest.approx(0.0, abs=0.01)
 
 
+def test_startup_prints_the_modulation_after_the_pulse(tmp_path, monkeypatch, capsys):
+    # The envelope rings 20% each way at 160 MHz from the pulse's end to the end of the run, and a
+    # steady envelope gives none
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    nodes = {"v(xdut.vvar)": 0.85, "v(xdut.xbank.varp)": 0.85, "v(xdut.vgate)": 0.30}
+    startup_files(tmp_path, lambda t: 0.8 * (1 + 0.2 * numpy.sin(2 * math.pi * 160e6 * t) * (t > 30e-9)), nodes)
+    post.startup(tmp_path)
+    assert printed_figures(capsys)["modulation_pct"] == pytest.approx(20.0, abs=1.0)
+    startup_files(tmp_path, lambda t: 0.8 + 0 * t, nodes)
+    post.startup(tmp_path)
+    assert printed_figures(capsys)["modulation_pct"] == pytest.approx(0.0, abs=0.1)
+
+
 def test_startup_without_oscillation_reports_failing_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     startup_files(tmp_path, lambda t: 1e-6 + 0 * t, {"v(xdut.vvar)": 0.85, "v(xdut.xbank.varp)": 0.85, "v(xdut.vgate)": 0.3})

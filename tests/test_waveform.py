@@ -40,6 +40,28 @@ def test_swing_of_known_sine():
     assert waveform.swing(time, value, 1e-9, 10e-9) == pytest.approx(1.2, rel=2e-3)
 
 
+def test_modulation_of_a_known_envelope():
+    # A 2.5 GHz tone whose envelope moves 30% each way at 160 MHz, and the same moving 15%
+    time = numpy.arange(0, 60e-9 + STEP / 2, STEP)
+    for depth in (0.3, 0.15):
+        envelope = 0.8 * (1 + depth * numpy.sin(2 * math.pi * 160e6 * time))
+        value = envelope * numpy.sin(2 * math.pi * 2.5e9 * time)
+        assert waveform.modulation(time, value, 10e-9, 60e-9) == pytest.approx(depth, abs=0.01)
+
+
+def test_modulation_of_a_steady_tone_is_nil():
+    time, value = sine(2.5e9, 0.6, 30e-9)
+    assert waveform.modulation(time, value, 5e-9, 30e-9) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_modulation_needs_whole_cycles_inside_the_trace():
+    time, value = sine(2.5e9, 0.6, 30e-9)
+    with pytest.raises(waveform.MeasurementError):
+        waveform.modulation(time, value, 20e-9, 40e-9)
+    with pytest.raises(waveform.MeasurementError):
+        waveform.modulation(time, 0 * value + 0.1, 5e-9, 30e-9)
+
+
 def test_settle_time_of_rising_envelope():
     time = numpy.arange(0, 100e-9, STEP)
     start, tau = 10e-9, 5e-9
