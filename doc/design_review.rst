@@ -538,3 +538,9 @@ and V3 in part, and what V3 leaves stands in signoff/pending too.
      - divide_mismatch and dead_tank_mismatch in the clean-clone run on 1a17315, the
        divide bench over 30 samples at slow on e45edf3, and the divide runs at the five
        crossings on 372b4e5. Pending (power_goal, dead_tank_10g_slow).
+   * - V11
+     - At slow the swing at the top of code 0 never settled.
+     - blocks
+     - C_T and cs cut to 2.5 and 1 pF, tail coil 0.995 nH (the failure note Undamped
+       amplitude loop at the top of code 0).
+     - settle_band_top, swing_band_top.

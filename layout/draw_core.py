@@ -30,8 +30,8 @@ CORES = {
         "pair_rows": ["AABB" * 14, "BBAA" * 14, "BBAA" * 14, "AABB" * 14],
         "tail_rows": ["G" * 21, "G" * 21],
         "c1_unit": 20.125,
-        "ct_unit": 27.3,
-        "cs_unit": 15.725,
+        "ct_unit": 17.6,
+        "cs_unit": 11.1,
         "c2_side": 6.9,
     },
     # Pair of 60 fingers a side in two rows of 30, tail of 100 fingers in four rows of 25

@@ -43,21 +43,25 @@ GATE_BIAS_WIDTH = 0.35
 # Tail source, the bias diode's own finger repeated
 TAIL_LENGTH = size_bias.LENGTH
 TAIL_FINGERS = size_bias.DIODE_FINGERS * size_bias.TAIL_RATIO
-TAIL_SHUNT = 6.0e-12
-TAIL_SHUNT_MIN = 5.0e-12
+TAIL_SHUNT = 2.5e-12
 
 # Divider supply current at tt, the divide bench's figure on the schematic, which sizing cannot give
 DIVIDER_CURRENT = 1.33e-3
 POWER_GOAL = 10e-3
 
 # Tail filter at cs
-CS_MIM = 2.0e-12
+CS_MIM = 1.0e-12
+
+# Amplitude loop: C_T and cs together are the capacitance that the pair charges as its swing changes.
+# At slow the swing at the top of code 0 never settles with 9.8 pF and still rings with 5.3 pF, so
+# the core holds it under 5 pF (the failure note Undamped amplitude loop at the top of code 0).
+LOOP_CAPACITANCE_MAX = 5.0e-12
 
 # The drawn core splits C1, C_T and the cs capacitor into four square units of a quarter of the area each
 UNITS = 4
 TAIL_Q = 8.0
 COIL_END = 20e-15
-TAIL_COIL = 0.542e-9
+TAIL_COIL = 0.995e-9
 WIRE = {"outp": 15e-15, "gate": 5e-15, "cs": 10e-15, "tail": 10e-15, "vbp": 10e-15}
 
 # Values of the 5 GHz core that differ from the 2.5 GHz core's
@@ -70,6 +74,7 @@ BANDS = {"10g": {
     "PAIR_FINGERS": 60,
     "DIVIDER": 0.76,
     "C2": 0.05e-12,
+    "TAIL_SHUNT": 6.0e-12,
     "CS_MIM": 1.0e-12,
     "TAIL_COIL": 0.216e-9,
 }}
@@ -194,9 +199,7 @@ def tail_resonance(corner, inductance):
 def tail_coil():
     """Tail coil and its loss for Q 8.
 
-    The coil was sized to resonate at 2 f0 at tt against single square MIMs. The drawn units add
-    their edges, which moves that resonance by under 0.5%, so the coil keeps its value and the
-    resonance printed below is the drawn one.
+    The coil resonates at 2 f0 at tt with cs in series with C_T, both as drawn units.
     """
     return TAIL_COIL, 2 * OMEGA * TAIL_COIL / TAIL_Q
 
@@ -443,10 +446,10 @@ def main(arguments):
     print(f"size_core: tail filter, coil {coil * 1e9:.2f} nH with {loss:.2f} ohm for Q {TAIL_Q:g}")
     for corner in corners.corners():
         frequency, common, shunt = tail_resonance(corner, coil)
-        c_t = mim_units(TAIL_SHUNT, corner)
-        print(f"  {corner['name']:>4}: cs {common * 1e12:.2f} pF, C_T {c_t * 1e12:.2f} pF "
-              f"(at least {TAIL_SHUNT_MIN * 1e12:g}), resonance {frequency / 1e9:.2f} GHz, "
-              f"{(frequency / (2 * F0) - 1) * 100:+.1f}% from 5 GHz")
+        loop = common + shunt
+        print(f"  {corner['name']:>4}: cs {common * 1e12:.2f} pF, C_T {mim_units(TAIL_SHUNT, corner) * 1e12:.2f} pF, "
+              f"resonance {frequency / 1e9:.2f} GHz, {(frequency / (2 * F0) - 1) * 100:+.1f}% from 5 GHz, "
+              f"amplitude loop {loop * 1e12:.2f} pF (at most {LOOP_CAPACITANCE_MAX * 1e12:g})")
 
     charge, time, vsg = vbp_charge(corner_by_name("slow"))
     print(f"size_core: vbp gate charge at slow {charge * 1e12:.2f} pC to Vsg {vsg:.3f} V, "

@@ -17,9 +17,9 @@ Cendn n vss 20f
 * Tail coil, resonant with the cs capacitance near 5 GHz
 .subckt tail_coil a b vss
 * resonates near 5 GHz with cs in series with C_T
-Lt a loss 0.542n
+Lt a loss 0.995n
 * Q 8 at 5 GHz
-Rt loss b 2.13
+Rt loss b 3.91
 * coil end to substrate
 Cenda a vss 20f
 Cendb b vss 20f

@@ -5,18 +5,18 @@
 * tail current source
 * 21 bias-diode fingers for 2.1 mA, so the tank swing holds its window without a loading resistor
 XMT tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=210 l=0.5 nf=42 ad=60.9 as=60.9 pd=444.36 ps=444.36
-* 6 pF, at least 5 pF at every corner, four units of a quarter of the area
-XCT1 vdd tail sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
-XCT2 vdd tail sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
-XCT3 vdd tail sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
-XCT4 vdd tail sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
+* 2.5 pF, which with cs keeps the amplitude loop under 5 pF, four units of a quarter of the area
+XCT1 vdd tail sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
+XCT2 vdd tail sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
+XCT3 vdd tail sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
+XCT4 vdd tail sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
 
 * tail filter capacitance at cs
-* 2 pF, dominates cs so the tail coil resonance holds near 5 GHz, four units
-XCS1 cs vss sky130_fd_pr__cap_mim_m3_1 w=15.725 l=15.725
-XCS2 cs vss sky130_fd_pr__cap_mim_m3_1 w=15.725 l=15.725
-XCS3 cs vss sky130_fd_pr__cap_mim_m3_1 w=15.725 l=15.725
-XCS4 cs vss sky130_fd_pr__cap_mim_m3_1 w=15.725 l=15.725
+* 1 pF, over half of cs so the tail coil resonance holds within 6% of 5 GHz, four units
+XCS1 cs vss sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
+XCS2 cs vss sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
+XCS3 cs vss sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
+XCS4 cs vss sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
 
 * cross-coupled pair, body on cs
 * Vsg 0.97 V at 1.05 mA at slow leaves the tail 0.11 V above Vdsat

@@ -1,6 +1,6 @@
 # Slitone datasheet
 
-Slitone is an LC VCO hard macro in SKY130 with a built-in frequency self-test, for the half-rate CDR of a 5 Gb/s or a 10 Gb/s optical receiver. It has a 2.5 GHz core and a 5 GHz core, and the static pin rate selects one of them. In each core a PMOS cross-coupled pair with a C1/C2 capacitive feedback divider drives a centre-tapped tank (3.6 nH at 2.5 GHz, 1.6 nH at 5 GHz), which two sections of inversion-mode nfet_01v8 varactors and two switched MIM bands tune. Each tail current source has a 6 pF capacitor to vdd and a series tail coil resonant near twice the tank frequency, and its current (2.1 mA at 2.5 GHz, 5 mA at 5 GHz) alone sets the tank swing. A CML 2:1 mux buffer drives the CDR clock pins from the running tank. At rate 1 a CML divide-by-2 prescaler drives the divider, and at rate 0 the prescaler is off and a pass switch carries the buffer's clock to the divider. A CML divide-by-2 and two TSPC divide-by-2 stages then give div8 for the self-test counter.
+Slitone is an LC VCO hard macro in SKY130 with a built-in frequency self-test, for the half-rate CDR of a 5 Gb/s or a 10 Gb/s optical receiver. It has a 2.5 GHz core and a 5 GHz core, and the static pin rate selects one of them. In each core a PMOS cross-coupled pair with a C1/C2 capacitive feedback divider drives a centre-tapped tank (3.6 nH at 2.5 GHz, 1.6 nH at 5 GHz), which two sections of inversion-mode nfet_01v8 varactors and two switched MIM bands tune. Each tail current source has a capacitor to vdd (2.5 pF at 2.5 GHz, 6 pF at 5 GHz) and a series tail coil resonant near twice the tank frequency, and its current (2.1 mA at 2.5 GHz, 5 mA at 5 GHz) alone sets the tank swing. A CML 2:1 mux buffer drives the CDR clock pins from the running tank. At rate 1 a CML divide-by-2 prescaler drives the divider, and at rate 0 the prescaler is off and a pass switch carries the buffer's clock to the divider. A CML divide-by-2 and two TSPC divide-by-2 stages then give div8 for the self-test counter.
 
 Every figure below comes from the clean-clone run of .ci/run on commit 1a17315, on two cores from 18:27 to 19:18 UTC on 2026-12-25, unless the text says otherwise. In that run vco_core, vco_bank and divider were simulated extracted from their drawn layout (capacitance only, so the tank and tail coils are the off-core coil models), through Magic's netlists with parallel fingers merged, and bias, cml_buffer, prescaler, vco_core_10g and vco_bank_10g from their SPICE schematics, the 5 GHz cells with estimated wire capacitors. The clean-clone run on commit 65c1937, from 20:37 to 21:31 UTC on 2026-12-25, ran the same circuits with the tuning decks' shared script and gave the same rows, except that the 5 GHz supply pushing read 37.7, 52.0 and 31.1 MHz/V at tt, slow and fast, the 5 GHz count_match 0.689 counts at fast and model_agreement 0.356% at tt. The clean-clone run on commit 3f82cf7, from 22:43 to 23:37 UTC, ran the same circuits again and gave the same rows, except that the 5 GHz supply pushing read 37.8, 52.1 and 31.5 MHz/V, the 5 GHz count_match 0.689 counts at fast, model_agreement 0.359% at tt and the 5 GHz phase noise at tt -111.14 dBc/Hz. The clean-clone run on commit d91c9a4, from 23:46 to 00:43 UTC, ran the same circuits again and gave the same rows as the run on 65c1937, except that the 5 GHz supply pushing read 37.9 MHz/V at tt, model_agreement 0.357% at tt and the 5 GHz count_match 0.688 counts at fast. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, resistors and capacitors low).
 
