@@ -39,30 +39,32 @@ The 5 GHz tank coil (1.6 nH differential, Q 10 at 5 GHz) and tail coil (Q 8 at 1
 
 ## Results
 
-The latest sign-off run is the clean-clone run of .ci/run on commit d91c9a4, with an empty HOME and on two cores (taskset -c 0,1), from 23:46 UTC on 2026-12-25 to 00:43 UTC on 2026-12-26 (3408 s of wall time, 111 pytest cases passed). slitone.toml, divider.toml, vco_bank.toml and vco_core.toml each ended SIGNOFF PASS, with every row met at every corner and every planted fault caught. vco_core, vco_bank and divider were simulated extracted from their drawn layout, through Magic's netlists with parallel fingers merged (the Extracted netlists document). bias, cml_buffer, prescaler, vco_core_10g and vco_bank_10g were simulated from their schematics, the 5 GHz cells with estimated wire capacitors. The 5 GHz core and bank are drawn but stay out of sign-off, because drawn they run below their band (the datasheet's section Layout). The drawn cells are clean in Magic DRC and matched in netgen LVS. The start-up rows are judged against a run of the same circuit from its operating point at the same corner. The Slitone datasheet, in doc/, gives the figures at each corner.
+The latest sign-off run is the clean-clone run of .ci/run on commit 0cfa177, with an empty HOME and on two cores (taskset -c 0,1), from 10:48 to 11:49 UTC on 2026-12-26 (3627 s of wall time, 115 pytest cases passed). slitone.toml, divider.toml, vco_bank.toml and vco_core.toml each ended SIGNOFF PASS, with every row met at every corner and every planted fault caught. vco_core, vco_bank and divider were simulated extracted from their drawn layout, through Magic's netlists with parallel fingers merged (the Extracted netlists document). bias, cml_buffer, prescaler, vco_core_10g and vco_bank_10g were simulated from their schematics, the 5 GHz cells with estimated wire capacitors. The 5 GHz core and bank are drawn but stay out of sign-off, because drawn they run below their band (the datasheet's section Layout). The drawn cells are clean in Magic DRC and matched in netgen LVS. The start-up rows run the whole macro and are judged against a run of the same circuit from its operating point at the same corner, code and Vtune. The Slitone datasheet, in doc/, gives the figures at each corner.
 
 The 2.5 GHz band (rate 0) and the whole macro:
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| lock_low, lowest frequency of the best band | at most 2.45 GHz | 2.412 GHz | slow | extracted core and bank |
-| lock_high, highest frequency of the same band | at least 2.55 GHz | 2.593 GHz | tt | extracted core and bank |
-| lock_margin_low, the same against the project's margin | at most 2.43 GHz | 2.412 GHz | slow | extracted core and bank |
-| lock_margin_high | at least 2.57 GHz | 2.593 GHz | tt | extracted core and bank |
-| settle, after a 10 ns supply ramp, against the steady swing | at most 40 ns | 38.7 ns | slow | extracted core and bank |
-| swing, final differential | at least 1.0 Vpp | 1.69 Vpp | fast | extracted core and bank |
-| count_match, self-test count against the tank frequency | at most 1 count | 0.363 | fast | extracted, logic in d_cosim |
+| lock_low, lowest frequency of the best band | at most 2.45 GHz | 2.414 GHz | slow | extracted core and bank |
+| lock_high, highest frequency of the same band | at least 2.55 GHz | 2.596 GHz | tt | extracted core and bank |
+| lock_margin_low, the same against the project's margin | at most 2.43 GHz | 2.414 GHz | slow | extracted core and bank |
+| lock_margin_high | at least 2.57 GHz | 2.596 GHz | tt | extracted core and bank |
+| settle, after a 10 ns supply ramp, against the steady swing | at most 40 ns | 34.6 ns | fast | extracted core and bank |
+| settle_band_top, the same at code 0 and Vtune 0.2 V | at most 40 ns | 32.2 ns | slow | extracted core and bank |
+| swing, final differential | at least 1.0 Vpp | 1.70 Vpp | fast | extracted core and bank |
+| swing_band_top, the same at code 0 and Vtune 0.2 V | at least 1.0 Vpp | 1.98 Vpp | fast | extracted core and bank |
+| count_match, self-test count against the tank frequency | at most 1 count | 0.263 | fast | extracted, logic in d_cosim |
 | flag, pass and fail against count and limits | 0 | 0 | every corner | extracted, logic in d_cosim |
 | overdrive, count of a 2.9 GHz sine against 92.8 | at most 1 count | 0.2 | every corner | extracted divider, logic in d_cosim |
 | divide_mismatch, ratio at 2.9 GHz, 30 samples | 7.99 to 8.01 | 7.9998 | tt | extracted divider, schematic prescaler pass switch |
 | dead_tank, late div8 edges after the input stops | 0 | 0 | every corner, 30 samples at tt | extracted divider |
 | band_power_up and band_change, plate settling | at most 200 ns | 24 ns, 60 ns | fast, slow | extracted |
-| pushing at Vtune 0.9 V | at most 100 MHz/V | 21.7 MHz/V | slow | extracted core and bank |
-| phase_noise at 1 MHz, estimate | at most -105 dBc/Hz | -115.7 dBc/Hz | fast | Leeson estimate from .noise, .ac and transient, extracted |
-| phase_noise_typical at 1 MHz, stretch, estimate | at most -112 dBc/Hz | -116.8 dBc/Hz | tt | Leeson estimate, extracted |
+| pushing at Vtune 0.9 V | at most 100 MHz/V | 21.3 MHz/V | slow | extracted core and bank |
+| phase_noise at 1 MHz, estimate | at most -105 dBc/Hz | -115.6 dBc/Hz | fast | Leeson estimate from .noise, .ac and transient, extracted |
+| phase_noise_typical at 1 MHz, stretch, estimate | at most -112 dBc/Hz | -116.7 dBc/Hz | tt | Leeson estimate, extracted |
 | power at tt, rate 0 | at most 25 mW | 11.63 mW | tt | extracted and schematic, whole circuit |
-| main_tt, frequency at code 1, Vtune 0.9 V | 2.45 to 2.55 GHz | 2.4981 GHz | tt | extracted, whole circuit |
-| model_agreement, model against transistors at Vtune 0.9 V, codes 1 and 2 | at most 1% | 0.357% | tt | model fitted on the extracted cells at the same corner |
+| main_tt, frequency at code 1, Vtune 0.9 V | 2.45 to 2.55 GHz | 2.5009 GHz | tt | extracted, whole circuit |
+| model_agreement, model against transistors at Vtune 0.9 V, codes 1 and 2 | at most 1% | 0.380% | fast | model fitted on the extracted cells at the same corner |
 | logic_bench, cases missed by the self-checking bench | 0 | 0 of 21 | tt | RTL in Icarus around the model with its tt fit |
 | reset_test, output samples unknown after reset | 0 | 0 | tt | RTL in Icarus |
 | routed, violations after detailed routing | 0 | 0 | slow and fast | stock OpenROAD flow, sky130_fd_sc_hd |
@@ -70,7 +72,7 @@ The 2.5 GHz band (rate 0) and the whole macro:
 | hold_slack with a 5% derate | at least 0 ns | 0.14 ns | fast | stock OpenROAD flow |
 | ratio (divider.toml), divide bench at 2.9 GHz | 7.99 to 8.01 | 7.9999 | slow | extracted divider |
 | lock_high (vco_bank.toml), highest frequency of the best band | at least 2.55 GHz | 2.608 GHz | tt | extracted bank, schematic core |
-| swing (vco_core.toml), final differential | at least 1.0 Vpp | 1.93 Vpp | slow | extracted core, schematic bank |
+| swing (vco_core.toml), final differential | at least 1.0 Vpp | 2.02 Vpp | fast | extracted core, schematic bank |
 
 The 10 Gb/s band (rate 1). Its rows are the project's own, with the specification's limits carried over to the 5 GHz band, and its 5 GHz core and bank and the prescaler are schematics:
 
@@ -82,23 +84,23 @@ The 10 Gb/s band (rate 1). Its rows are the project's own, with the specificatio
 | lock_margin_high_10g | at least 5.14 GHz | 5.205 GHz | tt | schematic core and bank |
 | settle_10g, after a 10 ns supply ramp at rate 1, against the steady swing | at most 40 ns | 29.5 ns | slow | schematic core and bank |
 | swing_10g, final differential | at least 1.0 Vpp | 2.51 Vpp | fast | schematic core and bank |
-| count_match_10g, self-test count against the tank frequency | at most 1 count | 0.688 | fast | whole circuit, logic in d_cosim |
+| count_match_10g, self-test count against the tank frequency | at most 1 count | 0.690 | fast | whole circuit, logic in d_cosim |
 | flag_10g, pass and fail against count and limits | 0 | 0 | every corner | whole circuit, logic in d_cosim |
 | overdrive_10g, count of a 5.8 GHz sine against 92.8 | at most 1 count | 0.2 | every corner | schematic prescaler, extracted divider, logic in d_cosim |
 | divide_10g, ratio at 5.8 GHz | 15.98 to 16.02 | 15.9992 | slow | schematic prescaler, extracted divider |
 | divide_10g_mismatch, the same over 30 samples | 15.98 to 16.02 | 15.9993 | tt | schematic prescaler, extracted divider |
 | dead_tank_10g_input, late div8 edges after the 5.8 GHz input stops | 0 | 0 | every corner, 30 samples at tt | schematic prescaler, extracted divider |
 | clock_swing_10g, smaller side's CDR clock at 5.8 GHz | at least 0.3 V | 0.446 V | fast | schematic buffer and prescaler |
-| pushing_10g at Vtune 0.9 V | at most 100 MHz/V | 52.0 MHz/V | slow | schematic core and bank |
-| phase_noise_10g at 1 MHz, estimate | at most -105 dBc/Hz | -109.06 dBc/Hz | fast | Leeson estimate, schematic |
-| phase_noise_10g_typical at 1 MHz, stretch, estimate | at most -110 dBc/Hz | -111.12 dBc/Hz | tt | Leeson estimate, schematic |
+| pushing_10g at Vtune 0.9 V | at most 100 MHz/V | 52.2 MHz/V | slow | schematic core and bank |
+| phase_noise_10g at 1 MHz, estimate | at most -105 dBc/Hz | -109.04 dBc/Hz | fast | Leeson estimate, schematic |
+| phase_noise_10g_typical at 1 MHz, stretch, estimate | at most -110 dBc/Hz | -111.11 dBc/Hz | tt | Leeson estimate, schematic |
 | power_10g at tt, rate 1 | at most 25 mW | 22.23 mW | tt | whole circuit |
-| main_10g_tt, frequency at code 1, Vtune 0.9 V | 4.90 to 5.10 GHz | 5.0060 GHz | tt | whole circuit |
+| main_10g_tt, frequency at code 1, Vtune 0.9 V | 4.90 to 5.10 GHz | 5.0059 GHz | tt | whole circuit |
 | rate_up, 5 GHz swing after rate rises while powered | at most 40 ns | 20.0 ns | fast | whole circuit |
-| rate_down, 2.5 GHz swing after rate falls while powered | at most 40 ns | 27.1 ns | slow | whole circuit |
+| rate_down, 2.5 GHz swing after rate falls while powered | at most 40 ns | 20.7 ns | fast | whole circuit |
 | dead_tank_10g_pass and dead_tank_10g_fail, self-test with the 5 GHz coil open | no pass, fail | fail, count 0 | every corner | whole circuit, logic in d_cosim |
 
-Some margins are thin, and you should know them. The lock margin rows hold with 18.5 MHz to spare at slow, where code 0 is the best band, and at the crossings the least room is 8.6 MHz at slow_hot (the Slitone crossing runs document, runs on bf77d46). The datasheet's section Lock margin and power gives both bands at every corner and crossing. settle reads 38.7 ns at slow against 40, because the tank is held still until the power-up pulse ends at 26.4 ns there, and at slow_cold_high the 2.5 GHz band settles in 44.0 ns, which stands in signoff/pending with the bias nodes that are not yet within 1% of their levels when the pulse ends. The 5 GHz phase-noise estimate at fast is set as much by the varactor bias noise through its 521 MHz/V tuning sensitivity as by the tank. Power at rate 0 is 11.63 mW at tt, down from 13.09 mW, since the prescaler is now off at rate 0 and a pass switch carries the buffer's clock to the divider. The design goals of 11 and 10 mW are missed, and so is the phase-noise goal of -117 dBc/Hz (-115.7 at fast). The loaded Q goal is met (8.86 at tt). The misses stand in signoff/pending.
+Some margins are thin, and you should know them. The lock margin rows hold with 15.6 MHz to spare at slow, where code 0 is the best band, and at the crossings the least room is 9.5 MHz at slow_hot (the Slitone crossing runs document, runs on 0cfa177). The datasheet's section Lock margin and power gives both bands at every corner and crossing. The tank is held still until the power-up pulse ends, at 26.4 ns at slow, so settle reads 33.8 ns there and 34.6 ns at fast against 40. At the crossings the 2.5 GHz band settles within 38.5 ns at code 1, but at the weakest start (code 3, Vtune 1.6 V) it takes 41.2 ns at slow_hot and 42.6 ns at fast_passives_high, which stand in signoff/pending with the bias nodes that are not yet within 1% of their levels when the pulse ends. The 5 GHz phase-noise estimate at fast is set as much by the varactor bias noise through its 523 MHz/V tuning sensitivity as by the tank. Power at rate 0 is 11.63 mW at tt, since the prescaler is off at rate 0 and a pass switch carries the buffer's clock to the divider. The design goals of 11 and 10 mW are missed, and so is the phase-noise goal of -117 dBc/Hz (-115.6 at fast). The loaded Q goal is met (8.86 at tt). The misses stand in signoff/pending.
 
 Five faults are planted as patches in tests/faults/, and each must fail its row in a copy of the project.
 
@@ -125,44 +127,45 @@ make check
 
 ### Sign-off cost
 
-One whole sign-off should stay within 90 CPU minutes of bench runs, so that CI finishes well inside its time on a machine with two cores. Each ngspice run is one thread, so the seconds of a run are its CPU seconds. The table gives each bench's seconds at each corner in the clean-clone run of .ci/run on d91c9a4 above, where signoff ran two simulations at a time on the two cores, with the largest number of MOS instances in any of its netlists. A run's seconds count from the start of its command, since signoff queues some runs before a core is free. `make cost` prints the table.
+One whole sign-off should stay within 90 CPU minutes of bench runs, so that CI finishes well inside its time on a machine with two cores. Each ngspice run is one thread, so the seconds of a run are its CPU seconds. The table gives each bench's seconds at each corner in the clean-clone run of .ci/run on 0cfa177 above, where signoff ran two simulations at a time on the two cores, with the largest number of MOS instances in any of its netlists. A run's seconds count from the start of its command, since signoff queues some runs before a core is free. `make cost` prints the table.
 
 | Configuration | Bench | MOS | tt s | slow s | fast s | tt samples s |
 |---|---|---|---|---|---|---|
-| divider | divide | 71 | 8 | 10 | 8 | - |
-| slitone | band_settle | 165 | 94 | 94 | 86 | - |
-| slitone | dead_tank_10g | 236 | 62 | 47 | 65 | - |
-| slitone | divide | 175 | 8 | 11 | 8 | 245 (30 runs) |
-| slitone | divide_10g | 175 | 10 | 10 | 10 | 331 (30 runs) |
-| slitone | flow | 0 | 104 | - | - | - |
+| divider | divide | 71 | 7 | 10 | 10 | - |
+| slitone | band_settle | 165 | 91 | 95 | 99 | - |
+| slitone | dead_tank_10g | 236 | 61 | 47 | 67 | - |
+| slitone | divide | 175 | 9 | 11 | 7 | 241 (30 runs) |
+| slitone | divide_10g | 175 | 11 | 11 | 10 | 310 (30 runs) |
+| slitone | flow | 0 | 105 | - | - | - |
 | slitone | logic | 0 | 0 | - | - | - |
-| slitone | model | 264 | 103 | 107 | 102 | - |
-| slitone | overdrive | 175 | 34 | 30 | 31 | - |
-| slitone | overdrive_10g | 175 | 51 | 64 | 49 | - |
-| slitone | phase_noise | 165 | 72 | 73 | 74 | - |
-| slitone | phase_noise_10g | 137 | 69 | 68 | 66 | - |
-| slitone | pushing | 165 | 39 | 39 | 37 | - |
-| slitone | pushing_10g | 137 | 34 | 34 | 33 | - |
-| slitone | rate_change | 264 | 44 | 48 | 48 | - |
+| slitone | model | 264 | 110 | 113 | 113 | - |
+| slitone | overdrive | 175 | 33 | 30 | 29 | - |
+| slitone | overdrive_10g | 175 | 52 | 64 | 49 | - |
+| slitone | phase_noise | 165 | 82 | 83 | 82 | - |
+| slitone | phase_noise_10g | 137 | 73 | 68 | 66 | - |
+| slitone | pushing | 165 | 41 | 45 | 42 | - |
+| slitone | pushing_10g | 137 | 37 | 37 | 35 | - |
+| slitone | rate_change | 264 | 48 | 50 | 49 | - |
 | slitone | reset | 0 | 0 | - | - | - |
-| slitone | selftest | 264 | 204 | 211 | 208 | - |
-| slitone | selftest_10g | 236 | 293 | 281 | 253 | - |
-| slitone | startup | 165 | 40 | 37 | 35 | - |
-| slitone | startup_10g | 137 | 44 | 38 | 40 | - |
-| slitone | tuning | 165 | 122 | 102 | 123 | - |
-| slitone | tuning_10g | 137 | 115 | 94 | 118 | - |
-| slitone, fault band0_mim_size | model | 264 | 107 | 121 | 102 | - |
-| slitone, fault prescaler_select | divide_10g | 175 | 11 | 11 | 11 | - |
-| slitone, fault reference_diode_fingers | startup | 165 | 43 | 79 | 35 | - |
+| slitone | selftest | 264 | 229 | 236 | 220 | - |
+| slitone | selftest_10g | 236 | 280 | 283 | 267 | - |
+| slitone | startup | 264 | 64 | 57 | 58 | - |
+| slitone | startup_10g | 137 | 44 | 40 | 41 | - |
+| slitone | startup_band_top | 264 | 60 | 62 | 67 | - |
+| slitone | tuning | 165 | 121 | 102 | 116 | - |
+| slitone | tuning_10g | 137 | 124 | 100 | 112 | - |
+| slitone, fault band0_mim_size | model | 264 | 103 | 105 | 100 | - |
+| slitone, fault prescaler_select | divide_10g | 175 | 10 | 10 | 11 | - |
+| slitone, fault reference_diode_fingers | startup | 264 | 93 | 90 | 48 | - |
 | slitone, fault short_window | logic | 0 | 0 | - | - | - |
-| vco_bank | tuning | 236 | 95 | 114 | 90 | - |
-| vco_core | startup | 215 | 31 | 30 | 29 | - |
+| vco_bank | tuning | 236 | 95 | 112 | 87 | - |
+| vco_core | startup | 215 | 43 | 40 | 48 | - |
 
 | Total of the run seconds | Seconds | CPU minutes |
 |---|---|---|
-| Benches, every configuration with its faults | 5827 | 97.1 |
+| Benches, every configuration with its faults | 6311 | 105.2 |
 
-The total of 97.1 CPU minutes misses the 90-minute budget by 427 s, and the whole CI job took 3408 s of wall time on its two cores, with nothing else running on the machine. The same benches came to 86.1 CPU minutes in the clean-clone run on 1a17315, 89.97 on 65c1937 and 91.6 on 3f82cf7, since no later commit changes a circuit that sign-off simulates. So the budget lies within the scatter between runs of the same sign-off, and the miss stands in signoff/pending as signoff_cost. The whole-circuit self-tests take 1450 s, the divide benches' 30 mismatch samples 576 s, the tuning benches 674 s and 299 s more in vco_bank.toml, and the model bench 312 s and 330 s more under the band0_mim_size fault. The failure note Sign-off over its CPU budget gives each cut and the cuts that were dropped.
+The total of 105.2 CPU minutes misses the 90-minute budget by 911 s, and the whole CI job took 3627 s of wall time on its two cores, with nothing else running on the machine. The start-up benches now hold the whole macro, and the case at the top of code 0 runs at every corner, so the start-up runs (startup, startup_band_top, the reference_diode_fingers fault and vco_core.toml) came to 730 s, against 359 s in the clean-clone run on d91c9a4, which spent 97.1 CPU minutes in all. The whole-circuit self-tests take 1515 s, the divide benches' 30 mismatch samples 551 s, the tuning benches 675 s and 294 s more in vco_bank.toml, and the model bench 336 s and 308 s more under the band0_mim_size fault. The miss stands in signoff/pending as signoff_cost, and the failure note Sign-off over its CPU budget gives each cut and the cuts that were dropped.
 
 The flow bench runs OpenROAD on one core. The logic, reset and short_window benches run in Icarus in under a second. The MOS counts are instances in the netlists that ngspice reads, so a merged group of fingers counts once.
 

@@ -33,6 +33,20 @@ and leaves each run's deck and log, with a table of the figures, in build/crossi
 
 The 2.5 GHz benches run the macro's blocks at rate 0, so the prescaler's mux sits between the buffer and the divider in the divide bench.
 
+## Run of 2026-12-26, amplitude loop
+
+After C_T and the cs capacitor of the 2.5 GHz core were cut to damp its amplitude loop (the failure note Undamped amplitude loop at the top of code 0), the 2.5 GHz tuning bench ran at the five crossings on the tree of commit 0cfa177 from 11:50 to 11:53 UTC, as `signoff sim benches/crossings.toml tuning -j 5 --out build/crossings_loop` with the five crossings. The start-up bench ran there too, at code 1, at the weakest start and at the top of code 0, and the Slitone power-up runs document gives those runs. vco_core, vco_bank and divider were simulated extracted, and the other blocks from their schematics. The 5 GHz and divide benches were not run again.
+
+| Corner | 2.5 GHz code | 2.5 GHz range | Room | Largest off band-switch oxide voltage |
+|---|---|---|---|---|
+| slow_cold_high | 0 | 2.4193 to 2.6195 GHz | 10.7 MHz | 1.269 V |
+| fast_hot_low | 1 | 2.3872 to 2.6319 GHz | 42.8 MHz | 1.158 V |
+| slow_hot | 0 | 2.3873 to 2.5795 GHz | 9.5 MHz | 1.161 V |
+| slow_passives_low | 1 | 2.3814 to 2.6426 GHz | 48.6 MHz | 1.136 V |
+| fast_passives_high | 0 | 2.4172 to 2.6114 GHz | 12.9 MHz | 1.285 V |
+
+Every crossing holds the 2.5 GHz lock margin, with the least room at slow_hot as before.
+
 ## Run of 2026-12-25, lock margin
 
 These runs judge the lock margin of both bands, which the smaller band steps now give at every crossing. The start-up and tuning benches of both bands ran on commit bf77d46 from 14:02 to 14:12 UTC, as `signoff sim benches/crossings.toml startup tuning startup_10g tuning_10g -j 4 --out build/crossings17` with the five crossings. The divide benches ran on commit 372b4e5, with the rate 0 power route, from 14:29 to 14:31 UTC, as `signoff sim benches/crossings.toml divide divide_10g -j 4 --out build/crossings17d`. Between the two commits only the prescaler, buffer, divider and the bias block's prescaler leg changed, and the start-up and tuning benches hold the same cores and banks. vco_core, vco_bank and divider were simulated extracted, and bias, cml_buffer, prescaler, vco_core_10g and vco_bank_10g from their schematics. No mismatch sample was run.
@@ -63,7 +77,7 @@ The start-up benches run at code 1 and Vtune 0.9 V and judge settling against a 
 | slow_passives_low | 29.14 ns | 1.750 Vpp | 26.12 ns | 2.781 Vpp |
 | fast_passives_high | 35.47 ns | 1.701 Vpp | 28.58 ns | 2.629 Vpp |
 
-The 2.5 GHz band at slow_cold_high misses 40 ns, as it did on bbb429b (43.7 ns, the Slitone power-up runs document), and stands in signoff/pending (powerup_crossings).
+The 2.5 GHz band at slow_cold_high missed 40 ns, as it did on bbb429b (43.7 ns, the Slitone power-up runs document). Since the amplitude loop was damped it settles in 33.8 ns there (the run of 2026-12-26 above).
 
 ### Divide
 

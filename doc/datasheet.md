@@ -2,7 +2,7 @@
 
 Slitone is an LC VCO hard macro in SKY130 with a built-in frequency self-test, for the half-rate CDR of a 5 Gb/s or a 10 Gb/s optical receiver. It has a 2.5 GHz core and a 5 GHz core, and the static pin rate selects one of them. In each core a PMOS cross-coupled pair with a C1/C2 capacitive feedback divider drives a centre-tapped tank (3.6 nH at 2.5 GHz, 1.6 nH at 5 GHz), which two sections of inversion-mode nfet_01v8 varactors and two switched MIM bands tune. Each tail current source has a capacitor to vdd (2.5 pF at 2.5 GHz, 6 pF at 5 GHz) and a series tail coil resonant near twice the tank frequency, and its current (2.1 mA at 2.5 GHz, 5 mA at 5 GHz) alone sets the tank swing. A CML 2:1 mux buffer drives the CDR clock pins from the running tank. At rate 1 a CML divide-by-2 prescaler drives the divider, and at rate 0 the prescaler is off and a pass switch carries the buffer's clock to the divider. A CML divide-by-2 and two TSPC divide-by-2 stages then give div8 for the self-test counter.
 
-Every figure below comes from the clean-clone run of .ci/run on commit 1a17315, on two cores from 18:27 to 19:18 UTC on 2026-12-25, unless the text says otherwise. In that run vco_core, vco_bank and divider were simulated extracted from their drawn layout (capacitance only, so the tank and tail coils are the off-core coil models), through Magic's netlists with parallel fingers merged, and bias, cml_buffer, prescaler, vco_core_10g and vco_bank_10g from their SPICE schematics, the 5 GHz cells with estimated wire capacitors. The clean-clone run on commit 65c1937, from 20:37 to 21:31 UTC on 2026-12-25, ran the same circuits with the tuning decks' shared script and gave the same rows, except that the 5 GHz supply pushing read 37.7, 52.0 and 31.1 MHz/V at tt, slow and fast, the 5 GHz count_match 0.689 counts at fast and model_agreement 0.356% at tt. The clean-clone run on commit 3f82cf7, from 22:43 to 23:37 UTC, ran the same circuits again and gave the same rows, except that the 5 GHz supply pushing read 37.8, 52.1 and 31.5 MHz/V, the 5 GHz count_match 0.689 counts at fast, model_agreement 0.359% at tt and the 5 GHz phase noise at tt -111.14 dBc/Hz. The clean-clone run on commit d91c9a4, from 23:46 to 00:43 UTC, ran the same circuits again and gave the same rows as the run on 65c1937, except that the 5 GHz supply pushing read 37.9 MHz/V at tt, model_agreement 0.357% at tt and the 5 GHz count_match 0.688 counts at fast. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, resistors and capacitors low).
+Every figure below comes from the clean-clone run of .ci/run on commit 0cfa177, on two cores from 10:48 to 11:49 UTC on 2026-12-26, unless the text says otherwise. In that run vco_core, vco_bank and divider were simulated extracted from their drawn layout (capacitance only, so the tank and tail coils are the off-core coil models), through Magic's netlists with parallel fingers merged, and bias, cml_buffer, prescaler, vco_core_10g and vco_bank_10g from their SPICE schematics, the 5 GHz cells with estimated wire capacitors. Corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, resistors and capacitors low).
 
 ## Pins
 
@@ -36,20 +36,22 @@ The plates of a band switch that is off are held near half the supply by a small
 
 ![Tuning curves of every band code at each corner, from the model](tuning_curves_model.png)
 
-The curves come from the real-number model, fitted by the model bench on the extracted core and bank at each corner in the clean-clone run on 65c1937, and swept by `make plots` in that run's clone (doc/plot_model.py, which also writes the data to doc/tuning_curves_model.csv). The grey band is 2.45 to 2.55 GHz. In the run named at the top the model agrees with the transistors at Vtune 0.9 V within 0.36% at tt, 0.31% at slow and 0.33% at fast, at codes 1 and 2. Most of that is the model's binary band law, since band 1 is a little more than twice band 0 in the drawn bank. The tuning bench's end points on the extracted cells are in the table below, and at tt they are 2.417 to 2.645 GHz for code 0 and 2.372 to 2.593 GHz for code 1, while code 2 tops out at 2.538 GHz and code 3 at 2.490 GHz. The bench leaves out the 1.6 V ends of codes that cannot be the best band, and the curves above give them.
+The curves come from the real-number model, fitted by the model bench on the extracted core and bank at each corner in the run named at the top, and swept by `make plots` in that run's clone (doc/plot_model.py, which also writes the data to doc/tuning_curves_model.csv). The grey band is 2.45 to 2.55 GHz. In the run named at the top the model agrees with the transistors at Vtune 0.9 V within 0.38% at tt, 0.30% at slow and 0.38% at fast, at codes 1 and 2. Most of that is the model's binary band law, since band 1 is a little more than twice band 0 in the drawn bank. The tuning bench's end points on the extracted cells are in the table below, and at tt they are 2.420 to 2.648 GHz for code 0 and 2.374 to 2.596 GHz for code 1, while code 2 tops out at 2.540 GHz and code 3 at 2.492 GHz. The bench leaves out the 1.6 V ends of codes that cannot be the best band, and the curves above give them.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
 | Best band code | 1 | 0 | 1 | | extracted |
-| Lowest frequency of the best band, Vtune 1.6 V (GHz) | 2.372 | 2.412 | 2.389 | at most 2.45, margin 2.43 | extracted |
-| Highest frequency of the best band, Vtune 0.2 V (GHz) | 2.593 | 2.611 | 2.630 | at least 2.55, margin 2.57 | extracted |
-| Room of the best band past 2.43 and 2.57 GHz (MHz) | 23.2 | 18.5 | 40.7 | at least 0 | extracted |
-| Frequency at code 1, Vtune 0.9 V, whole circuit (GHz) | 2.4981 | 2.4723 | 2.5199 | 2.45 to 2.55 at tt | extracted |
-| Settling after a 10 ns supply ramp, against the steady swing (ns) | 31.6 | 38.7 | 33.1 | at most 40 | extracted |
-| Final differential swing (Vpp) | 1.76 | 1.73 | 1.69 | at least 1.0 | extracted |
-| Supply pushing at Vtune 0.9 V (MHz/V) | 12.0 | 21.7 | 12.4 | at most 100 | extracted |
+| Lowest frequency of the best band, Vtune 1.6 V (GHz) | 2.374 | 2.414 | 2.390 | at most 2.45, margin 2.43 | extracted |
+| Highest frequency of the best band, Vtune 0.2 V (GHz) | 2.596 | 2.617 | 2.633 | at least 2.55, margin 2.57 | extracted |
+| Room of the best band past 2.43 and 2.57 GHz (MHz) | 25.8 | 15.6 | 40.1 | at least 0 | extracted |
+| Frequency at code 1, Vtune 0.9 V, whole circuit (GHz) | 2.5009 | 2.4753 | 2.5230 | 2.45 to 2.55 at tt | extracted |
+| Settling after a 10 ns supply ramp, against the steady swing (ns) | 32.9 | 33.8 | 34.6 | at most 40 | extracted |
+| The same at code 0, Vtune 0.2 V (ns) | 30.8 | 32.2 | 31.4 | at most 40 | extracted |
+| Final differential swing (Vpp) | 1.78 | 1.74 | 1.70 | at least 1.0 | extracted |
+| The same at code 0, Vtune 0.2 V (Vpp) | 2.07 | 1.99 | 1.98 | at least 1.0 | extracted |
+| Supply pushing at Vtune 0.9 V (MHz/V) | 12.1 | 21.3 | 12.3 | at most 100 | extracted |
 | Total power in test mode at rate 0 (mW) | 11.63 | 10.62 | 12.63 | at most 25 at tt | extracted and schematic |
-| Largest off band-switch oxide voltage (V) | 1.23 | 1.32 | 1.25 | | extracted |
+| Largest off band-switch oxide voltage (V) | 1.22 | 1.17 | 1.25 | | extracted |
 | Band plate settling after power-up, band change (ns) | 14, 52 | 16, 60 | 24, 42 | at most 200 | extracted |
 | Clock swing on clkp, 1.0 Vpp input at 2.9 GHz (V) | 0.43 | 0.45 | 0.42 | | extracted divider |
 | Clock swing at the divider's input, the smaller side (V) | 0.37 | 0.40 | 0.35 | | extracted divider |
@@ -58,26 +60,29 @@ The curves come from the real-number model, fitted by the model bench on the ext
 
 The CDR clock's duty-cycle error comes from mismatch in the buffer and from the divider's unequal load, which the pass switch puts on clkp and clkn at rate 0. Over the 30 mismatch samples of the divide bench at tt the error is 0.65% on average and 1.74% at worst. Both edges of the clock sample data in a half-rate CDR, so you must allow this error in the CDR's timing budget. It is a printed figure with no limit.
 
-The start-up, divide and tuning benches of both bands were also run once outside sign-off at five crossings of the supply, temperature and passive ranges, on commit 62193fb, and the start-up benches at fast and hot with 1.71 V and at slow and hot, at code 3 and Vtune 1.6 V, the weakest start points. The start-up benches were run at the same crossings again with the power-up pulse, on commit bbb429b, and judged against runs from the operating point (the Slitone power-up runs document). The 5 GHz core settled within 33.3 ns everywhere. The 2.5 GHz core settled within 40 ns except at three points, 43.7 ns at slow_cold_high at code 1, and 43.0 ns at slow_hot and 44.0 ns at fast_passives_high at the weakest start, which stand in signoff/pending. In the runs on 62193fb every other row held at every crossing except the 2.5 GHz lock range at slow_hot (ss, 1.71 V, 85 C), where code 0 reaches down to 2.4504 GHz and code 1 up to 2.5261 GHz, so no code covers 2.45 to 2.55 GHz. That gap is the drawn bank's and stands in signoff/pending. The Slitone crossing runs document gives every figure.
+The start-up, divide and tuning benches of both bands were also run outside sign-off at five crossings of the supply, temperature and passive ranges (the Slitone crossing runs document), and the start-up benches again with the power-up pulse, judged against runs from the operating point (the Slitone power-up runs document). The 2.5 GHz start-up and tuning benches were run at the crossings again on commit 0cfa177. There the 2.5 GHz core settles within 38.5 ns at code 1 and within 35.1 ns at the top of code 0, with the envelope's modulation at most 0.53%, but at the weakest start (code 3, Vtune 1.6 V) it settles in 41.2 ns at slow_hot and 42.6 ns at fast_passives_high, which stand in signoff/pending. The 5 GHz core settled within 33.3 ns everywhere on commit bbb429b. Every crossing holds the lock margin of both bands, and the divide benches of both bands held every row.
 
 ## Power-up
 
 The macro powers up by itself. Ramp vdd within 20 ns, with the sink on iref and the pins rate, band1 and band0 at their levels. A self-timed pulse in the bias block rises with the supply and falls when a 175 fF capacitor, charged from iref, crosses an inverter's threshold, 20.2 to 26.4 ns after the ramp starts. While the pulse is high, the bias block drives vvar, its low tap vvarlow, vgate and the off band plates' level from replicas of their own legs at 150, 150, 40 and 25 times their current. Switches in the running band's core and bank tie the varactor nodes, the pair's gates and the off plates to those levels, and the same switches hold the tank still. When the pulse falls, the tank starts from near its operating point, and its swing passes 90% of the steady swing within 40 ns of the ramp's start.
 
-The start-up benches run the macro from a 10 ns ramp and again from its operating point at the same corner, code 1 and Vtune 0.9 V, and judge the ramp run against the second. The figures below come from the run named at the top of this datasheet, on the extracted 2.5 GHz core and bank and the schematic 5 GHz cells.
+The start-up benches run the whole macro from a 10 ns ramp and again from its operating point at the same corner, code and Vtune, and judge the ramp run against the second. They run code 1 at Vtune 0.9 V, and in the 2.5 GHz band also code 0 at Vtune 0.2 V, the top of the band that a slow die needs. The figures below come from the run named at the top of this datasheet, on the extracted 2.5 GHz core and bank and the schematic 5 GHz cells.
 
 | Start-up after a 10 ns ramp, code 1, Vtune 0.9 V | 2.5 GHz tt | slow | fast | 5 GHz tt | slow | fast | Limit |
 |---|---|---|---|---|---|---|---|
-| End of the power-up pulse (ns) | 23.1 | 26.4 | 20.3 | 23.1 | 26.4 | 20.2 | |
-| Swing above 90% of the steady swing from (ns) | 31.6 | 38.7 | 33.1 | 26.9 | 29.5 | 25.8 | at most 40 |
-| Steady swing, from the operating point (Vpp) | 1.76 | 1.72 | 1.69 | 2.82 | 2.81 | 2.59 | |
-| Final swing, from 20 ns after the pulse to 80 ns (Vpp) | 1.76 | 1.73 | 1.69 | 2.76 | 2.80 | 2.51 | at least 1.0 |
-| Worst bias node at the pulse's end, against steady (%) | -3.5 | -9.2 | -1.2 | -4.9 | -9.4 | 5.7 | |
-| Frequency from 20 ns after the pulse to 80 ns, against steady (%) | 0.00 | -0.02 | 0.05 | -0.34 | -0.32 | -0.26 | |
-| Frequency move after the pulse (%) | 0.26 | 0.20 | 0.18 | 0.39 | 0.33 | 0.36 | |
-| Lowest varactor trough against the steady run's (mV) | 2.7 | -17.1 | -1.8 | 6.3 | 16.0 | 6.9 | |
+| End of the power-up pulse (ns) | 23.1 | 26.4 | 20.2 | 23.1 | 26.4 | 20.2 | |
+| Swing above 90% of the steady swing from (ns) | 32.9 | 33.8 | 34.6 | 26.9 | 29.5 | 25.8 | at most 40 |
+| The same at code 0, Vtune 0.2 V (ns) | 30.8 | 32.2 | 31.4 | | | | at most 40 |
+| Steady swing, from the operating point (Vpp) | 1.77 | 1.74 | 1.69 | 2.82 | 2.82 | 2.59 | |
+| Final swing, from 20 ns after the pulse to 80 ns (Vpp) | 1.78 | 1.74 | 1.70 | 2.76 | 2.80 | 2.51 | at least 1.0 |
+| Modulation of the swing from 40 ns after the pulse to 80 ns (%) | 0.23 | 0.48 | 0.17 | 0.51 | 0.43 | 0.56 | |
+| The same at code 0, Vtune 0.2 V (%) | 0.20 | 0.31 | 0.17 | | | | |
+| Worst bias node at the pulse's end, against steady (%) | -3.6 | -9.3 | -1.2 | -4.9 | -9.4 | 5.7 | |
+| Frequency from 20 ns after the pulse to 80 ns, against steady (%) | -0.06 | -0.13 | 0.02 | -0.34 | -0.32 | -0.26 | |
+| Frequency move after the pulse (%) | 0.14 | 0.15 | 0.09 | 0.39 | 0.33 | 0.36 | |
+| Lowest varactor trough against the steady run's (mV) | -7.2 | -16.6 | -4.2 | 5.2 | 15.3 | 7.1 | |
 
-The bias nodes do not all reach their levels before the pulse ends. vvar, the high varactor nodes and vgate stand up to 9.4% low at slow, because the replicas start only once the supply passes about 1.4 V there. They finish settling through their legs and 1 Mohm resistors over microseconds, and the frequency moves by 0.15 to 0.39% meanwhile. Runs of 10 us from the ramp (the Slitone power-up runs document) end with the swing within 0.54% and the frequency within 0.12% of a 10 us run from the operating point, at tt, slow and fast in both bands, the worst of both at slow in the 5 GHz band. So you can rely on the frequency to 0.5% once the swing has settled, and to 0.2% after 10 us. These shortfalls stand in signoff/pending.
+The bias nodes do not all reach their levels before the pulse ends. vvar, the high varactor nodes and vgate stand up to 9.4% low at slow, because the replicas start only once the supply passes about 1.4 V there. They finish settling through their legs and 1 Mohm resistors over microseconds, and the frequency moves by 0.09 to 0.39% meanwhile. Runs of 10 us from the ramp (the Slitone power-up runs document) end with the swing within 0.54% and the frequency within 0.12% of a 10 us run from the operating point, at tt, slow and fast in both bands, the worst of both at slow in the 5 GHz band. So you can rely on the frequency to 0.5% once the swing has settled, and to 0.2% after 10 us. These shortfalls stand in signoff/pending.
 
 Two cases fall outside the pulse. The pulse does not rise on a supply ramp slower than about 20 ns, and then the varactor nodes settle through 1 Mohm alone, with the swing up to 18% short and the frequency up to 7% low for microseconds. Allow 30 us after such a ramp. The pulse also acts on the running band's cells alone, so the idle band's varactor nodes settle through their resistors in about 30 us. Wait 30 us after power-up before your first rate change. Later rate changes find the new band already biased, as in the rate_change bench.
 
@@ -92,22 +97,22 @@ With rate high, the 5 GHz core runs and the 2.5 GHz core is off. Its tank is a 1
 
 The pair is 300 um at a 5 mA tail, with a gate divider of n 0.76, which the sizing gives a start-up loop gain of at least 2.28 at every corner and crossing (fast is the least). The band pins and vtune act on the 5 GHz bank as on the 2.5 GHz one. Code 1 is nominal at tt. At rate 1 the buffer runs 0.5 mA more, and the prescaler divides its clock by two ahead of the divider, so div8 runs at f/16 and the self-test counts 80 over 256 ns at 5 GHz with the same limits.
 
-The tuning bench's end points at tt are 4.814 to 5.370 GHz for code 0 and 4.682 to 5.205 GHz for code 1, and code 2 tops out at 5.037 GHz and code 3 at 4.889 GHz. The bench leaves out the 1.6 V ends of those two codes, since their tops leave less room than code 1 and neither can be the best band. The 5 GHz bank tunes over a wider range than the 2.5 GHz bank, so its tuning sensitivity at Vtune 0.9 V is 377 to 521 MHz/V.
+The tuning bench's end points at tt are 4.814 to 5.370 GHz for code 0 and 4.682 to 5.205 GHz for code 1, and code 2 tops out at 5.037 GHz and code 3 at 4.889 GHz. The bench leaves out the 1.6 V ends of those two codes, since their tops leave less room than code 1 and neither can be the best band. The 5 GHz bank tunes over a wider range than the 2.5 GHz bank, so its tuning sensitivity at Vtune 0.9 V is 378 to 523 MHz/V.
 
 | Figure at rate 1 | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
 | Best band code | 1 | 0 | 1 | | schematic |
 | Lowest frequency of the best band, Vtune 1.6 V (GHz) | 4.682 | 4.769 | 4.752 | at most 4.90, margin 4.86 | schematic |
 | Highest frequency of the best band, Vtune 0.2 V (GHz) | 5.205 | 5.294 | 5.324 | at least 5.10, margin 5.14 | schematic |
-| Room of the best band past 4.86 and 5.14 GHz (MHz) | 64.9 | 91.2 | 108.5 | at least 0 | schematic |
-| Frequency at code 1, Vtune 0.9 V, whole circuit (GHz) | 5.0060 | 4.9290 | 5.0820 | 4.90 to 5.10 at tt | schematic |
+| Room of the best band past 4.86 and 5.14 GHz (MHz) | 64.8 | 91.2 | 108.5 | at least 0 | schematic |
+| Frequency at code 1, Vtune 0.9 V, whole circuit (GHz) | 5.0059 | 4.9290 | 5.0819 | 4.90 to 5.10 at tt | schematic |
 | Settling after a 10 ns supply ramp, against the steady swing (ns) | 26.9 | 29.5 | 25.8 | at most 40 | schematic |
 | Final differential swing (Vpp) | 2.76 | 2.80 | 2.51 | at least 1.0 | schematic |
-| Supply pushing at Vtune 0.9 V (MHz/V) | 37.6 | 52.1 | 31.3 | at most 100 | schematic |
+| Supply pushing at Vtune 0.9 V (MHz/V) | 37.9 | 52.2 | 31.1 | at most 100 | schematic |
 | Total power in test mode at rate 1 (mW) | 22.23 | 20.24 | 24.10 | at most 25 at tt | schematic and extracted |
 | Largest off band-switch oxide voltage (V) | 1.37 | 1.34 | 1.38 | | schematic |
 | 5 GHz swing settling after rate rises while powered (ns) | 18.0 | 17.9 | 20.0 | at most 40 | schematic and extracted |
-| 2.5 GHz swing settling after rate falls while powered (ns) | 17.2 | 27.1 | 20.3 | at most 40 | schematic and extracted |
+| 2.5 GHz swing settling after rate falls while powered (ns) | 17.7 | 15.8 | 20.7 | at most 40 | schematic and extracted |
 | Clock swing on the smaller side, 1.0 Vpp input at 5.8 GHz (V) | 0.46 | 0.47 | 0.45 | at least 0.3 | schematic |
 | Supply current of bias, buffer, prescaler and divider at 5.8 GHz (mA) | 0.74, 2.55, 2.40, 1.49 | 0.72, 2.54, 2.34, 1.41 | 0.75, 2.56, 2.47, 1.58 | | extracted divider |
 
@@ -115,18 +120,18 @@ The power at rate 1 is 24.10 mW at fast, close to 25 mW, though the specificatio
 
 ## Lock margin and power
 
-At every corner and crossing some band code covers the lock range with 20 MHz to spare at each end at 2.5 GHz (2.43 to 2.57 GHz) and 40 MHz at 5 GHz (4.86 to 5.14 GHz). The band step is 2.1% of the tank at 2.5 GHz and 3% at 5 GHz, so that adjacent codes overlap by more than that window. Room is the smaller distance past the two ends. The corners come from the run named at the top, and the crossings from the runs on bf77d46 in the Slitone crossing runs document, whose cores and banks are the same.
+At every corner and crossing some band code covers the lock range with 20 MHz to spare at each end at 2.5 GHz (2.43 to 2.57 GHz) and 40 MHz at 5 GHz (4.86 to 5.14 GHz). The band step is 2.1% of the tank at 2.5 GHz and 3% at 5 GHz, so that adjacent codes overlap by more than that window. Room is the smaller distance past the two ends. The corners come from the run named at the top, and the crossings from the runs in the Slitone crossing runs document, on 0cfa177 at 2.5 GHz and on bf77d46 at 5 GHz, whose 5 GHz core and bank are the same.
 
 | Corner | 2.5 GHz code | 2.5 GHz range (GHz) | Room (MHz) | 5 GHz code | 5 GHz range (GHz) | Room (MHz) |
 |---|---|---|---|---|---|---|
-| tt | 1 | 2.3719 to 2.5932 | 23.2 | 1 | 4.6815 to 5.2049 | 64.9 |
-| slow | 0 | 2.4115 to 2.6110 | 18.5 | 0 | 4.7688 to 5.2935 | 91.2 |
-| fast | 1 | 2.3893 to 2.6301 | 40.7 | 1 | 4.7515 to 5.3239 | 108.5 |
-| slow_cold_high | 0 | 2.4181 to 2.6144 | 11.9 | 0 | 4.7814 to 5.2979 | 78.6 |
-| fast_hot_low | 1 | 2.3883 to 2.6306 | 41.7 | 1 | 4.7450 to 5.3203 | 115.0 |
-| slow_hot | 0 | 2.3866 to 2.5786 | 8.6 | 0 | 4.7099 to 5.1839 | 43.9 |
-| slow_passives_low | 1 | 2.3828 to 2.6410 | 47.2 | 1 | 4.7283 to 5.3316 | 131.7 |
-| fast_passives_high | 0 | 2.4170 to 2.6107 | 13.0 | 0 | 4.8068 to 5.2726 | 53.2 |
+| tt | 1 | 2.3741 to 2.5958 | 25.8 | 1 | 4.6816 to 5.2048 | 64.8 |
+| slow | 0 | 2.4144 to 2.6175 | 15.6 | 0 | 4.7688 to 5.2935 | 91.2 |
+| fast | 1 | 2.3899 to 2.6328 | 40.1 | 1 | 4.7515 to 5.3238 | 108.5 |
+| slow_cold_high | 0 | 2.4193 to 2.6195 | 10.7 | 0 | 4.7814 to 5.2979 | 78.6 |
+| fast_hot_low | 1 | 2.3872 to 2.6319 | 42.8 | 1 | 4.7450 to 5.3203 | 115.0 |
+| slow_hot | 0 | 2.3873 to 2.5795 | 9.5 | 0 | 4.7099 to 5.1839 | 43.9 |
+| slow_passives_low | 1 | 2.3814 to 2.6426 | 48.6 | 1 | 4.7283 to 5.3316 | 131.7 |
+| fast_passives_high | 0 | 2.4172 to 2.6114 | 12.9 | 0 | 4.8068 to 5.2726 | 53.2 |
 
 The power budget below is the sizing's line-item estimate at tt (`make sizes`, build/sizing/size_bias.txt), beside the selftest benches of the run named at the top. At rate 0 the prescaler draws nothing, and the buffer drives the divider through a pass switch.
 
@@ -151,14 +156,14 @@ Every phase-noise figure here is an estimate, not a simulation of noise in time.
 |---|---|---|---|
 | Loaded Q | 8.86 | 8.61 | 9.06 |
 | Tank resistance, differential (ohm) | 504 | 479 | 523 |
-| Noise factor | 4.35 | 4.38 | 4.49 |
+| Noise factor | 4.35 | 4.37 | 4.49 |
 | Flicker corner (MHz) | 0.46 | 0.63 | 0.32 |
-| Tuning sensitivity (MHz/V) | -194 | -184 | -208 |
+| Tuning sensitivity (MHz/V) | -195 | -186 | -212 |
 | Leeson term at 1 MHz (dBc/Hz, estimate) | -118.7 | -119.1 | -117.8 |
-| Bias modulation term at 1 MHz (dBc/Hz, estimate) | -122.0 | -124.0 | -119.8 |
-| Total at 1 MHz (dBc/Hz, estimate) | -117.0 | -117.9 | -115.7 |
+| Bias modulation term at 1 MHz (dBc/Hz, estimate) | -121.9 | -123.9 | -119.7 |
+| Total at 1 MHz (dBc/Hz, estimate) | -117.0 | -117.8 | -115.6 |
 
-The worst of Vtune 0.2, 0.9 and 1.6 V is -115.7 dBc/Hz at fast and Vtune 0.9 V (estimate), against the limit of -105 dBc/Hz. At tt the worst of the three is -116.8 dBc/Hz at Vtune 1.6 V, which meets the stretch goal of -112 dBc/Hz.
+The worst of Vtune 0.2, 0.9 and 1.6 V is -115.6 dBc/Hz at fast and Vtune 0.9 V (estimate), against the limit of -105 dBc/Hz. At tt the worst of the three is -116.7 dBc/Hz at Vtune 1.6 V, which meets the stretch goal of -112 dBc/Hz.
 
 The 5 GHz core's estimate is made the same way by the phase_noise_10g bench, on the schematic core and bank.
 
@@ -168,16 +173,16 @@ The 5 GHz core's estimate is made the same way by the phase_noise_10g bench, on 
 | Tank resistance, differential (ohm) | 350 | 329 | 370 |
 | Noise factor | 4.97 | 4.79 | 5.19 |
 | Flicker corner (MHz) | 1.26 | 1.87 | 0.83 |
-| Tuning sensitivity (MHz/V) | -431 | -377 | -521 |
+| Tuning sensitivity (MHz/V) | -432 | -378 | -523 |
 | Leeson term at 1 MHz (dBc/Hz, estimate) | -113.7 | -114.0 | -112.8 |
 | Bias modulation term at 1 MHz (dBc/Hz, estimate) | -114.6 | -117.4 | -111.4 |
-| Total at 1 MHz (dBc/Hz, estimate) | -111.1 | -112.4 | -109.1 |
+| Total at 1 MHz (dBc/Hz, estimate) | -111.1 | -112.4 | -109.0 |
 
-The worst of Vtune 0.2, 0.9 and 1.6 V is -109.1 dBc/Hz at fast and Vtune 0.9 V (estimate), against the limit of -105 dBc/Hz, which gives the same jitter in unit intervals at 10 Gb/s as the 2.5 GHz limit at 5 Gb/s. At tt the estimate is -111.1 dBc/Hz, which meets the stretch goal of -110 dBc/Hz by 1.1 dB.
+The worst of Vtune 0.2, 0.9 and 1.6 V is -109.0 dBc/Hz at fast and Vtune 0.9 V (estimate), against the limit of -105 dBc/Hz, which gives the same jitter in unit intervals at 10 Gb/s as the 2.5 GHz limit at 5 Gb/s. At tt the estimate is -111.1 dBc/Hz, which meets the stretch goal of -110 dBc/Hz by 1.1 dB.
 
 ![Leeson estimate against offset, from the model](phase_noise_model.png)
 
-The plot is the model's Leeson term against offset at code 1 and Vtune 0.9 V, from the same model fits as the tuning curves. It leaves out the bias modulation term, so at 1 MHz it reads -118.8 dBc/Hz at tt, -119.2 at slow and -117.8 at fast (estimates), close to the Leeson terms in the 2.5 GHz table.
+The plot is the model's Leeson term against offset at code 1 and Vtune 0.9 V, from the same model fits as the tuning curves. It leaves out the bias modulation term, so at 1 MHz it reads -118.7 dBc/Hz at tt, -119.2 at slow and -117.8 at fast (estimates), close to the Leeson terms in the 2.5 GHz table.
 
 ## Self-test procedure
 
@@ -200,7 +205,7 @@ When the tank does not oscillate, a static offset at the divider's own clock-gat
 | Self-test figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
 | Count at code 1, Vtune 0.9 V, rate 0 | 80 | 79 | 81 | | extracted, logic in d_cosim |
-| Count error against the tank frequency, rate 0 (counts) | 0.06 | 0.11 | 0.36 | at most 1 | extracted, logic in d_cosim |
+| Count error against the tank frequency, rate 0 (counts) | 0.03 | 0.21 | 0.26 | at most 1 | extracted, logic in d_cosim |
 | Count of a 2.9 GHz bench sine at the buffer input, rate 0 | 93 | 93 | 93 | within 1 of 92.8 | extracted divider, logic in d_cosim |
 | Divide ratio at 2.9 GHz, rate 0 | 8.0000 | 7.9999 | 8.0000 | 7.99 to 8.01 | extracted divider |
 | Divide ratio at 2.9 GHz over 30 mismatch samples at tt | 7.9998 to 8.0000 | | | 7.99 to 8.01 | extracted divider |
@@ -235,7 +240,7 @@ vco_core, vco_bank and divider are drawn by layout/draw_core.py, layout/draw_ban
 
 | Cell | Size (um) | Area (um2) | Extracted wiring capacitance |
 |---|---|---|---|
-| vco_core | 134.1 x 122.9 | 16480 | 1462 fF |
+| vco_core | 124.2 x 103.5 | 12846 | 1238 fF |
 | vco_bank | 106.2 x 240.9 | 25588 | 1586 fF |
 | divider | 118.9 x 75.8 | 9020 | 627 fF |
 | vco_core_10g, outside sign-off | 119.1 x 105.3 | 12542 | 1085 fF |

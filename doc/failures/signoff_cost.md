@@ -122,3 +122,5 @@ The clean-clone run of .ci/run on 1a17315, which holds every cut above, ran on t
 The clean-clone run of .ci/run on 65c1937, where the three tuning decks share one ngspice script and give the same figures, ran on two cores from 20:37 to 21:31 UTC on 2026-12-25. Python and Magic layout work of the next cells ran on other cores for most of it, with no ngspice. Every configuration ended SIGNOFF PASS, the CI job took 3200 s of wall time, and its bench runs came to 5398 s, 89.97 CPU minutes, within the budget by 2 s. Most benches ran 5 to 20% slower than in the run on 1a17315 with the same decks, and selftest 10% faster. The README's cost table now gives this run. A whole sign-off therefore lands between 86 and 90 CPU minutes on this machine, and any new bench needs a cut of the same size first.
 
 The clean-clone run of .ci/run on 3f82cf7, which draws the 5 GHz cells outside sign-off and changes no circuit that sign-off simulates, ran on two cores from 22:43 to 23:37 UTC on 2026-12-25 with nothing else on the machine. Every configuration ended SIGNOFF PASS and the CI job took 3219 s of wall time, but its bench runs came to 5494 s, 91.6 CPU minutes, 94 s over the budget. Its figures agree with the run on 65c1937 within 0.3% (pushing_10g 52.10 against 51.99 MHz/V at slow, model_agreement 0.359 against 0.356% at tt). The clean-clone run on d91c9a4, whose Makefile draws the cells and runs the configurations through shared rules with the same commands, ran from 23:46 to 00:43 UTC with nothing else on the machine, ended SIGNOFF PASS everywhere after 3408 s of wall time, and spent 5827 s, 97.1 CPU minutes, with every bench 2 to 20% slower than on 3f82cf7. Four runs of the same sign-off thus came to 86.1, 89.97, 91.6 and 97.1 CPU minutes, so the budget lies within the scatter between runs and is not held. It stands in signoff/pending as signoff_cost again, with 86.1 CPU minutes as its best figure. A sign-off that holds it in every run needs a cut of about 15 CPU minutes, of which none of those weighed above was taken.
+
+The start-up benches then took the whole macro as the top level wires it, and a second case at the top of code 0 joined them at every corner (the failure note Undamped amplitude loop at the top of code 0). The clean-clone run of .ci/run on 0cfa177 ran on two cores from 10:48 to 11:49 UTC on 2026-12-26 with nothing else on the machine, ended SIGNOFF PASS everywhere after 3627 s of wall time, and spent 6311 s, 105.2 CPU minutes. The start-up runs, with the reference_diode_fingers fault and vco_core.toml, came to 730 s of it, against 359 s on d91c9a4.
