@@ -12,12 +12,13 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "powerup"
 # The figures of each set, in the order the tables give them
+CROSSING = ["pulse_end_ns", "settle_ns", "modulation_pct", "node_error_pct", "frequency_move_pct", "trough_margin_v"]
 COLUMNS = {
     "long": ["swing_error_pct", "frequency_error_pct", "node_error_pct"],
     "ramp": ["pulse_fired", "settle_ns", "swing_error_pct", "frequency_error_pct", "node_error_pct"],
-    "code1": ["pulse_end_ns", "settle_ns", "modulation_pct", "node_error_pct", "frequency_move_pct", "trough_margin_v"],
-    "weakest": ["pulse_end_ns", "settle_ns", "modulation_pct", "node_error_pct", "frequency_move_pct", "trough_margin_v"],
-    "top": ["pulse_end_ns", "settle_ns", "modulation_pct", "node_error_pct", "frequency_move_pct", "trough_margin_v"],
+    "code1": CROSSING,
+    "weakest": CROSSING,
+    "top": CROSSING,
 }
 
 

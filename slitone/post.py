@@ -141,8 +141,9 @@ def startup(folder):
     at its start. The ramp run gives the settling time against that steady swing, the end of the
     power-up pulse, each slow node's error there, the final swing and frequency at least
     SETTLED_AFTER past the pulse, and the depth of the per-cycle swing's modulation from
-    SETTLED_AFTER past the pulse to the end of the run. The lowest varactor trough after the pulse is compared with the
-    lowest of the operating point run, since both runs start their tank the same way.
+    SETTLED_AFTER past the pulse to the end of the run. The lowest varactor trough after the
+    pulse is compared with the lowest of the operating point run, since both runs start their
+    tank the same way.
     A tank that never oscillates has no whole cycles, so its swing is the raw peak to peak
     and its settling time is given as the length of the run, which it did not settle within.
     """
@@ -207,10 +208,16 @@ def startup(folder):
     try:
         swing = waveform.swing(time, ramp["tank"], *final)
         frequency = waveform.frequency(time, ramp["tank"], *final)
-        depth = waveform.modulation(time, ramp["tank"], modulation_start, time[-1])
     except waveform.MeasurementError as error:
         print(f"startup: no oscillation at the end of the run ({error})")
-        swing, frequency, depth = waveform.peak_to_peak(time, ramp["tank"], *final), None, None
+        swing, frequency = waveform.peak_to_peak(time, ramp["tank"], *final), None
+
+    # Measure the modulation on its own, so that a window it cannot read leaves the swing alone
+    try:
+        depth = waveform.modulation(time, ramp["tank"], modulation_start, time[-1])
+    except waveform.MeasurementError as error:
+        print(f"startup: no modulation figure ({error})")
+        depth = None
     try:
         settle = waveform.settle_to(time, ramp["tank"], 0.0, steady_swing)
         early = waveform.frequency(time, ramp["tank"], settle, settle + FREQUENCY_WINDOW)
